@@ -1,0 +1,103 @@
+# curvewatch build graph: one pad at one corner is the unit of work.
+
+PYTHON_SYSTEM ?= python3
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+KIT := ihp-sg13g2
+SIGNOFF_NAME := sg13g2_io
+CORNERS := typ slow fast
+BUILD := build
+
+-include $(BUILD)/config.mk
+PADS := $(PADS_$(KIT))
+EXTRACT := $(PYTHON) -m curvewatch.extract
+STEP_SCALE ?= 1
+STEP_SCALE_OPTION := $(if $(filter-out 1,$(STEP_SCALE)),--step-scale $(STEP_SCALE))
+CODE := $(wildcard curvewatch/*.py curvewatch/decks/*.sp) config/kits.toml config/pads.toml config/loads.toml
+
+.PHONY: all venv netlists ibis candidates models test unit signoff bench tdr-cal clean FORCE
+.DELETE_ON_ERROR:
+
+all: ibis
+
+# environment
+
+$(BUILD)/config.mk: config/kits.toml config/pads.toml curvewatch/config.py
+	@mkdir -p $(BUILD)
+	$(PYTHON_SYSTEM) -m curvewatch.config make > $@
+
+venv: $(VENV)/stamp
+
+$(VENV)/stamp: pyproject.toml
+	$(PYTHON_SYSTEM) -m venv $(VENV)
+	$(PYTHON) -m pip install --no-cache-dir --quiet --upgrade pip
+	$(PYTHON) -m pip install --no-cache-dir --quiet -e '.[test]'
+	touch $@
+
+# prepared netlists, rewritten only when their text changes
+
+netlists: $(VENV)/stamp FORCE
+	$(PYTHON) -m curvewatch.netlist --out $(BUILD)/netlists $(PADS)
+
+# one pad at one corner
+#   NETLIST and HEADER may point elsewhere, as the sign-off benches do.
+
+define pad_corner
+$(BUILD)/$(KIT)/$(1)/$(2)/netlist.spice $(BUILD)/$(KIT)/$(1)/$(2)/header.spice &: $(if $(NETLIST),,netlists) FORCE
+	$(EXTRACT) stage --kit $(KIT) --pad $(1) --corner $(2) --out $(BUILD)/$(KIT)/$(1)/$(2) \
+		--netlist $(or $(NETLIST),$(BUILD)/netlists/$(CELL_$(1)).spice) \
+		$(if $(HEADER),--header $(HEADER))
+
+$(BUILD)/$(KIT)/$(1)/$(2)/iv.json: $(BUILD)/$(KIT)/$(1)/$(2)/netlist.spice $(BUILD)/$(KIT)/$(1)/$(2)/header.spice $(CODE)
+	$(EXTRACT) iv --kit $(KIT) --pad $(1) --corner $(2) --out $(BUILD)/$(KIT)/$(1)/$(2)
+
+$(BUILD)/$(KIT)/$(1)/$(2)/vt.json: $(BUILD)/$(KIT)/$(1)/$(2)/netlist.spice $(BUILD)/$(KIT)/$(1)/$(2)/header.spice $(CODE)
+	$(EXTRACT) vt --kit $(KIT) --pad $(1) --corner $(2) --out $(BUILD)/$(KIT)/$(1)/$(2) $(STEP_SCALE_OPTION)
+
+$(BUILD)/$(KIT)/$(1)/$(2)/tdr.json: $(BUILD)/$(KIT)/$(1)/$(2)/netlist.spice $(BUILD)/$(KIT)/$(1)/$(2)/header.spice $(CODE)
+	$(EXTRACT) tdr --kit $(KIT) --pad $(1) --corner $(2) --out $(BUILD)/$(KIT)/$(1)/$(2) $(STEP_SCALE_OPTION)
+
+$(BUILD)/$(KIT)/$(1)/$(2)/model.json: $(addprefix $(BUILD)/$(KIT)/$(1)/$(2)/,iv.json vt.json tdr.json)
+	$(EXTRACT) model --kit $(KIT) --pad $(1) --corner $(2) --out $(BUILD)/$(KIT)/$(1)/$(2)
+
+$(BUILD)/$(KIT)/$(1)/$(2)/candidate.ibs: $(BUILD)/$(KIT)/$(1)/$(2)/model.json
+	$(PYTHON) -m curvewatch.ibis candidate $$< $$@
+endef
+
+$(foreach pad,$(PADS),$(foreach corner,$(CORNERS),$(eval $(call pad_corner,$(pad),$(corner)))))
+
+MODELS := $(foreach pad,$(PADS),$(foreach corner,$(CORNERS),$(BUILD)/$(KIT)/$(pad)/$(corner)/model.json))
+CANDIDATES := $(MODELS:model.json=candidate.ibs)
+
+candidates: $(CANDIDATES)
+models: $(MODELS)
+
+# kit file, less the misses in signoff/pending
+
+ibis: $(BUILD)/ibis/$(SIGNOFF_NAME).ibs
+
+$(BUILD)/ibis/$(SIGNOFF_NAME).ibs: $(MODELS) $(CANDIDATES) signoff/pending signoff/$(SIGNOFF_NAME).limits.toml
+	$(PYTHON) -m curvewatch.ibis merge --kit $(KIT) --out $@ $(MODELS)
+
+# sign-off benches: one pad at SIGNOFF_CORNER, built only in its own folder
+
+bench: $(BUILD)/$(KIT)/$(PAD)/$(CORNER)/model.json $(BUILD)/$(KIT)/$(PAD)/$(CORNER)/candidate.ibs
+	$(EXTRACT) figures --kit $(KIT) --pad $(PAD) --out $(BUILD)/$(KIT)/$(PAD)/$(CORNER)
+
+tdr-cal: $(VENV)/stamp
+	$(EXTRACT) calibrate --kit $(KIT) --out $(BUILD)/tdr_cal
+
+# tests and sign-off
+
+unit: $(VENV)/stamp
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	signoff run signoff/$(SIGNOFF_NAME).toml
+
+test: unit signoff
+
+clean:
+	rm -rf $(BUILD)
+
+FORCE:

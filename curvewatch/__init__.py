@@ -1,0 +1,1 @@
+"""IBIS models from transistor-level pad netlists, with ngspice."""

@@ -1,0 +1,22 @@
+* curvewatch I-V sweep: {{title}}
+.include {{header}}
+.include {{netlist}}
+.option gmin={{gmin}}
+
+* supplies and drive
+{{sources}}
+
+* pad voltage list, stepped by an index sweep
+Vindex index 0 0
+Rindex index 0 1k
+Bpad padsource 0 V = pwl(v(index),
+{{points}})
+Vpad padsource pad 0
+
+Xdut {{ports}} {{cell}}
+
+.control
+dc Vindex 0 {{last_index}} 1
+write {{raw}} v(pad) i(Vpad) {{rail_vectors}}
+.endc
+.end

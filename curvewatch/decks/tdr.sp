@@ -1,0 +1,23 @@
+* curvewatch TDR: {{title}}
+.include {{header}}
+.include {{netlist}}
+.option gmin={{gmin}}
+
+* supplies, pad in high impedance
+{{sources}}
+
+* 50 ohm source, line to the pad, line on to a matched termination
+Vstep source 0 PWL(0 {{v_bias}} {{t_step}} {{v_bias}} {{t_top}} {{v_top}})
+Rsource source near {{z0}}
+Tnear near 0 pad 0 Z0={{z0}} TD={{line_delay}}
+Tfar pad 0 far 0 Z0={{z0}} TD={{line_delay}}
+Rtermination far termination {{z0}}
+Vtermination termination 0 {{v_bias}}
+
+Xdut {{ports}} {{cell}}
+
+.control
+tran {{time_step}} {{stop}} 0 {{time_step}}
+write {{raw}} v(near)
+.endc
+.end

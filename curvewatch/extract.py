@@ -1,0 +1,556 @@
+"""Characterisation of one pad at one corner: I-V sweeps, V-t fixtures and C_comp by TDR."""
+
+import argparse
+import json
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import config, netlist, spice, tables
+
+GRID_STEP = 0.1
+MIN_STEP = 0.01
+MAX_SWEEP_POINTS = 400
+MAX_PASSES = 8
+TABLE_TOLERANCE = 0.01
+ENDPOINT_LIMIT_PCT = 1.0
+WAVEFORM_POINTS = 1000
+WAVEFORM_TOLERANCE = 0.0002
+SETTLE_TRIES = 4
+VT_LEAD_NS = 1.0
+VT_FIRST_STOP_NS = 10.0
+STATES = ("low", "high", "off")
+
+
+class ExtractionError(RuntimeError):
+    pass
+
+
+@dataclass
+class Job:
+    kit: str
+    pad: dict
+    corner: config.Corner
+    netlist: Path
+    header: Path
+    folder: Path
+    step_scale: float = 1.0
+
+    @property
+    def vddio(self):
+        return self.corner.vddio
+
+    @property
+    def title(self):
+        return f"{self.pad['name']} ({self.pad['cell']}) at {self.corner.name}"
+
+
+def make_job(kit, pad_name, corner_name, netlist_path, header_path, folder):
+    pad = config.pad(pad_name)
+    if pad["kit"] != kit:
+        raise ExtractionError(f"pad {pad_name} belongs to kit {pad['kit']}, not {kit}")
+    job = Job(kit, pad, config.corner(kit, corner_name), Path(netlist_path).resolve(),
+              Path(header_path).resolve(), Path(folder))
+    for path in (job.netlist, job.header):
+        if not path.is_file():
+            raise ExtractionError(f"{path}: missing")
+    return job
+
+
+def read_netlist_text(path):
+    """Netlist text with .include lines resolved.
+
+    The sign-off command hands a wrapper of comments and .include lines. It is reduced to
+    the included text, so the bench and a plain make run stage the same netlist.
+    """
+    text = Path(path).read_text()
+    pattern = re.compile(r"^\.include\s+(\S+)\s*$", flags=re.M | re.I)
+
+    def included_text(match):
+        included = Path(match.group(1).strip('"\''))
+        if not included.is_absolute():
+            included = Path(path).parent / included
+        if not included.is_file():
+            raise ExtractionError(f"{path}: included netlist {included} is missing")
+        return included.read_text()
+
+    lines = [line for line in text.splitlines() if line.strip()]
+    if lines and all(line.startswith("*") or pattern.match(line) for line in lines):
+        return "".join(included_text(match) for match in pattern.finditer(text))
+    return pattern.sub(included_text, text)
+
+
+def off_netlist(job, folder):
+    """Netlist for the high-impedance state: the gate-off fixture for output-only pads."""
+    if job.pad["high_impedance"] != "gate_off":
+        return job.netlist
+    fixture = netlist.gate_off(read_netlist_text(job.netlist), job.pad["name"])
+    path = Path(folder) / "gateoff.spice"
+    netlist.write_if_changed(path, fixture)
+    return path.resolve()
+
+
+# deck pieces
+
+def kit_rails(job):
+    kit = config.kit(job.kit)
+    return kit["ground_rails"], kit["power_rails"], kit["core_rails"]
+
+
+def supply_lines(job):
+    ground, power, core = kit_rails(job)
+    lines = [f"V{rail} {rail} 0 0" for rail in ground]
+    lines += [f"V{rail} {rail} 0 {job.vddio:g}" for rail in power]
+    core_ground, core_power = core
+    lines += [f"V{core_ground} {core_ground} 0 0", f"V{core_power} {core_power} 0 {job.corner.vdd:g}"]
+    return lines
+
+
+def enable_lines(job, state):
+    if "enable" not in job.pad:
+        return []
+    level = 0.0 if state == "off" else job.corner.vdd
+    return [f"V{job.pad['enable']} {job.pad['enable']} 0 {level:g}"]
+
+
+def data_lines(job, state):
+    level = job.corner.vdd if state == "high" else 0.0
+    return [f"V{job.pad['data']} {job.pad['data']} 0 {level:g}"]
+
+
+def common_values(job, netlist_path):
+    return {
+        "title": job.title,
+        "header": str(job.header),
+        "netlist": str(netlist_path),
+        "gmin": f"{config.kit(job.kit)['gmin']:g}",
+        "ports": " ".join(job.pad["ports"]),
+        "cell": job.pad["cell"],
+    }
+
+
+# I-V sweeps
+
+def table_span(kit):
+    """Voltage range of every I-V table: -VDDIO to 2 VDDIO of the highest corner.
+
+    All corners share it because IBIS wants numbers, not NA, in the first and last rows of
+    every column, and the merged tables put the three corners on one axis.
+    """
+    highest = max(corner.vddio for corner in config.corners(kit))
+    return -highest, 2 * highest
+
+
+def sweep_grid(kit, vddio):
+    """Pad voltages that cover the span on both the ground and the VDDIO-referenced axis."""
+    low, high = table_span(kit)
+    start = min(low, vddio - high)
+    stop = max(high, vddio - low)
+    count = int(round((stop - start) / GRID_STEP))
+    grid = np.round(start + GRID_STEP * np.arange(count + 1), 6)
+    marks = [low, high, vddio - high, vddio - low, 0.0, vddio / 2, vddio]
+    return np.unique(np.round(np.concatenate([grid, marks]), 6))
+
+
+def run_sweep(job, state, voltages, folder, tag):
+    netlist_path = off_netlist(job, folder) if state == "off" else job.netlist
+    ground, power, core = kit_rails(job)
+    rails = ground + power + list(core)
+    points = "\n".join(f"+ {index}, {voltage:.6f}{',' if index < len(voltages) - 1 else ''}"
+                       for index, voltage in enumerate(voltages))
+    raw = f"{tag}_{state}.raw"
+    values = common_values(job, netlist_path)
+    values.update(
+        sources="\n".join(supply_lines(job) + data_lines(job, state) + enable_lines(job, state)),
+        points=points + ")",
+        last_index=len(voltages) - 1,
+        raw=raw,
+        rail_vectors=" ".join(f"i(V{rail})" for rail in rails),
+    )
+    deck = spice.render("iv.sp", values)
+    vectors = ["v(pad)", "i(Vpad)"] + [f"i(V{rail})" for rail in rails]
+    data = spice.run(job.kit, deck, folder, f"{tag}_{state}", {raw: vectors})[raw]
+    pad_voltage = data["v(pad)"]
+    if len(pad_voltage) != len(voltages) or np.max(np.abs(pad_voltage - voltages)) > 1e-6:
+        raise ExtractionError(f"{folder}/{tag}_{state}: swept pad voltages differ from the requested list")
+    return {
+        "v": np.asarray(voltages, dtype=float),
+        "i_pad": data["i(Vpad)"],
+        "i_ground": sum(data[f"i(V{rail})"] for rail in ground),
+        "i_power": sum(data[f"i(V{rail})"] for rail in power),
+    }
+
+
+def iv_sweeps(job):
+    """The three states on one shared grid, refined by bisection where a midpoint misses."""
+    folder = job.folder / "iv"
+    voltages = sweep_grid(job.kit, job.vddio)
+    sweeps = {state: run_sweep(job, state, voltages, folder, "pass0") for state in STATES}
+    passes = 1
+    limited = False
+    for passes in range(1, MAX_PASSES + 1):
+        new = set()
+        for data in sweeps.values():
+            scale = np.ptp(data["i_pad"])
+            new.update(tables.refine(data["v"], data["i_pad"], TABLE_TOLERANCE * scale, MIN_STEP).tolist())
+        new = np.array(sorted(round(value, 6) for value in new))
+        if len(new) == 0:
+            break
+        if len(voltages) + len(new) > MAX_SWEEP_POINTS:
+            limited = True
+            break
+        for state in STATES:
+            added = run_sweep(job, state, new, folder, f"pass{passes}")
+            merged = {}
+            for key in ("i_pad", "i_ground", "i_power"):
+                merged["v"], merged[key] = tables.merge_points(sweeps[state]["v"], sweeps[state][key],
+                                                               added["v"], added[key])
+            sweeps[state] = merged
+        voltages = sweeps["low"]["v"]
+    return sweeps, {"iv_points": len(voltages), "iv_passes": passes, "iv_point_limit_reached": limited}
+
+
+def build_tables(job, sweeps):
+    """Pulldown, pullup and clamp tables from the three state sweeps (fine, before reduction)."""
+    v = sweeps["off"]["v"]
+    off = sweeps["off"]
+    gnd_clamp, power_clamp = tables.split_clamps(v, off["i_pad"], off["i_ground"], off["i_power"], job.vddio)
+    pulldown = sweeps["low"]["i_pad"] - off["i_pad"]
+    pullup = sweeps["high"]["i_pad"] - off["i_pad"]
+    low, high = table_span(job.kit)
+    ground = (v >= low - 1e-9) & (v <= high + 1e-9)
+    referenced = job.vddio - v
+    powered = (referenced >= low - 1e-9) & (referenced <= high + 1e-9)
+
+    def ground_table(current):
+        return {"v": np.round(v[ground], 6).tolist(), "i": current[ground].tolist()}
+
+    def power_table(current):
+        return {"v": np.round(referenced[powered][::-1], 6).tolist(), "i": current[powered][::-1].tolist()}
+
+    return {
+        "pulldown": ground_table(pulldown),
+        "pullup": power_table(pullup),
+        "gnd_clamp": ground_table(gnd_clamp),
+        "power_clamp": power_table(power_clamp),
+    }
+
+
+def reduce_tables(fine):
+    reduced = {}
+    for name, table in fine.items():
+        v = np.asarray(table["v"])
+        i = np.asarray(table["i"])
+        kept, _ = tables.reduce_tightest(v, [i], max_rows=100)
+        error = tables.reduction_error(v, i, kept)
+        if error > TABLE_TOLERANCE:
+            raise ExtractionError(f"{name}: reduced table misses the fine sweep by {100 * error:.2f}% of full scale")
+        reduced[name] = {"v": v[kept].tolist(), "i": i[kept].tolist()}
+    return reduced
+
+
+def drive_figures(job, sweeps):
+    """Pad current driving low with the pad at VDDIO and driving high with the pad at 0 V."""
+    sink = tables.interp(sweeps["low"]["v"], sweeps["low"]["i_pad"], job.vddio)
+    source = -tables.interp(sweeps["high"]["v"], sweeps["high"]["i_pad"], 0.0)
+    return {"sink_ma": 1e3 * float(sink), "source_ma": 1e3 * float(source)}
+
+
+# V-t fixtures
+
+def run_waveform(job, edge, v_fixture, folder):
+    loads = config.loads()["vt"]
+    rising = edge == "rising"
+    lead = VT_LEAD_NS * 1e-9
+    ramp = loads["input_ramp_ps"] * 1e-12
+    t_start = lead - ramp / 2
+    tag = f"{edge}_{'vddio' if v_fixture else 'gnd'}"
+    values = common_values(job, job.netlist)
+    values.update(
+        sources="\n".join(supply_lines(job) + enable_lines(job, "low")),
+        data=job.pad["data"],
+        v_from=f"{0.0 if rising else job.corner.vdd:g}",
+        v_to=f"{job.corner.vdd if rising else 0.0:g}",
+        t_start=f"{t_start:.6e}",
+        t_end=f"{t_start + ramp:.6e}",
+        r_fixture=f"{loads['r_fixture']:g}",
+        v_fixture=f"{v_fixture:g}",
+        max_step=f"{loads['max_step_ps'] * job.step_scale:g}p",
+    )
+    stop = VT_FIRST_STOP_NS * 1e-9
+    for attempt in range(SETTLE_TRIES):
+        values["stop"] = f"{lead + stop:.6e}"
+        values["raw"] = f"{tag}.raw"
+        deck = spice.render("vt.sp", values)
+        data = spice.run(job.kit, deck, folder, tag, {f"{tag}.raw": ["time", "v(pad)"]})[f"{tag}.raw"]
+        t = data["time"] - lead
+        v = data["v(pad)"]
+        after = t >= 0
+        t, v = np.concatenate([[0.0], t[after]]), np.concatenate([[np.interp(0.0, data["time"] - lead, v)], v[after]])
+        keep = np.concatenate([[True], np.diff(t) > 0])
+        t, v = t[keep], v[keep]
+        ok, worst = tables.settled(t, v, loads["settle_tolerance_frac"] * job.vddio)
+        if ok:
+            return {"edge": edge, "v_fixture": v_fixture, "t": t, "v": v, "stop": stop}
+        stop *= 2
+    raise ExtractionError(f"{folder}/{tag}: not settled after {SETTLE_TRIES} runs up to "
+                          f"{stop / 2 * 1e9:g} ns (last 10% moves {worst * 1e3:.2f} mV)")
+
+
+def vt_waveforms(job):
+    folder = job.folder / "vt"
+    return [run_waveform(job, edge, v_fixture, folder)
+            for edge in ("rising", "falling") for v_fixture in (0.0, job.vddio)]
+
+
+def resample_waveforms(job, raw_waveforms):
+    r_fixture = config.loads()["vt"]["r_fixture"]
+    written = []
+    for wave in raw_waveforms:
+        t, v, error = tables.resample(np.asarray(wave["t"]), np.asarray(wave["v"]), WAVEFORM_POINTS,
+                                      WAVEFORM_TOLERANCE * job.vddio)
+        written.append({"edge": wave["edge"], "r_fixture": r_fixture, "v_fixture": wave["v_fixture"],
+                        "t": t.tolist(), "v": v.tolist()})
+    return written
+
+
+def ramp_of(job, waveforms):
+    """[Ramp] from the 50 ohm waveforms: rising into ground, falling into VDDIO."""
+    ramp = {"r_load": config.loads()["vt"]["r_fixture"]}
+    for wave in waveforms:
+        if wave["edge"] == "rising" and wave["v_fixture"] == 0.0:
+            ramp["dv_r"], ramp["dt_r"] = tables.edge_ramp(np.asarray(wave["t"]), np.asarray(wave["v"]))
+        if wave["edge"] == "falling" and wave["v_fixture"] == job.vddio:
+            ramp["dv_f"], ramp["dt_f"] = tables.edge_ramp(np.asarray(wave["t"]), np.asarray(wave["v"]))
+    if len(ramp) != 5:
+        raise ExtractionError(f"{job.title}: the 50 ohm waveforms for [Ramp] are missing")
+    return {key: float(value) for key, value in ramp.items()}
+
+
+def pad_current(reduced, vddio, state, pad_voltage):
+    """DC current into the pad from the written tables, driving high or low."""
+    def table(name, x):
+        return tables.interp(np.asarray(reduced[name]["v"]), np.asarray(reduced[name]["i"]), x)
+    current = table("gnd_clamp", pad_voltage) + table("power_clamp", vddio - pad_voltage)
+    if state == "high":
+        return current + table("pullup", vddio - pad_voltage)
+    return current + table("pulldown", pad_voltage)
+
+
+def endpoint_errors(job, reduced, waveforms):
+    """Final value of each waveform against the load-line solution of the I-V tables."""
+    v = np.asarray(reduced["pulldown"]["v"])
+    grid = np.unique(np.concatenate([v, job.vddio - np.asarray(reduced["pullup"]["v"]),
+                                     job.vddio - np.asarray(reduced["power_clamp"]["v"]),
+                                     np.asarray(reduced["gnd_clamp"]["v"])]))
+    low, high = table_span(job.kit)
+    grid = grid[(grid >= max(low, job.vddio - high) - 1e-9) & (grid <= min(high, job.vddio - low) + 1e-9)]
+    errors = []
+    for wave in waveforms:
+        state = "high" if wave["edge"] == "rising" else "low"
+        current = pad_current(reduced, job.vddio, state, grid)
+        solution, _ = tables.load_line(grid, current, wave["v_fixture"], wave["r_fixture"])
+        final = wave["v"][-1]
+        errors.append({"edge": wave["edge"], "v_fixture": wave["v_fixture"], "final": float(final),
+                       "load_line": float(solution), "error_pct": float(100 * abs(final - solution) / job.vddio)})
+    return errors
+
+
+# C_comp by TDR
+
+def tdr_values(vddio, loads, step_scale=1.0):
+    t_step = 0.2e-9
+    line_delay = loads["line_delay_ns"] * 1e-9
+    bias = vddio / 2
+    return {
+        "v_bias": f"{bias:.6g}",
+        "t_step": f"{t_step:.6e}",
+        "t_top": f"{t_step + loads['rise_ps'] * 1e-12:.6e}",
+        "v_top": f"{bias + loads['step_open_circuit_v']:.6g}",
+        "z0": f"{loads['z0']:g}",
+        "line_delay": f"{line_delay:.6e}",
+        "time_step": f"{loads['time_step_ps'] * step_scale:g}p",
+        "stop": f"{t_step + 4 * line_delay:.6e}",
+    }, t_step, line_delay
+
+
+def tdr_pad(job):
+    loads = config.loads()["tdr"]
+    folder = job.folder / "tdr"
+    folder.mkdir(parents=True, exist_ok=True)
+    values = common_values(job, off_netlist(job, folder))
+    timing, t_step, line_delay = tdr_values(job.vddio, loads, job.step_scale)
+    values.update(timing)
+    values.update(sources="\n".join(supply_lines(job) + data_lines(job, "low") + enable_lines(job, "off")),
+                  raw="tdr.raw")
+    deck = spice.render("tdr.sp", values)
+    data = spice.run(job.kit, deck, folder, "tdr", {"tdr.raw": ["time", "v(near)"]})["tdr.raw"]
+    c_comp = tables.tdr_capacitance(data["time"], data["v(near)"], t_step, 2 * line_delay, loads["z0"])
+    if not 0 < c_comp < 1e-9:
+        raise ExtractionError(f"{folder}: TDR gives C_comp = {c_comp:.4g} F")
+    return float(c_comp)
+
+
+def tdr_calibration(kit, folder):
+    """The TDR method on known capacitors, which is its own hand calculation."""
+    loads = config.loads()["tdr"]
+    vddio = config.corners(kit)[0].vddio
+    timing, t_step, line_delay = tdr_values(vddio, loads)
+    circuits = []
+    for index, picofarads in enumerate(loads["calibration_pf"]):
+        values = {key: timing[key] for key in ("v_bias", "t_step", "t_top", "v_top", "z0", "line_delay")}
+        values.update(index=index, capacitance=f"{picofarads:g}p")
+        circuits.append(spice.render("tdr_cal_circuit.sp", values))
+    vectors = [f"v(near_{index})" for index in range(len(circuits))]
+    deck = spice.render("tdr_cal.sp", {"circuits": "\n".join(circuits), "time_step": timing["time_step"],
+                                       "stop": timing["stop"], "raw": "tdr_cal.raw",
+                                       "vectors": " ".join(vectors)})
+    data = spice.run(kit, deck, folder, "tdr_cal", {"tdr_cal.raw": ["time"] + vectors})["tdr_cal.raw"]
+    results = []
+    for index, picofarads in enumerate(loads["calibration_pf"]):
+        measured = tables.tdr_capacitance(data["time"], data[vectors[index]], t_step, 2 * line_delay, loads["z0"])
+        results.append({"nominal_pf": picofarads, "measured_pf": measured * 1e12,
+                        "error_pct": 100 * abs(measured * 1e12 - picofarads) / picofarads})
+    return results
+
+
+def calibration_verdict(results, limit_pct):
+    worst = max(results, key=lambda entry: entry["error_pct"])
+    if worst["error_pct"] > limit_pct:
+        raise ExtractionError(f"TDR calibration: {worst['nominal_pf']:g} pF comes back as "
+                              f"{worst['measured_pf']:.4g} pF, {worst['error_pct']:.2f}% off (limit {limit_pct:g}%)")
+    return worst["error_pct"]
+
+
+# model assembly
+
+def assemble(job, iv, vt, c_comp):
+    fine = iv["fine"]
+    reduced = reduce_tables(fine)
+    waveforms = resample_waveforms(job, vt)
+    endpoints = endpoint_errors(job, reduced, waveforms)
+    worst = max(endpoints, key=lambda entry: entry["error_pct"])
+    figures = dict(iv["figures"])
+    figures.update(endpoint_pct=worst["error_pct"], ccomp_ff=c_comp * 1e15)
+    return {
+        "kit": job.kit, "pad": job.pad["name"], "cell": job.pad["cell"], "corner": job.corner.name,
+        "model_type": job.pad["model_type"], "vddio": job.vddio, "vdd": job.corner.vdd,
+        "temp": job.corner.temp, "c_comp": c_comp, "tables": reduced, "fine": fine,
+        "ramp": ramp_of(job, waveforms), "waveforms": waveforms, "endpoints": endpoints,
+        "figures": figures,
+    }
+
+
+def write_json(path, data):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_suffix(".tmp")
+    temporary.write_text(json.dumps(data, indent=1, default=_plain))
+    temporary.replace(path)
+
+
+def _plain(value):
+    if isinstance(value, np.ndarray):
+        return value.tolist()
+    if isinstance(value, np.generic):
+        return value.item()
+    if isinstance(value, Path):
+        return str(value)
+    raise TypeError(f"not JSON: {type(value)}")
+
+
+def read_json(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ExtractionError(f"{path}: missing")
+    return json.loads(path.read_text())
+
+
+def stage(kit, pad_name, corner_name, netlist_path, header_path, folder):
+    """Copy the netlist and corner header into the job folder, touching them only when their text changes."""
+    pad = config.pad(pad_name)
+    corner = config.corner(kit, corner_name)
+    if pad["kit"] != kit:
+        raise ExtractionError(f"pad {pad_name} belongs to kit {pad['kit']}, not {kit}")
+    if not netlist_path:
+        raise ExtractionError(f"{pad_name}: no netlist given")
+    netlist.write_if_changed(Path(folder) / "netlist.spice", read_netlist_text(netlist_path))
+    if header_path:
+        if not Path(header_path).is_file():
+            raise ExtractionError(f"{header_path}: missing")
+        text = Path(header_path).read_text()
+    else:
+        text = spice.header_text(kit, corner)
+    netlist.write_if_changed(Path(folder) / "header.spice", text)
+
+
+def print_figures(pad_name, figures):
+    for name in ("sink_ma", "source_ma", "endpoint_pct", "ccomp_ff"):
+        if name not in figures:
+            raise ExtractionError(f"figure {name} of {pad_name} is missing")
+        print(f"{name} = {figures[name]:.6g}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="characterise one pad at one corner")
+    parser.add_argument("step", choices=["stage", "iv", "vt", "tdr", "model", "figures", "calibrate"])
+    parser.add_argument("--kit", default="ihp-sg13g2")
+    parser.add_argument("--pad")
+    parser.add_argument("--corner")
+    parser.add_argument("--netlist")
+    parser.add_argument("--header")
+    parser.add_argument("--out", required=True)
+    parser.add_argument("--step-scale", type=float, default=1.0,
+                        help="scale of the transient time steps, for the step-halving check")
+    args = parser.parse_args(argv)
+    out = Path(args.out)
+
+    if args.step == "calibrate":
+        results = tdr_calibration(args.kit, out)
+        write_json(out / "tdr_cal.json", results)
+        limit = config.loads()["tdr"]["calibration_tolerance_pct"]
+        for entry in results:
+            print(f"# {entry['nominal_pf']:g} pF measured {entry['measured_pf']:.5g} pF, "
+                  f"error {entry['error_pct']:.3f}%")
+        print(f"worst_error_pct = {max(entry['error_pct'] for entry in results):.6g}")
+        calibration_verdict(results, limit)
+        return 0
+
+    if args.step == "figures":
+        print_figures(args.pad, read_json(out / "model.json")["figures"])
+        return 0
+
+    if args.step == "stage":
+        stage(args.kit, args.pad, args.corner, args.netlist, args.header, out)
+        return 0
+
+    job = make_job(args.kit, args.pad, args.corner, out / "netlist.spice", out / "header.spice", out)
+    job.step_scale = args.step_scale
+    if args.step == "iv":
+        sweeps, counts = iv_sweeps(job)
+        figures = drive_figures(job, sweeps)
+        figures.update(counts)
+        write_json(out / "iv.json", {"fine": build_tables(job, sweeps), "figures": figures,
+                                     "sweeps": sweeps})
+    elif args.step == "vt":
+        write_json(out / "vt.json", {"waveforms": vt_waveforms(job)})
+    elif args.step == "tdr":
+        write_json(out / "tdr.json", {"c_comp": tdr_pad(job)})
+    elif args.step == "model":
+        iv = read_json(out / "iv.json")
+        vt = read_json(out / "vt.json")["waveforms"]
+        c_comp = read_json(out / "tdr.json")["c_comp"]
+        write_json(out / "model.json", assemble(job, iv, vt, c_comp))
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (ExtractionError, spice.SpiceError, tables.TableError, netlist.NetlistError,
+            config.ConfigError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

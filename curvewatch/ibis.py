@@ -1,0 +1,980 @@
+"""IBIS 5.0 files: the kit file merged from three corners, playback candidates, and a reader."""
+
+import argparse
+import json
+import math
+import sys
+import textwrap
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+from . import config
+from .tables import TableError, interp, load_line, reduce_columns, reduce_tightest
+
+IBIS_VERSION = "5.0"
+FILE_REV = "1.0"
+COLUMNS = ("typ", "min", "max")
+MODEL_TYPES = ("Output", "3-state", "Input")
+DRIVERS = ("Output", "3-state")
+IV_TABLES = ("pulldown", "pullup", "gnd_clamp", "power_clamp")
+IV_KEYWORDS = {
+    "pulldown": "Pulldown",
+    "pullup": "Pullup",
+    "gnd_clamp": "GND Clamp",
+    "power_clamp": "POWER Clamp",
+}
+EDGES = ("rising", "falling")
+RAMP_KEYS = ("dv_r", "dt_r", "dv_f", "dt_f")
+
+MAX_IV_ROWS = 100
+MAX_WAVEFORM_ROWS = 1000
+MAX_LINE = 120
+WRITE_LINE = 80
+WAVEFORM_TOLERANCE = 0.001
+DISCLAIMER = (
+    "These models are extracted by simulation of the open PDK netlists. They are "
+    "not backed by silicon measurements and come without any warranty."
+)
+
+
+class IbisError(ValueError):
+    pass
+
+
+# number format
+
+def number(value):
+    value = float(value)
+    if math.isnan(value):
+        return "NA"
+    if value == 0:
+        value = 0.0
+    return f"{value:.4e}"
+
+
+def printed(values):
+    """Values as they read back from the file."""
+    return np.array([float(number(value)) for value in np.ravel(values)])
+
+
+def _row(*cells):
+    return "  ".join(f"{cell:<11}" for cell in cells).rstrip()
+
+
+# model.json checks
+
+def _where(model):
+    if "column" in model:
+        return f"pad {model.get('pad', '?')} ({model['column']} column)"
+    return f"model {model.get('pad', '?')}/{model.get('corner', '?')}"
+
+
+def _item(model, *keys):
+    value = model
+    for depth, key in enumerate(keys):
+        if not isinstance(value, dict) or key not in value:
+            raise IbisError(f"{_where(model)}: missing {'.'.join(keys[:depth + 1])}")
+        value = value[key]
+    return value
+
+
+def _scalar(model, *keys):
+    value = _item(model, *keys)
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise IbisError(f"{_where(model)}: {'.'.join(keys)} = {value!r} is not a number") from None
+    if not math.isfinite(value):
+        raise IbisError(f"{_where(model)}: {'.'.join(keys)} = {value} is not finite")
+    return value
+
+
+def _series(model, label, table, axis, limit):
+    """(x, y) of one table or waveform of model.json, x strictly increasing."""
+    other = "i" if axis == "v" else "v"
+    try:
+        x = np.asarray(table[axis], dtype=float)
+        y = np.asarray(table[other], dtype=float)
+    except (KeyError, TypeError, ValueError) as error:
+        raise IbisError(f"{_where(model)}: {label} is missing or garbled ({error})") from None
+    if x.ndim != 1 or x.shape != y.shape or x.size < 2:
+        raise IbisError(f"{_where(model)}: {label} needs {axis} and {other} of equal length, 2 points or more")
+    if x.size > limit:
+        raise IbisError(f"{_where(model)}: {label} has {x.size} points, more than {limit}")
+    if not (np.isfinite(x).all() and np.isfinite(y).all()):
+        raise IbisError(f"{_where(model)}: {label} holds a value that is not a number")
+    if np.any(np.diff(x) <= 0):
+        raise IbisError(f"{_where(model)}: {label}.{axis} is not strictly increasing")
+    return x, y
+
+
+def _model_type(model):
+    kind = _item(model, "model_type")
+    if kind not in MODEL_TYPES:
+        raise IbisError(f"{_where(model)}: model_type {kind!r} is not one of {', '.join(MODEL_TYPES)}")
+    return kind
+
+
+def _table_names(kind):
+    return IV_TABLES if kind in DRIVERS else ("gnd_clamp", "power_clamp")
+
+
+def _iv(model, group, name, limit):
+    return _series(model, f"{group}.{name}", _item(model, group, name), "v", limit)
+
+
+def _waveforms(model):
+    """Waveforms of one corner, rising then falling, each group by fixture voltage."""
+    entries = _item(model, "waveforms")
+    if not isinstance(entries, list):
+        raise IbisError(f"{_where(model)}: waveforms is not a list")
+    result = []
+    for index, entry in enumerate(entries):
+        label = f"waveforms[{index}]"
+        if not isinstance(entry, dict) or entry.get("edge") not in EDGES:
+            raise IbisError(f"{_where(model)}: {label} has no edge rising or falling")
+        t, v = _series(model, label, entry, "t", MAX_WAVEFORM_ROWS)
+        fixture = {}
+        for key in ("r_fixture", "v_fixture"):
+            try:
+                fixture[key] = float(entry[key])
+            except (KeyError, TypeError, ValueError):
+                raise IbisError(f"{_where(model)}: {label}.{key} is missing or garbled") from None
+        result.append({"edge": entry["edge"], "t": t, "v": v, **fixture})
+    for edge in EDGES:
+        if not any(entry["edge"] == edge for entry in result):
+            raise IbisError(f"{_where(model)}: no {edge} waveform")
+    result.sort(key=lambda entry: (EDGES.index(entry["edge"]), entry["v_fixture"]))
+    return result
+
+
+def _ramp(model):
+    ramp = {key: _scalar(model, "ramp", key) for key in RAMP_KEYS}
+    ramp["r_load"] = _scalar(model, "ramp", "r_load")
+    for key in ("dt_r", "dt_f"):
+        if ramp[key] <= 0:
+            raise IbisError(f"{_where(model)}: ramp.{key} = {ramp[key]} must be positive")
+    return ramp
+
+
+# timing-load crossing
+
+def model_column(model, column):
+    """One column of a read model, in the shape check_vmeas_crossing takes."""
+    tables = {}
+    for name, table in model["tables"].items():
+        values = table[column]
+        keep = np.isfinite(values)
+        tables[name] = {"v": table["v"][keep], "i": values[keep]}
+    return {
+        "pad": model["name"],
+        "column": column,
+        "model_type": model["type"],
+        "vddio": model["voltage"][column],
+        "vmeas": model.get("vmeas"),
+        "vref": model.get("vref"),
+        "rref": model.get("rref"),
+        "tables": tables,
+    }
+
+
+def _pad_axis(model, name, vddio):
+    table = _item(model, "tables", name)
+    v, i = _series(model, f"tables.{name}", table, "v", math.inf)
+    if name in ("pullup", "power_clamp"):
+        return vddio - v[::-1], i[::-1]
+    return v, i
+
+
+def _settle(label, parts, vref, rref):
+    """Pad voltage where the sum of the pad-axis tables meets the timing load."""
+    low = max(v[0] for v, _ in parts)
+    high = min(v[-1] for v, _ in parts)
+    if low >= high:
+        raise IbisError(f"{label}: the I-V tables share no voltage range")
+    grid = np.unique(np.concatenate([[low, high]] + [v[(v > low) & (v < high)] for v, _ in parts]))
+    current = sum(interp(v, i, grid, name=label) for v, i in parts)
+    try:
+        level, _ = load_line(grid, current, vref, rref)
+    except TableError as error:
+        raise IbisError(f"{label}: {error}") from None
+    return level
+
+
+def check_vmeas_crossing(model):
+    """Low and high DC levels of a driver on the timing load; raises unless they straddle Vmeas.
+
+    model is a model.json dict or a column of a read file (model_column). Vmeas and Vref
+    default to VDDIO/2 and Rref to the timing load of config/loads.toml.
+    """
+    kind = _model_type(model)
+    if kind not in DRIVERS:
+        raise IbisError(f"{_where(model)}: an {kind} model has no edges to check against Vmeas")
+    vddio = _scalar(model, "vddio")
+    vmeas = model.get("vmeas")
+    vref = model.get("vref")
+    rref = model.get("rref")
+    vmeas = vddio / 2 if vmeas is None else float(vmeas)
+    vref = vddio / 2 if vref is None else float(vref)
+    rref = float(config.loads()["timing_load"]["r_ref"]) if rref is None else float(rref)
+    label = _where(model)
+
+    clamps = [_pad_axis(model, "gnd_clamp", vddio), _pad_axis(model, "power_clamp", vddio)]
+    low = _settle(f"{label}, driving low", [_pad_axis(model, "pulldown", vddio)] + clamps, vref, rref)
+    high = _settle(f"{label}, driving high", [_pad_axis(model, "pullup", vddio)] + clamps, vref, rref)
+    load = f"on {rref:g} ohm to {vref:.4g} V"
+    if not low < vmeas:
+        raise IbisError(f"{label}: falling edge settles at {low:.4g} V {load}, not below Vmeas {vmeas:.4g} V")
+    if not high > vmeas:
+        raise IbisError(f"{label}: rising edge settles at {high:.4g} V {load}, not above Vmeas {vmeas:.4g} V")
+    return low, high
+
+
+# common axes
+
+# Both axes are built from printed values, so that two points a few digits apart never
+# print as the same voltage or time. A column's range is its own ends as printed.
+
+def union_table(columns):
+    """Shared voltage axis of several (v, i) tables, each column NaN outside its own range."""
+    axis = np.unique(printed(np.concatenate([np.asarray(v, dtype=float) for v, _ in columns.values()])))
+    result = {}
+    for column, (v, i) in columns.items():
+        v = np.asarray(v, dtype=float)
+        first, last = printed([v[0], v[-1]])
+        inside = (axis >= first) & (axis <= last)
+        values = np.full(axis.size, np.nan)
+        values[inside] = interp(v, i, np.clip(axis[inside], v[0], v[-1]), name=f"{column} column")
+        result[column] = values
+    return axis, result
+
+
+def union_waveform(columns):
+    """Shared time axis of several (t, v) waveforms, each held at its final value past its end."""
+    axis = np.unique(printed(np.concatenate([np.asarray(t, dtype=float) for t, _ in columns.values()])))
+    # np.interp holds the end values outside the record, which is what a settled edge does
+    return axis, {column: np.interp(axis, t, v) for column, (t, v) in columns.items()}
+
+
+def _reduced(axis, columns, tolerance, max_rows, label):
+    try:
+        if tolerance is None:
+            kept, _ = reduce_tightest(axis, [columns[column] for column in COLUMNS], max_rows=max_rows)
+        else:
+            kept = reduce_columns(axis, [columns[column] for column in COLUMNS], tolerance, max_rows)
+    except TableError as error:
+        raise IbisError(f"{label}: {error}") from None
+    return axis[kept], {column: columns[column][kept] for column in COLUMNS}
+
+
+# model blocks
+
+def _candidate_block(model):
+    kind = _model_type(model)
+
+    def same(value):
+        return dict.fromkeys(COLUMNS, value)
+
+    block = {
+        "name": _item(model, "pad"),
+        "type": kind,
+        "c_comp": same(_scalar(model, "c_comp")),
+        "temperature": same(_scalar(model, "temp")),
+        "voltage": same(_scalar(model, "vddio")),
+        "tables": {},
+    }
+    for name in _table_names(kind):
+        v, columns = union_table({"typ": _iv(model, "tables", name, MAX_IV_ROWS)})
+        block["tables"][name] = {"v": v, **same(columns["typ"])}
+    if kind == "Input":
+        block["vinl"] = _scalar(model, "vinl")
+        block["vinh"] = _scalar(model, "vinh")
+        return block
+
+    ramp = _ramp(model)
+    block["ramp"] = {key: same(ramp[key]) for key in RAMP_KEYS}
+    block["ramp"]["r_load"] = ramp["r_load"]
+    block["waveforms"] = []
+    for entry in _waveforms(model):
+        t, columns = union_waveform({"typ": (entry["t"], entry["v"])})
+        block["waveforms"].append({"edge": entry["edge"], "r_fixture": entry["r_fixture"],
+                                   "v_fixture": same(entry["v_fixture"]), "t": t, **same(columns["typ"])})
+    return block
+
+
+def _check_drive_order(pad, corners):
+    """The min column must hold the weakest pulldown and the max column the strongest."""
+    current = {}
+    for column, model in corners.items():
+        v, i = _iv(model, "fine", "pulldown", math.inf)
+        half = _scalar(model, "vddio") / 2
+        try:
+            current[column] = interp(v, i, half, name=f"{_where(model)} fine.pulldown")
+        except TableError as error:
+            raise IbisError(str(error)) from None
+    if not current["min"] < current["typ"] < current["max"]:
+        listed = ", ".join(f"{corners[column]['corner']} ({column}) {current[column]:.4e} A" for column in COLUMNS)
+        raise IbisError(
+            f"pad {pad}: pulldown current at VDDIO/2 is {listed}; the min column must hold the "
+            f"least and the max column the most"
+        )
+    return current
+
+
+def _merged_block(pad, corners):
+    kinds = {column: _model_type(model) for column, model in corners.items()}
+    kind = kinds["typ"]
+    if len(set(kinds.values())) > 1:
+        raise IbisError(f"pad {pad}: model_type differs between corners ({kinds})")
+    typ = corners["typ"]
+
+    capacitance = [_scalar(corners[column], "c_comp") for column in COLUMNS]
+    block = {
+        "name": pad,
+        "type": kind,
+        # C_comp is ordered by value rather than by corner role
+        "c_comp": {"typ": capacitance[0], "min": min(capacitance), "max": max(capacitance)},
+        "temperature": {column: _scalar(model, "temp") for column, model in corners.items()},
+        "voltage": {column: _scalar(model, "vddio") for column, model in corners.items()},
+        "tables": {},
+    }
+    if kind in DRIVERS:
+        _check_drive_order(pad, corners)
+
+    for name in _table_names(kind):
+        fine = {column: _iv(model, "fine", name, math.inf) for column, model in corners.items()}
+        axis, columns = union_table(fine)
+        v, columns = _reduced(axis, columns, None, MAX_IV_ROWS, f"pad {pad} {name}")
+        block["tables"][name] = {"v": v, **columns}
+
+    if kind == "Input":
+        block["vinl"] = _scalar(typ, "vinl")
+        block["vinh"] = _scalar(typ, "vinh")
+        return block
+
+    ramps = {column: _ramp(model) for column, model in corners.items()}
+    block["ramp"] = {key: {column: ramps[column][key] for column in COLUMNS} for key in RAMP_KEYS}
+    loads = {ramp["r_load"] for ramp in ramps.values()}
+    if len(loads) > 1:
+        raise IbisError(f"pad {pad}: ramp.r_load differs between corners ({sorted(loads)})")
+    block["ramp"]["r_load"] = ramps["typ"]["r_load"]
+
+    waveforms = {column: _waveforms(model) for column, model in corners.items()}
+    shapes = {column: [(entry["edge"], entry["r_fixture"]) for entry in entries]
+              for column, entries in waveforms.items()}
+    if len({tuple(shape) for shape in shapes.values()}) > 1:
+        raise IbisError(f"pad {pad}: the corners differ in waveforms (edge, R_fixture): {shapes}")
+    block["waveforms"] = []
+    for index, (edge, r_fixture) in enumerate(shapes["typ"]):
+        entries = {column: waveforms[column][index] for column in COLUMNS}
+        axis, columns = union_waveform({column: (entry["t"], entry["v"]) for column, entry in entries.items()})
+        t, columns = _reduced(axis, columns, WAVEFORM_TOLERANCE, MAX_WAVEFORM_ROWS, f"pad {pad} {edge} waveform")
+        block["waveforms"].append({
+            "edge": edge,
+            "r_fixture": r_fixture,
+            "v_fixture": {column: entry["v_fixture"] for column, entry in entries.items()},
+            "t": t,
+            **columns,
+        })
+    return block
+
+
+# rendering
+
+def _text(keyword, text):
+    lines = textwrap.wrap(text, WRITE_LINE - 2)
+    return [f"[{keyword}]"] + [f"  {line}" for line in lines]
+
+
+def _render_model(block):
+    lines = ["|", f"[Model]  {block['name']}", f"Model_type  {block['type']}", "Polarity  Non-Inverting"]
+    if block["type"] == "3-state":
+        lines.append("Enable  Active-High")
+    if block["type"] == "Input":
+        lines += [f"Vinl = {number(block['vinl'])}", f"Vinh = {number(block['vinh'])}"]
+    else:
+        lines += [f"{key.capitalize()} = {number(block[key])}" for key in ("vmeas", "rref", "vref", "cref")]
+    lines += [
+        "|",
+        _row("| variable", *COLUMNS),
+        _row("C_comp", *(number(block["c_comp"][column]) for column in COLUMNS)),
+        "|",
+        _row("[Temperature Range]", *(number(block["temperature"][column]) for column in COLUMNS)),
+        _row("[Voltage Range]", *(number(block["voltage"][column]) for column in COLUMNS)),
+    ]
+
+    for name in IV_TABLES:
+        if name not in block["tables"]:
+            continue
+        table = block["tables"][name]
+        lines += ["|", f"[{IV_KEYWORDS[name]}]", _row("| voltage", "I(typ)", "I(min)", "I(max)")]
+        for row, v in enumerate(table["v"]):
+            lines.append(_row(number(v), *(number(table[column][row]) for column in COLUMNS)))
+
+    if block["type"] == "Input":
+        return lines
+    ramp = block["ramp"]
+    lines += ["|", "[Ramp]", "| variable  typ, min, max"]
+    for edge in ("r", "f"):
+        ratios = [f"{number(ramp['dv_' + edge][column])}/{number(ramp['dt_' + edge][column])}" for column in COLUMNS]
+        lines.append(f"dV/dt_{edge}  " + "  ".join(ratios))
+    lines.append(f"R_load = {number(ramp['r_load'])}")
+
+    for wave in block["waveforms"]:
+        lines += [
+            "|",
+            f"[{wave['edge'].capitalize()} Waveform]",
+            f"R_fixture = {number(wave['r_fixture'])}",
+            f"V_fixture = {number(wave['v_fixture']['typ'])}",
+            f"V_fixture_min = {number(wave['v_fixture']['min'])}",
+            f"V_fixture_max = {number(wave['v_fixture']['max'])}",
+            _row("| time", "V(typ)", "V(min)", "V(max)"),
+        ]
+        for row, t in enumerate(wave["t"]):
+            lines.append(_row(number(t), *(number(wave[column][row]) for column in COLUMNS)))
+    return lines
+
+
+def _render(file_name, component, manufacturer, source, notes, blocks, package):
+    lines = [
+        f"[IBIS Ver]  {IBIS_VERSION}",
+        f"[File Name]  {file_name}",
+        f"[File Rev]  {FILE_REV}",
+        *_text("Source", source),
+        *_text("Notes", notes),
+        *_text("Disclaimer", DISCLAIMER),
+        "|",
+        f"[Component]  {component}",
+        f"[Manufacturer]  {manufacturer}",
+        "[Package]",
+        _row("| variable", *COLUMNS),
+    ]
+    for label in ("R_pkg", "L_pkg", "C_pkg"):
+        lines.append(_row(label, *[number(package[label.lower()])] * 3))
+    lines += ["|", "[Pin]  signal_name  model_name"]
+    for pin, block in enumerate(blocks, start=1):
+        lines.append(f"{pin}  {block['name']}  {block['name']}")
+    for block in blocks:
+        lines += _render_model(block)
+    lines += ["|", "[End]"]
+
+    for line_number, line in enumerate(lines, start=1):
+        if len(line) > WRITE_LINE:
+            raise IbisError(f"{file_name}: line {line_number} would be {len(line)} characters, more than {WRITE_LINE}")
+    return "\n".join(lines) + "\n"
+
+
+def _package_notes(loads):
+    package = loads["package"]
+    timing = loads["timing_load"]
+    return (
+        f"The package is an assumed wire-bond package of R_pkg {package['r_pkg']:g} ohm, "
+        f"L_pkg {package['l_pkg'] * 1e9:g} nH and C_pkg {package['c_pkg'] * 1e12:g} pF in every "
+        f"column. This is a bench assumption, because the kit gives no package. Timing is "
+        f"measured at Vmeas = VDDIO/2 of the typ column on Rref {timing['r_ref']:g} ohm to "
+        f"Vref = VDDIO/2 with Cref {timing['c_ref'] * 1e12:g} pF."
+    )
+
+
+def _timing(block, loads):
+    if block["type"] in DRIVERS:
+        half = block["voltage"]["typ"] / 2
+        block.update(vmeas=half, vref=half, rref=float(loads["timing_load"]["r_ref"]),
+                     cref=float(loads["timing_load"]["c_ref"]))
+    return block
+
+
+def _file_name(path):
+    name = Path(path).name
+    if name != name.lower() or not name.endswith(".ibs"):
+        raise IbisError(f"{path}: an IBIS file name must be lower case and end in .ibs")
+    return name
+
+
+def _write_checked(path, text):
+    """Read the text back, run the Vmeas check on every driver column, then write it."""
+    parsed = _parse(text.splitlines(), str(path))
+    for model in parsed["models"].values():
+        if model["type"] in DRIVERS:
+            for column in COLUMNS:
+                check_vmeas_crossing(model_column(model, column))
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return parsed
+
+
+def write_candidate(model, path, loads=None):
+    """One pad at one corner, that corner in all three columns, for playback."""
+    loads = config.loads() if loads is None else loads
+    file_name = _file_name(path)
+    block = _timing(_candidate_block(model), loads)
+    component = f"{block['name']}_{_item(model, 'corner')}"
+    source = (
+        f"curvewatch, from transistor-level ngspice runs of the {_item(model, 'kit')} netlist "
+        f"of {_item(model, 'cell')} at corner {model['corner']}."
+    )
+    notes = (
+        f"Playback candidate. All three columns hold corner {model['corner']} "
+        f"(VDDIO {block['voltage']['typ']:g} V, VDD {_scalar(model, 'vdd'):g} V, "
+        f"{block['temperature']['typ']:g} C). " + _package_notes(loads)
+    )
+    manufacturer = f"{model['kit']} open PDK, {model['cell']}"
+    text = _render(file_name, component, manufacturer, source, notes, [block], loads["package"])
+    return _write_checked(path, text)
+
+
+# sign-off inputs
+
+def _load_toml(source, label):
+    if isinstance(source, dict):
+        return source
+    path = Path(source)
+    if not path.is_file():
+        raise IbisError(f"{path}: {label} file missing")
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except tomllib.TOMLDecodeError as error:
+        raise IbisError(f"{path}: {error}") from None
+
+
+def read_pending(path):
+    """Keys of a pending file, rows of KEY and a reason."""
+    path = Path(path)
+    if not path.is_file():
+        raise IbisError(f"{path}: pending file missing")
+    keys = set()
+    for line_number, line in enumerate(path.read_text().splitlines(), start=1):
+        text = line.strip()
+        if not text or text.startswith("#"):
+            continue
+        parts = text.split(None, 1)
+        if len(parts) < 2:
+            raise IbisError(f"{path}:{line_number}: row {text!r} gives no reason")
+        keys.add(parts[0])
+    return keys
+
+
+def read_specs(path):
+    """[[spec]] rows of a limits file as (figure, min, max, corners or None)."""
+    rows = []
+    for index, spec in enumerate(_load_toml(path, "limits").get("spec", []), start=1):
+        label = f"{path}: [[spec]] {spec.get('name', f'number {index}')}"
+        figure = spec.get("figure")
+        if not isinstance(figure, str) or "." not in figure:
+            raise IbisError(f"{label}: figure {figure!r} is not of the form PAD.NAME")
+        bounds = []
+        for key in ("min", "max"):
+            value = spec.get(key)
+            if value is not None and (isinstance(value, bool) or not isinstance(value, (int, float))):
+                raise IbisError(f"{label}: {key} = {value!r} is not a number")
+            bounds.append(None if value is None else float(value))
+        corners = spec.get("corners")
+        if corners is not None and not (isinstance(corners, list) and all(isinstance(c, str) for c in corners)):
+            raise IbisError(f"{label}: corners must be a list of names")
+        rows.append((figure, *bounds, corners))
+    return rows
+
+
+def spec_misses(model, specs):
+    """Spec rows of this pad and corner that its figures miss, as sentences."""
+    pad, corner = _item(model, "pad"), _item(model, "corner")
+    figures = model.get("figures", {})
+    misses = []
+    for figure, low, high, corners in specs:
+        owner, name = figure.split(".", 1)
+        if owner != pad or (corners is not None and corner not in corners):
+            continue
+        value = figures.get(name)
+        if value is None:
+            misses.append(f"{figure} is missing")
+            continue
+        try:
+            value = float(value)
+        except (TypeError, ValueError):
+            raise IbisError(f"{_where(model)}: figure {name} = {value!r} is not a number") from None
+        if low is not None and not value >= low:
+            misses.append(f"{figure} = {value:g} is below its min {low:g}")
+        if high is not None and not value <= high:
+            misses.append(f"{figure} = {value:g} is above its max {high:g}")
+    return misses
+
+
+# kit file
+
+def merge(models, path, kits_config, limits_path, pending_path, loads=None):
+    """Kit file from the model.json dicts of every pad and corner; returns it as read back."""
+    loads = config.loads() if loads is None else loads
+    file_name = _file_name(path)
+    if not models:
+        raise IbisError(f"{file_name}: no models to merge")
+    kit_names = {model.get("kit") for model in models}
+    if len(kit_names) > 1:
+        raise IbisError(f"{file_name}: models of several kits ({sorted(map(str, kit_names))})")
+    kit_name = kit_names.pop()
+    kits = _load_toml(kits_config, "kits")
+    if kit_name not in kits:
+        raise IbisError(f"{file_name}: kit {kit_name!r} is not in the kits configuration")
+    kit = kits[kit_name]
+    for key in ("signoff", "component"):
+        if not isinstance(kit.get(key), str):
+            raise IbisError(f"kit {kit_name}: no {key} name in the kits configuration")
+    roles = {corner["name"]: corner for corner in kit.get("corner", [])}
+    if sorted(corner["column"] for corner in roles.values()) != sorted(COLUMNS):
+        raise IbisError(f"kit {kit_name}: the corners must fill the columns typ, min and max once each")
+
+    specs = read_specs(limits_path)
+    pending = read_pending(pending_path)
+
+    grouped = {}
+    seen = set()
+    unlisted = []
+    for model in models:
+        pad, corner = _item(model, "pad"), _item(model, "corner")
+        if corner not in roles:
+            raise IbisError(f"{_where(model)}: kit {kit_name} has no corner {corner!r}")
+        if (pad, corner) in seen:
+            raise IbisError(f"{_where(model)}: given twice")
+        seen.add((pad, corner))
+        corners = grouped.setdefault(pad, {})
+        key = f"{kit['signoff']}:model:{pad}/{corner}"
+        if key in pending:
+            print(f"note: {pad}/{corner} left out of {file_name}, it is pending")
+            continue
+        misses = spec_misses(model, specs)
+        if misses:
+            unlisted.append((key, misses))
+            continue
+        corners[roles[corner]["column"]] = model
+    if unlisted:
+        listed = "\n".join(f"  {key}: {'; '.join(misses)}" for key, misses in unlisted)
+        raise IbisError(f"{file_name}: pad-corners miss their limits and are not in {pending_path}:\n{listed}")
+
+    blocks = []
+    for pad in sorted(grouped):
+        missing = [column for column in COLUMNS if column not in grouped[pad]]
+        if missing:
+            print(f"note: pad {pad} left out of {file_name}, no data for column {', '.join(missing)}")
+            continue
+        blocks.append(_timing(_merged_block(pad, grouped[pad]), loads))
+    if not blocks:
+        raise IbisError(f"{file_name}: no pad has all three corners left to write")
+
+    by_column = {corner["column"]: corner for corner in roles.values()}
+    described = "; ".join(
+        f"{column} is corner {by_column[column]['name']} ({by_column[column].get('process', '?')}, "
+        f"VDDIO {by_column[column]['vddio']:g} V, VDD {by_column[column]['vdd']:g} V, "
+        f"{by_column[column]['temp']:g} C)"
+        for column in COLUMNS
+    )
+    source = (
+        f"curvewatch, from transistor-level ngspice runs of the {kit_name} netlist at the "
+        f"corners {', '.join(by_column[column]['name'] for column in COLUMNS)}."
+    )
+    notes = (
+        f"Columns: {described}. C_comp min and max are the least and greatest of the three "
+        f"corners. " + _package_notes(loads)
+    )
+    manufacturer = f"{kit_name} open PDK, {kit['component']} library"
+    text = _render(file_name, kit["component"], manufacturer, source, notes, blocks, loads["package"])
+    return _write_checked(path, text)
+
+
+# reader
+
+def _keyword(text):
+    return " ".join(text.replace("_", " ").lower().split())
+
+
+def _blocks(lines, name):
+    """(keyword, arguments, line number, content lines) with comments stripped."""
+    blocks = []
+    for line_number, raw in enumerate(lines, start=1):
+        if len(raw) > MAX_LINE:
+            raise IbisError(f"{name}:{line_number}: line of {len(raw)} characters, more than {MAX_LINE}")
+        text = raw.split("|", 1)[0].strip()
+        if not text:
+            continue
+        if text.startswith("["):
+            close = text.find("]")
+            if close < 0:
+                raise IbisError(f"{name}:{line_number}: keyword without a closing bracket")
+            blocks.append((_keyword(text[1:close]), text[close + 1:].strip(), line_number, []))
+        elif not blocks:
+            raise IbisError(f"{name}:{line_number}: text before the first keyword")
+        else:
+            blocks[-1][3].append((line_number, text))
+    return blocks
+
+
+class _Reader:
+    def __init__(self, name):
+        self.name = name
+
+    def fail(self, line_number, message):
+        raise IbisError(f"{self.name}:{line_number}: {message}")
+
+    def number(self, token, line_number):
+        if token == "NA":
+            return math.nan
+        try:
+            value = float(token)
+        except ValueError:
+            self.fail(line_number, f"{token!r} is not a number")
+        if not math.isfinite(value):
+            self.fail(line_number, f"{token!r} is not a number")
+        return value
+
+    def columns(self, tokens, line_number, count=3):
+        if len(tokens) != count:
+            self.fail(line_number, f"expected {count} values, found {len(tokens)}")
+        return [self.number(token, line_number) for token in tokens]
+
+    def assignment(self, text, line_number):
+        key, _, value = text.partition("=")
+        return key.strip().lower(), self.number(value.strip(), line_number)
+
+    def table(self, content, limit, keyword_line, label):
+        rows = []
+        for line_number, text in content:
+            if len(rows) == limit:
+                self.fail(line_number, f"{label} has more than {limit} rows")
+            rows.append(self.columns(text.split(), line_number, 4))
+            if math.isnan(rows[-1][0]):
+                self.fail(line_number, f"{label} has NA on its axis")
+            if len(rows) > 1 and rows[-1][0] <= rows[-2][0]:
+                self.fail(line_number, f"{label} axis is not strictly increasing")
+        if len(rows) < 2:
+            self.fail(keyword_line, f"{label} has fewer than 2 rows")
+        array = np.array(rows)
+        return array[:, 0], {column: array[:, k + 1] for k, column in enumerate(COLUMNS)}
+
+    def model(self, name, content, line_number):
+        model = {"name": name, "line": line_number, "tables": {}, "waveforms": []}
+        for line_number, text in content:
+            if "=" in text:
+                key, value = self.assignment(text, line_number)
+                if key not in ("vinl", "vinh", "vmeas", "vref", "rref", "cref"):
+                    self.fail(line_number, f"unknown subparameter {key!r}")
+                model[key] = value
+                continue
+            tokens = text.split()
+            key = tokens[0].lower()
+            if key == "model_type":
+                if len(tokens) != 2 or tokens[1] not in MODEL_TYPES:
+                    self.fail(line_number, f"Model_type must be one of {', '.join(MODEL_TYPES)}")
+                model["type"] = tokens[1]
+            elif key in ("polarity", "enable"):
+                model[key] = " ".join(tokens[1:])
+            elif key == "c_comp":
+                model["c_comp"] = dict(zip(COLUMNS, self.columns(tokens[1:], line_number)))
+            else:
+                self.fail(line_number, f"unknown subparameter {tokens[0]!r}")
+        return model
+
+    def ramp(self, content):
+        ramp = {}
+        for line_number, text in content:
+            if "=" in text:
+                key, value = self.assignment(text, line_number)
+                if key != "r_load":
+                    self.fail(line_number, f"unknown [Ramp] subparameter {key!r}")
+                ramp["r_load"] = value
+                continue
+            tokens = text.split()
+            edge = {"dv/dt_r": "r", "dv/dt_f": "f"}.get(tokens[0].lower())
+            if edge is None or len(tokens) != 4:
+                self.fail(line_number, "expected dV/dt_r or dV/dt_f with three ratios")
+            ramp["dv_" + edge], ramp["dt_" + edge] = {}, {}
+            for column, token in zip(COLUMNS, tokens[1:]):
+                dv, slash, dt = token.partition("/")
+                if token == "NA":
+                    dv = dt = "NA"
+                elif not slash:
+                    self.fail(line_number, f"{token!r} is not a dV/dt ratio")
+                ramp["dv_" + edge][column] = self.number(dv, line_number)
+                ramp["dt_" + edge][column] = self.number(dt, line_number)
+        return ramp
+
+    def waveform(self, edge, content, line_number):
+        wave = {"edge": edge, "line": line_number}
+        fixture = {}
+        rows = []
+        for row_line, text in content:
+            if "=" in text:
+                key, value = self.assignment(text, row_line)
+                if key not in ("r_fixture", "v_fixture", "v_fixture_min", "v_fixture_max"):
+                    self.fail(row_line, f"unknown waveform subparameter {key!r}")
+                fixture[key] = value
+            else:
+                rows.append((row_line, text))
+        for key in ("r_fixture", "v_fixture"):
+            if key not in fixture:
+                self.fail(line_number, f"{edge} waveform without {key.capitalize()}")
+        wave["r_fixture"] = fixture["r_fixture"]
+        typical = fixture["v_fixture"]
+        wave["v_fixture"] = {
+            "typ": typical,
+            "min": fixture.get("v_fixture_min", typical),
+            "max": fixture.get("v_fixture_max", typical),
+        }
+        wave["t"], columns = self.table(rows, MAX_WAVEFORM_ROWS, line_number, f"{edge} waveform")
+        wave.update(columns)
+        return wave
+
+
+def _parse(lines, name):
+    reader = _Reader(name)
+    blocks = _blocks(lines, name)
+    if not blocks or blocks[0][0] != "ibis ver":
+        reader.fail(blocks[0][2] if blocks else 1, "the file must begin with [IBIS Ver]")
+
+    result = {"file": name, "ibis_ver": blocks[0][1], "file_name": None, "component": None,
+              "manufacturer": None, "package": {}, "pins": [], "models": {}}
+    model = None
+    ended = False
+    for keyword, arguments, line_number, content in blocks:
+        if ended:
+            reader.fail(line_number, "keyword after [End]")
+        if keyword in ("ibis ver", "file rev", "source", "notes", "disclaimer", "copyright", "date"):
+            continue
+        if keyword == "file name":
+            result["file_name"] = arguments
+        elif keyword == "component":
+            if result["component"] is not None:
+                reader.fail(line_number, "a second [Component]; this reader takes one")
+            if not arguments:
+                reader.fail(line_number, "[Component] without a name")
+            result["component"] = arguments
+        elif keyword == "manufacturer":
+            result["manufacturer"] = arguments
+        elif keyword == "package":
+            for row_line, text in content:
+                tokens = text.split()
+                result["package"][tokens[0]] = dict(zip(COLUMNS, reader.columns(tokens[1:], row_line)))
+        elif keyword == "pin":
+            for row_line, text in content:
+                tokens = text.split()
+                if len(tokens) < 3:
+                    reader.fail(row_line, "a [Pin] row needs pin, signal and model")
+                result["pins"].append(tuple(tokens[:3]))
+        elif keyword == "model":
+            if result["component"] is None:
+                reader.fail(line_number, "[Model] before [Component]")
+            if not arguments or arguments in result["models"]:
+                reader.fail(line_number, f"[Model] name {arguments!r} is empty or repeated")
+            model = reader.model(arguments, content, line_number)
+            result["models"][arguments] = model
+        elif keyword == "end":
+            ended = True
+        elif model is None:
+            reader.fail(line_number, f"[{keyword}] outside a [Model]")
+        elif keyword in ("temperature range", "voltage range"):
+            model[keyword.split()[0]] = dict(zip(COLUMNS, reader.columns(arguments.split(), line_number)))
+        elif keyword in (_keyword(text) for text in IV_KEYWORDS.values()):
+            table = next(key for key, text in IV_KEYWORDS.items() if _keyword(text) == keyword)
+            if table in model["tables"]:
+                reader.fail(line_number, f"a second [{IV_KEYWORDS[table]}] in model {model['name']}")
+            v, columns = reader.table(content, MAX_IV_ROWS, line_number, f"[{IV_KEYWORDS[table]}]")
+            model["tables"][table] = {"v": v, **columns}
+        elif keyword == "ramp":
+            model["ramp"] = reader.ramp(content)
+        elif keyword in ("rising waveform", "falling waveform"):
+            model["waveforms"].append(reader.waveform(keyword.split()[0], content, line_number))
+        else:
+            reader.fail(line_number, f"unknown keyword [{keyword}]")
+
+    last = len(lines)
+    if result["component"] is None:
+        reader.fail(last, "no [Component]")
+    if not result["models"]:
+        reader.fail(last, "no [Model]")
+    if not ended:
+        reader.fail(last, "no [End]")
+    for model in result["models"].values():
+        _require(reader, model)
+    for pin, signal, model_name in result["pins"]:
+        if model_name not in result["models"]:
+            reader.fail(last, f"pin {pin} names model {model_name!r}, which is not in the file")
+    return result
+
+
+def _require(reader, model):
+    where = f"model {model['name']}"
+    for key, label in (("type", "Model_type"), ("c_comp", "C_comp"), ("voltage", "[Voltage Range]")):
+        if key not in model:
+            reader.fail(model["line"], f"{where} has no {label}")
+    if model["type"] not in DRIVERS:
+        for key in ("vinl", "vinh"):
+            if key not in model:
+                reader.fail(model["line"], f"{where} has no {key.capitalize()}")
+        return
+    for key in ("vmeas", "vref", "rref"):
+        if key not in model:
+            reader.fail(model["line"], f"{where} has no {key.capitalize()}")
+    for table in ("pulldown", "pullup"):
+        if table not in model["tables"]:
+            reader.fail(model["line"], f"{where} has no [{IV_KEYWORDS[table]}]")
+    if "ramp" not in model:
+        reader.fail(model["line"], f"{where} has no [Ramp]")
+    for key in RAMP_KEYS + ("r_load",):
+        if key not in model["ramp"]:
+            reader.fail(model["line"], f"{where} [Ramp] has no {key}")
+    for edge in EDGES:
+        if not any(wave["edge"] == edge for wave in model["waveforms"]):
+            reader.fail(model["line"], f"{where} has no [{edge.capitalize()} Waveform]")
+
+
+def read_ibis(path):
+    """Parse a file as this module writes it; every error names the file and line."""
+    path = Path(path)
+    if not path.is_file():
+        raise IbisError(f"{path}: no such IBIS file")
+    return _parse(path.read_text().splitlines(), str(path))
+
+
+# command line
+
+def _read_json(path):
+    path = Path(path)
+    if not path.is_file():
+        raise IbisError(f"{path}: model file missing")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise IbisError(f"{path}:{error.lineno}: {error.msg}") from None
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m curvewatch.ibis")
+    commands = parser.add_subparsers(dest="command", required=True)
+    candidate = commands.add_parser("candidate", help="one pad at one corner, for playback")
+    candidate.add_argument("model")
+    candidate.add_argument("out")
+    kit_file = commands.add_parser("merge", help="the kit file from every pad and corner")
+    kit_file.add_argument("--kit", required=True)
+    kit_file.add_argument("--out", required=True)
+    kit_file.add_argument("models", nargs="+")
+    args = parser.parse_args(argv)
+
+    try:
+        if args.command == "candidate":
+            write_candidate(_read_json(args.model), args.out)
+            return 0
+        kit = config.kit(args.kit)
+        models = [_read_json(path) for path in args.models]
+        for path, model in zip(args.models, models):
+            if model.get("kit") != args.kit:
+                raise IbisError(f"{path}: kit {model.get('kit')!r}, not {args.kit}")
+        merge(models, args.out, config.kits(), config.ROOT / kit["limits"], config.ROOT / "signoff" / "pending")
+    except (IbisError, config.ConfigError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

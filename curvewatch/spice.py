@@ -1,0 +1,181 @@
+"""ngspice runs: corner headers, deck templates, run folders and raw files."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from . import config
+
+DECKS = Path(__file__).resolve().parent / "decks"
+SEED = 1
+FAILURE_PATTERNS = (
+    "timestep too small",
+    "singular matrix",
+    "no convergence",
+    "fatal",
+    "error:",
+    "error on line",
+    "could not find",
+    "unknown subckt",
+    "unable to find definition",
+)
+TWO_NODE = "RCLVIDB"
+FOUR_NODE = "EGFHT"
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def header_text(kit_name, corner):
+    """Corner header in the same form as the sign-off command writes."""
+    kit = config.kit(kit_name)
+    models = config.expand(kit["models"])
+    lines = [
+        f"* {corner.name}",
+        f".lib {models}/cornerMOSlv.lib mos_{corner.process}",
+        f".lib {models}/cornerMOShv.lib mos_{corner.process}",
+        f".lib {models}/cornerRES.lib res_{corner.res}",
+        f".lib {models}/cornerCAP.lib cap_{corner.cap}",
+        f".lib {models}/cornerHBT.lib hbt_{corner.hbt}",
+        f".lib {models}/cornerDIO.lib dio_{corner.process}",
+        f".include {models}/sg13g2_bondpad.lib",
+        f".option seed={SEED} ",
+        f".temp {corner.temp:g}",
+        f".param vdd={corner.vdd:g}",
+        f".param vddio={corner.vddio:g}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def spiceinit_text(kit_name):
+    kit = config.kit(kit_name)
+    path = Path(config.expand(kit["spiceinit"]))
+    if not path.is_file():
+        raise SpiceError(f"{path}: the kit's .spiceinit is missing")
+    return path.read_text() + "\nset num_threads=1\n"
+
+
+def render(template, values):
+    """Fill {{name}} fields of a deck template; a missing or unused field is an error."""
+    path = DECKS / template
+    text = path.read_text()
+    fields = set(re.findall(r"\{\{(\w+)\}\}", text))
+    missing = fields - set(values)
+    unused = set(values) - fields
+    if missing or unused:
+        raise SpiceError(f"{template}: missing fields {sorted(missing)}, unused values {sorted(unused)}")
+    return re.sub(r"\{\{(\w+)\}\}", lambda match: str(values[match.group(1)]), text)
+
+
+def element_nodes(line):
+    tokens = line.split()
+    kind = tokens[0][0].upper()
+    if kind == "X":
+        return [token for token in tokens[1:-1] if "=" not in token][:-1] if "=" in tokens[-1] \
+            else tokens[1:-1]
+    if kind in FOUR_NODE:
+        return tokens[1:5]
+    if kind in TWO_NODE:
+        return tokens[1:3]
+    if kind == "M":
+        return tokens[1:5]
+    if kind == "Q":
+        return tokens[1:4]
+    raise SpiceError(f"deck line not understood by the node check: {line}")
+
+
+def check_nodes(deck):
+    """Refuse a top-level node with one connection, which sends ngspice into long gmin stepping."""
+    count = {}
+    depth = 0
+    control = False
+    lines = deck.splitlines()
+    joined = []
+    for line in lines[1:]:
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    for line in joined:
+        word = line.strip().lower()
+        if not word or word.startswith("*"):
+            continue
+        if word.startswith(".control"):
+            control = True
+        elif word.startswith(".endc"):
+            control = False
+        elif word.startswith(".subckt"):
+            depth += 1
+        elif word.startswith(".ends"):
+            depth -= 1
+        elif control or depth or word.startswith("."):
+            continue
+        else:
+            for node in element_nodes(line):
+                count[node.lower()] = count.get(node.lower(), 0) + 1
+    lonely = sorted(node for node, number in count.items() if number == 1 and node != "0")
+    if lonely:
+        raise SpiceError(f"nodes with one connection: {', '.join(lonely)}")
+
+
+def _tail(path, lines=15):
+    if not path.is_file():
+        return "(no log)"
+    return "\n".join(path.read_text(errors="replace").splitlines()[-lines:])
+
+
+def run(kit_name, deck, folder, name, outputs):
+    """Run one deck in its own folder. outputs maps raw file name to required vector names.
+
+    Returns {raw name: {vector: array}}. Any failure raises SpiceError with the folder and
+    the log's last lines; a failed run never yields a value.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    check_nodes(deck)
+    deck_path = folder / f"{name}.sp"
+    log_path = folder / f"{name}.log"
+    deck_path.write_text(deck)
+    (folder / ".spiceinit").write_text(spiceinit_text(kit_name))
+    for raw in outputs:
+        (folder / raw).unlink(missing_ok=True)
+
+    environment = dict(os.environ)
+    environment["PDK"] = config.kit(kit_name)["pdk_env"]
+    environment["OMP_NUM_THREADS"] = "1"
+    command = ["ngspice", "-b", "-o", log_path.name, deck_path.name]
+    try:
+        result = subprocess.run(command, cwd=folder, env=environment, stdin=subprocess.DEVNULL,
+                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    except FileNotFoundError as error:
+        raise SpiceError(f"{folder}: ngspice is not on PATH") from error
+    (folder / f"{name}.out").write_text(result.stdout)
+    text = (log_path.read_text(errors="replace") if log_path.is_file() else "") + result.stdout
+    if result.returncode != 0:
+        raise SpiceError(f"{folder}/{deck_path.name}: ngspice exited {result.returncode}\n{_tail(log_path)}")
+    for line in text.lower().splitlines():
+        if any(pattern in line for pattern in FAILURE_PATTERNS) and "warning" not in line:
+            raise SpiceError(f"{folder}/{deck_path.name}: {line.strip()}\n{_tail(log_path)}")
+    return {raw: read_raw(folder / raw, vectors) for raw, vectors in outputs.items()}
+
+
+def read_raw(path, vectors):
+    from spicelib import RawRead
+
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"{path}: raw file missing\n{_tail(path.with_suffix('.log'))}")
+    raw = RawRead(str(path), verbose=False)
+    names = {name.lower(): name for name in raw.get_trace_names()}
+    data = {}
+    for vector in vectors:
+        if vector.lower() not in names:
+            raise SpiceError(f"{path}: vector {vector} missing (has {', '.join(names)})")
+        data[vector] = np.real(np.asarray(raw.get_trace(names[vector.lower()]).get_wave(), dtype=complex))
+        if not np.all(np.isfinite(data[vector])):
+            raise SpiceError(f"{path}: vector {vector} holds NaN or infinity")
+    return data

@@ -1,0 +1,445 @@
+import json
+import re
+
+import numpy as np
+import pytest
+
+from curvewatch import config, ibis
+
+VDDIO = {"typ": 3.3, "slow": 3.0, "fast": 3.6}
+TEMP = {"typ": 25.0, "slow": 125.0, "fast": -40.0}
+DRIVE = {"typ": 1.0, "slow": 0.7, "fast": 1.4}
+SIGNOFF = "sg13g2_io"
+LIMITS = """
+[[spec]]
+name = "out4_sink"
+figure = "out4.sink_ma"
+min = 3.8
+max = 4.2
+corners = ["typ"]
+
+[[spec]]
+name = "out4_endpoint"
+figure = "out4.endpoint_pct"
+max = 1
+"""
+
+
+def edge(t, start, final, tau):
+    return start + (final - start) * (1 - np.exp(-t / tau))
+
+
+def make_model(pad="out4", corner="typ", drive=None, c_comp=1.93e-12, points=91, wave_points=201,
+               kind="Output"):
+    vddio = VDDIO[corner]
+    drive = DRIVE[corner] if drive is None else drive
+    v = np.linspace(-vddio, 2 * vddio, points)
+    strong = 0.02 * drive * np.tanh(v / 0.8)
+    fine = {
+        "pulldown": {"v": v, "i": strong},
+        "pullup": {"v": v, "i": -strong},
+        "gnd_clamp": {"v": v, "i": np.where(v < -0.6, 0.1 * (v + 0.6), 0.0)},
+        "power_clamp": {"v": v, "i": np.where(v < -0.6, -0.1 * (v + 0.6), 0.0)},
+    }
+    tables = {name: {"v": table["v"][::2], "i": table["i"][::2]} for name, table in fine.items()}
+    if points <= ibis.MAX_IV_ROWS:
+        tables = fine
+
+    t = np.linspace(0, 2e-9 / drive, wave_points)
+    tau = 2e-10 / drive
+    waveforms = [
+        {"edge": "rising", "r_fixture": 50.0, "v_fixture": 0.0, "t": t, "v": edge(t, 0.0, 0.8 * vddio, tau)},
+        {"edge": "rising", "r_fixture": 50.0, "v_fixture": vddio, "t": t, "v": edge(t, 0.2 * vddio, vddio, tau)},
+        {"edge": "falling", "r_fixture": 50.0, "v_fixture": 0.0, "t": t, "v": edge(t, 0.8 * vddio, 0.0, tau)},
+        {"edge": "falling", "r_fixture": 50.0, "v_fixture": vddio, "t": t, "v": edge(t, vddio, 0.2 * vddio, tau)},
+    ]
+    return {
+        "kit": "ihp-sg13g2", "pad": pad, "cell": "sg13g2_IOPadOut4mA", "corner": corner,
+        "model_type": kind, "vddio": vddio, "vdd": 1.2, "temp": TEMP[corner], "c_comp": c_comp,
+        "tables": tables, "fine": fine,
+        "ramp": {"dv_r": 0.6 * vddio, "dt_r": 3.1e-10 / drive, "dv_f": 0.6 * vddio, "dt_f": 2.9e-10 / drive,
+                 "r_load": 50.0},
+        "waveforms": waveforms,
+        "figures": {"sink_ma": 4.0, "source_ma": 4.0, "endpoint_pct": 0.1, "ccomp_ff": c_comp * 1e15},
+    }
+
+
+def corners(pad="out4", **changes):
+    return [make_model(pad, corner, **changes.get(corner, {})) for corner in ("typ", "slow", "fast")]
+
+
+def merge(tmp_path, models, pending=""):
+    (tmp_path / "limits.toml").write_text(LIMITS)
+    (tmp_path / "pending").write_text(pending)
+    return ibis.merge(models, tmp_path / "sg13g2_io.ibs", config.kits(), tmp_path / "limits.toml",
+                      tmp_path / "pending")
+
+
+def close(actual, expected):
+    # five significant digits, with a floor for values printed near zero
+    np.testing.assert_allclose(actual, expected, rtol=6e-5, atol=1e-15)
+
+
+def fine_at(model, name, v):
+    table = model["fine"][name]
+    inside = (v >= table["v"][0]) & (v <= table["v"][-1])
+    return np.where(inside, np.interp(v, table["v"], table["i"]), np.nan)
+
+
+# column rules
+
+@pytest.mark.parametrize("slow, fast", [(2.1e-12, 1.8e-12), (1.8e-12, 2.1e-12)])
+def test_ccomp_min_and_max_by_value(tmp_path, slow, fast):
+    model = merge(tmp_path, corners(slow={"c_comp": slow}, fast={"c_comp": fast}))["models"]["out4"]
+    assert model["c_comp"] == {"typ": 1.93e-12, "min": 1.8e-12, "max": 2.1e-12}
+
+
+def test_columns_follow_corner_roles(tmp_path):
+    models = corners()
+    model = merge(tmp_path, models)["models"]["out4"]
+    assert model["temperature"] == {"typ": 25.0, "min": 125.0, "max": -40.0}
+    assert model["voltage"] == {"typ": 3.3, "min": 3.0, "max": 3.6}
+
+    # the weak corner is numerically smaller in pulldown and larger in pullup
+    for name, weaker in (("pulldown", np.less), ("pullup", np.greater)):
+        table = model["tables"][name]
+        conducting = (table["v"] > 0.5) & (table["v"] < 3.0)
+        close(table["min"], fine_at(models[1], name, table["v"]))
+        assert weaker(table["min"][conducting], table["typ"][conducting]).all()
+    rising = model["waveforms"][0]
+    assert rising["v_fixture"] == {"typ": 0.0, "min": 0.0, "max": 0.0}
+    assert model["waveforms"][1]["v_fixture"] == {"typ": 3.3, "min": 3.0, "max": 3.6}
+
+
+@pytest.mark.parametrize("changes", [{"slow": {"drive": 1.5}}, {"fast": {"drive": 0.5}}])
+def test_drive_order_against_corner_roles(tmp_path, changes):
+    pattern = r"pad out4: .*typ \(typ\) 1\.93\d+e-02 A, slow \(min\) \S+ A, fast \(max\) \S+ A"
+    with pytest.raises(ibis.IbisError, match=pattern):
+        merge(tmp_path, corners(**changes))
+
+
+# round trips
+
+def test_candidate_round_trip(tmp_path):
+    model = make_model()
+    path = tmp_path / "out4_typ.ibs"
+    ibis.write_candidate(model, path)
+    parsed = ibis.read_ibis(path)
+    assert parsed["component"] == "out4_typ"
+    assert parsed["file_name"] == "out4_typ.ibs"
+    assert parsed["pins"] == [("1", "out4", "out4")]
+    read = parsed["models"]["out4"]
+    assert read["type"] == "Output"
+    assert (read["vmeas"], read["vref"], read["rref"], read["cref"]) == (1.65, 1.65, 50.0, 0.0)
+    assert read["c_comp"] == dict.fromkeys(ibis.COLUMNS, 1.93e-12)
+    for name, table in model["tables"].items():
+        close(read["tables"][name]["v"], table["v"])
+        for column in ibis.COLUMNS:
+            close(read["tables"][name][column], table["i"])
+    for key in ibis.RAMP_KEYS:
+        close(list(read["ramp"][key].values()), [model["ramp"][key]] * 3)
+    assert read["ramp"]["r_load"] == 50.0
+    for wave, written in zip(read["waveforms"], model["waveforms"]):
+        assert (wave["edge"], wave["r_fixture"]) == (written["edge"], written["r_fixture"])
+        close(wave["t"], written["t"])
+        close(wave["max"], written["v"])
+    assert max(len(line) for line in path.read_text().splitlines()) <= ibis.WRITE_LINE
+    again = tmp_path / "again" / "out4_typ.ibs"
+    ibis.write_candidate(make_model(), again)
+    assert again.read_text() == path.read_text()
+
+
+def test_merged_round_trip(tmp_path):
+    models = corners()
+    read = merge(tmp_path, models)
+    again = ibis.read_ibis(tmp_path / "sg13g2_io.ibs")["models"]["out4"]["tables"]["pullup"]
+    np.testing.assert_array_equal(again["min"], read["models"]["out4"]["tables"]["pullup"]["min"])
+    assert (read["component"], read["file_name"]) == ("sg13g2_io", "sg13g2_io.ibs")
+    assert read["package"]["L_pkg"] == dict.fromkeys(ibis.COLUMNS, 2e-9)
+    model = read["models"]["out4"]
+    by_column = dict(zip(ibis.COLUMNS, models))
+
+    for name in ibis.IV_TABLES:
+        table = model["tables"][name]
+        assert len(table["v"]) <= ibis.MAX_IV_ROWS
+        for column, corner in by_column.items():
+            close(table[column], fine_at(corner, name, table["v"]))
+        # the fast corner's sweep reaches -3.6 V, past the other two
+        assert np.isnan(table["typ"][0]) and np.isnan(table["min"][0]) and table["v"][0] == -3.6
+
+    for key in ibis.RAMP_KEYS:
+        close([model["ramp"][key][column] for column in ibis.COLUMNS],
+              [corner["ramp"][key] for corner in models])
+    for index, wave in enumerate(model["waveforms"]):
+        for column, corner in by_column.items():
+            written = corner["waveforms"][index]
+            close(wave[column], np.interp(wave["t"], written["t"], written["v"]))
+
+
+# common axes
+
+def test_union_table_off_grid_and_in_last_interval():
+    axis, columns = ibis.union_table({
+        "typ": ([0.0, 1.0, 2.0, 3.0], [0.0, 10.0, 30.0, 60.0]),
+        "min": ([0.5, 1.5, 2.5], [1.0, 4.0, 9.0]),
+        "max": ([-1.0, 0.25, 3.5], [-2.0, 3.0, 7.0]),
+    })
+    np.testing.assert_array_equal(axis, [-1, 0, 0.25, 0.5, 1, 1.5, 2, 2.5, 3, 3.5])
+    at = {value: index for index, value in enumerate(axis)}
+    assert columns["typ"][at[0.25]] == pytest.approx(2.5)
+    assert columns["typ"][at[2.5]] == pytest.approx(45.0)
+    assert columns["min"][at[2.0]] == pytest.approx(6.5)
+    assert columns["max"][at[0.5]] == pytest.approx(3.0 + 4.0 / 13)
+    assert columns["max"][at[3.0]] == pytest.approx(3.0 + 44.0 / 13)
+    assert np.isnan(columns["typ"][[at[-1.0], at[3.5]]]).all()
+    assert np.isnan(columns["min"][[at[0.25], at[3.0]]]).all()
+
+
+def test_union_waveform_off_grid_and_held_past_its_end():
+    axis, columns = ibis.union_waveform({
+        "typ": ([0.0, 1e-9, 2e-9, 4e-9], [0.0, 1.0, 3.0, 3.3]),
+        "min": ([0.0, 1.5e-9, 3e-9], [0.0, 2.0, 2.9]),
+        "max": ([0.0, 0.5e-9, 5e-9], [0.0, 1.5, 3.5]),
+    })
+    at = {round(value * 1e10): index for index, value in enumerate(axis)}
+    assert columns["typ"][at[5]] == pytest.approx(0.5)
+    assert columns["typ"][at[30]] == pytest.approx(3.15)
+    assert columns["max"][at[40]] == pytest.approx(1.5 + 2.0 * 35 / 45)
+    assert columns["min"][at[40]] == columns["min"][at[50]] == 2.9
+    assert columns["typ"][at[50]] == 3.3
+
+
+# reader failures
+
+@pytest.fixture
+def candidate(tmp_path):
+    path = tmp_path / "out4_typ.ibs"
+    ibis.write_candidate(make_model(points=100, wave_points=1000), path)
+    return path
+
+
+def rewrite(path, lines):
+    path.write_text("\n".join(lines) + "\n")
+
+
+def line_of(lines, text):
+    return lines.index(text) + 1
+
+
+def test_reader_missing_file(tmp_path):
+    with pytest.raises(ibis.IbisError, match="nothing.ibs: no such IBIS file"):
+        ibis.read_ibis(tmp_path / "nothing.ibs")
+
+
+def test_reader_garbled_number(candidate):
+    lines = candidate.read_text().splitlines()
+    row = line_of(lines, "[Pulldown]") + 2
+    lines[row - 1] = lines[row - 1].replace("e", "x", 1)
+    rewrite(candidate, lines)
+    with pytest.raises(ibis.IbisError, match=rf"out4_typ.ibs:{row}: '\S+x\S+' is not a number"):
+        ibis.read_ibis(candidate)
+
+
+def drop(lines, keyword, section):
+    start = next(index for index, line in enumerate(lines) if line.startswith(keyword))
+    end = start + 1
+    while section and end < len(lines) and lines[end] != "|":
+        end += 1
+    return lines[:start] + lines[end:]
+
+
+@pytest.mark.parametrize("keyword, section, message", [
+    ("[IBIS Ver]", False, "must begin with"),
+    ("[Component]", False, "before"),
+    ("Model_type", False, "no Model_type"),
+    ("C_comp", False, "no C_comp"),
+    ("[Pulldown]", True, r"no \[Pulldown\]"),
+    ("[Pullup]", True, r"no \[Pullup\]"),
+    ("[Ramp]", True, r"no \[Ramp\]"),
+    ("[Falling Waveform]", True, r"no \[Falling Waveform\]"),
+])
+def test_reader_missing_keyword(candidate, keyword, section, message):
+    lines = candidate.read_text().splitlines()
+    while any(line.startswith(keyword) for line in lines):
+        lines = drop(lines, keyword, section)
+    rewrite(candidate, lines)
+    expected = 1 if keyword == "[IBIS Ver]" else line_of(lines, "[Model]  out4")
+    with pytest.raises(ibis.IbisError, match=rf"out4_typ.ibs:{expected}: .*{message}"):
+        ibis.read_ibis(candidate)
+
+
+@pytest.mark.parametrize("keyword, rows", [("[Pulldown]", 100), ("[Rising Waveform]", 1000)])
+def test_reader_table_row_limits(candidate, keyword, rows):
+    lines = candidate.read_text().splitlines()
+    header = line_of(lines, keyword) + (1 if keyword == "[Pulldown]" else 5)
+    last = header + rows
+    assert lines[last] == "|"
+    model = ibis.read_ibis(candidate)["models"]["out4"]
+    assert len((model["tables"]["pulldown"]["v"], model["waveforms"][0]["t"])[rows == 1000]) == rows
+
+    lines.insert(last, "1.0000e+03  0.0000e+00  0.0000e+00  0.0000e+00")
+    rewrite(candidate, lines)
+    with pytest.raises(ibis.IbisError, match=rf"out4_typ.ibs:{last + 1}: .*more than {rows} rows"):
+        ibis.read_ibis(candidate)
+
+
+def test_reader_line_length(candidate):
+    lines = candidate.read_text().splitlines()
+    rewrite(candidate, lines + ["|" + "x" * 119])
+    ibis.read_ibis(candidate)
+    rewrite(candidate, lines + ["|" + "x" * 120])
+    with pytest.raises(ibis.IbisError, match=rf"out4_typ.ibs:{len(lines) + 1}: line of 121 characters"):
+        ibis.read_ibis(candidate)
+
+
+# leaving out
+
+def with_figure(models, corner, **figures):
+    for model in models:
+        if model["corner"] == corner:
+            model["figures"].update(figures)
+    return models
+
+
+@pytest.mark.parametrize("sink", [3.8, 3.8001, 4.1999, 4.2])
+def test_figure_inside_limits_is_written(tmp_path, sink):
+    models = with_figure(corners(), "typ", sink_ma=sink)
+    assert list(merge(tmp_path, models)["models"]) == ["out4"]
+
+
+@pytest.mark.parametrize("sink", [3.7999, 4.2001])
+def test_figure_past_limit_raises_unless_pending(tmp_path, capsys, sink):
+    models = with_figure(corners() + corners("tri30"), "typ", sink_ma=sink)
+    with pytest.raises(ibis.IbisError, match=r"sg13g2_io:model:out4/typ: out4\.sink_ma = \S+ is (below|above)"):
+        merge(tmp_path, models)
+
+    written = merge(tmp_path, models, pending=f"{SIGNOFF}:model:out4/typ   drive is off\n")
+    assert list(written["models"]) == ["tri30"]
+    assert written["pins"] == [("1", "tri30", "tri30")]
+    assert "pad out4 left out" in capsys.readouterr().out
+
+
+def test_limit_applies_only_at_named_corners(tmp_path):
+    models = with_figure(corners(), "slow", sink_ma=5.0)
+    assert list(merge(tmp_path, models)["models"]) == ["out4"]
+
+
+def test_missing_figure_counts_as_a_miss(tmp_path):
+    models = corners()
+    del models[2]["figures"]["endpoint_pct"]
+    with pytest.raises(ibis.IbisError, match=r"out4/fast: out4\.endpoint_pct is missing"):
+        merge(tmp_path, models)
+
+
+def test_pad_without_all_corners_is_left_out(tmp_path, capsys):
+    models = corners()[:2] + corners("tri30")
+    assert list(merge(tmp_path, models)["models"]) == ["tri30"]
+    assert "pad out4 left out of sg13g2_io.ibs, no data for column max" in capsys.readouterr().out
+    with pytest.raises(ibis.IbisError, match="no pad has all three corners"):
+        merge(tmp_path, corners()[:2])
+
+
+def test_pending_row_without_reason(tmp_path):
+    with pytest.raises(ibis.IbisError, match=r"pending:2: row .* gives no reason"):
+        merge(tmp_path, corners(), pending="\nsg13g2_io:model:out4/typ\n")
+
+
+def test_unknown_kit(tmp_path):
+    models = corners()
+    for model in models:
+        model["kit"] = "nokit"
+    with pytest.raises(ibis.IbisError, match="kit 'nokit' is not in the kits configuration"):
+        merge(tmp_path, models)
+
+
+# Vmeas crossing on the timing load
+
+def weaken(model, table, leak):
+    model["tables"][table]["i"] = model["tables"][table]["i"] * 0.005
+    v = model["tables"]["gnd_clamp"]["v"]
+    model["tables"]["gnd_clamp"]["i"] = model["tables"]["gnd_clamp"]["i"] + leak * v / 1e4
+    return model
+
+
+def test_vmeas_crossing_passes_a_normal_driver():
+    low, high = ibis.check_vmeas_crossing(make_model())
+    assert low < 1.65 < high
+
+
+def test_vmeas_crossing_weak_pullup(tmp_path):
+    model = weaken(make_model(), "pullup", 1.0)
+    with pytest.raises(ibis.IbisError, match=r"out4/typ: rising edge settles at 1\.6\d* V .* Vmeas 1\.65 V"):
+        ibis.check_vmeas_crossing(model)
+    with pytest.raises(ibis.IbisError, match="rising edge"):
+        ibis.write_candidate(model, tmp_path / "out4_typ.ibs")
+    assert not (tmp_path / "out4_typ.ibs").exists()
+
+
+def test_vmeas_crossing_weak_pulldown():
+    model = weaken(make_model(), "pulldown", -1.0)
+    with pytest.raises(ibis.IbisError, match=r"falling edge settles at 1\.6\d* V .* not below Vmeas"):
+        ibis.check_vmeas_crossing(model)
+
+
+def test_vmeas_crossing_on_a_read_column(tmp_path):
+    model = merge(tmp_path, corners())["models"]["out4"]
+    low, high = ibis.check_vmeas_crossing(ibis.model_column(model, "min"))
+    assert low < 1.65 < high
+    model["tables"]["pullup"]["min"] = model["tables"]["pullup"]["min"] * 0
+    with pytest.raises(ibis.IbisError, match=r"pad out4 \(min column\): rising edge"):
+        ibis.check_vmeas_crossing(ibis.model_column(model, "min"))
+
+
+# input and 3-state models
+
+def make_input(corner):
+    model = make_model("in", corner, kind="Input")
+    for group in ("tables", "fine"):
+        model[group] = {name: model[group][name] for name in ("gnd_clamp", "power_clamp")}
+    del model["ramp"], model["waveforms"]
+    model.update(vinl=0.8, vinh=2.0)
+    return model
+
+
+def test_input_and_three_state_models(tmp_path):
+    tristate = corners("tri30")
+    for model in tristate:
+        model["model_type"] = "3-state"
+    read = merge(tmp_path, [make_input(corner) for corner in VDDIO] + tristate)
+    assert read["pins"] == [("1", "in", "in"), ("2", "tri30", "tri30")]
+    receiver = read["models"]["in"]
+    assert (receiver["type"], receiver["vinl"], receiver["vinh"]) == ("Input", 0.8, 2.0)
+    assert sorted(receiver["tables"]) == ["gnd_clamp", "power_clamp"]
+    assert "vmeas" not in receiver and "ramp" not in receiver
+    assert read["models"]["tri30"]["enable"] == "Active-High"
+    with pytest.raises(ibis.IbisError, match="an Input model has no edges"):
+        ibis.check_vmeas_crossing(make_input("typ"))
+
+
+# command line
+
+def write_json(path, model):
+    def plain(value):
+        if isinstance(value, dict):
+            return {key: plain(item) for key, item in value.items()}
+        if isinstance(value, list):
+            return [plain(item) for item in value]
+        return value.tolist() if isinstance(value, np.ndarray) else value
+    path.write_text(json.dumps(plain(model)))
+    return str(path)
+
+
+def test_command_line(tmp_path, capsys):
+    paths = [write_json(tmp_path / f"{model['corner']}.json", model) for model in corners()]
+    assert ibis.main(["candidate", paths[0], str(tmp_path / "candidate.ibs")]) == 0
+    assert ibis.read_ibis(tmp_path / "candidate.ibs")["component"] == "out4_typ"
+
+    out = tmp_path / "ibis" / "sg13g2_io.ibs"
+    assert ibis.main(["merge", "--kit", "ihp-sg13g2", "--out", str(out)] + paths) == 0
+    assert list(ibis.read_ibis(out)["models"]) == ["out4"]
+
+    (tmp_path / "typ.json").write_text('{"pad": "out4",\n "corner": }')
+    assert ibis.main(["candidate", paths[0], str(tmp_path / "again.ibs")]) == 1
+    assert re.search(r"typ\.json:2: Expecting value", capsys.readouterr().err)
+    assert ibis.main(["merge", "--kit", "nokit", "--out", str(out)] + paths[1:]) == 1
+    assert "unknown kit 'nokit'" in capsys.readouterr().err
