@@ -24,7 +24,7 @@ all: ibis
 
 $(BUILD)/config.mk: config/kits.toml config/pads.toml curvewatch/config.py
 	@mkdir -p $(BUILD)
-	$(PYTHON_SYSTEM) -m curvewatch.config make > $@
+	$(PYTHON_SYSTEM) -m curvewatch.config make > $@.$$$$.tmp && mv $@.$$$$.tmp $@
 
 venv: $(VENV)/stamp
 

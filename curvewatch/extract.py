@@ -16,13 +16,16 @@ MIN_STEP = 0.01
 MAX_SWEEP_POINTS = 400
 MAX_PASSES = 8
 TABLE_TOLERANCE = 0.01
-ENDPOINT_LIMIT_PCT = 1.0
 WAVEFORM_POINTS = 1000
 WAVEFORM_TOLERANCE = 0.0002
 SETTLE_TRIES = 4
 VT_LEAD_NS = 1.0
 VT_FIRST_STOP_NS = 10.0
 STATES = ("low", "high", "off")
+TDR_TAIL = 0.2e-9
+# Stop times are kept a quarter step off a whole number of steps. A 0.5 ps TDR run whose
+# stop time was a whole number of steps aborted there with "Timestep too small" (6e-25 s).
+STOP_OFFSET = 0.25
 
 
 class ExtractionError(RuntimeError):
@@ -191,7 +194,7 @@ def iv_sweeps(job):
     sweeps = {state: run_sweep(job, state, voltages, folder, "pass0") for state in STATES}
     passes = 1
     limited = False
-    for passes in range(1, MAX_PASSES + 1):
+    while passes <= MAX_PASSES:
         new = set()
         for data in sweeps.values():
             scale = np.ptp(data["i_pad"])
@@ -210,6 +213,7 @@ def iv_sweeps(job):
                                                                added["v"], added[key])
             sweeps[state] = merged
         voltages = sweeps["low"]["v"]
+        passes += 1
     return sweeps, {"iv_points": len(voltages), "iv_passes": passes, "iv_point_limit_reached": limited}
 
 
@@ -282,7 +286,7 @@ def run_waveform(job, edge, v_fixture, folder):
     )
     stop = VT_FIRST_STOP_NS * 1e-9
     for attempt in range(SETTLE_TRIES):
-        values["stop"] = f"{lead + stop:.6e}"
+        values["stop"] = f"{lead + stop + STOP_OFFSET * loads['max_step_ps'] * job.step_scale * 1e-12:.6e}"
         values["raw"] = f"{tag}.raw"
         deck = spice.render("vt.sp", values)
         data = spice.run(job.kit, deck, folder, tag, {f"{tag}.raw": ["time", "v(pad)"]})[f"{tag}.raw"]
@@ -330,33 +334,9 @@ def ramp_of(job, waveforms):
     return {key: float(value) for key, value in ramp.items()}
 
 
-def pad_current(reduced, vddio, state, pad_voltage):
-    """DC current into the pad from the written tables, driving high or low."""
-    def table(name, x):
-        return tables.interp(np.asarray(reduced[name]["v"]), np.asarray(reduced[name]["i"]), x)
-    current = table("gnd_clamp", pad_voltage) + table("power_clamp", vddio - pad_voltage)
-    if state == "high":
-        return current + table("pullup", vddio - pad_voltage)
-    return current + table("pulldown", pad_voltage)
-
-
 def endpoint_errors(job, reduced, waveforms):
     """Final value of each waveform against the load-line solution of the I-V tables."""
-    v = np.asarray(reduced["pulldown"]["v"])
-    grid = np.unique(np.concatenate([v, job.vddio - np.asarray(reduced["pullup"]["v"]),
-                                     job.vddio - np.asarray(reduced["power_clamp"]["v"]),
-                                     np.asarray(reduced["gnd_clamp"]["v"])]))
-    low, high = table_span(job.kit)
-    grid = grid[(grid >= max(low, job.vddio - high) - 1e-9) & (grid <= min(high, job.vddio - low) + 1e-9)]
-    errors = []
-    for wave in waveforms:
-        state = "high" if wave["edge"] == "rising" else "low"
-        current = pad_current(reduced, job.vddio, state, grid)
-        solution, _ = tables.load_line(grid, current, wave["v_fixture"], wave["r_fixture"])
-        final = wave["v"][-1]
-        errors.append({"edge": wave["edge"], "v_fixture": wave["v_fixture"], "final": float(final),
-                       "load_line": float(solution), "error_pct": float(100 * abs(final - solution) / job.vddio)})
-    return errors
+    return tables.endpoint_errors(reduced, job.vddio, waveforms)
 
 
 # C_comp by TDR
@@ -373,7 +353,7 @@ def tdr_values(vddio, loads, step_scale=1.0):
         "z0": f"{loads['z0']:g}",
         "line_delay": f"{line_delay:.6e}",
         "time_step": f"{loads['time_step_ps'] * step_scale:g}p",
-        "stop": f"{t_step + 4 * line_delay:.6e}",
+        "stop": f"{t_step + 4 * line_delay + TDR_TAIL + STOP_OFFSET * loads['time_step_ps'] * step_scale * 1e-12:.6e}",
     }, t_step, line_delay
 
 
@@ -487,6 +467,27 @@ def stage(kit, pad_name, corner_name, netlist_path, header_path, folder):
     netlist.write_if_changed(Path(folder) / "header.spice", text)
 
 
+def run_costs(kit_folder):
+    """Measured cost of each run type, from the runtime records of every job folder."""
+    rows = []
+    for job_folder in sorted(Path(kit_folder).glob("*/*")):
+        iv = job_folder / "iv.json"
+        records = {kind: job_folder / kind / "runtime.tsv" for kind in ("iv", "vt", "tdr")}
+        if not iv.is_file() or not all(path.is_file() for path in records.values()):
+            continue
+        seconds = {kind: [float(line.split("\t")[1]) for line in path.read_text().splitlines()]
+                   for kind, path in records.items()}
+        points = read_json(iv)["figures"]["iv_points"]
+        rows.append({"job": f"{job_folder.parent.name}/{job_folder.name}",
+                     "iv_point_s": sum(seconds["iv"]) / (len(STATES) * points),
+                     "iv_runs": len(seconds["iv"]),
+                     "vt_run_s": sum(seconds["vt"]) / len(seconds["vt"]),
+                     "tdr_run_s": sum(seconds["tdr"]) / len(seconds["tdr"])})
+    if not rows:
+        raise ExtractionError(f"{kit_folder}: no job folder with runtime records")
+    return rows
+
+
 def print_figures(pad_name, figures):
     for name in ("sink_ma", "source_ma", "endpoint_pct", "ccomp_ff"):
         if name not in figures:
@@ -496,7 +497,7 @@ def print_figures(pad_name, figures):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="characterise one pad at one corner")
-    parser.add_argument("step", choices=["stage", "iv", "vt", "tdr", "model", "figures", "calibrate"])
+    parser.add_argument("step", choices=["stage", "iv", "vt", "tdr", "model", "figures", "calibrate", "costs"])
     parser.add_argument("--kit", default="ihp-sg13g2")
     parser.add_argument("--pad")
     parser.add_argument("--corner")
@@ -517,6 +518,14 @@ def main(argv=None):
                   f"error {entry['error_pct']:.3f}%")
         print(f"worst_error_pct = {max(entry['error_pct'] for entry in results):.6g}")
         calibration_verdict(results, limit)
+        return 0
+
+    if args.step == "costs":
+        print("| Job | I-V point (s) | I-V runs | V-t run (s) | TDR run (s) |")
+        print("|---|---|---|---|---|")
+        for row in run_costs(out):
+            print(f"| {row['job']} | {row['iv_point_s']:.4f} | {row['iv_runs']} | {row['vt_run_s']:.2f} "
+                  f"| {row['tdr_run_s']:.2f} |")
         return 0
 
     if args.step == "figures":

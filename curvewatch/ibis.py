@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from . import config
-from .tables import TableError, interp, load_line, reduce_columns, reduce_tightest
+from .tables import TableError, endpoint_errors, interp, load_line, reduce_columns, reduce_tightest
 
 IBIS_VERSION = "5.0"
 FILE_REV = "1.0"
@@ -177,6 +177,9 @@ def model_column(model, column):
         "vref": model.get("vref"),
         "rref": model.get("rref"),
         "tables": tables,
+        "waveforms": [{"edge": wave["edge"], "r_fixture": wave["r_fixture"],
+                       "v_fixture": wave["v_fixture"][column], "t": wave["t"], "v": wave[column]}
+                      for wave in model["waveforms"]],
     }
 
 
@@ -493,13 +496,48 @@ def _file_name(path):
     return name
 
 
-def _write_checked(path, text):
-    """Read the text back, run the Vmeas check on every driver column, then write it."""
+def check_column_endpoints(column_model, limit_pct):
+    """Each waveform of a written column ends where that column's own I-V tables put it.
+
+    This pairs the tables and waveforms of one column as written, so a merge that takes
+    them from different corners is caught.
+    """
+    label = f"{column_model['pad']} {column_model['column']}"
+    missing = [name for name in IV_TABLES if name not in column_model["tables"]]
+    if missing:
+        raise IbisError(f"{label}: no {', '.join(missing)} table for the end-point check")
+    if not column_model["waveforms"]:
+        raise IbisError(f"{label}: no waveform for the end-point check")
+    try:
+        errors = endpoint_errors(column_model["tables"], column_model["vddio"], column_model["waveforms"])
+    except TableError as error:
+        raise IbisError(f"{label}: {error}") from None
+    worst = max(errors, key=lambda entry: entry["error_pct"])
+    if worst["error_pct"] > limit_pct:
+        raise IbisError(
+            f"{column_model['pad']} column {column_model['column']}: the {worst['edge']} waveform into "
+            f"{worst['v_fixture']:g} V ends at {worst['final']:.4g} V, the I-V tables give "
+            f"{worst['load_line']:.4g} V ({worst['error_pct']:.2f}% of VDDIO, limit {limit_pct:g}%)")
+    return worst["error_pct"]
+
+
+def endpoint_limit(specs):
+    """The end-point bound of the limits file; every row of that figure must agree."""
+    limits = {high for figure, _, high, _ in specs if figure.endswith(".endpoint_pct") and high is not None}
+    if len(limits) != 1:
+        raise IbisError(f"the limits file must bound endpoint_pct once, found {sorted(limits)}")
+    return limits.pop()
+
+
+def _write_checked(path, text, endpoint_limit_pct=None):
+    """Read the text back, run the Vmeas check (and the end-point check if given) on every driver column, then write it."""
     parsed = _parse(text.splitlines(), str(path))
     for model in parsed["models"].values():
         if model["type"] in DRIVERS:
             for column in COLUMNS:
                 check_vmeas_crossing(model_column(model, column))
+                if endpoint_limit_pct is not None:
+                    check_column_endpoints(model_column(model, column), endpoint_limit_pct)
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
@@ -680,7 +718,7 @@ def merge(models, path, kits_config, limits_path, pending_path, loads=None):
     )
     manufacturer = f"{kit_name} open PDK, {kit['component']} library"
     text = _render(file_name, kit["component"], manufacturer, source, notes, blocks, loads["package"])
-    return _write_checked(path, text)
+    return _write_checked(path, text, endpoint_limit(specs))
 
 
 # reader

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import time
 from pathlib import Path
 
 import numpy as np
@@ -21,6 +22,8 @@ FAILURE_PATTERNS = (
     "could not find",
     "unknown subckt",
     "unable to find definition",
+    "not a valid",
+    "ignored",
 )
 TWO_NODE = "RCLVIDB"
 FOUR_NODE = "EGFHT"
@@ -148,17 +151,20 @@ def run(kit_name, deck, folder, name, outputs):
     environment["PDK"] = config.kit(kit_name)["pdk_env"]
     environment["OMP_NUM_THREADS"] = "1"
     command = ["ngspice", "-b", "-o", log_path.name, deck_path.name]
+    started = time.perf_counter()
     try:
         result = subprocess.run(command, cwd=folder, env=environment, stdin=subprocess.DEVNULL,
                                 stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     except FileNotFoundError as error:
         raise SpiceError(f"{folder}: ngspice is not on PATH") from error
+    with open(folder / "runtime.tsv", "a") as record:
+        record.write(f"{name}\t{time.perf_counter() - started:.3f}\n")
     (folder / f"{name}.out").write_text(result.stdout)
     text = (log_path.read_text(errors="replace") if log_path.is_file() else "") + result.stdout
     if result.returncode != 0:
         raise SpiceError(f"{folder}/{deck_path.name}: ngspice exited {result.returncode}\n{_tail(log_path)}")
     for line in text.lower().splitlines():
-        if any(pattern in line for pattern in FAILURE_PATTERNS) and "warning" not in line:
+        if any(pattern in line for pattern in FAILURE_PATTERNS):
             raise SpiceError(f"{folder}/{deck_path.name}: {line.strip()}\n{_tail(log_path)}")
     return {raw: read_raw(folder / raw, vectors) for raw, vectors in outputs.items()}
 

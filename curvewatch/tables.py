@@ -329,6 +329,41 @@ def load_line(v, i_into_pad, v_fixture, r_fixture):
     return root, (v_fixture - root) / r_fixture
 
 
+def driver_current(iv_tables, vddio, state, pad_voltage):
+    """DC current into the pad from IBIS tables, driving "high" or "low"."""
+    def table(name, x):
+        return interp(np.asarray(iv_tables[name]["v"]), np.asarray(iv_tables[name]["i"]), x, name=name)
+
+    current = table("gnd_clamp", pad_voltage) + table("power_clamp", vddio - pad_voltage)
+    if state == "high":
+        return current + table("pullup", vddio - pad_voltage)
+    if state == "low":
+        return current + table("pulldown", pad_voltage)
+    raise TableError(f"driver state {state!r} is neither high nor low")
+
+
+def endpoint_errors(iv_tables, vddio, waveforms):
+    """Final value of each V-t waveform against the load-line solution of the I-V tables, in % of VDDIO."""
+    ground = [np.asarray(iv_tables[name]["v"], dtype=float) for name in ("pulldown", "gnd_clamp")]
+    powered = [vddio - np.asarray(iv_tables[name]["v"], dtype=float) for name in ("pullup", "power_clamp")]
+    axes = ground + powered
+    low = max(np.min(axis) for axis in axes)
+    high = min(np.max(axis) for axis in axes)
+    if not low < high:
+        raise TableError("the I-V tables share no pad-voltage range")
+    grid = np.unique(np.concatenate(axes))
+    grid = grid[(grid >= low) & (grid <= high)]
+    errors = []
+    for wave in waveforms:
+        state = "high" if wave["edge"] == "rising" else "low"
+        current = driver_current(iv_tables, vddio, state, grid)
+        solution, _ = load_line(grid, current, wave["v_fixture"], wave["r_fixture"])
+        final = float(wave["v"][-1])
+        errors.append({"edge": wave["edge"], "v_fixture": float(wave["v_fixture"]), "final": final,
+                       "load_line": float(solution), "error_pct": float(100 * abs(final - solution) / vddio)})
+    return errors
+
+
 # waveform measures
 
 def _first_crossing(t, v, level, rising):

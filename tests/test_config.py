@@ -108,6 +108,12 @@ def test_comparison_of_a_missing_file_raises(tmp_path):
         corner_differences(KITS, tmp_path / "absent.toml")
 
 
+def test_comparison_of_a_garbled_file_raises(tmp_path):
+    limits = edited_copy(LIMITS, tmp_path / "limits.toml", 'name = "slow"', 'name = "slow')
+    with pytest.raises(tomllib.TOMLDecodeError):
+        corner_differences(KITS, limits)
+
+
 # unknown names
 
 def test_unknown_kit_raises_with_its_name():

@@ -3,12 +3,14 @@ import re
 
 import numpy as np
 import pytest
+from scipy.optimize import brentq
 
 from curvewatch import config, ibis
 
 VDDIO = {"typ": 3.3, "slow": 3.0, "fast": 3.6}
 TEMP = {"typ": 25.0, "slow": 125.0, "fast": -40.0}
 DRIVE = {"typ": 1.0, "slow": 0.7, "fast": 1.4}
+R_FIXTURE = 50.0
 SIGNOFF = "sg13g2_io"
 LIMITS = """
 [[spec]]
@@ -26,7 +28,21 @@ max = 1
 
 
 def edge(t, start, final, tau):
-    return start + (final - start) * (1 - np.exp(-t / tau))
+    # scaled so that the last sample is the final value itself
+    settling = (1 - np.exp(-t / tau)) / (1 - np.exp(-t[-1] / tau))
+    return start + (final - start) * settling
+
+
+def driver_drop(vddio, drive):
+    """Voltage across the on transistor of make_model when it drives R_FIXTURE to the other rail.
+
+    The clamps are off between the rails, so the load line is 0.02 * drive * tanh(drop / 0.8)
+    = (vddio - drop) / R_FIXTURE for either transistor.
+    """
+    def balance(drop):
+        return 0.02 * drive * np.tanh(drop / 0.8) - (vddio - drop) / R_FIXTURE
+
+    return brentq(balance, 0.0, vddio, xtol=1e-12)
 
 
 def make_model(pad="out4", corner="typ", drive=None, c_comp=1.93e-12, points=91, wave_points=201,
@@ -45,14 +61,19 @@ def make_model(pad="out4", corner="typ", drive=None, c_comp=1.93e-12, points=91,
     if points <= ibis.MAX_IV_ROWS:
         tables = fine
 
+    # every edge starts and ends on the load line of these tables
     t = np.linspace(0, 2e-9 / drive, wave_points)
     tau = 2e-10 / drive
+    low = driver_drop(vddio, drive)
+    high = vddio - low
     waveforms = [
-        {"edge": "rising", "r_fixture": 50.0, "v_fixture": 0.0, "t": t, "v": edge(t, 0.0, 0.8 * vddio, tau)},
-        {"edge": "rising", "r_fixture": 50.0, "v_fixture": vddio, "t": t, "v": edge(t, 0.2 * vddio, vddio, tau)},
-        {"edge": "falling", "r_fixture": 50.0, "v_fixture": 0.0, "t": t, "v": edge(t, 0.8 * vddio, 0.0, tau)},
-        {"edge": "falling", "r_fixture": 50.0, "v_fixture": vddio, "t": t, "v": edge(t, vddio, 0.2 * vddio, tau)},
+        {"edge": "rising", "v_fixture": 0.0, "t": t, "v": edge(t, 0.0, high, tau)},
+        {"edge": "rising", "v_fixture": vddio, "t": t, "v": edge(t, low, vddio, tau)},
+        {"edge": "falling", "v_fixture": 0.0, "t": t, "v": edge(t, high, 0.0, tau)},
+        {"edge": "falling", "v_fixture": vddio, "t": t, "v": edge(t, vddio, low, tau)},
     ]
+    for wave in waveforms:
+        wave["r_fixture"] = R_FIXTURE
     return {
         "kit": "ihp-sg13g2", "pad": pad, "cell": "sg13g2_IOPadOut4mA", "corner": corner,
         "model_type": kind, "vddio": vddio, "vdd": 1.2, "temp": TEMP[corner], "c_comp": c_comp,
@@ -68,8 +89,8 @@ def corners(pad="out4", **changes):
     return [make_model(pad, corner, **changes.get(corner, {})) for corner in ("typ", "slow", "fast")]
 
 
-def merge(tmp_path, models, pending=""):
-    (tmp_path / "limits.toml").write_text(LIMITS)
+def merge(tmp_path, models, pending="", limits=LIMITS):
+    (tmp_path / "limits.toml").write_text(limits)
     (tmp_path / "pending").write_text(pending)
     return ibis.merge(models, tmp_path / "sg13g2_io.ibs", config.kits(), tmp_path / "limits.toml",
                       tmp_path / "pending")
@@ -388,6 +409,151 @@ def test_vmeas_crossing_on_a_read_column(tmp_path):
     model["tables"]["pullup"]["min"] = model["tables"]["pullup"]["min"] * 0
     with pytest.raises(ibis.IbisError, match=r"pad out4 \(min column\): rising edge"):
         ibis.check_vmeas_crossing(ibis.model_column(model, "min"))
+
+
+# end points on the load line
+
+# Straight-line drivers of 25 ohm down and 30 ohm up without clamps, at VDDIO 3.3 V. Into
+# 50 ohm the high level on a 0 V fixture is 3.3 * 50 / 80 = 2.0625 V and the low level on a
+# 3.3 V fixture is 3.3 * 25 / 75 = 1.1 V.
+LINEAR_EDGES = [
+    ("rising", 0.0, 0.0, 2.0625),
+    ("rising", 3.3, 1.1, 3.3),
+    ("falling", 0.0, 2.0625, 0.0),
+    ("falling", 3.3, 3.3, 1.1),
+]
+
+
+def linear_column(offsets_pct=(0, 0, 0, 0)):
+    v = np.array([-3.3, 0.0, 6.6])
+    off = {"v": v, "i": np.zeros(3)}
+    waveforms = []
+    for (transition, fixture, start, final), offset in zip(LINEAR_EDGES, offsets_pct):
+        final += offset / 100 * 3.3
+        waveforms.append({"edge": transition, "r_fixture": R_FIXTURE, "v_fixture": fixture,
+                          "t": np.array([0.0, 1e-9, 2e-9]), "v": np.array([start, (start + final) / 2, final])})
+    return {
+        "pad": "out4", "column": "typ", "vddio": 3.3,
+        "tables": {"pulldown": {"v": v, "i": v / 25}, "pullup": {"v": v, "i": -v / 30},
+                   "gnd_clamp": off, "power_clamp": off},
+        "waveforms": waveforms,
+    }
+
+
+def test_endpoints_exactly_on_the_load_line():
+    assert ibis.check_column_endpoints(linear_column(), 1) == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("index", range(4))
+def test_endpoint_just_past_the_limit(index, sign):
+    offsets = [0.0] * 4
+    offsets[index] = sign * 0.99
+    assert ibis.check_column_endpoints(linear_column(offsets), 1) == pytest.approx(0.99)
+
+    offsets[index] = sign * 1.01
+    transition, fixture, _, final = LINEAR_EDGES[index]
+    pattern = (rf"out4 column typ: the {transition} waveform into {fixture:g} V ends at \S+ V, "
+               rf"the I-V tables give {re.escape(f'{final:.4g}')} V \(1\.01% of VDDIO, limit 1%\)")
+    with pytest.raises(ibis.IbisError, match=pattern):
+        ibis.check_column_endpoints(linear_column(offsets), 1)
+
+
+@pytest.mark.parametrize("worse, better", [(0, 3), (3, 0)])
+def test_endpoint_worst_waveform_is_reported(worse, better):
+    offsets = [0.0] * 4
+    offsets[better] = -0.5
+    offsets[worse] = 0.99
+    assert ibis.check_column_endpoints(linear_column(offsets), 1) == pytest.approx(0.99)
+
+    offsets[worse] = 1.01
+    transition, fixture, _, _ = LINEAR_EDGES[worse]
+    with pytest.raises(ibis.IbisError, match=rf"the {transition} waveform into {fixture:g} V .*\(1\.01% of"):
+        ibis.check_column_endpoints(linear_column(offsets), 1)
+
+
+@pytest.mark.parametrize("span, message", [
+    ((-3.3, -1.0), r"no operating point against 50 ohm to 0 V within \[-3\.3, -1\] V"),
+    ((7.0, 8.0), "the I-V tables share no pad-voltage range"),
+])
+def test_endpoint_pulldown_too_short(span, message):
+    column = linear_column()
+    v = np.array(span)
+    column["tables"]["pulldown"] = {"v": v, "i": v / 25}
+    with pytest.raises(ibis.IbisError, match=rf"out4 typ: {message}"):
+        ibis.check_column_endpoints(column, 1)
+
+
+# The reader takes a driver without clamp tables, since IBIS leaves them optional, so a read
+# column can lack one. We expect an IbisError here, as the Vmeas check gives.
+@pytest.mark.parametrize("part, pattern", [("gnd_clamp", "gnd_clamp"), ("waveforms", "waveform")])
+def test_endpoint_column_with_a_missing_part(part, pattern):
+    column = linear_column()
+    if part == "waveforms":
+        column["waveforms"] = []
+    else:
+        del column["tables"][part]
+    with pytest.raises(ibis.IbisError, match=rf"out4 .*{pattern}"):
+        ibis.check_column_endpoints(column, 1)
+
+
+def test_merged_columns_end_on_their_load_lines(tmp_path):
+    model = merge(tmp_path, corners())["models"]["out4"]
+    for column in ibis.COLUMNS:
+        assert ibis.check_column_endpoints(ibis.model_column(model, column), 1) < 0.05
+
+
+def test_merge_of_swapped_waveforms(tmp_path):
+    models = corners()
+    slow, fast = models[1], models[2]
+    slow["waveforms"], fast["waveforms"] = fast["waveforms"], slow["waveforms"]
+    with pytest.raises(ibis.IbisError, match=r"out4 column min: the \w+ waveform into \S+ V ends at .* limit 1%\)"):
+        merge(tmp_path, models)
+    assert not (tmp_path / "sg13g2_io.ibs").exists()
+
+
+def test_merge_takes_the_endpoint_bound_from_the_limits_file(tmp_path):
+    models = corners()
+    for model in models:
+        model["figures"]["endpoint_pct"] = 0.0
+    limits = LIMITS.replace("max = 1\n", "max = 0.001\n")
+    with pytest.raises(ibis.IbisError, match=r"out4 column typ: .*limit 0\.001%\)"):
+        merge(tmp_path, models, limits=limits)
+    assert not (tmp_path / "sg13g2_io.ibs").exists()
+
+
+def endpoint_specs(tmp_path, rows):
+    text = LIMITS.split("[[spec]]\nname = \"out4_endpoint\"")[0]
+    for pad, key, value in rows:
+        text += f'\n[[spec]]\nname = "{pad}_endpoint"\nfigure = "{pad}.endpoint_pct"\n{key} = {value}\n'
+    (tmp_path / "limits.toml").write_text(text)
+    return ibis.read_specs(tmp_path / "limits.toml")
+
+
+def test_endpoint_limit_from_agreeing_rows(tmp_path):
+    specs = endpoint_specs(tmp_path, [("out4", "max", 1), ("tri30", "max", 1.0)])
+    assert ibis.endpoint_limit(specs) == 1.0
+
+
+@pytest.mark.parametrize("first, second", [(1, 2), (2, 1)])
+def test_endpoint_limit_rows_disagree(tmp_path, first, second):
+    specs = endpoint_specs(tmp_path, [("out4", "max", first), ("tri30", "max", second)])
+    with pytest.raises(ibis.IbisError, match=r"bound endpoint_pct once, found \[1\.0, 2\.0\]"):
+        ibis.endpoint_limit(specs)
+
+
+@pytest.mark.parametrize("rows", [[], [("out4", "min", 0)]])
+def test_endpoint_limit_missing(tmp_path, rows):
+    specs = endpoint_specs(tmp_path, rows)
+    with pytest.raises(ibis.IbisError, match=r"bound endpoint_pct once, found \[\]"):
+        ibis.endpoint_limit(specs)
+
+
+def test_merge_without_an_endpoint_row(tmp_path):
+    limits = LIMITS.split("[[spec]]\nname = \"out4_endpoint\"")[0]
+    with pytest.raises(ibis.IbisError, match=r"bound endpoint_pct once, found \[\]"):
+        merge(tmp_path, corners(), limits=limits)
+    assert not (tmp_path / "sg13g2_io.ibs").exists()
 
 
 # input and 3-state models
