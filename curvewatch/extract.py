@@ -18,6 +18,8 @@ MAX_PASSES = 8
 TABLE_TOLERANCE = 0.01
 WAVEFORM_POINTS = 1000
 WAVEFORM_TOLERANCE = 0.0002
+# A weak pad swings only 0.12 V into 50 ohm, so the resampling also keeps 0.1% of the swing.
+SWING_TOLERANCE = 0.001
 SETTLE_TRIES = 4
 VT_LEAD_NS = 1.0
 VT_FIRST_STOP_NS = 10.0
@@ -314,15 +316,16 @@ def resample_waveforms(job, raw_waveforms):
     r_fixture = config.loads()["vt"]["r_fixture"]
     written = []
     for wave in raw_waveforms:
-        t, v, error = tables.resample(np.asarray(wave["t"]), np.asarray(wave["v"]), WAVEFORM_POINTS,
-                                      WAVEFORM_TOLERANCE * job.vddio)
+        v_raw = np.asarray(wave["v"])
+        tolerance = min(WAVEFORM_TOLERANCE * job.vddio, SWING_TOLERANCE * abs(v_raw[-1] - v_raw[0]))
+        t, v, error = tables.resample(np.asarray(wave["t"]), v_raw, WAVEFORM_POINTS, tolerance)
         written.append({"edge": wave["edge"], "r_fixture": r_fixture, "v_fixture": wave["v_fixture"],
                         "t": t.tolist(), "v": v.tolist()})
     return written
 
 
 def ramp_of(job, waveforms):
-    """[Ramp] from the 50 ohm waveforms: rising into ground, falling into VDDIO."""
+    """[Ramp] from the 50 ohm waveforms as simulated: rising into ground, falling into VDDIO."""
     ramp = {"r_load": config.loads()["vt"]["r_fixture"]}
     for wave in waveforms:
         if wave["edge"] == "rising" and wave["v_fixture"] == 0.0:
@@ -419,7 +422,7 @@ def assemble(job, iv, vt, c_comp):
         "kit": job.kit, "pad": job.pad["name"], "cell": job.pad["cell"], "corner": job.corner.name,
         "model_type": job.pad["model_type"], "vddio": job.vddio, "vdd": job.corner.vdd,
         "temp": job.corner.temp, "c_comp": c_comp, "tables": reduced, "fine": fine,
-        "ramp": ramp_of(job, waveforms), "waveforms": waveforms, "endpoints": endpoints,
+        "ramp": ramp_of(job, vt), "waveforms": waveforms, "endpoints": endpoints,
         "figures": figures,
     }
 

@@ -1,0 +1,87 @@
+=============
+Design review
+=============
+
+The design review of curvewatch worked concrete failing cases on the real kits with ngspice, and found the nine below (R1 to R9). For each case the table gives its severity, the fix as it is built in this repository and the test or run that covers it. Where a fix, or part of one, is not built yet, the table names the row of ``signoff/pending`` that carries it until it is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 10 31 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - R1
+     - The antenna diodes of the IHP kit (``dantenna``, ``dpantenna``) are built for reverse bias, and ``dantenna`` has a long transit time. A transient in which one of them goes slightly forward stops with "Timestep too small".
+     - blocks acceptance
+     - Prepared netlists instantiate renamed copies ``dantenna_tt0`` and ``dpantenna_tt0`` whose diode models have tt = 0. The fix is listed in the header of each prepared netlist with the number of kit lines it changes. Every pad deck keeps gmin = 1e-8.
+     - ``tests/test_netlist.py`` (a prepared cell differs from the kit only in the listed lines). The step-halving run of every deck kind of out4 and tri30 at typ, slow and fast (``doc/method.rst``, "Step halving"). The same confirmation on the reference runs of every pad, load case and corner comes with ``plan:correlation:cases``.
+   * - R2
+     - On a long line, out4 slews so slowly that the pad does not reach Vmeas within a bit, so no index of that arc can be measured.
+     - blocks acceptance
+     - Not built yet. Load cases and bit times per pad, with a settling rule checked on the slow-corner reference, come with the correlation cases.
+     - ``plan:correlation:cases``
+   * - R3
+     - A timing load of 50 Ω to ground with Vmeas at VDDIO/2 is never crossed by the weak pads.
+     - wrong result
+     - Every driver model carries Rref = 50 Ω to Vref = VDDIO/2 with Cref = 0.
+     - ``ibis.check_vmeas_crossing``, which runs on every column of every candidate and of the kit file before the file is written. ``tests/test_ibis.py`` (Vmeas tests).
+   * - R4
+     - The fault "POWER_clamp referenced to ground" changes the die current only beyond the rails. No planned load takes the pad there, so the fault goes unseen.
+     - blocks acceptance
+     - Not built yet. A clamp case that overdrives the pad in its high-impedance state, and the planted fault.
+     - ``plan:correlation:cases``, ``plan:faults:power_clamp_ground``
+   * - R5
+     - A fixed fine-grid I-V sweep of the sky130 gpiov2 pad over the whole span costs more than the CI limit on its own.
+     - blocks acceptance
+     - A 100 mV grid, bisected where the midpoint estimate misses 1 % of the full scale, down to 12.5 mV, with at most 400 points a sweep and one ngspice process per state and pass. The IHP run costs are measured and recorded. The gpiov2 pads, which would share one high-impedance sweep and TDR run between their two settings, are not built yet.
+     - ``doc/method.rst``, "Run costs" (``make -j1 BUILD=build/cost ...`` and ``curvewatch.extract costs``). gpiov2 sharing: ``plan:pads:gpio_fast``, ``plan:pads:gpio_slow``.
+   * - R6
+     - Sign-off benches that each needed the merged kit file built every pad in one tree at once, ran past the time limit and formed a dependency cycle.
+     - blocks acceptance
+     - A bench builds and reads only ``build/ihp-sg13g2/PAD/CORNER/``, from the netlist and header that the sign-off command hands it, and writes its candidate ``.ibs`` there. Netlists are prepared before ``signoff run``. Make merges the kit file from the ``model.json`` files, and no bench reads the kit file.
+     - ``tests/test_extract.py`` (two corners of one pad built side by side touch only their own folders). The sign-off run.
+   * - R7
+     - A coarser ngspice maximum step moves no index, because step control keeps the edges fine, and steps coarse enough to matter abort instead.
+     - blocks acceptance
+     - Not built yet.
+     - ``plan:watch:time_step``
+   * - R8
+     - POWER_clamp written as the current entering through the power rail has the wrong sign, so the clamp sum check fails on every pad.
+     - minor
+     - Both clamps are the currents leaving through their rails, less their value at VDDIO/2, positive into the pad. Their sum must equal the pad current within 1 % or 1 µA.
+     - ``tests/test_tables.py`` (diode case, sums just past the limit). ``tests/test_extract.py`` (an ngspice run of a test pad with one diode to each rail, against the Shockley equation).
+   * - R9
+     - The sky130 gpiov2 pad at the ss corner stops on a BSIM4 parameter check when ``ng_nomodcheck`` is not set.
+     - blocks acceptance
+     - For IHP, every run folder gets the kit's ``.spiceinit`` with ``num_threads=1``. The sky130 settings come with the gpiov2 pads.
+     - Every IHP run (``.spiceinit`` in its run folder). sky130: ``plan:pads:gpio_fast``.
+
+A second review of the plan raised four more cases. Their resolutions are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 12 51
+
+   * - Case
+     - What we found
+     - Resolution
+     - Where it stands
+   * - 1
+     - The columns of the kit file are not correlated, and ordering C_comp by value can pair the slow tables with the fast C_comp.
+     - partly fixed
+     - The merge reads its written file back and checks, column by column, that every waveform ends where the tables of that column put it on its fixture, within the end-point bound of the specification (1 % of VDDIO). So tables and waveforms taken from different corners are caught, and ``tests/test_ibis.py`` swaps the slow and fast waveforms to show that the merge stops. Playing back each written column with its written C_comp against the reference runs of its corner needs the playback solver and the reference runs, and is written into the reason of ``plan:correlation:cases``.
+   * - 2
+     - The locked limits hold no correlation, replay, twin or watch rows, and no rows for out16.
+     - still open
+     - Only the owner of the specification can change the locked limits. The project will add its own rows to ``signoff/sg13g2_io.toml`` as each part is built, and the reasons of ``plan:correlation:indexes`` and ``plan:pads:out16`` say so.
+   * - 3
+     - The merge left a pad-corner out only when it stood in the pending list, whatever its figures.
+     - fixed
+     - The merge checks the figures of each pad-corner against every row of the specification that applies to it. A miss stops the merge unless it stands in ``signoff/pending`` as ``sg13g2_io:model:PAD/CORNER``, in which case the pad-corner is left out (``tests/test_ibis.py``). The pending list is locked, and the sign-off command's lock check accepts added rows only of the ``tool:`` kind (a trial row with another key failed that check), so in practice a miss stops the merge and CI.
+   * - 4
+     - Results that two pads share have no owner. These are the input-pad candidate for the rx_pad case, and the gpiov2 high-impedance sweep and TDR run that gpio_fast and gpio_slow would share.
+     - not built yet
+     - Such a result is to be built once per corner under a lock, with atomic renames, in one common folder that benches may read. The rule is written into the reasons of ``plan:correlation:cases``, ``plan:pads:gpio_fast`` and ``plan:pads:gpio_slow``.

@@ -1,0 +1,352 @@
+=================
+Extraction method
+=================
+
+curvewatch builds IBIS models of I/O pads from our own ngspice runs of the transistor-level netlists in the PDK. The unit of work is one pad at one corner. Each such job runs in its own folder, ``build/ihp-sg13g2/PAD/CORNER/``, and leaves there a ``model.json`` with the tables, waveforms, C_comp and figures of that pad and corner, and a candidate IBIS file that holds that corner alone. Make then merges the ``model.json`` files of every pad and corner into the delivered kit file, ``build/ibis/sg13g2_io.ibs``.
+
+The models are meant to be checked the way a board team checks a vendor model, by playing them back on loads that no extraction deck uses and comparing them with the transistor-level pad ("IBIS Correlation Method Based on Product Board Measurement", sections "Curve comparison" and "Index comparison"). That part is not built yet and stands in ``signoff/pending``.
+
+The pads of the first kit, IHP SG13G2, are listed below.
+
+=====  ======================  ==========  =====================
+Model  Cell                    Model_type  High impedance by
+=====  ======================  ==========  =====================
+out4   sg13g2_IOPadOut4mA      Output      gate-off fixture
+tri30  sg13g2_IOPadTriOut30mA  3-state     c2p_en low
+=====  ======================  ==========  =====================
+
+The corners are set in the locked limits file, ``signoff/sg13g2_io.limits.toml``. ``config/kits.toml`` repeats them for standalone runs, and ``tests/test_config.py`` fails when the two differ.
+
+======  ===========  =======  =======  =========  =======  ===========
+Corner  IBIS column  MOS/DIO  VDD (V)  VDDIO (V)  T (°C)   RES/CAP/HBT
+======  ===========  =======  =======  =========  =======  ===========
+typ     typ          tt       1.20     3.3        25       typ
+slow    min          ss       1.08     3.0        125      wcs
+fast    max          ff       1.32     3.6        -40      bcs
+======  ===========  =======  =======  =========  =======  ===========
+
+The steps of one job and of the merge are listed below, where ``extract`` stands for ``python -m curvewatch.extract`` and ``ibis`` for ``python -m curvewatch.ibis``.
+
+============  =====================  ==============================================
+Step          Command                Output
+============  =====================  ==============================================
+Netlists      ``make netlists``      ``build/netlists/CELL.spice``
+Staging       ``extract stage``      ``netlist.spice`` and ``header.spice``
+I-V sweeps    ``extract iv``         ``iv.json`` and the run folder ``iv/``
+V-t fixtures  ``extract vt``         ``vt.json`` and the run folder ``vt/``
+TDR           ``extract tdr``        ``tdr.json`` and the run folder ``tdr/``
+Model         ``extract model``      ``model.json``
+Candidate     ``ibis candidate``     ``candidate.ibs``
+Kit file      ``ibis merge``         ``build/ibis/sg13g2_io.ibs``
+============  =====================  ==============================================
+
+
+Netlist preparation
+===================
+
+``curvewatch.netlist`` copies the pad cell and every subcircuit it instantiates out of the kit netlist (``$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_io/spice/sg13g2_io.spi``) and applies two kit fixes. The header of each prepared netlist names the fixes and counts the kit lines they change.
+
+Antenna diodes
+   The kit's ``dantenna`` diode models (``darea`` and ``dperim`` in ``$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/diodes.lib``) carry a transit time of tt = 701 ns and are built for reverse bias. When one of them goes slightly forward in a transient, ngspice stops with "Timestep too small" (design review R1). The prepared netlist therefore instantiates renamed copies, ``dantenna_tt0`` and ``dpantenna_tt0``, appended at its end, whose diode models equal those of the kit except for tt = 0. The ``dpantenna`` models carry tt = 1 ps in the kit and are copied the same way, so both cells are treated alike.
+
+Substrate net
+   ``sg13g2_SecondaryProtection`` contains ``rppd`` resistors whose bulk is the net ``sub!``, which ngspice treats as local to each subcircuit. Left alone it floats and the operating point is singular, so every ``sub!`` is replaced by node 0.
+
+Every pad deck also sets ``.option gmin=1e-8``. ``tests/test_netlist.py`` checks that each prepared cell differs from the kit's only in the listed lines, and that the copied diode models differ from those of the kit only in tt.
+
+out4 has no enable, so its high-impedance state comes from a gate-off fixture. The fixture is the prepared pad cell with the gate-drive instance ``Xgatelu`` (``sg13g2_GateLevelUpInv``) removed and the final-stage gate nets tied to their off rails through 0 V sources, ``ngate`` to ``iovss`` and ``pgate`` to ``iovdd``. The instance and the ties are named in ``config/pads.toml``. The extraction writes the fixture at run time from the staged netlist, as ``gateoff.spice`` in the run folder, so a bench that is handed another netlist gets a fixture of that netlist. ``make netlists`` writes the same fixture to ``build/netlists/sg13g2_IOPadOut4mA_gateoff.spice`` for reading. The fixture is used for the high-impedance I-V sweep and the TDR run only. The driving sweeps and the V-t runs use the unmodified pad.
+
+
+Corner headers and run folders
+==============================
+
+The staging step copies the netlist and the corner header into the job folder and rewrites them only when their text changes, so make reruns only what a real change touches. A netlist handed over as a wrapper of comments and ``.include`` lines, as the sign-off command does, is reduced to the included text first. The header comes from the sign-off command (``HEADER=``) or is written by ``curvewatch.spice`` in the same form. At typ it reads as follows, with ``MODELS`` standing for ``$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models``::
+
+   * typ
+   .lib MODELS/cornerMOSlv.lib mos_tt
+   .lib MODELS/cornerMOShv.lib mos_tt
+   .lib MODELS/cornerRES.lib res_typ
+   .lib MODELS/cornerCAP.lib cap_typ
+   .lib MODELS/cornerHBT.lib hbt_typ
+   .lib MODELS/cornerDIO.lib dio_tt
+   .include MODELS/sg13g2_bondpad.lib
+   .option seed=1
+   .temp 25
+   .param vdd=1.2
+   .param vddio=3.3
+
+Every ngspice run goes through ``curvewatch.spice.run``, which handles it as follows.
+
+- The deck is rendered from a template in ``curvewatch/decks/``. A template field without a value, or a value without a field, is an error.
+- A top-level node with one connection is refused before ngspice starts, because it sends ngspice into minutes of gmin stepping.
+- The run folder gets the kit's ``.spiceinit`` with ``set num_threads=1`` appended, and ngspice runs with ``OMP_NUM_THREADS=1`` and ``PDK=ihp-sg13g2``. One thread per run lets make run jobs side by side, one per core.
+- Raw files left from an earlier run are deleted, and ngspice runs as ``ngspice -b -o NAME.log NAME.sp``. Its wall time is appended to ``runtime.tsv`` in the run folder.
+- The run fails when ngspice exits with a non-zero code, when any line of the log or of the output contains one of the failure phrases in ``spice.FAILURE_PATTERNS`` (among them "timestep too small", "singular matrix", "no convergence", "error:", "could not find", "not a valid" and "ignored", warnings included), when the raw file is missing, or when a vector is missing or holds a value that is not finite. A failed run raises an error with the folder and the log's last lines and gives no value.
+
+
+Decks
+=====
+
+I-V sweep (``iv.sp``)
+   The pad is driven by a behavioural source ``Bpad = pwl(v(index), 0, V0, 1, V1, ...)`` through a 0 V source ``Vpad`` that measures the pad current. A ``dc`` sweep of ``Vindex`` over 0, 1, ..., N-1 then steps the pad through any list of voltages, uneven ones included, in one ngspice process. The deck writes ``v(pad)``, ``i(Vpad)`` and the current of every rail source, and the swept pad voltages must equal the list within 1 µV. The sweep runs in three states. Driving low and driving high set ``c2p`` to 0 V or VDD with the enable high. The high-impedance state sets ``c2p`` low with ``c2p_en`` low (tri30) or uses the gate-off fixture (out4).
+
+V-t fixture (``vt.sp``)
+   The data input ``c2p`` ramps between the core rails in 100 ps, and the pad drives 50 Ω to a fixture voltage of 0 V or VDDIO, with no fixture capacitance and no package. The enable of tri30 is held high. Each pad and corner has four runs, rising and falling into each fixture.
+
+TDR (``tdr.sp``)
+   A 50 Ω source drives a lossless 50 Ω line of 2 ns to the pad, and a second 2 ns line continues to a 50 Ω termination. Both lines are biased at VDDIO/2. The source steps 0.2 V open-circuit, so the incident step is 0.1 V and no clamp turns on. The pad is in its high-impedance state, and ``v(near)`` at the source end of the first line is recorded.
+
+TDR calibration (``tdr_cal.sp``)
+   The same source, lines and termination with a known capacitor in place of the pad, for 0.1 pF, 1 pF and 10 pF in one deck. It is biased at the typ VDDIO/2 and uses no kit model.
+
+The key values are listed below. They live in ``config/loads.toml`` and ``curvewatch/extract.py``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 56
+
+   * - Deck
+     - Setting
+     - Value
+   * - I-V
+     - table span, both axes
+     - -3.6 V to 7.2 V at every corner
+   * - I-V
+     - pad sweep
+     - typ -3.9 V to 7.2 V, slow -4.2 V to 7.2 V, fast -3.6 V to 7.2 V
+   * - I-V
+     - start grid
+     - 100 mV, plus the span ends on both axes, 0 V, VDDIO/2 and VDDIO
+   * - I-V
+     - refinement
+     - bisection down to 12.5 mV, at most 8 passes and 400 points
+   * - V-t
+     - fixture
+     - 50 Ω to 0 V and to VDDIO, no capacitance
+   * - V-t
+     - input edge
+     - 100 ps ramp between 0 V and VDD, 50 % point at 1 ns
+   * - V-t
+     - maximum step
+     - 5 ps (``tran 5p STOP 0 5p``)
+   * - V-t
+     - stop time
+     - 10 ns after time zero, doubled up to three times until settled
+   * - TDR
+     - lines and source
+     - Z0 = 50 Ω, two lines of td = 2 ns, matched source and termination
+   * - TDR
+     - bias and step
+     - VDDIO/2, 0.2 V open-circuit (0.1 V incident) at 0.2 ns
+   * - TDR
+     - edge
+     - 10 ps
+   * - TDR
+     - time step
+     - 1 ps (``tran 1p STOP 0 1p``)
+   * - TDR
+     - stop time
+     - 8.4 ns, which is the step time, two round trips and a 0.2 ns tail
+   * - TDR calibration
+     - capacitors and limit
+     - 0.1 pF, 1 pF and 10 pF, each within 2 %
+
+Every stop time is placed a quarter of a step past the nominal value (8.40025 ns for the TDR deck at 1 ps), which avoids the abort described under "Step halving". The ``STEP_SCALE`` variable of the Makefile scales the V-t maximum step and the TDR time step together, for example ``STEP_SCALE=0.5`` for the half-step run.
+
+
+Definitions
+===========
+
+I-V tables
+----------
+
+Currents follow the IBIS sign and are positive into the pad.
+
+Clamps
+   GND_clamp and POWER_clamp come from the high-impedance sweep. GND_clamp is the current that leaves through the ground rail (``iovss``) and POWER_clamp the current that leaves through the I/O power rail (``iovdd``), each less its own value with the pad at VDDIO/2. The subtraction removes the rail-to-rail leakage, which flows through both rails and never passes the pad. The two must add up to the pad current within 1 % or 1 µA at every point, or the extraction stops and names the worst point. The core rails ``vdd`` and ``vss`` are in neither sum, so pad current that leaves through a core rail also fails this check.
+
+Pulldown and pullup
+   Pulldown is the driving-low pad current less the high-impedance pad current at the same voltage, and pullup is the driving-high pad current less the same. All three states are swept on one common grid, so no interpolation enters the subtraction.
+
+Voltage reference
+   Pulldown and GND_clamp are tabulated against the pad voltage. Pullup and POWER_clamp are tabulated against VDDIO minus the pad voltage, as "Inside IO Circuits", section "IBIS Receiver Model", asks.
+
+Sweep span
+   Every table of every corner covers -3.6 V to 7.2 V, which is -VDDIO to 2·VDDIO of the highest corner (fast, 3.6 V). IBIS wants numbers, not NA, in the first and last rows of every column, and the kit file puts the three corners on one voltage axis. A span taken from each corner's own VDDIO would leave the typ and slow columns short at the ends of the fast span. Because the pullup and POWER_clamp axes are shifted by VDDIO, the pad itself is swept from min(-3.6 V, VDDIO - 7.2 V) to max(7.2 V, VDDIO + 3.6 V), which is -4.2 V to 7.2 V at slow.
+
+Refinement
+   The first pass runs the 100 mV grid. For every interval the interpolation error at the midpoint is estimated from the three-point second derivative as \|I''\|·h²/8, and an interval whose estimate exceeds 1 % of that state's pad-current full scale is split at its midpoint, unless it is narrower than 20 mV. The new points of all three states are run in all three states, one ngspice process per state and pass. Passes stop when no interval is split, after 8 passes, or when the next pass would take the sweep past 400 points. In that last case the figure ``iv_point_limit_reached`` is set and the tables are built from the points already run. With no interval below 20 mV split, the finest spacing is 12.5 mV.
+
+Reduction
+   Each table is cut to at most 100 rows (the IBIS limit) by adding, one at a time, the sweep point that the linear interpolation of the rows kept so far misses most. The reduction takes the tightest of 0.05 %, 0.1 %, 0.2 %, 0.5 % and 1 % of the table's full scale that fits in 100 rows, and a table that misses 1 % stops the extraction. An earlier ``make -j8 models`` run reduced at 1 % alone, and there the end points of tri30 at slow and fast missed 1 % of VDDIO (1.15 % and 1.10 %), because 1 % of a 66 mA to 142 mA full scale is 0.7 mA to 1.4 mA, which the 50 Ω fixture turns into 35 mV to 70 mV. With the ladder, all six pad-corners fit at 0.05 % (``make -j8 models``).
+
+V-t waveforms
+-------------
+
+Time zero
+   Time zero is the 50 % point of the input ramp, 1 ns after the start of the run. Samples before it are dropped and the value at time zero is interpolated, so each waveform keeps the pad's delay from its data input.
+
+Settling
+   A waveform has settled when the last 10 % of its record stays within 0.2 % of VDDIO of its final value. The first run stops 10 ns after time zero. An unsettled run is repeated with the stop time doubled, up to four runs (80 ns), after which the extraction stops with the last movement named.
+
+Resampling
+   Each waveform is cut to at most 1000 points (the IBIS limit), ends included, by the same worst-point selection as the tables, and must rebuild the ngspice record within 0.02 % of VDDIO or 0.1 % of the waveform's own swing, whichever is smaller.
+
+[Ramp]
+   dV/dt is taken between the first 20 % and 80 % crossings of the swing of the 50 Ω waveforms as simulated (before resampling), rising into the 0 V fixture and falling into the VDDIO fixture. dV is 60 % of the swing, and R_load is 50 Ω.
+
+End points
+   The final value of each of the four waveforms is compared with the load-line solution of the reduced I-V tables. The driver table (pullup for rising, pulldown for falling) and both clamps are added on the pad-voltage range they have in common and solved against R_fixture to V_fixture, and exactly one crossing must exist. The difference in % of VDDIO is recorded per waveform, and the worst of the four is the figure ``endpoint_pct``. The specification bounds it at 1 % of VDDIO. The model step records the figure, and the merge and the sign-off benches apply the bound.
+
+C_comp by TDR
+-------------
+
+The method follows "Inside IO Circuits", section "Pin Capacitance". The incident step V_inc is the mean of ``v(near)`` from half a round trip after the step until the reflection returns, less its mean before the step. The reflection from the pad reaches the near end one round trip (4 ns) after the step. Its area A against the final level of the record is integrated with the trapezoidal rule from that arrival to the end of the run, and
+
+   C = 2·\|A\| / (Z0·V_inc)
+
+with Z0 = 50 Ω. A capacitive pad gives a negative A, and the code computes C = -2·A/(Z0·V_inc), so a reflection of the wrong sign gives a negative C. The factor 2 holds for a shunt capacitance on a matched through line, which is what the two lines and the termination form. The record must reach two round trips past the step, the incident step must be at least 1 mV, and a C_comp outside 0 to 1 nF stops the extraction. The calibration deck runs the same arithmetic on the known capacitors, which checks the formula and its factor as well as the deck.
+
+Drive strength
+--------------
+
+``sink_ma`` is the pad current driving low with the pad at VDDIO, and ``source_ma`` is minus the pad current driving high with the pad at 0 V. Both are interpolated from the fine driving sweeps, before the high-impedance current is subtracted. The specification holds both within 5 % of the drive strength documented in the PDK at typ, 4.0 mA for out4 and 30.0 mA for tri30 (``$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_io/doc/DriveStrengthSim.html``), and sets no row at slow and fast because the kit documents only the nominal corner.
+
+
+IBIS files
+==========
+
+``curvewatch.ibis`` writes IBIS 5.0 with one [Component] and one [Pin] per model, the pin named after the model. Numbers are written with five significant digits, and no written line is longer than 80 characters. Every driver carries Vmeas = VDDIO/2 of the typ column and a timing load of Rref = 50 Ω to Vref = VDDIO/2 with Cref = 0, because the weak pads cannot pull 50 Ω to ground near Vmeas (design review R3). The kit gives no package, so [Package] holds an assumed wire-bond package of R_pkg 0.2 Ω, L_pkg 2 nH and C_pkg 0.5 pF in every column, and [Notes] says so. Every file is read back from its own text and checked before it is written, as described below.
+
+Candidate
+   ``candidate.ibs`` holds one pad at one corner, that corner in all three columns, from the reduced tables and resampled waveforms of ``model.json``. Its component is named PAD_CORNER (``out4_slow``). It exists for playback, which is not built yet. Before it is written, the Vmeas check below runs on each column.
+
+Column rules
+   In the kit file every table, waveform, [Voltage Range] and [Temperature Range] takes typ from typ, min from slow and max from fast ("Inside IO Circuits", section "IBIS Receiver Model"), so the min column holds 125 °C and the max column -40 °C. C_comp is the exception. It is ordered by value, with min the smallest and max the largest of the three corners, and [Notes] says so.
+
+Tables and waveforms
+   The merge starts again from the fine sweeps of each corner. The three columns of a table share the union of their voltage points as printed, each column NA outside its own range, and are reduced together by the same ladder to at most 100 rows. The three waveforms of an edge and fixture share the union of their time points, each held at its final value past its own end, and are reduced together to at most 1000 rows within 0.1 % of each column's swing.
+
+Order check
+   For every driver the merge interpolates the fine pulldown current of each corner at half that corner's VDDIO. Unless min < typ < max, the merge stops and names the three currents.
+
+Misses
+   Each pad-corner's figures are checked against every [[spec]] row of the specification that applies to that pad and corner. A pad-corner listed in ``signoff/pending`` as ``sg13g2_io:model:PAD/CORNER`` is left out with a note. A miss that is not listed there stops the merge, and every such miss is named. A pad that is left without one of its three corners is left out of the kit file, with a note.
+
+End-point check per column
+   The merge reads its written text back and, for every driver column, solves each waveform's fixture against that column's own written tables. Each final value must lie within the specification's end-point bound (1 % of VDDIO), taken from the ``endpoint_pct`` rows of the limits file, which must all give the same value. This pairs the tables and waveforms of one column as written, so a merge that takes them from different corners is caught (second review, case 1).
+
+Vmeas check
+   For every driver column of both the candidate and the kit file, the pulldown and the pullup, each with both clamps, are solved against Rref to Vref. The low level must lie below Vmeas and the high level above it, or nothing is written.
+
+
+Sign-off benches
+================
+
+``signoff/sg13g2_io.toml`` configures the sign-off command. It includes the locked limits file and reads the cells from ``build/netlists/{cell}.spice``, which ``make signoff`` prepares before ``signoff run``. ``models.no_liberty`` is set, because the [[spec]] rows judge IBIS models and no Liberty view is written.
+
+=======  ========================================================  ================  =======
+Bench    Command                                                   Corners           Minutes
+=======  ========================================================  ================  =======
+tdr_cal  ``make -s tdr-cal``                                       none              5
+out4     ``make -s bench PAD=out4 CORNER=$SIGNOFF_CORNER ...``     typ, slow, fast   10
+tri30    ``make -s bench PAD=tri30 CORNER=$SIGNOFF_CORNER ...``    typ, slow, fast   10
+=======  ========================================================  ================  =======
+
+A pad bench passes the corner, header and netlist that the sign-off command hands it (``HEADER=$SIGNOFF_HEADER NETLIST=$SIGNOFF_NETLIST``), builds ``model.json`` and ``candidate.ibs`` in ``build/ihp-sg13g2/PAD/CORNER/`` and nowhere else, and prints ``sink_ma``, ``source_ma``, ``endpoint_pct`` and ``ccomp_ff`` as ``name = value``. The calibration bench prints ``worst_error_pct``. The specification holds seven rows.
+
+================================  ================  ===============
+Figure                            Corners           Bound
+================================  ================  ===============
+tdr_cal.worst_error_pct           none              at most 2 %
+out4.sink_ma, out4.source_ma      typ               3.8 mA to 4.2 mA
+tri30.sink_ma, tri30.source_ma    typ               28.5 mA to 31.5 mA
+out4.endpoint_pct                 all               at most 1 %
+tri30.endpoint_pct                all               at most 1 %
+================================  ================  ===============
+
+``ccomp_ff`` is printed with no row, because the kit documents no pad capacitance to hold it to.
+
+
+Results
+=======
+
+The figures below come from ``make -j8 models`` at full step (V-t maximum step 5 ps, TDR time step 1 ps, gmin 1e-8) on an 8-core machine and are read from ``build/ihp-sg13g2/PAD/CORNER/model.json``, except where a section names another run.
+
+Pads and corners
+----------------
+
+=====  ======  =========  ===========  ============  ======  ======  ======  ======  ===========
+Pad    Corner  sink (mA)  source (mA)  end point     C_comp  dt_r    dt_f    I-V     rows
+                                       (% VDDIO)     (fF)    (ps)    (ps)    points  PD/PU/GC/PC
+=====  ======  =========  ===========  ============  ======  ======  ======  ======  ===========
+out4   typ     4.002      3.996        0.0086        105.9   152.5   151.4   113     64/56/18/19
+out4   slow    2.366      2.360        0.0037        110.4   233.0   229.8   115     63/58/20/16
+out4   fast    6.066      6.271        0.0099        100.9   113.9   110.9   109     68/58/18/20
+tri30  typ     30.015     29.969       0.0498        211.5   804.5   951.3   113     66/56/19/21
+tri30  slow    17.747     17.703       0.0140        222.1   1170.9  1376.5  115     65/58/21/17
+tri30  fast    45.490     47.029       0.0269        201.9   608.9   705.1   109     68/58/18/20
+=====  ======  =========  ===========  ============  ======  ======  ======  ======  ===========
+
+The end point is the worst of the four waveforms. dt_r and dt_f are the 20 % to 80 % times of [Ramp]. The rows are those of the reduced pulldown, pullup, GND_clamp and POWER_clamp tables. At typ both pads lie within 5 % of the documented 4.0 mA and 30.0 mA, and every end point lies within 0.05 % of VDDIO against the bound of 1 %. The point counts equal the start grid at each corner (``iv_passes = 1`` in every ``model.json``), so the refinement split no interval at any pad or corner. Every waveform settled in its first 10 ns run (``stop`` in ``vt.json``).
+
+TDR calibration
+---------------
+
+From ``make -s tdr-cal``, which is also the sign-off bench ``tdr_cal`` (10 ps edge, 1 ps step).
+
+========  ===========  =======
+Nominal   Measured     Error
+========  ===========  =======
+0.1 pF    0.099997 pF  0.003 %
+1 pF      1.0001 pF    0.008 %
+10 pF     10.000 pF    0.001 %
+========  ===========  =======
+
+The worst error is 0.008 % against the limit of 2 %.
+
+Step halving
+------------
+
+Design review R1 asks for runs at the reference step and at half of it. For the extraction decks the half-step run is ``make -j8 BUILD=build/half STEP_SCALE=0.5 models`` (V-t 2.5 ps, TDR 0.5 ps). Every deck kind of out4 and tri30 completed at typ, slow and fast at both steps, after the fix described below. The I-V deck is a DC sweep with no time step, so it ran unchanged and gave the same sink and source currents.
+
++-------+--------+-----------------+-----------------+-----------------+-----------------+
+| Pad   | Corner | End point (%)   | C_comp (fF)     | dt_r (ps)       | dt_f (ps)       |
+|       |        +--------+--------+--------+--------+--------+--------+--------+--------+
+|       |        | full   | half   | full   | half   | full   | half   | full   | half   |
++=======+========+========+========+========+========+========+========+========+========+
+| out4  | typ    | 0.0086 | 0.0086 | 105.87 | 105.87 | 152.5  | 152.4  | 151.4  | 151.4  |
++-------+--------+--------+--------+--------+--------+--------+--------+--------+--------+
+| out4  | slow   | 0.0037 | 0.0037 | 110.40 | 110.42 | 233.0  | 233.0  | 229.8  | 229.8  |
++-------+--------+--------+--------+--------+--------+--------+--------+--------+--------+
+| out4  | fast   | 0.0099 | 0.0099 | 100.91 | 100.92 | 113.9  | 113.9  | 110.9  | 110.9  |
++-------+--------+--------+--------+--------+--------+--------+--------+--------+--------+
+| tri30 | typ    | 0.0498 | 0.0498 | 211.53 | 211.53 | 804.5  | 804.5  | 951.3  | 951.3  |
++-------+--------+--------+--------+--------+--------+--------+--------+--------+--------+
+| tri30 | slow   | 0.0140 | 0.0140 | 222.14 | 222.13 | 1170.9 | 1170.9 | 1376.5 | 1376.6 |
++-------+--------+--------+--------+--------+--------+--------+--------+--------+--------+
+| tri30 | fast   | 0.0269 | 0.0269 | 201.86 | 201.73 | 608.9  | 608.9  | 705.1  | 705.2  |
++-------+--------+--------+--------+--------+--------+--------+--------+--------+--------+
+
+The end points do not move in the digits shown, and C_comp moves by at most 0.13 fF (0.06 %, tri30 at fast). No [Ramp] time moves by more than 0.1 ps. A first run of this comparison took [Ramp] from the resampled waveforms, whose tolerance of 0.02 % of VDDIO is about 0.5 % of out4's 0.12 V swing into 50 Ω, and the falling edge of out4 at slow then moved from 234.5 ps to 230.6 ps between the two steps. [Ramp] is now measured on the waveforms as simulated, and the resampling also keeps 0.1 % of each waveform's own swing. The specification sets no bound on these moves yet. The confirmation on the reference runs of every pad, load case and corner comes with the correlation cases (``plan:correlation:cases``).
+
+The first half-step run aborted at the last point of every TDR run, at every pad and corner, with "Timestep too small" (6.25e-25 s). The stop time of that deck was a whole number of 0.5 ps steps. Every stop time, V-t and TDR, is now placed a quarter of a step past its nominal value, and then every run completed.
+
+Run costs
+---------
+
+The costs per run type come from a serial run on one core, ``make -j1 BUILD=build/cost build/cost/ihp-sg13g2/out4/typ/model.json build/cost/ihp-sg13g2/tri30/typ/model.json``, which took 34 s of wall time for both jobs, and are read from its ``runtime.tsv`` files by ``.venv/bin/python -m curvewatch.extract costs --out build/cost/ihp-sg13g2``.
+
+=========  =============  ========  ===========  ===========
+Job        I-V point (s)  I-V runs  V-t run (s)  TDR run (s)
+=========  =============  ========  ===========  ===========
+out4/typ   0.0030         3         1.02         1.10
+tri30/typ  0.0059         3         3.09         9.88
+=========  =============  ========  ===========  ===========
+
+A DC deck of about 113 points takes 0.5 s to 0.9 s with parsing. One out4 job is 3 × 113 × 0.0030 s of I-V, 4 × 1.02 s of V-t and 1.10 s of TDR, or 6.2 s of ngspice and about 8 s in all. One tri30 job is 3 × 113 × 0.0059 s, 4 × 3.09 s and 9.88 s, or about 24 s. Taking the typ costs for every corner, the two pads at three corners need 3 × (8 s + 24 s), about 1.6 minutes on one core, against the project's budget of 10 minutes for all IHP pads on one core. In ``signoff/sg13g2_io.toml`` each pad bench is given 10 minutes and the calibration bench 5 minutes.
+
+Sign-off run
+------------
+
+``signoff run signoff/sg13g2_io.toml`` gave ``SIGNOFF PASS`` with 7 of 7 specification rows met, in 34 s of wall time on 8 cores. That run was made before the latest changes to the code and has not been repeated since, so its result stands for the code as it was then. The next CI run will renew it.

@@ -1,0 +1,33 @@
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def make_dry_run(tmp_path, target):
+    return subprocess.run(["make", "-n", f"BUILD={tmp_path / 'build'}", target], cwd=ROOT,
+                          capture_output=True, text=True)
+
+
+def test_kit_file_graph_has_no_cycle(tmp_path):
+    result = make_dry_run(tmp_path, "ibis")
+    assert result.returncode == 0, result.stderr
+    assert "circular" not in result.stderr.lower()
+    for pad in ("out4", "tri30"):
+        for corner in ("typ", "slow", "fast"):
+            assert f"--pad {pad} --corner {corner}" in result.stdout
+
+
+def test_bench_builds_only_its_own_folder(tmp_path):
+    result = subprocess.run(
+        ["make", "-n", f"BUILD={tmp_path / 'build'}", "bench", "PAD=out4", "CORNER=slow",
+         f"NETLIST={tmp_path / 'cells.spice'}", f"HEADER={tmp_path / 'header.spice'}"],
+        cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    commands = [line for line in result.stdout.splitlines() if "curvewatch." in line]
+    assert commands
+    for line in commands:
+        if "curvewatch.config" in line:
+            continue
+        assert "/ihp-sg13g2/out4/slow" in line, line
+        assert "netlists" not in line.split("--netlist")[0], line

@@ -25,7 +25,7 @@ make test
 | Path | Holds |
 |---|---|
 | build/netlists/CELL.spice | prepared netlist with the kit fixes listed in its header |
-| build/netlists/CELL_gateoff.spice | gate-off fixture of an output-only pad |
+| build/netlists/CELL_gateoff.spice | gate-off fixture of an output-only pad, for reading (each job writes its own from the netlist it is given) |
 | build/ihp-sg13g2/PAD/CORNER/ | decks, logs and raw files of one pad at one corner, model.json and candidate.ibs |
 | build/ibis/sg13g2_io.ibs | the delivered kit file, typ, min and max columns |
 | build/signoff/sg13g2_io/ | the sign-off command's report and logs |
