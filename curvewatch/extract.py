@@ -170,7 +170,7 @@ def run_sweep(job, state, voltages, folder, tag):
     values = common_values(job, netlist_path)
     values.update(
         sources="\n".join(supply_lines(job) + data_lines(job, state) + enable_lines(job, state)),
-        points=points + ")",
+        points=points,
         last_index=len(voltages) - 1,
         raw=raw,
         rail_vectors=" ".join(f"i(V{rail})" for rail in rails),

@@ -1,0 +1,302 @@
+"""ngspice twin of the playback circuit and its comparison with the solver."""
+
+from pathlib import Path
+
+import numpy as np
+
+from . import playback, spice
+
+RAW = "twin.raw"
+PAIRS_PER_LINE = 4
+CROSS_FRACTION = 0.05
+CROSS_FLOOR = 2e-12
+VDIFF_LIMIT_PCT = 1.0
+CROSS_LIMIT = 1.0
+# ngspice can abort with "timestep too small" when the stop time falls on a whole number
+# of steps, so we run a quarter step past the solver's stop.
+STOP_OFFSET = 0.25
+
+
+class TwinError(RuntimeError):
+    pass
+
+
+# deck text
+
+def number(value):
+    """Shortest text that reads back as the same double."""
+    value = float(value)
+    if not np.isfinite(value):
+        raise TwinError(f"value {value} is not finite")
+    return repr(value + 0.0)
+
+
+def _lines(pairs, separator):
+    pairs = list(pairs)
+    lines = []
+    for start in range(0, len(pairs), PAIRS_PER_LINE):
+        chunk = pairs[start:start + PAIRS_PER_LINE]
+        lines.append("+ " + separator.join(f"{x}{separator}{y}" for x, y in chunk))
+    return (separator.rstrip() + "\n").join(lines)
+
+
+def _table_points(table, label):
+    v = np.asarray(table.v, dtype=float)
+    i = np.asarray(table.i, dtype=float)
+    if v.ndim != 1 or v.shape != i.shape or v.size < 2:
+        raise TwinError(f"{label}: needs v and i of equal length, 2 points or more")
+    if np.any(np.diff(v) <= 0):
+        raise TwinError(f"{label}: v is not strictly increasing")
+    return _lines(((number(x), number(y)) for x, y in zip(v, i)), ", ")
+
+
+def thin(t, values):
+    """Samples of a PWL that is constant over long runs, keeping the first and last of each run."""
+    t = np.asarray(t, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if t.ndim != 1 or t.shape != values.shape or t.size < 2:
+        raise TwinError("a PWL needs times and values of equal length, 2 points or more")
+    if not (np.isfinite(t).all() and np.isfinite(values).all()):
+        raise TwinError("a PWL holds a value that is not a number")
+    if np.any(np.diff(t) <= 0):
+        raise TwinError("PWL times are not strictly increasing")
+    keep = np.ones(t.size, dtype=bool)
+    keep[1:-1] = (values[1:-1] != values[:-2]) | (values[1:-1] != values[2:])
+    return t[keep], values[keep]
+
+
+def pwl_text(t, values):
+    kept_t, kept_values = thin(t, values)
+    return _lines(((number(x), number(y)) for x, y in zip(kept_t, kept_values)), " ")
+
+
+def _positive(value, label, allow_zero=False):
+    value = float(value)
+    if not np.isfinite(value) or value < 0 or (value == 0 and not allow_zero):
+        raise TwinError(f"{label} = {value} must be {'zero or ' if allow_zero else ''}positive")
+    return value
+
+
+def _package_lines(package):
+    """Package elements and the pin node; zero-valued elements are left out."""
+    r = _positive(package.r, "package R", allow_zero=True)
+    l = _positive(package.l, "package L", allow_zero=True)
+    c = _positive(package.c, "package C", allow_zero=True)
+    lines = []
+    if r and l:
+        lines += [f"Rpackage die package {number(r)}", f"Lpackage package pin {number(l)}"]
+        pin = "pin"
+    elif r:
+        lines.append(f"Rpackage die pin {number(r)}")
+        pin = "pin"
+    elif l:
+        lines.append(f"Lpackage die pin {number(l)}")
+        pin = "pin"
+    else:
+        pin = "die"
+    if c:
+        lines.append(f"Cpackage {pin} 0 {number(c)}")
+    return lines, pin
+
+
+def _line_lines(line, pin):
+    td = _positive(line.td, "line delay", allow_zero=True)
+    if td == 0:
+        return [], pin
+    z0 = _positive(line.z0, "line impedance")
+    return [f"Tline {pin} 0 receiver 0 Z0={number(z0)} TD={number(td)}"], "receiver"
+
+
+def _capacitor(name, node, value, label):
+    value = _positive(value, label, allow_zero=True)
+    return [f"{name} {node} 0 {number(value)}"] if value else []
+
+
+def _receiver_lines(receiver, node):
+    if isinstance(receiver, playback.Capacitor):
+        lines = _capacitor("Creceiver", node, receiver.c, "receiver C")
+        if not lines and node == "receiver":
+            # An open line end keeps a zero capacitor, so the node check sees two connections.
+            lines = ["Creceiver receiver 0 0"]
+        return lines
+    if isinstance(receiver, playback.Resistor):
+        return [f"Rreceiver {node} termination {number(_positive(receiver.r, 'receiver R'))}",
+                f"Vtermination termination 0 {number(receiver.v_term)}"] \
+            + _capacitor("Creceiver", node, receiver.c, "receiver C")
+    if isinstance(receiver, playback.InputModel):
+        text = spice.render("twin_input.sp", {
+            "name": " ".join(str(receiver.name).split()),
+            "node": node,
+            "c_comp": "\n".join(_capacitor("Creceiver", node, receiver.c_comp, f"{receiver.name} C_comp"))
+                      or "* no C_comp",
+            "vddio": number(receiver.vddio),
+            "gnd_clamp": _table_points(receiver.gnd_clamp, f"{receiver.name} GND Clamp"),
+            "power_clamp": _table_points(receiver.power_clamp, f"{receiver.name} POWER Clamp"),
+        })
+        return text.rstrip("\n").splitlines()
+    raise TwinError(f"receiver {receiver!r} is not a Capacitor, Resistor or InputModel")
+
+
+def _nodes(package, line):
+    _, pin = _package_lines(package)
+    _, receiver = _line_lines(line, pin)
+    return receiver
+
+
+def deck(driver, package, line, receiver, result, step, stop, title):
+    step = _positive(step, "step")
+    stop = _positive(stop, "stop")
+    if stop < step:
+        raise TwinError(f"stop {stop} is shorter than the step {step}")
+    t = np.asarray(result.t, dtype=float)
+    if t.ndim != 1 or t.size < 2:
+        raise TwinError(f"result.t: expected a 1-D array of 2 points or more, got shape {t.shape}")
+    for label in ("k_up", "k_down"):
+        if np.shape(getattr(result, label)) != t.shape:
+            raise TwinError(f"result.{label} has {np.size(getattr(result, label))} values "
+                            f"against {t.size} time points")
+
+    package_lines, pin = _package_lines(package)
+    line_lines, node = _line_lines(line, pin)
+    vectors = ["v(die)"] if node == "die" else ["v(die)", f"v({node})"]
+    values = {
+        "title": " ".join(str(title).split()),
+        "k_up": pwl_text(t, result.k_up),
+        "k_down": pwl_text(t, result.k_down),
+        "k_up_start": number(result.k_up[0]),
+        "k_down_start": number(result.k_down[0]),
+        "c_comp": "\n".join(_capacitor("Cdie", "die", driver.c_comp, f"{driver.name} C_comp"))
+                  or "* no C_comp",
+        "vddio": number(driver.vddio),
+        "pulldown": _table_points(driver.pulldown, f"{driver.name} Pulldown"),
+        "pullup": _table_points(driver.pullup, f"{driver.name} Pullup"),
+        "gnd_clamp": _table_points(driver.gnd_clamp, f"{driver.name} GND Clamp"),
+        "power_clamp": _table_points(driver.power_clamp, f"{driver.name} POWER Clamp"),
+        "package": "\n".join(package_lines) or "* none",
+        "line": "\n".join(line_lines) or "* none, the receiver is at the pin",
+        "receiver": "\n".join(_receiver_lines(receiver, node)),
+        "step": number(step),
+        "stop": number(max(stop, t[-1]) + STOP_OFFSET * step),
+        "raw": RAW,
+        "vectors": " ".join(vectors),
+    }
+    return spice.render("twin.sp", values)
+
+
+def run(kit_name, driver, package, line, receiver, result, step, stop, folder):
+    """Run the twin in its own folder; returns time, die and receiver voltages."""
+    text = deck(driver, package, line, receiver, result, step, stop,
+                f"{driver.name} {driver.column} into {type(receiver).__name__}")
+    node = _nodes(package, line)
+    vectors = ["time", "v(die)"] + ([] if node == "die" else [f"v({node})"])
+    data = spice.run(kit_name, text, Path(folder), "twin", {RAW: vectors})[RAW]
+    return data["time"], data["v(die)"], data[f"v({node})"]
+
+
+# comparison with the solver
+
+def _wave(values, label, size=None):
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1 or array.size < 2:
+        raise TwinError(f"{label}: expected a 1-D array of 2 points or more, got shape {array.shape}")
+    if size is not None and array.size != size:
+        raise TwinError(f"{label}: {array.size} values against {size} time points")
+    if not np.isfinite(array).all():
+        raise TwinError(f"{label}: holds a value that is not a number")
+    return array
+
+
+def crossing(t, v, level, edge, start, end):
+    """First crossing of level in the direction of the edge within [start, end), or None."""
+    if edge == "rising":
+        hits = (v[:-1] < level) & (v[1:] >= level)
+    elif edge == "falling":
+        hits = (v[:-1] > level) & (v[1:] <= level)
+    else:
+        raise TwinError(f"edge {edge!r} is neither rising nor falling")
+    for index in np.flatnonzero(hits & (t[1:] >= start) & (t[:-1] < end)):
+        time = t[index] + (level - v[index]) * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
+        if start <= time < end:
+            return float(time)
+    return None
+
+
+def compare(result, twin_t, twin_die, twin_receiver, vddio, vmeas=None):
+    """Worst voltage difference in % of VDDIO and worst crossing error over its allowance."""
+    vddio = _positive(vddio, "VDDIO")
+    vmeas = vddio / 2 if vmeas is None else float(vmeas)
+    t = _wave(result.t, "solver time")
+    if np.any(np.diff(t) <= 0):
+        raise TwinError("solver time is not strictly increasing")
+    solver = {"die": _wave(result.v_die, "solver die", t.size),
+              "receiver": _wave(result.v_receiver, "solver receiver", t.size)}
+    twin_t = _wave(twin_t, "twin time")
+    if np.any(np.diff(twin_t) < 0):
+        raise TwinError("twin time runs backwards")
+    twin = {"die": _wave(twin_die, "twin die", twin_t.size),
+            "receiver": _wave(twin_receiver, "twin receiver", twin_t.size)}
+    slack = 1e-3 * np.min(np.diff(t))
+    if twin_t[0] > t[0] + slack or twin_t[-1] < t[-1] - slack:
+        raise TwinError(f"twin run {twin_t[0]:.4g} to {twin_t[-1]:.4g} s does not cover "
+                        f"the solver run {t[0]:.4g} to {t[-1]:.4g} s")
+
+    vdiff = {node: float(np.max(np.abs(np.interp(t, twin_t, twin[node]) - solver[node]))) / vddio * 100
+             for node in solver}
+
+    edges = list(result.edges)
+    if not edges:
+        raise TwinError("the stimulus has no edge, so no crossing can be compared")
+    if any(later[0] <= earlier[0] for earlier, later in zip(edges, edges[1:])):
+        raise TwinError(f"edge times {[time for time, _ in edges]} are not strictly increasing")
+    details = []
+    failures = []
+    for index, (time, kind) in enumerate(edges):
+        end = edges[index + 1][0] if index + 1 < len(edges) else np.inf
+        label = f"edge {index} ({kind} at {time * 1e9:.4g} ns)"
+        entry = {"index": index, "time": float(time), "edge": kind}
+        for node in solver:
+            found = {"solver": crossing(t, solver[node], vmeas, kind, time, end),
+                     "ngspice": crossing(twin_t, twin[node], vmeas, kind, time, end)}
+            missing = [name for name, value in found.items() if value is None]
+            if missing:
+                waveforms = "waveform" if len(missing) == 1 else "waveforms"
+                failures.append(f"{label}: no {vmeas:.4g} V crossing at the {node} in the "
+                                f"{' and '.join(missing)} {waveforms} before the next edge")
+                continue
+            solver_delay = found["solver"] - time
+            twin_delay = found["ngspice"] - time
+            allowance = max(CROSS_FRACTION * twin_delay, CROSS_FLOOR)
+            entry[node] = {"solver_delay": solver_delay, "twin_delay": twin_delay,
+                           "allowance": allowance,
+                           "ratio": abs(solver_delay - twin_delay) / allowance}
+        if all(node in entry for node in solver):
+            entry["ratio"] = max(entry[node]["ratio"] for node in solver)
+        details.append(entry)
+    if failures:
+        raise TwinError("; ".join(failures))
+
+    worst = max(details, key=lambda entry: entry["ratio"])
+    return {"vdiff_pct": max(vdiff.values()),
+            "vdiff_die_pct": vdiff["die"],
+            "vdiff_receiver_pct": vdiff["receiver"],
+            "cross_ratio": worst["ratio"],
+            "worst_edge": worst["index"],
+            "edges": details}
+
+
+def verdict(figures, vdiff_limit_pct=VDIFF_LIMIT_PCT, cross_limit=CROSS_LIMIT):
+    """Named twin figures; raises when one is missing, not a number or past its bound."""
+    checks = (("twin_vdiff_pct", "vdiff_pct", vdiff_limit_pct),
+              ("twin_cross_ratio", "cross_ratio", cross_limit))
+    named = {}
+    failures = []
+    for name, key, limit in checks:
+        if key not in figures:
+            raise TwinError(f"{name}: figure {key} is missing")
+        value = float(figures[key])
+        if not value <= limit:
+            failures.append(f"{name} = {value:.4g} is past its bound {limit:g}")
+        named[name] = value
+    if failures:
+        raise TwinError("; ".join(failures))
+    return named

@@ -1,0 +1,290 @@
+import re
+
+import numpy as np
+import pytest
+
+from curvewatch import playback, spice, twin
+from curvewatch.playback import Capacitor, InputModel, Line, Package, Resistor, Table
+
+KIT = "ihp-sg13g2"
+VDDIO = 3.3
+EDGES = [(2e-9, "rising"), (4e-9, "falling")]
+SOLVER_T = np.arange(6001) * 1e-12
+TWIN_T = np.arange(12001) * 0.5e-12
+RAMP = 1e-9
+
+
+# synthetic waveforms
+
+def pulse(t, delays):
+    """High between the two edges, with linear ramps that cross VDDIO/2 the given delays after them."""
+    (rise, _), (fall, _) = EDGES
+    up = np.clip((t - rise - delays[0]) / RAMP + 0.5, 0, 1)
+    down = np.clip((t - fall - delays[1]) / RAMP + 0.5, 0, 1)
+    return VDDIO * (up - down)
+
+
+def plateau(t, height_pct):
+    """Flat bump in the settled tail, height in % of VDDIO."""
+    shape = np.clip(np.minimum(t - 5.2e-9, 5.8e-9 - t) / 0.1e-9, 0, 1)
+    return shape * height_pct / 100 * VDDIO
+
+
+def solver_result(die=(1e-9, 1e-9), receiver=(1e-9, 1e-9)):
+    k = np.zeros(SOLVER_T.size)
+    return playback.Result(t=SOLVER_T, v_die=pulse(SOLVER_T, die), v_pin=pulse(SOLVER_T, die),
+                           v_receiver=pulse(SOLVER_T, receiver), k_up=k, k_down=1 - k,
+                           edges=list(EDGES), singular=0)
+
+
+def twin_waves(die=(1e-9, 1e-9), receiver=(1e-9, 1e-9)):
+    return TWIN_T, pulse(TWIN_T, die), pulse(TWIN_T, receiver)
+
+
+# voltage difference
+
+@pytest.mark.parametrize("node", ["die", "receiver"])
+@pytest.mark.parametrize("height, passes", [(1.02, False), (0.98, True)])
+def test_vdiff_just_past_one_percent_fails(node, height, passes):
+    t, die, receiver = twin_waves()
+    if node == "die":
+        die = die + plateau(t, height)
+    else:
+        receiver = receiver - plateau(t, height)
+    figures = twin.compare(solver_result(), t, die, receiver, VDDIO)
+    assert figures["vdiff_pct"] == pytest.approx(height, rel=1e-9)
+    if passes:
+        assert twin.verdict(figures)["twin_vdiff_pct"] == pytest.approx(height, rel=1e-9)
+    else:
+        with pytest.raises(twin.TwinError, match=r"^twin_vdiff_pct = 1.02 is past its bound 1$"):
+            twin.verdict(figures)
+
+
+@pytest.mark.parametrize("die_pct, receiver_pct", [(0.6, 0.3), (0.3, 0.6)])
+def test_vdiff_is_the_worse_of_die_and_receiver(die_pct, receiver_pct):
+    t, die, receiver = twin_waves()
+    figures = twin.compare(solver_result(), t, die + plateau(t, die_pct),
+                           receiver + plateau(t, receiver_pct), VDDIO)
+    assert figures["vdiff_die_pct"] == pytest.approx(die_pct, rel=1e-9)
+    assert figures["vdiff_receiver_pct"] == pytest.approx(receiver_pct, rel=1e-9)
+    assert figures["vdiff_pct"] == pytest.approx(0.6, rel=1e-9)
+
+
+# crossing times
+
+@pytest.mark.parametrize("delay, error, passes", [
+    (1e-9, 50.5e-12, False),
+    (1e-9, -50.5e-12, False),
+    (1e-9, 49.5e-12, True),
+    (20e-12, 2.02e-12, False),
+    (20e-12, 1.98e-12, True),
+])
+def test_crossing_just_past_its_allowance_fails(delay, error, passes):
+    allowance = max(0.05 * delay, 2e-12)
+    result = solver_result(die=(delay, delay), receiver=(delay, delay + error))
+    figures = twin.compare(result, *twin_waves(die=(delay, delay), receiver=(delay, delay)), VDDIO)
+    assert figures["cross_ratio"] == pytest.approx(abs(error) / allowance, rel=1e-6)
+    assert figures["edges"][1]["receiver"]["allowance"] == pytest.approx(allowance, rel=1e-6)
+    if passes:
+        twin.verdict(figures, vdiff_limit_pct=100)
+    else:
+        with pytest.raises(twin.TwinError, match=r"^twin_cross_ratio = 1.0\d+ is past its bound 1$"):
+            twin.verdict(figures, vdiff_limit_pct=100)
+
+
+def test_allowance_follows_the_ngspice_delay():
+    result = solver_result(receiver=(1.2e-9, 1e-9))
+    figures = twin.compare(result, *twin_waves(receiver=(1e-9, 1e-9)), VDDIO)
+    assert figures["edges"][0]["receiver"]["allowance"] == pytest.approx(50e-12, rel=1e-6)
+    assert figures["cross_ratio"] == pytest.approx(4.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("errors, worst_edge", [
+    ({("die", 0): 30e-12, ("receiver", 1): 10e-12}, 0),
+    ({("die", 0): 10e-12, ("receiver", 1): 30e-12}, 1),
+    ({("die", 1): 30e-12, ("receiver", 1): 10e-12}, 1),
+    ({("die", 1): 10e-12, ("receiver", 1): 30e-12}, 1),
+])
+def test_worst_crossing_is_picked_in_either_order(errors, worst_edge):
+    delays = {node: [1e-9, 1e-9] for node in ("die", "receiver")}
+    for (node, edge), error in errors.items():
+        delays[node][edge] += error
+    figures = twin.compare(solver_result(**delays), *twin_waves(), VDDIO)
+    assert figures["cross_ratio"] == pytest.approx(0.6, rel=1e-6)
+    assert figures["worst_edge"] == worst_edge
+
+
+def test_missing_crossing_in_the_ngspice_waveform_names_the_edge():
+    t, die, _ = twin_waves()
+    with pytest.raises(twin.TwinError, match=r"edge 0 \(rising at 2 ns\): no 1.65 V crossing "
+                                             r"at the receiver in the ngspice waveform"):
+        twin.compare(solver_result(), t, die, np.zeros(t.size), VDDIO)
+
+
+def test_missing_crossing_in_the_solver_waveform_names_the_edge():
+    result = solver_result(die=(1e-9, 1.0))
+    with pytest.raises(twin.TwinError, match=r"^edge 1 \(falling at 4 ns\): no 1.65 V crossing "
+                                             r"at the die in the solver waveform"):
+        twin.compare(result, *twin_waves(), VDDIO)
+
+
+def test_garbled_comparison_inputs_raise():
+    t, die, receiver = twin_waves()
+    with pytest.raises(twin.TwinError, match="twin receiver: holds a value that is not a number"):
+        twin.compare(solver_result(), t, die, np.where(t > 3e-9, np.nan, receiver), VDDIO)
+    with pytest.raises(twin.TwinError, match="does not cover the solver run"):
+        twin.compare(solver_result(), t[:6000], die[:6000], receiver[:6000], VDDIO)
+    with pytest.raises(twin.TwinError, match="twin die: 11999 values against 12001 time points"):
+        twin.compare(solver_result(), t, die[2:], receiver, VDDIO)
+    result = solver_result()
+    result.edges = []
+    with pytest.raises(twin.TwinError, match="the stimulus has no edge"):
+        twin.compare(result, t, die, receiver, VDDIO)
+    result.edges = EDGES[::-1]
+    with pytest.raises(twin.TwinError, match="not strictly increasing"):
+        twin.compare(result, t, die, receiver, VDDIO)
+
+
+@pytest.mark.parametrize("figures, message", [
+    ({"vdiff_pct": 0.1}, "twin_cross_ratio: figure cross_ratio is missing"),
+    ({"vdiff_pct": float("nan"), "cross_ratio": 0.1}, "twin_vdiff_pct = nan is past its bound"),
+])
+def test_verdict_on_a_missing_or_garbled_figure_raises(figures, message):
+    with pytest.raises(twin.TwinError, match=message):
+        twin.verdict(figures)
+
+
+# deck
+
+KNEE = np.array([-VDDIO, -1.0, -0.6, -0.4, 0.0, VDDIO])
+CLAMP = np.array([-0.46, -0.08, -0.01, -5e-4, 0.0, 0.0])
+R_DOWN, R_UP, R_FIXTURE = 40.0, 60.0, 50.0
+PACKAGE = Package(0.2, 2e-9, 0.5e-12)
+LINE = Line(50.0, 0.25e-9)
+
+
+def fixture_waveform(edge, v_fixture):
+    """Fixture waveform of a resistive driver whose coefficients follow a raised cosine."""
+    t = np.linspace(0, 1e-9, 201)
+    ramp = 0.5 - 0.5 * np.cos(np.pi * np.clip(t / 200e-12, 0, 1))
+    k_up = ramp if edge == "rising" else 1 - ramp
+    k_down = 1 - k_up
+    v = (k_up * VDDIO / R_UP + v_fixture / R_FIXTURE) / (k_up / R_UP + k_down / R_DOWN + 1 / R_FIXTURE)
+    return playback.Waveform(edge, R_FIXTURE, v_fixture, t, v)
+
+
+def linear_driver():
+    axis = np.array([-VDDIO, VDDIO, 2 * VDDIO])
+    return playback.Driver(
+        name="linear", column="typ", vddio=VDDIO, c_comp=1e-12,
+        pulldown=Table(axis, axis / R_DOWN), pullup=Table(axis, -axis / R_UP),
+        gnd_clamp=Table(KNEE, CLAMP), power_clamp=Table(KNEE, -CLAMP),
+        waveforms=tuple(fixture_waveform(edge, v) for edge in ("rising", "falling") for v in (0.0, VDDIO)))
+
+
+def input_model():
+    return InputModel("input_pad", VDDIO, 2e-12, Table(KNEE, CLAMP), Table(KNEE, -CLAMP))
+
+
+def k_result():
+    t = np.arange(1201) * 5e-12
+    k_up = np.clip((t - 2e-9) / 0.2e-9, 0, 1) - np.clip((t - 4e-9) / 0.2e-9, 0, 1)
+    return playback.Result(t=t, v_die=t * 0, v_pin=t * 0, v_receiver=t * 0, k_up=k_up,
+                           k_down=1 - k_up, edges=list(EDGES), singular=0)
+
+
+def make_deck(package=PACKAGE, line=LINE, receiver=Capacitor(3e-12), result=None):
+    return twin.deck(linear_driver(), package, line, receiver, result or k_result(), 5e-12, 6e-9, "test")
+
+
+def elements(text):
+    joined = re.sub(r"\n\+", " ", text)
+    return [line.split() for line in joined.splitlines()[1:]
+            if line and not line.startswith(("*", "."))]
+
+
+@pytest.mark.parametrize("package, line, receiver", [
+    (PACKAGE, LINE, Capacitor(3e-12)),
+    (Package(), Line(), Capacitor(3e-12)),
+    (Package(0.2, 0, 0), LINE, Resistor(50.0, 1.65, 1e-12)),
+    (Package(0, 2e-9, 0), Line(), Resistor(50.0, 0.0)),
+    (PACKAGE, LINE, input_model()),
+    (Package(), Line(), input_model()),
+    (Package(), LINE, Capacitor(0.0)),
+])
+def test_deck_passes_the_node_check(package, line, receiver):
+    text = make_deck(package, line, receiver)
+    assert text.startswith("* curvewatch playback twin: test\n")
+    spice.check_nodes(text)
+
+
+def test_zero_package_leaves_no_zero_element():
+    text = make_deck(Package(), Line())
+    values = [float(tokens[3]) for tokens in elements(text) if tokens[0][0] in "RLC"]
+    assert values and all(values)
+    assert not re.search(r"^[RLC]package", text, re.MULTILINE)
+    partial = make_deck(Package(0, 2e-9, 0), Line())
+    assert re.findall(r"^[RLC]package.*$", partial, re.MULTILINE) == ["Lpackage die pin 2e-09"]
+
+
+def test_thinning_keeps_every_value():
+    t = np.arange(40) * 1e-12
+    values = np.concatenate([np.zeros(10), np.linspace(0, 1, 7)[1:], np.ones(12), [0.3, 0.7, 0.7],
+                             np.full(9, 0.25)])
+    kept_t, kept_values = twin.thin(t, values)
+    assert kept_t.size < t.size
+    assert np.array_equal(np.interp(t, kept_t, kept_values), values)
+
+    result = k_result()
+    text = make_deck(result=result)
+    block = re.search(r"Vkup kup 0 PWL\(\n([^)]*)\)\n", text).group(1)
+    numbers = np.array(block.replace("+", " ").split(), dtype=float)
+    assert numbers.size < 2 * result.t.size
+    assert np.array_equal(np.interp(result.t, numbers[0::2], numbers[1::2]), result.k_up)
+
+
+def test_thinning_of_a_garbled_pwl_raises():
+    with pytest.raises(twin.TwinError, match="not strictly increasing"):
+        twin.thin([0.0, 1.0, 1.0], [0.0, 1.0, 2.0])
+    with pytest.raises(twin.TwinError, match="not a number"):
+        twin.thin([0.0, 1.0, 2.0], [0.0, np.nan, 2.0])
+
+
+def test_deck_refuses_a_bad_circuit():
+    with pytest.raises(twin.TwinError, match="package R = -0.2 must be zero or positive"):
+        make_deck(package=Package(-0.2, 0, 0))
+    with pytest.raises(twin.TwinError, match="is not a Capacitor, Resistor or InputModel"):
+        make_deck(receiver=50.0)
+    result = k_result()
+    result.k_down = result.k_down[:-1]
+    with pytest.raises(twin.TwinError, match="result.k_down has 1200 values against 1201 time points"):
+        make_deck(result=result)
+
+
+# against the solver
+
+def twin_figures(tmp_path, receiver, pattern="010", twin_package=PACKAGE):
+    driver = linear_driver()
+    stimulus = playback.Stimulus(pattern, 2e-9)
+    result = playback.simulate(driver, PACKAGE, LINE, receiver, stimulus, 5e-12, 6e-9)
+    waves = twin.run(KIT, driver, twin_package, LINE, receiver, result, 5e-12, 6e-9, tmp_path)
+    return twin.compare(result, *waves, VDDIO)
+
+
+@pytest.mark.parametrize("receiver, pattern", [
+    (Capacitor(3e-12), "010"),
+    (input_model(), "010"),
+    (Resistor(50.0, VDDIO / 2, 1e-12), "101"),
+], ids=["capacitor", "input", "terminated"])
+def test_twin_matches_the_solver(tmp_path, receiver, pattern):
+    figures = twin_figures(tmp_path, receiver, pattern)
+    assert [entry["edge"] for entry in figures["edges"]] == \
+        [edge for _, edge in playback.Stimulus(pattern, 2e-9).edges()]
+    named = twin.verdict(figures)
+    assert 0 < named["twin_vdiff_pct"] <= 1 and 0 < named["twin_cross_ratio"] <= 1
+
+
+def test_twin_with_another_package_fails(tmp_path):
+    figures = twin_figures(tmp_path, Capacitor(3e-12), twin_package=Package(0.2, 4e-9, 0.5e-12))
+    with pytest.raises(twin.TwinError, match="twin_vdiff_pct"):
+        twin.verdict(figures)
