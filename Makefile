@@ -15,7 +15,7 @@ STEP_SCALE ?= 1
 STEP_SCALE_OPTION := $(if $(filter-out 1,$(STEP_SCALE)),--step-scale $(STEP_SCALE))
 CODE := $(wildcard curvewatch/*.py curvewatch/decks/*.sp) config/kits.toml config/pads.toml config/loads.toml
 
-.PHONY: all venv netlists ibis candidates models test unit signoff bench tdr-cal clean FORCE
+.PHONY: all venv netlists ibis candidates models playback test unit signoff bench tdr-cal clean FORCE
 .DELETE_ON_ERROR:
 
 all: ibis
@@ -62,30 +62,37 @@ $(BUILD)/$(KIT)/$(1)/$(2)/model.json: $(addprefix $(BUILD)/$(KIT)/$(1)/$(2)/,iv.
 
 $(BUILD)/$(KIT)/$(1)/$(2)/candidate.ibs: $(BUILD)/$(KIT)/$(1)/$(2)/model.json
 	$(PYTHON) -m curvewatch.ibis candidate $$< $$@
+
+$(BUILD)/$(KIT)/$(1)/$(2)/playback.json: $(BUILD)/$(KIT)/$(1)/$(2)/candidate.ibs $(CODE)
+	$(PYTHON) -m curvewatch.twin --kit $(KIT) --pad $(1) --out $(BUILD)/$(KIT)/$(1)/$(2)
 endef
 
 $(foreach pad,$(PADS),$(foreach corner,$(CORNERS),$(eval $(call pad_corner,$(pad),$(corner)))))
 
 MODELS := $(foreach pad,$(PADS),$(foreach corner,$(CORNERS),$(BUILD)/$(KIT)/$(pad)/$(corner)/model.json))
 CANDIDATES := $(MODELS:model.json=candidate.ibs)
+PLAYBACKS := $(MODELS:model.json=playback.json)
 
 candidates: $(CANDIDATES)
 models: $(MODELS)
+playback: $(PLAYBACKS)
 
 # kit file, less the misses in signoff/pending
 
 ibis: $(BUILD)/ibis/$(SIGNOFF_NAME).ibs
 
-$(BUILD)/ibis/$(SIGNOFF_NAME).ibs: $(MODELS) $(CANDIDATES) signoff/pending signoff/$(SIGNOFF_NAME).limits.toml
+$(BUILD)/ibis/$(SIGNOFF_NAME).ibs: $(MODELS) $(PLAYBACKS) signoff/pending signoff/$(SIGNOFF_NAME).limits.toml signoff/$(SIGNOFF_NAME).toml
 	$(PYTHON) -m curvewatch.ibis merge --kit $(KIT) --out $@ $(MODELS)
 
 # sign-off benches: one pad at SIGNOFF_CORNER, built only in its own folder
 
-bench: $(BUILD)/$(KIT)/$(PAD)/$(CORNER)/model.json $(BUILD)/$(KIT)/$(PAD)/$(CORNER)/candidate.ibs
+bench: $(BUILD)/$(KIT)/$(PAD)/$(CORNER)/model.json $(BUILD)/$(KIT)/$(PAD)/$(CORNER)/playback.json
 	$(EXTRACT) figures --kit $(KIT) --pad $(PAD) --out $(BUILD)/$(KIT)/$(PAD)/$(CORNER)
 
+# The sign-off command may start this bench once per corner side by side, so each run
+# takes the folder it is given.
 tdr-cal: $(VENV)/stamp
-	$(EXTRACT) calibrate --kit $(KIT) --out $(BUILD)/tdr_cal
+	$(EXTRACT) calibrate --kit $(KIT) --out $(or $(SIGNOFF_DIR),$(BUILD)/tdr_cal)
 
 # tests and sign-off
 

@@ -491,11 +491,20 @@ def run_costs(kit_folder):
     return rows
 
 
-def print_figures(pad_name, figures):
-    for name in ("sink_ma", "source_ma", "endpoint_pct", "ccomp_ff"):
-        if name not in figures:
-            raise ExtractionError(f"figure {name} of {pad_name} is missing")
-        print(f"{name} = {figures[name]:.6g}")
+BENCH_FIGURES = ("sink_ma", "source_ma", "endpoint_pct", "ccomp_ff")
+PLAYBACK_FIGURES = ("replay_pct", "twin_vdiff_pct", "twin_cross_ratio")
+
+
+def bench_figures(folder):
+    """Figures of one pad-corner for the sign-off bench, from model.json and playback.json."""
+    figures = {}
+    for name, keys in (("model.json", BENCH_FIGURES), ("playback.json", PLAYBACK_FIGURES)):
+        found = read_json(Path(folder) / name)["figures"]
+        for key in keys:
+            if key not in found:
+                raise ExtractionError(f"{folder}/{name}: figure {key} is missing")
+            figures[key] = found[key]
+    return figures
 
 
 def main(argv=None):
@@ -532,7 +541,8 @@ def main(argv=None):
         return 0
 
     if args.step == "figures":
-        print_figures(args.pad, read_json(out / "model.json")["figures"])
+        for name, value in bench_figures(out).items():
+            print(f"{name} = {value:.6g}")
         return 0
 
     if args.step == "stage":

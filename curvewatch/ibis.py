@@ -664,7 +664,8 @@ def merge(models, path, kits_config, limits_path, pending_path, loads=None):
     if sorted(corner["column"] for corner in roles.values()) != sorted(COLUMNS):
         raise IbisError(f"kit {kit_name}: the corners must fill the columns typ, min and max once each")
 
-    specs = read_specs(limits_path)
+    sources = limits_path if isinstance(limits_path, (list, tuple)) else [limits_path]
+    specs = [row for source in sources for row in read_specs(source)]
     pending = read_pending(pending_path)
 
     grouped = {}
@@ -1007,7 +1008,12 @@ def main(argv=None):
         for path, model in zip(args.models, models):
             if model.get("kit") != args.kit:
                 raise IbisError(f"{path}: kit {model.get('kit')!r}, not {args.kit}")
-        merge(models, args.out, config.kits(), config.ROOT / kit["limits"], config.ROOT / "signoff" / "pending")
+            # playback figures sit beside the model and are judged with it
+            playback = Path(path).parent / "playback.json"
+            if playback.is_file():
+                model["figures"].update(_read_json(playback)["figures"])
+        specs = [config.ROOT / kit["limits"], config.ROOT / kit["signoff_config"]]
+        merge(models, args.out, config.kits(), specs, config.ROOT / "signoff" / "pending")
     except (IbisError, config.ConfigError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

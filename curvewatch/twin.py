@@ -1,10 +1,12 @@
 """ngspice twin of the playback circuit and its comparison with the solver."""
 
+import os
+import time
 from pathlib import Path
 
 import numpy as np
 
-from . import playback, spice
+from . import config, playback, spice
 
 RAW = "twin.raw"
 PAIRS_PER_LINE = 4
@@ -300,3 +302,128 @@ def verdict(figures, vdiff_limit_pct=VDIFF_LIMIT_PCT, cross_limit=CROSS_LIMIT):
     if failures:
         raise TwinError("; ".join(failures))
     return named
+
+
+# playback checks of one candidate
+
+def twin_cases(pad_name):
+    loads = config.loads()
+    cases = [case for case in loads["playback"]["twin"] if case["pad"] == pad_name]
+    if not cases:
+        raise TwinError(f"config/loads.toml has no twin case for pad {pad_name}")
+    return cases
+
+
+def check_candidate(kit_name, pad_name, candidate, folder):
+    """Fixture replay and every twin case of one candidate; returns the figures and details."""
+    loads = config.loads()
+    step = loads["playback"]["step_ps"] * 1e-12
+    package = playback.Package(**{key: loads["package"][f"{key}_pkg"] for key in ("r", "l", "c")})
+    driver = playback.read_driver(candidate, pad_name, "typ")
+
+    replayed = playback.replay(driver, step)
+    worst_replay = max(entry["error_pct"] for entry in replayed)
+
+    cases = []
+    for case in twin_cases(pad_name):
+        line = playback.Line(z0=50.0, td=case["line_delay_ns"] * 1e-9)
+        receiver = playback.Capacitor(case["receiver_pf"] * 1e-12)
+        stimulus = playback.Stimulus(loads["playback"]["pattern"], case["bit_time_ns"] * 1e-9)
+        stop = len(stimulus.pattern) * stimulus.bit_time
+        started = time.perf_counter()
+        result = playback.simulate(driver, package, line, receiver, stimulus, step, stop)
+        solver_seconds = time.perf_counter() - started
+        started = time.perf_counter()
+        twin_t, twin_die, twin_receiver = run(kit_name, driver, package, line, receiver, result, step, stop,
+                                              Path(folder) / case["name"])
+        twin_seconds = time.perf_counter() - started
+        figures = compare(result, twin_t, twin_die, twin_receiver, driver.vddio)
+        cases.append({"name": case["name"], "vdiff_pct": figures["vdiff_pct"],
+                      "cross_ratio": figures["cross_ratio"], "singular": result.singular,
+                      "solver_s": solver_seconds, "twin_s": twin_seconds})
+
+    return {
+        "figures": {
+            "replay_pct": worst_replay,
+            "twin_vdiff_pct": max(case["vdiff_pct"] for case in cases),
+            "twin_cross_ratio": max(case["cross_ratio"] for case in cases),
+        },
+        "replay": replayed,
+        "twin": cases,
+    }
+
+
+def main(argv=None):
+    import argparse
+    import json
+
+    parser = argparse.ArgumentParser(description="playback checks of one candidate model")
+    parser.add_argument("--kit", default="ihp-sg13g2")
+    parser.add_argument("--pad", required=True)
+    parser.add_argument("--out", required=True)
+    parser.add_argument("--benchmark", action="store_true",
+                        help="time the solver and ngspice, each as a whole process, on the twin cases")
+    args = parser.parse_args(argv)
+    folder = Path(args.out)
+    if args.benchmark:
+        print("| Pad | Case | Solver (s) | ngspice (s) | ngspice / solver |")
+        print("|---|---|---|---|---|")
+        for row in benchmark(args.kit, args.pad, folder):
+            print(f"| {args.pad} | {row['case']} | {row['solver_s']:.2f} | {row['ngspice_s']:.2f} "
+                  f"| {row['ngspice_s'] / row['solver_s']:.1f} |")
+        return 0
+    report = check_candidate(args.kit, args.pad, folder / "candidate.ibs", folder / "twin")
+    temporary = folder / "playback.tmp"
+    temporary.write_text(json.dumps(report, indent=1))
+    temporary.replace(folder / "playback.json")
+    return 0
+
+
+def solve_case(kit_name, pad_name, candidate, case_name):
+    """One twin case through the solver alone, for the whole-process benchmark."""
+    loads = config.loads()
+    case = next(entry for entry in twin_cases(pad_name) if entry["name"] == case_name)
+    step = loads["playback"]["step_ps"] * 1e-12
+    package = playback.Package(**{key: loads["package"][f"{key}_pkg"] for key in ("r", "l", "c")})
+    driver = playback.read_driver(candidate, pad_name, "typ")
+    stimulus = playback.Stimulus(loads["playback"]["pattern"], case["bit_time_ns"] * 1e-9)
+    return playback.simulate(driver, package, playback.Line(z0=50.0, td=case["line_delay_ns"] * 1e-9),
+                             playback.Capacitor(case["receiver_pf"] * 1e-12), stimulus, step,
+                             len(stimulus.pattern) * stimulus.bit_time)
+
+
+def benchmark(kit_name, pad_name, folder, repeats=3):
+    """Whole-process wall time of the solver and of ngspice on each twin case, best of repeats."""
+    import subprocess
+    import sys
+
+    rows = []
+    candidate = Path(folder) / "candidate.ibs"
+    for case in twin_cases(pad_name):
+        deck_folder = Path(folder) / "twin" / case["name"]
+        if not (deck_folder / "twin.sp").is_file():
+            raise TwinError(f"{deck_folder}: no twin deck; run the playback check first")
+        solver = [sys.executable, "-c",
+                  f"from curvewatch import twin; twin.solve_case({kit_name!r}, {pad_name!r}, "
+                  f"{str(candidate)!r}, {case['name']!r})"]
+        ngspice = ["ngspice", "-b", "-o", "benchmark.log", "twin.sp"]
+        environment = dict(os.environ, PDK=config.kit(kit_name)["pdk_env"], OMP_NUM_THREADS="1")
+        times = {"solver": [], "ngspice": []}
+        for _ in range(repeats):
+            for name, command, where in (("solver", solver, config.ROOT), ("ngspice", ngspice, deck_folder)):
+                started = time.perf_counter()
+                subprocess.run(command, cwd=where, env=environment, check=True,
+                               stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
+                times[name].append(time.perf_counter() - started)
+        rows.append({"case": case["name"], "solver_s": min(times["solver"]), "ngspice_s": min(times["ngspice"])})
+    return rows
+
+
+if __name__ == "__main__":
+    import sys
+
+    try:
+        sys.exit(main())
+    except (TwinError, playback.PlaybackError, spice.SpiceError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

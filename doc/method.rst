@@ -4,7 +4,7 @@ Extraction method
 
 curvewatch builds IBIS models of I/O pads from our own ngspice runs of the transistor-level netlists in the PDK. The unit of work is one pad at one corner. Each such job runs in its own folder, ``build/ihp-sg13g2/PAD/CORNER/``, and leaves there a ``model.json`` with the tables, waveforms, C_comp and figures of that pad and corner, and a candidate IBIS file that holds that corner alone. Make then merges the ``model.json`` files of every pad and corner into the delivered kit file, ``build/ibis/sg13g2_io.ibs``.
 
-The models are meant to be checked the way a board team checks a vendor model, by playing them back on loads that no extraction deck uses and comparing them with the transistor-level pad ("IBIS Correlation Method Based on Product Board Measurement", sections "Curve comparison" and "Index comparison"). That part is not built yet and stands in ``signoff/pending``.
+The models are meant to be checked the way a board team checks a vendor model, by playing them back on loads that no extraction deck uses and comparing them with the transistor-level pad ("IBIS Correlation Method Based on Product Board Measurement", sections "Curve comparison" and "Index comparison"). The playback solver and its ngspice twin are built (section "Playback"). The load cases, reference runs and indexes of the correlation are not built yet and stand in ``signoff/pending``.
 
 The pads of the first kit, IHP SG13G2, are listed below.
 
@@ -219,7 +219,7 @@ IBIS files
 ``curvewatch.ibis`` writes IBIS 5.0 with one [Component] and one [Pin] per model, the pin named after the model. Numbers are written with five significant digits, and no written line is longer than 80 characters. Every driver carries Vmeas = VDDIO/2 of the typ column and a timing load of Rref = 50 Ω to Vref = VDDIO/2 with Cref = 0, because the weak pads cannot pull 50 Ω to ground near Vmeas (design review R3). The kit gives no package, so [Package] holds an assumed wire-bond package of R_pkg 0.2 Ω, L_pkg 2 nH and C_pkg 0.5 pF in every column, and [Notes] says so. Every file is read back from its own text and checked before it is written, as described below.
 
 Candidate
-   ``candidate.ibs`` holds one pad at one corner, that corner in all three columns, from the reduced tables and resampled waveforms of ``model.json``. Its component is named PAD_CORNER (``out4_slow``). It exists for playback, which is not built yet. Before it is written, the Vmeas check below runs on each column.
+   ``candidate.ibs`` holds one pad at one corner, that corner in all three columns, from the reduced tables and resampled waveforms of ``model.json``. Its component is named PAD_CORNER (``out4_slow``). It exists for playback. Before it is written, the Vmeas check below runs on each column.
 
 Column rules
    In the kit file every table, waveform, [Voltage Range] and [Temperature Range] takes typ from typ, min from slow and max from fast ("Inside IO Circuits", section "IBIS Receiver Model"), so the min column holds 125 °C and the max column -40 °C. C_comp is the exception. It is ordered by value, with min the smallest and max the largest of the three corners, and [Notes] says so.
@@ -240,6 +240,65 @@ Vmeas check
    For every driver column of both the candidate and the kit file, the pulldown and the pullup, each with both clamps, are solved against Rref to Vref. The low level must lie below Vmeas and the high level above it, or nothing is written.
 
 
+Playback
+========
+
+The solver (``curvewatch.playback``) plays one column of a candidate file, read back from its text by the project's own reader, on a package, a line and a receiver. It is a fixed-step solver with the trapezoidal rule and a Newton iteration on each nonlinear node.
+
+Circuit
+   At the die the model sinks I(V, t) = k_u(t)·I_pullup(VDDIO − V) + k_d(t)·I_pulldown(V) + I_GND_clamp(V) + I_POWER_clamp(VDDIO − V), and C_comp charges. R_pkg and L_pkg run in series from die to pin and C_pkg sits at the pin. The line is lossless and is solved by the method of characteristics, so each end is a conductance 1/Z0 in parallel with a source from the other end's voltage and current one delay earlier. Within a step the driver side and the receiver side are therefore independent. On the driver side the inductor current and the pin voltage are linear in the die voltage and are eliminated, which leaves a scalar Newton on the die voltage. The receiver is a capacitor, a resistor to a termination voltage, or an IBIS Input model (C_comp and clamps, a scalar Newton). The step must divide the line delay, and a Newton step that has not reached 1 µV in 50 iterations stops the run with its time point.
+
+Tables
+   Tables are interpolated linearly and extrapolated linearly from their end segments, as ngspice's ``pwl()`` does in a B-source. A table with NaN or a voltage axis that is not strictly increasing is refused when the file is read.
+
+Switching coefficients
+   The two waveforms of an edge (50 Ω to 0 V and to VDDIO) are put on one time axis. At each sample Kirchhoff's current law at the die in each fixture, (V_fixture − V)/R_fixture = k_u·I_pullup + k_d·I_pulldown + clamps + C_comp·dV/dt, gives two equations in k_u and k_d, with dV/dt from a three-point derivative. Where the system is singular the coefficients hold their last value, and the count of such samples is reported. None of the six candidates has one.
+
+Stimulus
+   A bit pattern at a bit time starts from the settled state of its first bit. At each change of level the edge's coefficient table starts at the bit boundary, which is the V-t tables' time zero, so the pad's own delay is kept.
+
+Each bench makes three checks of its candidate, written to ``playback.json`` by ``python -m curvewatch.twin --pad PAD --out build/ihp-sg13g2/PAD/CORNER``.
+
+Fixture replay
+   Each extraction fixture is played back through the solver at a 1 ps step, and the worst difference from its V-t table in % of VDDIO is ``replay_pct``.
+
+Twin
+   ``curvewatch.twin`` builds the same circuit in ngspice from ``decks/twin.sp``: B-sources with ``pwl()`` tables, the solver's own k(t) as PWL sources, the same package, a T element for the line and the receiver, with a maximum step equal to the solver's step. Both waveforms are compared on the solver's time axis at the die and at the receiver. ``twin_vdiff_pct`` is the worst difference in % of VDDIO. For every edge, the Vmeas (VDDIO/2) crossing at die and receiver, measured from the stimulus edge, is compared with ngspice's, and ``twin_cross_ratio`` is the worst error over its allowance, the larger of 5 % of the ngspice delay and 2 ps. An edge with no crossing is a failure of the check, named with its edge.
+
+The twin cases are set per pad in ``config/loads.toml``, with the assumed package (0.2 Ω, 2 nH, 0.5 pF), a 50 Ω line and the pattern 0110. The lines and receivers are scaled to the drive of each pad, so every edge crosses Vmeas within its bit.
+
+=====  =========  ==========  ========  ========
+Pad    Case       Line delay  Receiver  Bit time
+=====  =========  ==========  ========  ========
+out4   short_c    0.1 ns      1 pF      15 ns
+out4   long_open  0.5 ns      open      20 ns
+tri30  short_c    0.25 ns     3 pF      10 ns
+tri30  long_open  2.0 ns      2 pF      12 ns
+=====  =========  ==========  ========  ========
+
+The results below come from the sign-off run ``signoff run signoff/sg13g2_io.toml`` after the playback rows were added (SIGNOFF PASS, 13 of 13 rows), and are the worst of the three corners.
+
+=====  =====================  ===========================  ========================
+Pad    replay_pct (% VDDIO)   twin_vdiff_pct (% VDDIO)     twin_cross_ratio
+=====  =====================  ===========================  ========================
+out4   0.024 (fast)           0.0057 (fast)                0.00061 (fast)
+tri30  0.021 (typ)            0.0010 (fast)                0.00020 (fast)
+=====  =====================  ===========================  ========================
+
+The solver and ngspice were timed as whole processes on the same twin cases, side by side in one run, by ``.venv/bin/python -m curvewatch.twin --pad PAD --out build/ihp-sg13g2/PAD/typ --benchmark`` (best of three, on the 8-core development machine). The solver's process includes the Python start-up, the reading of the candidate and the coefficients. This is a benchmark and no test holds a time.
+
+=====  =========  ==========  ===========  ================
+Pad    Case       Solver (s)  ngspice (s)  ngspice / solver
+=====  =========  ==========  ===========  ================
+out4   short_c    1.26        7.05         5.6
+out4   long_open  1.10        8.42         7.7
+tri30  short_c    1.32        6.49         4.9
+tri30  long_open  1.01        6.87         6.8
+=====  =========  ==========  ===========  ================
+
+The solver alone took 1.0 s to 4.4 s for 1 µs at a 1 ps step on out4 at typ, with the pattern 0110010100 repeated ten times, measured while other jobs ran on the machine. The fastest case has no package and no line. The slowest has the package and an Input-model receiver at the pin, where die and pin are solved together. The budget is 5 s.
+
+
 Sign-off benches
 ================
 
@@ -249,11 +308,11 @@ Sign-off benches
 Bench    Command                                                   Corners           Minutes
 =======  ========================================================  ================  =======
 tdr_cal  ``make -s tdr-cal``                                       none              5
-out4     ``make -s bench PAD=out4 CORNER=$SIGNOFF_CORNER ...``     typ, slow, fast   10
-tri30    ``make -s bench PAD=tri30 CORNER=$SIGNOFF_CORNER ...``    typ, slow, fast   10
+out4     ``make -s bench PAD=out4 CORNER=$SIGNOFF_CORNER ...``     typ, slow, fast   15
+tri30    ``make -s bench PAD=tri30 CORNER=$SIGNOFF_CORNER ...``    typ, slow, fast   15
 =======  ========================================================  ================  =======
 
-A pad bench passes the corner, header and netlist that the sign-off command hands it (``HEADER=$SIGNOFF_HEADER NETLIST=$SIGNOFF_NETLIST``), builds ``model.json`` and ``candidate.ibs`` in ``build/ihp-sg13g2/PAD/CORNER/`` and nowhere else, and prints ``sink_ma``, ``source_ma``, ``endpoint_pct`` and ``ccomp_ff`` as ``name = value``. The calibration bench prints ``worst_error_pct``. The specification holds seven rows.
+A pad bench passes the corner, header and netlist that the sign-off command hands it (``HEADER=$SIGNOFF_HEADER NETLIST=$SIGNOFF_NETLIST``), builds ``model.json``, ``candidate.ibs`` and ``playback.json`` in ``build/ihp-sg13g2/PAD/CORNER/`` and nowhere else, and prints ``sink_ma``, ``source_ma``, ``endpoint_pct``, ``ccomp_ff``, ``replay_pct``, ``twin_vdiff_pct`` and ``twin_cross_ratio`` as ``name = value``. The calibration bench prints ``worst_error_pct`` in the folder the sign-off command gives it, because the command may start it once per corner side by side. The locked limits hold seven rows, and ``signoff/sg13g2_io.toml`` adds six playback rows of the project's own with the bounds of the design, until the specification takes them over.
 
 ================================  ================  ===============
 Figure                            Corners           Bound
@@ -263,6 +322,9 @@ out4.sink_ma, out4.source_ma      typ               3.8 mA to 4.2 mA
 tri30.sink_ma, tri30.source_ma    typ               28.5 mA to 31.5 mA
 out4.endpoint_pct                 all               at most 1 %
 tri30.endpoint_pct                all               at most 1 %
+PAD.replay_pct                    all               at most 1 %
+PAD.twin_vdiff_pct                all               at most 1 %
+PAD.twin_cross_ratio              all               at most 1
 ================================  ================  ===============
 
 ``ccomp_ff`` is printed with no row, because the kit documents no pad capacitance to hold it to.
@@ -349,4 +411,4 @@ A DC deck of about 113 points takes 0.5 s to 0.9 s with parsing. One out4 job is
 Sign-off run
 ------------
 
-``signoff run signoff/sg13g2_io.toml`` gave ``SIGNOFF PASS`` with 7 of 7 specification rows met, in 34 s of wall time on 8 cores. That run was made before the latest changes to the code and has not been repeated since, so its result stands for the code as it was then. The next CI run will renew it.
+``signoff run signoff/sg13g2_io.toml`` gave ``SIGNOFF PASS`` with 7 of 7 locked rows in its first run, in 34 s of wall time on 8 cores, and 13 of 13 rows after the playback rows were added. The CI run on a clean clone renews it on every submission, and its wall time is given in the closing note of each change.

@@ -1,4 +1,5 @@
 import json
+from pathlib import Path
 import re
 
 import numpy as np
@@ -591,12 +592,22 @@ def write_json(path, model):
         if isinstance(value, list):
             return [plain(item) for item in value]
         return value.tolist() if isinstance(value, np.ndarray) else value
+    path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(plain(model)))
     return str(path)
 
 
+PLAYBACK = {"figures": {"replay_pct": 0.02, "twin_vdiff_pct": 0.01, "twin_cross_ratio": 0.001}}
+
+
+def playback_beside(path, figures=None):
+    write_json(Path(path).parent / "playback.json", {"figures": dict(PLAYBACK["figures"], **(figures or {}))})
+
+
 def test_command_line(tmp_path, capsys):
-    paths = [write_json(tmp_path / f"{model['corner']}.json", model) for model in corners()]
+    paths = [write_json(tmp_path / model["corner"] / "model.json", model) for model in corners()]
+    for path in paths:
+        playback_beside(path)
     assert ibis.main(["candidate", paths[0], str(tmp_path / "candidate.ibs")]) == 0
     assert ibis.read_ibis(tmp_path / "candidate.ibs")["component"] == "out4_typ"
 
@@ -604,8 +615,29 @@ def test_command_line(tmp_path, capsys):
     assert ibis.main(["merge", "--kit", "ihp-sg13g2", "--out", str(out)] + paths) == 0
     assert list(ibis.read_ibis(out)["models"]) == ["out4"]
 
-    (tmp_path / "typ.json").write_text('{"pad": "out4",\n "corner": }')
+    Path(paths[0]).write_text('{"pad": "out4",\n "corner": }')
     assert ibis.main(["candidate", paths[0], str(tmp_path / "again.ibs")]) == 1
-    assert re.search(r"typ\.json:2: Expecting value", capsys.readouterr().err)
+    assert re.search(r"model\.json:2: Expecting value", capsys.readouterr().err)
     assert ibis.main(["merge", "--kit", "nokit", "--out", str(out)] + paths[1:]) == 1
     assert "unknown kit 'nokit'" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("figure, value", [("replay_pct", 1.01), ("twin_vdiff_pct", 1.01), ("twin_cross_ratio", 1.01)])
+def test_playback_figure_past_its_row_stops_the_merge(tmp_path, capsys, figure, value):
+    paths = [write_json(tmp_path / model["corner"] / "model.json", model) for model in corners()]
+    for path in paths:
+        playback_beside(path, {figure: value} if "slow" in path else None)
+    out = tmp_path / "ibis" / "sg13g2_io.ibs"
+    assert ibis.main(["merge", "--kit", "ihp-sg13g2", "--out", str(out)] + paths) == 1
+    error = capsys.readouterr().err
+    assert "sg13g2_io:model:out4/slow" in error and figure in error
+    assert not out.exists()
+
+
+def test_playback_figure_just_inside_its_row_is_written(tmp_path):
+    paths = [write_json(tmp_path / model["corner"] / "model.json", model) for model in corners()]
+    for path in paths:
+        playback_beside(path, {"replay_pct": 0.99, "twin_vdiff_pct": 1.0, "twin_cross_ratio": 0.99})
+    out = tmp_path / "ibis" / "sg13g2_io.ibs"
+    assert ibis.main(["merge", "--kit", "ihp-sg13g2", "--out", str(out)] + paths) == 0
+    assert list(ibis.read_ibis(out)["models"]) == ["out4"]

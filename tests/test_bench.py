@@ -1,0 +1,54 @@
+import json
+
+import pytest
+
+from curvewatch import extract, twin
+
+MODEL_FIGURES = {"sink_ma": 4.0, "source_ma": 3.9, "endpoint_pct": 0.1, "ccomp_ff": 105.0}
+PLAYBACK_FIGURES = {"replay_pct": 0.02, "twin_vdiff_pct": 0.01, "twin_cross_ratio": 0.001}
+
+
+def write(folder, model=None, playback=None):
+    if model is not None:
+        (folder / "model.json").write_text(json.dumps({"figures": model}))
+    if playback is not None:
+        (folder / "playback.json").write_text(json.dumps({"figures": playback}))
+
+
+def test_bench_prints_every_figure(tmp_path):
+    write(tmp_path, MODEL_FIGURES, PLAYBACK_FIGURES)
+    figures = extract.bench_figures(tmp_path)
+    assert figures == {**MODEL_FIGURES, **PLAYBACK_FIGURES}
+
+
+def test_bench_without_playback_fails(tmp_path):
+    write(tmp_path, MODEL_FIGURES)
+    with pytest.raises(extract.ExtractionError, match="playback.json"):
+        extract.bench_figures(tmp_path)
+
+
+@pytest.mark.parametrize("missing", ["endpoint_pct", "twin_cross_ratio"])
+def test_bench_with_a_missing_figure_fails(tmp_path, missing):
+    model = {key: value for key, value in MODEL_FIGURES.items() if key != missing}
+    playback = {key: value for key, value in PLAYBACK_FIGURES.items() if key != missing}
+    write(tmp_path, model, playback)
+    with pytest.raises(extract.ExtractionError, match=missing):
+        extract.bench_figures(tmp_path)
+
+
+def test_bench_with_garbled_json_fails(tmp_path):
+    (tmp_path / "model.json").write_text("{")
+    write(tmp_path, playback=PLAYBACK_FIGURES)
+    with pytest.raises(json.JSONDecodeError):
+        extract.bench_figures(tmp_path)
+
+
+def test_twin_cases_of_each_pad():
+    for pad in ("out4", "tri30"):
+        names = [case["name"] for case in twin.twin_cases(pad)]
+        assert names == ["short_c", "long_open"]
+
+
+def test_twin_cases_of_an_unknown_pad_fail():
+    with pytest.raises(twin.TwinError, match="nokit"):
+        twin.twin_cases("nokit")

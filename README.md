@@ -7,7 +7,7 @@ curvewatch extracts IBIS models from the transistor-level netlists of I/O pads a
 | out4 | sg13g2_IOPadOut4mA | Output | gate-off fixture |
 | tri30 | sg13g2_IOPadTriOut30mA | 3-state | c2p_en low |
 
-The method, its decks and the measured figures are in doc/method.rst. The design review findings and where each is covered are in doc/design_review.rst.
+Every candidate model is played back from its written text by our own solver, which is checked against the same circuit in ngspice. The method, its decks and the measured figures are in doc/method.rst. The design review findings and where each is covered are in doc/design_review.rst.
 
 ## Set-up
 
@@ -26,7 +26,7 @@ make test
 |---|---|
 | build/netlists/CELL.spice | prepared netlist with the kit fixes listed in its header |
 | build/netlists/CELL_gateoff.spice | gate-off fixture of an output-only pad, for reading (each job writes its own from the netlist it is given) |
-| build/ihp-sg13g2/PAD/CORNER/ | decks, logs and raw files of one pad at one corner, model.json and candidate.ibs |
+| build/ihp-sg13g2/PAD/CORNER/ | decks, logs and raw files of one pad at one corner, model.json, candidate.ibs and playback.json (fixture replay and the solver against its ngspice twin) |
 | build/ibis/sg13g2_io.ibs | the delivered kit file, typ, min and max columns |
 | build/signoff/sg13g2_io/ | the sign-off command's report and logs |
 
