@@ -14,7 +14,8 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.optimize import brentq
 
-from . import ibis
+from . import ibis, tables
+from .tables import TableError
 
 EDGES = ("rising", "falling")
 NEWTON_TOLERANCE = 1e-6
@@ -31,25 +32,17 @@ class PlaybackError(RuntimeError):
 # input checks
 
 def _vector(label, values):
-    array = np.array(values, dtype=float)
-    if array.ndim != 1:
-        raise PlaybackError(f"{label}: expected a 1-D array, got shape {array.shape}")
-    bad = np.flatnonzero(~np.isfinite(array))
-    if bad.size:
-        raise PlaybackError(f"{label}: value {array[bad[0]]} at index {bad[0]} is not a number")
-    return array
+    try:
+        return tables.finite_vector(label, np.array(values, dtype=float))
+    except TableError as error:
+        raise PlaybackError(str(error)) from None
 
 
 def _axis(label, values):
-    array = _vector(label, values)
-    if array.size < 2:
-        raise PlaybackError(f"{label}: {array.size} points, at least 2 are needed")
-    bad = np.flatnonzero(np.diff(array) <= 0)
-    if bad.size:
-        k = bad[0]
-        raise PlaybackError(
-            f"{label}: not strictly increasing at index {k + 1} ({array[k]:.6g} then {array[k + 1]:.6g})")
-    return array
+    try:
+        return tables.increasing_axis(label, np.array(values, dtype=float))
+    except TableError as error:
+        raise PlaybackError(str(error)) from None
 
 
 def _number(label, value, low=None, strict=False):

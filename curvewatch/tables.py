@@ -18,7 +18,7 @@ def _vector(name, values):
     return array
 
 
-def _finite(name, values):
+def finite_vector(name, values):
     array = _vector(name, values)
     bad = np.flatnonzero(~np.isfinite(array))
     if bad.size:
@@ -26,8 +26,8 @@ def _finite(name, values):
     return array
 
 
-def _grid(name, values, min_points=2):
-    grid = _finite(name, values)
+def increasing_axis(name, values, min_points=2):
+    grid = finite_vector(name, values)
     if grid.size < min_points:
         raise TableError(f"{name}: {grid.size} points, at least {min_points} are needed")
     steps = np.diff(grid)
@@ -71,8 +71,8 @@ def _valid_range(name, y):
 
 def interp(x, y, xq, *, name="table"):
     """Linear interpolation on a strictly increasing grid, never extrapolated."""
-    x = _grid(f"{name} x", x)
-    y = _finite(f"{name} y", y)
+    x = increasing_axis(f"{name} x", x)
+    y = finite_vector(f"{name} y", y)
     _same_length(f"{name} y", y, x)
 
     query = np.asarray(xq, dtype=float)
@@ -138,7 +138,7 @@ def _greedy(x, columns, limits, max_count):
 
 def reduce_columns(x, columns, tol_frac=0.01, max_rows=100):
     """Row indices of a shared grid that keep every column within tol_frac of its full scale."""
-    x = _grid("reduce grid", x)
+    x = increasing_axis("reduce grid", x)
     tol_frac = _positive("tol_frac", tol_frac)
     if not columns:
         raise TableError("reduce_columns: no columns")
@@ -183,7 +183,7 @@ def reduce_tightest(x, columns, steps=REDUCTION_STEPS, max_rows=100):
 
 def reduction_error(x, y, kept):
     """Worst error of one reduced column, as a fraction of that column's full scale."""
-    x = _grid("reduce grid", x)
+    x = increasing_axis("reduce grid", x)
     y = _vector("column", y)
     _same_length("column", y, x)
     first, last = _valid_range("column", y)
@@ -205,8 +205,8 @@ def reduction_error(x, y, kept):
 
 def resample(t, v, max_points=1000, tol_abs=1e-3):
     """At most max_points samples, ends included, that rebuild the waveform within tol_abs."""
-    t = _grid("waveform time", t)
-    v = _finite("waveform", v)
+    t = increasing_axis("waveform time", t)
+    v = finite_vector("waveform", v)
     _same_length("waveform", v, t)
     tol_abs = _positive("tol_abs", tol_abs)
 
@@ -225,8 +225,8 @@ def resample(t, v, max_points=1000, tol_abs=1e-3):
 
 def refine(v, i, tol, min_step):
     """Midpoints of the sweep intervals whose interpolation error may exceed tol (in A)."""
-    v = _grid("sweep voltage", v, min_points=3)
-    i = _finite("sweep current", i)
+    v = increasing_axis("sweep voltage", v, min_points=3)
+    i = finite_vector("sweep current", i)
     _same_length("sweep current", i, v)
     tol = _positive("tol", tol)
     min_step = _positive("min_step", min_step)
@@ -246,10 +246,10 @@ def refine(v, i, tol, min_step):
 
 def merge_points(v, i, v_new, i_new):
     """Merged sweep, sorted by voltage."""
-    v = _finite("sweep voltage", v)
-    i = _finite("sweep current", i)
-    v_new = _finite("new voltage", v_new)
-    i_new = _finite("new current", i_new)
+    v = finite_vector("sweep voltage", v)
+    i = finite_vector("sweep current", i)
+    v_new = finite_vector("new voltage", v_new)
+    i_new = finite_vector("new current", i_new)
     _same_length("sweep current", i, v)
     _same_length("new current", i_new, v_new)
 
@@ -267,10 +267,10 @@ def merge_points(v, i, v_new, i_new):
 
 def split_clamps(v, i_pad, i_ground, i_power, vddio, rel_tol=0.01, abs_tol=1e-6):
     """GND_clamp and POWER_clamp from the rail currents of a high-impedance sweep, on the pad axis."""
-    v = _grid("clamp sweep voltage", v)
-    i_pad = _finite("pad current", i_pad)
-    i_ground = _finite("ground rail current", i_ground)
-    i_power = _finite("power rail current", i_power)
+    v = increasing_axis("clamp sweep voltage", v)
+    i_pad = finite_vector("pad current", i_pad)
+    i_ground = finite_vector("ground rail current", i_ground)
+    i_power = finite_vector("power rail current", i_power)
     for name, array in (("pad current", i_pad), ("ground rail current", i_ground),
                         ("power rail current", i_power)):
         _same_length(name, array, v)
@@ -297,8 +297,8 @@ def split_clamps(v, i_pad, i_ground, i_power, vddio, rel_tol=0.01, abs_tol=1e-6)
 
 def load_line(v, i_into_pad, v_fixture, r_fixture):
     """Pad voltage and current where the I-V table meets a resistor to v_fixture."""
-    v = _grid("load line voltage", v)
-    current = _finite("load line current", i_into_pad)
+    v = increasing_axis("load line voltage", v)
+    current = finite_vector("load line current", i_into_pad)
     _same_length("load line current", current, v)
     v_fixture = float(v_fixture)
     r_fixture = _positive("r_fixture", r_fixture)
@@ -375,8 +375,8 @@ def _first_crossing(t, v, level, rising):
 
 def edge_ramp(t, v, low=0.2, high=0.8):
     """(dv, dt) between the first low and high crossings of an edge from v[0] to v[-1]."""
-    t = _grid("edge time", t)
-    v = _finite("edge waveform", v)
+    t = increasing_axis("edge time", t)
+    v = finite_vector("edge waveform", v)
     _same_length("edge waveform", v, t)
     if not 0 < low < high < 1:
         raise TableError(f"edge thresholds must satisfy 0 < low < high < 1, got {low} and {high}")
@@ -395,8 +395,8 @@ def edge_ramp(t, v, low=0.2, high=0.8):
 
 def settled(t, v, tol_abs):
     """(ok, worst): whether the last 10% of the record stays within tol_abs of the final value."""
-    t = _grid("settle time", t)
-    v = _finite("settle waveform", v)
+    t = increasing_axis("settle time", t)
+    v = finite_vector("settle waveform", v)
     _same_length("settle waveform", v, t)
     tol_abs = _positive("tol_abs", tol_abs)
 
@@ -411,8 +411,8 @@ def settled(t, v, tol_abs):
 
 def tdr_capacitance(t, v_near, t_step, round_trip, z0):
     """Capacitance in F from the near-end TDR reflection ("Inside IO Circuits", section "Pin Capacitance")."""
-    t = _grid("TDR time", t)
-    v_near = _finite("TDR waveform", v_near)
+    t = increasing_axis("TDR time", t)
+    v_near = finite_vector("TDR waveform", v_near)
     _same_length("TDR waveform", v_near, t)
     round_trip = _positive("round_trip", round_trip)
     z0 = _positive("z0", z0)
