@@ -13,7 +13,10 @@ PADS := $(PADS_$(KIT))
 EXTRACT := $(PYTHON) -m curvewatch.extract
 STEP_SCALE ?= 1
 STEP_SCALE_OPTION := $(if $(filter-out 1,$(STEP_SCALE)),--step-scale $(STEP_SCALE))
-CODE := $(wildcard curvewatch/*.py curvewatch/decks/*.sp) config/kits.toml config/pads.toml config/loads.toml
+CONFIG := config/kits.toml config/pads.toml config/loads.toml
+RUN_CODE := $(addprefix curvewatch/,config.py netlist.py spice.py tables.py extract.py) $(CONFIG)
+IBIS_CODE := $(addprefix curvewatch/,config.py tables.py ibis.py) config/loads.toml
+PLAYBACK_CODE := $(IBIS_CODE) $(addprefix curvewatch/,spice.py playback.py twin.py) $(wildcard curvewatch/decks/twin*.sp)
 
 .PHONY: all venv netlists ibis candidates models playback test unit signoff bench tdr-cal clean FORCE
 .DELETE_ON_ERROR:
@@ -48,22 +51,22 @@ $(BUILD)/$(KIT)/$(1)/$(2)/netlist.spice $(BUILD)/$(KIT)/$(1)/$(2)/header.spice &
 		--netlist $(or $(NETLIST),$(BUILD)/netlists/$(CELL_$(1)).spice) \
 		$(if $(HEADER),--header $(HEADER))
 
-$(BUILD)/$(KIT)/$(1)/$(2)/iv.json: $(BUILD)/$(KIT)/$(1)/$(2)/netlist.spice $(BUILD)/$(KIT)/$(1)/$(2)/header.spice $(CODE)
+$(BUILD)/$(KIT)/$(1)/$(2)/iv.json: $(BUILD)/$(KIT)/$(1)/$(2)/netlist.spice $(BUILD)/$(KIT)/$(1)/$(2)/header.spice $(RUN_CODE) curvewatch/decks/iv.sp
 	$(EXTRACT) iv --kit $(KIT) --pad $(1) --corner $(2) --out $(BUILD)/$(KIT)/$(1)/$(2)
 
-$(BUILD)/$(KIT)/$(1)/$(2)/vt.json: $(BUILD)/$(KIT)/$(1)/$(2)/netlist.spice $(BUILD)/$(KIT)/$(1)/$(2)/header.spice $(CODE)
+$(BUILD)/$(KIT)/$(1)/$(2)/vt.json: $(BUILD)/$(KIT)/$(1)/$(2)/netlist.spice $(BUILD)/$(KIT)/$(1)/$(2)/header.spice $(RUN_CODE) curvewatch/decks/vt.sp
 	$(EXTRACT) vt --kit $(KIT) --pad $(1) --corner $(2) --out $(BUILD)/$(KIT)/$(1)/$(2) $(STEP_SCALE_OPTION)
 
-$(BUILD)/$(KIT)/$(1)/$(2)/tdr.json: $(BUILD)/$(KIT)/$(1)/$(2)/netlist.spice $(BUILD)/$(KIT)/$(1)/$(2)/header.spice $(CODE)
+$(BUILD)/$(KIT)/$(1)/$(2)/tdr.json: $(BUILD)/$(KIT)/$(1)/$(2)/netlist.spice $(BUILD)/$(KIT)/$(1)/$(2)/header.spice $(RUN_CODE) curvewatch/decks/tdr.sp
 	$(EXTRACT) tdr --kit $(KIT) --pad $(1) --corner $(2) --out $(BUILD)/$(KIT)/$(1)/$(2) $(STEP_SCALE_OPTION)
 
-$(BUILD)/$(KIT)/$(1)/$(2)/model.json: $(addprefix $(BUILD)/$(KIT)/$(1)/$(2)/,iv.json vt.json tdr.json)
+$(BUILD)/$(KIT)/$(1)/$(2)/model.json: $(addprefix $(BUILD)/$(KIT)/$(1)/$(2)/,iv.json vt.json tdr.json) $(RUN_CODE)
 	$(EXTRACT) model --kit $(KIT) --pad $(1) --corner $(2) --out $(BUILD)/$(KIT)/$(1)/$(2)
 
-$(BUILD)/$(KIT)/$(1)/$(2)/candidate.ibs: $(BUILD)/$(KIT)/$(1)/$(2)/model.json
+$(BUILD)/$(KIT)/$(1)/$(2)/candidate.ibs: $(BUILD)/$(KIT)/$(1)/$(2)/model.json $(IBIS_CODE)
 	$(PYTHON) -m curvewatch.ibis candidate $$< $$@
 
-$(BUILD)/$(KIT)/$(1)/$(2)/playback.json: $(BUILD)/$(KIT)/$(1)/$(2)/candidate.ibs $(CODE)
+$(BUILD)/$(KIT)/$(1)/$(2)/playback.json: $(BUILD)/$(KIT)/$(1)/$(2)/candidate.ibs $(PLAYBACK_CODE)
 	$(PYTHON) -m curvewatch.twin --kit $(KIT) --pad $(1) --out $(BUILD)/$(KIT)/$(1)/$(2)
 endef
 
@@ -81,7 +84,7 @@ playback: $(PLAYBACKS)
 
 ibis: $(BUILD)/ibis/$(SIGNOFF_NAME).ibs
 
-$(BUILD)/ibis/$(SIGNOFF_NAME).ibs: $(MODELS) $(PLAYBACKS) signoff/pending signoff/$(SIGNOFF_NAME).limits.toml signoff/$(SIGNOFF_NAME).toml
+$(BUILD)/ibis/$(SIGNOFF_NAME).ibs: $(MODELS) $(PLAYBACKS) signoff/pending signoff/$(SIGNOFF_NAME).limits.toml signoff/$(SIGNOFF_NAME).toml $(IBIS_CODE)
 	$(PYTHON) -m curvewatch.ibis merge --kit $(KIT) --out $@ $(MODELS)
 
 # sign-off benches: one pad at SIGNOFF_CORNER, built only in its own folder
