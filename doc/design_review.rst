@@ -72,7 +72,7 @@ A second review of the plan raised four more cases. Their resolutions are listed
    * - 1
      - The columns of the kit file are not correlated, and ordering C_comp by value can pair the slow tables with the fast C_comp.
      - partly fixed
-     - The merge reads its written file back and checks, column by column, that every waveform ends where the tables of that column put it on its fixture, within the end-point bound of the specification (1 % of VDDIO). So tables and waveforms taken from different corners are caught, and ``tests/test_ibis.py`` swaps the slow and fast waveforms to show that the merge stops. Playing back each written column with its written C_comp against the reference runs of its corner needs the playback solver and the reference runs, and is written into the reason of ``plan:correlation:cases``.
+     - The merge reads its written file back and checks, column by column, that every waveform ends where the tables of that column put it on its fixture, within the end-point bound of the specification (1 % of VDDIO). So tables and waveforms taken from different corners are caught, and ``tests/test_ibis.py`` swaps the slow and fast waveforms to show that the merge stops. Playing back each written column with its written C_comp against the reference runs of its corner needs the reference runs of the correlation cases (the playback solver is built), and is written into the reason of ``plan:correlation:cases``.
    * - 2
      - The locked limits hold no correlation, replay, twin or watch rows, and no rows for out16.
      - still open

@@ -408,6 +408,11 @@ tri30/typ  0.0059         3         3.09         9.88
 
 A DC deck of about 113 points takes 0.5 s to 0.9 s with parsing. One out4 job is 3 × 113 × 0.0030 s of I-V, 4 × 1.02 s of V-t and 1.10 s of TDR, or 6.2 s of ngspice and about 8 s in all. One tri30 job is 3 × 113 × 0.0059 s, 4 × 3.09 s and 9.88 s, or about 24 s. Taking the typ costs for every corner, the two pads at three corners need 3 × (8 s + 24 s), about 1.6 minutes on one core, against the project's budget of 10 minutes for all IHP pads on one core. In ``signoff/sg13g2_io.toml`` each pad bench is given 10 minutes and the calibration bench 5 minutes.
 
+Incremental runs
+----------------
+
+Make tracks the netlists and headers by content. After a full ``make -j8 ibis``, a second ``make ibis`` with nothing changed ran no extraction, playback or merge step and took 1.9 s of wall time, most of it the six staging steps that compare the netlist and header texts. The same ``make ibis`` in a copy of the tree made with ``cp -a`` also rebuilt nothing, in 1.9 s. The budget for a run with nothing changed is 5 s.
+
 Sign-off run
 ------------
 
