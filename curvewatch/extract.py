@@ -2,6 +2,7 @@
 
 import argparse
 import json
+import os
 import re
 import sys
 from dataclasses import dataclass
@@ -26,7 +27,7 @@ VT_FIRST_STOP_NS = 10.0
 STATES = ("low", "high", "off")
 TDR_TAIL = 0.2e-9
 # Stop times are kept a quarter step off a whole number of steps. A 0.5 ps TDR run whose
-# stop time was a whole number of steps aborted there with "Timestep too small" (6e-25 s).
+# stop time was a whole number of steps aborted there with "Timestep too small" (6.25e-25 s).
 STOP_OFFSET = 0.25
 
 
@@ -452,12 +453,24 @@ def read_json(path):
     return json.loads(path.read_text())
 
 
+def check_signoff_corner(corner, environment=None):
+    """The decks take supplies from config/kits.toml, so a sign-off corner must agree with it."""
+    environment = os.environ if environment is None else environment
+    if environment.get("SIGNOFF_CORNER") not in (None, corner.name):
+        raise ExtractionError(f"sign-off corner {environment['SIGNOFF_CORNER']} is not {corner.name}")
+    for key, value in (("SIGNOFF_VDD", corner.vdd), ("SIGNOFF_VDDIO", corner.vddio), ("SIGNOFF_TEMP", corner.temp)):
+        if key in environment and abs(float(environment[key]) - value) > 1e-9:
+            raise ExtractionError(f"{key} = {environment[key]} differs from {value:g} of corner "
+                                  f"{corner.name} in config/kits.toml")
+
+
 def stage(kit, pad_name, corner_name, netlist_path, header_path, folder):
     """Copy the netlist and corner header into the job folder, touching them only when their text changes."""
     pad = config.pad(pad_name)
     corner = config.corner(kit, corner_name)
     if pad["kit"] != kit:
         raise ExtractionError(f"pad {pad_name} belongs to kit {pad['kit']}, not {kit}")
+    check_signoff_corner(corner)
     if not netlist_path:
         raise ExtractionError(f"{pad_name}: no netlist given")
     netlist.write_if_changed(Path(folder) / "netlist.spice", read_netlist_text(netlist_path))

@@ -52,3 +52,18 @@ def test_twin_cases_of_each_pad():
 def test_twin_cases_of_an_unknown_pad_fail():
     with pytest.raises(twin.TwinError, match="nokit"):
         twin.twin_cases("nokit")
+
+
+def test_signoff_corner_must_agree_with_the_configuration():
+    from curvewatch import config
+
+    slow = config.corner("ihp-sg13g2", "slow")
+    extract.check_signoff_corner(slow, {"SIGNOFF_CORNER": "slow", "SIGNOFF_VDD": "1.08",
+                                        "SIGNOFF_VDDIO": "3.0", "SIGNOFF_TEMP": "125"})
+    extract.check_signoff_corner(slow, {})
+    with pytest.raises(extract.ExtractionError, match="SIGNOFF_VDDIO"):
+        extract.check_signoff_corner(slow, {"SIGNOFF_VDDIO": "3.3"})
+    with pytest.raises(extract.ExtractionError, match="SIGNOFF_TEMP"):
+        extract.check_signoff_corner(slow, {"SIGNOFF_TEMP": "25"})
+    with pytest.raises(extract.ExtractionError, match="not slow"):
+        extract.check_signoff_corner(slow, {"SIGNOFF_CORNER": "fast"})
