@@ -416,4 +416,6 @@ Make tracks the netlists and headers by content. After a full ``make -j8 ibis``,
 Sign-off run
 ------------
 
-``signoff run signoff/sg13g2_io.toml`` gave ``SIGNOFF PASS`` with 7 of 7 locked rows in its first run, in 34 s of wall time on 8 cores, and 13 of 13 rows after the playback rows were added. The CI run on a clean clone renews it on every submission, and its wall time is given in the closing note of each change.
+``signoff run signoff/sg13g2_io.toml`` gave ``SIGNOFF PASS`` with 7 of 7 locked rows in its first run, in 34 s of wall time on 8 cores, and 13 of 13 rows after the playback rows were added (55 s on 8 cores, every pad and corner built afresh).
+
+``bash .ci/run`` on a clean clone of commit fc8b453, with an empty HOME and restricted to two cores by ``taskset -c 0,1``, passed in 3 min 7 s of wall time: 298 unit tests in 13 s, and the sign-off run with 13 of 13 rows in 125 s. The rest is the set-up of the virtual environment. The CI budget is 45 minutes on 2 cores.
