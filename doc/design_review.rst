@@ -27,7 +27,7 @@ The design review of curvewatch worked concrete failing cases on the real kits w
      - A timing load of 50 Ω to ground with Vmeas at VDDIO/2 is never crossed by the weak pads.
      - wrong result
      - Every driver model carries Rref = 50 Ω to Vref = VDDIO/2 with Cref = 0.
-     - ``ibis.check_vmeas_crossing``, which runs on every column of every candidate and of the kit file before the file is written. ``tests/test_ibis.py`` (Vmeas tests).
+     - ``ibis.check_vmeas_crossing``, which runs on every column of every candidate and of the kit file before the file is written. ``tests/test_ibis.py`` (Vmeas tests, among them the written out4 candidate of our typ run, which crosses on Vref = VDDIO/2 and misses on Vref = 0).
    * - R4
      - The fault "POWER_clamp referenced to ground" changes the die current only beyond the rails. No planned load takes the pad there, so the fault goes unseen.
      - blocks acceptance

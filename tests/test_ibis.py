@@ -641,3 +641,20 @@ def test_playback_figure_just_inside_its_row_is_written(tmp_path):
     out = tmp_path / "ibis" / "sg13g2_io.ibs"
     assert ibis.main(["merge", "--kit", "ihp-sg13g2", "--out", str(out)] + paths) == 0
     assert list(ibis.read_ibis(out)["models"]) == ["out4"]
+
+
+def test_written_out4_candidate_crosses_vmeas_on_its_timing_load(tmp_path):
+    # a model.json of our own out4 run at typ (design review R3: out4 reaches only 0.20 V into 50 ohm to ground)
+    model = json.loads((Path(__file__).resolve().parent / "cases" / "playback" / "out4_typ_model.json").read_text())
+    parsed = ibis.write_candidate(model, tmp_path / "out4_typ.ibs")
+    written = parsed["models"]["out4"]
+    assert written["vref"] == pytest.approx(model["vddio"] / 2, rel=1e-4)
+    assert written["vmeas"] == pytest.approx(model["vddio"] / 2, rel=1e-4)
+    for column in ibis.COLUMNS:
+        low, high = ibis.check_vmeas_crossing(ibis.model_column(written, column))
+        assert low < model["vddio"] / 2 < high
+
+    # the same driver on Vref = 0, the load R3 replaced, never reaches Vmeas on its rising edge
+    grounded = dict(ibis.model_column(written, "typ"), vref=0.0)
+    with pytest.raises(ibis.IbisError, match="rising edge"):
+        ibis.check_vmeas_crossing(grounded)
