@@ -314,11 +314,20 @@ def twin_cases(pad_name):
     return cases
 
 
+def case_circuit(case):
+    """Package, line, receiver, stimulus, step and stop of one twin case of config/loads.toml."""
+    loads = config.loads()
+    package = playback.Package(**{key: loads["package"][f"{key}_pkg"] for key in ("r", "l", "c")})
+    line = playback.Line(z0=50.0, td=case["line_delay_ns"] * 1e-9)
+    receiver = playback.Capacitor(case["receiver_pf"] * 1e-12)
+    stimulus = playback.Stimulus(loads["playback"]["pattern"], case["bit_time_ns"] * 1e-9)
+    step = loads["playback"]["step_ps"] * 1e-12
+    return package, line, receiver, stimulus, step, len(stimulus.pattern) * stimulus.bit_time
+
+
 def check_candidate(kit_name, pad_name, candidate, folder):
     """Fixture replay and every twin case of one candidate; returns the figures and details."""
-    loads = config.loads()
-    step = loads["playback"]["step_ps"] * 1e-12
-    package = playback.Package(**{key: loads["package"][f"{key}_pkg"] for key in ("r", "l", "c")})
+    step = config.loads()["playback"]["step_ps"] * 1e-12
     driver = playback.read_driver(candidate, pad_name, "typ")
 
     replayed = playback.replay(driver, step)
@@ -326,10 +335,7 @@ def check_candidate(kit_name, pad_name, candidate, folder):
 
     cases = []
     for case in twin_cases(pad_name):
-        line = playback.Line(z0=50.0, td=case["line_delay_ns"] * 1e-9)
-        receiver = playback.Capacitor(case["receiver_pf"] * 1e-12)
-        stimulus = playback.Stimulus(loads["playback"]["pattern"], case["bit_time_ns"] * 1e-9)
-        stop = len(stimulus.pattern) * stimulus.bit_time
+        package, line, receiver, stimulus, step, stop = case_circuit(case)
         started = time.perf_counter()
         result = playback.simulate(driver, package, line, receiver, stimulus, step, stop)
         solver_seconds = time.perf_counter() - started
@@ -381,15 +387,12 @@ def main(argv=None):
 
 def solve_case(kit_name, pad_name, candidate, case_name):
     """One twin case through the solver alone, for the whole-process benchmark."""
-    loads = config.loads()
-    case = next(entry for entry in twin_cases(pad_name) if entry["name"] == case_name)
-    step = loads["playback"]["step_ps"] * 1e-12
-    package = playback.Package(**{key: loads["package"][f"{key}_pkg"] for key in ("r", "l", "c")})
+    cases = {case["name"]: case for case in twin_cases(pad_name)}
+    if case_name not in cases:
+        raise TwinError(f"pad {pad_name} has no twin case {case_name!r}")
+    package, line, receiver, stimulus, step, stop = case_circuit(cases[case_name])
     driver = playback.read_driver(candidate, pad_name, "typ")
-    stimulus = playback.Stimulus(loads["playback"]["pattern"], case["bit_time_ns"] * 1e-9)
-    return playback.simulate(driver, package, playback.Line(z0=50.0, td=case["line_delay_ns"] * 1e-9),
-                             playback.Capacitor(case["receiver_pf"] * 1e-12), stimulus, step,
-                             len(stimulus.pattern) * stimulus.bit_time)
+    return playback.simulate(driver, package, line, receiver, stimulus, step, stop)
 
 
 def benchmark(kit_name, pad_name, folder, repeats=3):

@@ -67,3 +67,8 @@ def test_signoff_corner_must_agree_with_the_configuration():
         extract.check_signoff_corner(slow, {"SIGNOFF_TEMP": "25"})
     with pytest.raises(extract.ExtractionError, match="not slow"):
         extract.check_signoff_corner(slow, {"SIGNOFF_CORNER": "fast"})
+
+
+def test_unknown_twin_case_fails():
+    with pytest.raises(twin.TwinError, match="no twin case 'nocase'"):
+        twin.solve_case("ihp-sg13g2", "out4", "candidate.ibs", "nocase")
