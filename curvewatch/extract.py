@@ -564,6 +564,8 @@ def main(argv=None):
 
     job = make_job(args.kit, args.pad, args.corner, out / "netlist.spice", out / "header.spice", out)
     job.step_scale = args.step_scale
+    # a step's runtime record covers its last run only, so run_costs reads no stale runs
+    (out / args.step / "runtime.tsv").unlink(missing_ok=True)
     if args.step == "iv":
         sweeps, counts = iv_sweeps(job)
         figures = drive_figures(job, sweeps)
