@@ -296,7 +296,15 @@ tri30  short_c    1.32        6.49         4.9
 tri30  long_open  1.01        6.87         6.8
 =====  =========  ==========  ===========  ================
 
-The solver alone took 1.0 s to 4.4 s for 1 µs at a 1 ps step on out4 at typ, with the pattern 0110010100 repeated ten times, measured while other jobs ran on the machine. The fastest case has no package and no line. The slowest has the package and an Input-model receiver at the pin, where die and pin are solved together. The budget is 5 s.
+The solver alone was timed on 1 µs at a 1 ps step, out4 at typ with the pattern 0110010100 repeated ten times at a 10 ns bit time, best of three on the 8-core development machine. It took 1.25 s with no package and no line into 3 pF, and 2.84 s with the package and a 1 ns line into 3 pF. The budget is 5 s. The run was::
+
+   from curvewatch import playback as p
+   driver = p.read_driver("build/ihp-sg13g2/out4/typ/candidate.ibs", "out4", "typ")
+   stimulus = p.Stimulus("0110010100" * 10, 10e-9)
+   p.simulate(driver, p.Package(0.2, 2e-9, 0.5e-12), p.Line(50.0, 1e-9), p.Capacitor(3e-12),
+              stimulus, 1e-12, 1e-6)
+
+An Input-model receiver at the pin, where die and pin are solved together, is the slowest case and was not timed in this run.
 
 
 Sign-off benches
