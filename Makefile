@@ -3,8 +3,6 @@
 PYTHON_SYSTEM ?= python3
 VENV := .venv
 PYTHON := $(VENV)/bin/python
-KIT := ihp-sg13g2
-SIGNOFF_NAME := sg13g2_io
 CORNERS := typ slow fast
 BUILD := build
 
@@ -17,16 +15,18 @@ endif
 Q := $(if $(filter 1,$(V)),,@)
 
 -include $(BUILD)/config.mk
-PADS := $(PADS_$(KIT))
+ALL_PADS := $(foreach kit,$(KITS),$(PADS_$(kit)))
 EXTRACT := $(PYTHON) -m curvewatch.extract
 STEP_SCALE ?= 1
 STEP_SCALE_OPTION := $(if $(filter-out 1,$(STEP_SCALE)),--step-scale $(STEP_SCALE))
+# ONE_PER_RUN=1 runs every analysis in an ngspice process of its own, for the batching comparison
+ONE_PER_RUN_OPTION := $(if $(filter 1,$(ONE_PER_RUN)),--one-per-run)
 CONFIG := config/kits.toml config/pads.toml config/loads.toml
-RUN_CODE := $(addprefix curvewatch/,config.py netlist.py spice.py tables.py extract.py) $(CONFIG)
+RUN_CODE := $(addprefix curvewatch/,config.py netlist.py shared.py spice.py tables.py extract.py) $(CONFIG)
 IBIS_CODE := $(addprefix curvewatch/,config.py tables.py ibis.py) config/loads.toml
 PLAYBACK_CODE := $(IBIS_CODE) $(addprefix curvewatch/,spice.py playback.py twin.py) $(wildcard curvewatch/decks/twin*.sp)
 
-.PHONY: all venv netlists ibis candidates models playback test unit pending-check signoff bench tdr-cal clean FORCE
+.PHONY: all venv netlists ibis candidates models playback test unit pending-check signoff bench tdr-cal setting-check clean FORCE
 .DELETE_ON_ERROR:
 
 all: ibis
@@ -48,65 +48,96 @@ $(VENV)/stamp: pyproject.toml
 # prepared netlists, rewritten only when their text changes
 
 netlists: $(VENV)/stamp FORCE
-	$(Q)$(PYTHON) -m curvewatch.netlist --out $(BUILD)/netlists $(PADS)
+	$(Q)$(PYTHON) -m curvewatch.netlist --out $(BUILD)/netlists $(ALL_PADS)
+
+# high-impedance results that several pads share, one folder a corner
+#   The shared step holds the folder's lock and rebuilds only what its inputs changed, so
+#   it runs on every call and touches its files only when it builds them.
+
+define shared_corner
+$(BUILD)/$(1)/$(2)/$(3)/iv.json $(BUILD)/$(1)/$(2)/$(3)/tdr.json $(BUILD)/$(1)/$(2)/$(3)/ac.json &: $(if $(NETLIST),,netlists) FORCE
+	$(Q)$(EXTRACT) shared --kit $(1) --group $(2) --corner $(3) --out $(BUILD)/$(1)/$(2)/$(3) \
+		--netlist $(or $(NETLIST),$(BUILD)/netlists/$(SHARED_CELL_$(2)).spice) \
+		$(if $(HEADER),--header $(HEADER)) $(STEP_SCALE_OPTION) $(ONE_PER_RUN_OPTION)
+endef
+
+$(foreach kit,$(KITS),$(foreach group,$(SHARED_$(kit)),$(foreach corner,$(CORNERS),\
+	$(eval $(call shared_corner,$(kit),$(group),$(corner))))))
 
 # one pad at one corner
 #   NETLIST and HEADER may point elsewhere, as the sign-off benches do.
 
 define pad_corner
-$(BUILD)/$(KIT)/$(1)/$(2)/netlist.spice $(BUILD)/$(KIT)/$(1)/$(2)/header.spice &: $(if $(NETLIST),,netlists) FORCE
-	$(Q)$(EXTRACT) stage --kit $(KIT) --pad $(1) --corner $(2) --out $(BUILD)/$(KIT)/$(1)/$(2) \
+$(eval KIT := $(KIT_$(1)))
+$(eval DIR := $(BUILD)/$(KIT_$(1))/$(1)/$(2))
+$(eval SHARED_DIR := $(if $(SHARED_$(1)),$(BUILD)/$(KIT_$(1))/$(SHARED_$(1))/$(2)))
+$(DIR)/netlist.spice $(DIR)/header.spice &: $(if $(NETLIST),,netlists) FORCE
+	$(Q)$(EXTRACT) stage --kit $(KIT) --pad $(1) --corner $(2) --out $(DIR) \
 		--netlist $(or $(NETLIST),$(BUILD)/netlists/$(CELL_$(1)).spice) \
 		$(if $(HEADER),--header $(HEADER))
 
-$(BUILD)/$(KIT)/$(1)/$(2)/iv.json: $(BUILD)/$(KIT)/$(1)/$(2)/netlist.spice $(BUILD)/$(KIT)/$(1)/$(2)/header.spice $(RUN_CODE) curvewatch/decks/iv.sp
-	$(Q)$(EXTRACT) iv --kit $(KIT) --pad $(1) --corner $(2) --out $(BUILD)/$(KIT)/$(1)/$(2)
+$(DIR)/iv.json: $(DIR)/netlist.spice $(DIR)/header.spice $(RUN_CODE) curvewatch/decks/iv.sp $(if $(SHARED_DIR),$(SHARED_DIR)/iv.json)
+	$(Q)$(EXTRACT) iv --kit $(KIT) --pad $(1) --corner $(2) --out $(DIR) $(ONE_PER_RUN_OPTION)
 
-$(BUILD)/$(KIT)/$(1)/$(2)/vt.json: $(BUILD)/$(KIT)/$(1)/$(2)/netlist.spice $(BUILD)/$(KIT)/$(1)/$(2)/header.spice $(RUN_CODE) curvewatch/decks/vt.sp
-	$(Q)$(EXTRACT) vt --kit $(KIT) --pad $(1) --corner $(2) --out $(BUILD)/$(KIT)/$(1)/$(2) $(STEP_SCALE_OPTION)
+$(DIR)/vt.json: $(DIR)/netlist.spice $(DIR)/header.spice $(RUN_CODE) curvewatch/decks/vt.sp
+	$(Q)$(EXTRACT) vt --kit $(KIT) --pad $(1) --corner $(2) --out $(DIR) $(STEP_SCALE_OPTION) $(ONE_PER_RUN_OPTION)
 
-$(BUILD)/$(KIT)/$(1)/$(2)/tdr.json: $(BUILD)/$(KIT)/$(1)/$(2)/netlist.spice $(BUILD)/$(KIT)/$(1)/$(2)/header.spice $(RUN_CODE) curvewatch/decks/tdr.sp
-	$(Q)$(EXTRACT) tdr --kit $(KIT) --pad $(1) --corner $(2) --out $(BUILD)/$(KIT)/$(1)/$(2) $(STEP_SCALE_OPTION)
+$(DIR)/tdr.json: $(DIR)/netlist.spice $(DIR)/header.spice $(RUN_CODE) curvewatch/decks/tdr.sp
+	$(Q)$(EXTRACT) tdr --kit $(KIT) --pad $(1) --corner $(2) --out $(DIR) $(STEP_SCALE_OPTION)
 
-$(BUILD)/$(KIT)/$(1)/$(2)/ac.json: $(BUILD)/$(KIT)/$(1)/$(2)/netlist.spice $(BUILD)/$(KIT)/$(1)/$(2)/header.spice $(RUN_CODE) curvewatch/decks/ac.sp
-	$(Q)$(EXTRACT) ac --kit $(KIT) --pad $(1) --corner $(2) --out $(BUILD)/$(KIT)/$(1)/$(2)
+$(DIR)/ac.json: $(DIR)/netlist.spice $(DIR)/header.spice $(RUN_CODE) curvewatch/decks/ac.sp
+	$(Q)$(EXTRACT) ac --kit $(KIT) --pad $(1) --corner $(2) --out $(DIR)
 
-$(BUILD)/$(KIT)/$(1)/$(2)/model.json: $(addprefix $(BUILD)/$(KIT)/$(1)/$(2)/,iv.json tdr.json ac.json $(if $(filter Input,$(TYPE_$(1))),,vt.json)) $(RUN_CODE)
-	$(Q)$(EXTRACT) model --kit $(KIT) --pad $(1) --corner $(2) --out $(BUILD)/$(KIT)/$(1)/$(2)
+$(DIR)/model.json: $(DIR)/iv.json $(addprefix $(or $(SHARED_DIR),$(DIR))/,tdr.json ac.json) $(if $(filter Input,$(TYPE_$(1))),,$(DIR)/vt.json) $(RUN_CODE)
+	$(Q)$(EXTRACT) model --kit $(KIT) --pad $(1) --corner $(2) --out $(DIR)
 
-$(BUILD)/$(KIT)/$(1)/$(2)/candidate.ibs: $(BUILD)/$(KIT)/$(1)/$(2)/model.json $(IBIS_CODE)
+$(DIR)/candidate.ibs: $(DIR)/model.json $(IBIS_CODE)
 	$(Q)$(PYTHON) -m curvewatch.ibis candidate $$< $$@
 
-$(BUILD)/$(KIT)/$(1)/$(2)/playback.json: $(BUILD)/$(KIT)/$(1)/$(2)/candidate.ibs $(PLAYBACK_CODE)
-	$(Q)$(PYTHON) -m curvewatch.twin --kit $(KIT) --pad $(1) --out $(BUILD)/$(KIT)/$(1)/$(2)
+$(DIR)/playback.json: $(DIR)/candidate.ibs $(PLAYBACK_CODE)
+	$(Q)$(PYTHON) -m curvewatch.twin --kit $(KIT) --pad $(1) --out $(DIR)
 endef
 
-$(foreach pad,$(PADS),$(foreach corner,$(CORNERS),$(eval $(call pad_corner,$(pad),$(corner)))))
+$(foreach pad,$(ALL_PADS),$(foreach corner,$(CORNERS),$(eval $(call pad_corner,$(pad),$(corner)))))
 
-MODELS := $(foreach pad,$(PADS),$(foreach corner,$(CORNERS),$(BUILD)/$(KIT)/$(pad)/$(corner)/model.json))
+models_of = $(foreach pad,$(PADS_$(1)),$(foreach corner,$(CORNERS),$(BUILD)/$(1)/$(pad)/$(corner)/model.json))
+MODELS := $(foreach kit,$(KITS),$(call models_of,$(kit)))
 CANDIDATES := $(MODELS:model.json=candidate.ibs)
 PLAYBACKS := $(MODELS:model.json=playback.json)
+IBIS_FILES := $(foreach kit,$(KITS),$(BUILD)/ibis/$(SIGNOFF_$(kit)).ibs)
 
 candidates: $(CANDIDATES)
 models: $(MODELS)
 playback: $(PLAYBACKS)
 
-# kit file, less the misses in signoff/pending
+# kit files, less the misses in signoff/pending
 
-ibis: $(BUILD)/ibis/$(SIGNOFF_NAME).ibs
+ibis: $(IBIS_FILES)
 
-$(BUILD)/ibis/$(SIGNOFF_NAME).ibs: $(MODELS) $(PLAYBACKS) signoff/pending signoff/$(SIGNOFF_NAME).limits.toml signoff/$(SIGNOFF_NAME).toml $(IBIS_CODE)
-	$(Q)$(PYTHON) -m curvewatch.ibis merge --kit $(KIT) --out $@ $(MODELS)
+define kit_file
+$(BUILD)/ibis/$(SIGNOFF_$(1)).ibs: $(call models_of,$(1)) $(patsubst %model.json,%playback.json,$(call models_of,$(1))) signoff/pending signoff/$(SIGNOFF_$(1)).limits.toml signoff/$(SIGNOFF_$(1)).toml $(IBIS_CODE)
+	$(Q)$(PYTHON) -m curvewatch.ibis merge --kit $(1) --out $$@ $(call models_of,$(1))
+endef
 
-# sign-off benches: one pad at SIGNOFF_CORNER, built only in its own folder
+$(foreach kit,$(KITS),$(eval $(call kit_file,$(kit))))
 
-bench: $(BUILD)/$(KIT)/$(PAD)/$(CORNER)/model.json $(BUILD)/$(KIT)/$(PAD)/$(CORNER)/playback.json
-	$(EXTRACT) figures --kit $(KIT) --pad $(PAD) --out $(BUILD)/$(KIT)/$(PAD)/$(CORNER)
+# sign-off benches: one pad at SIGNOFF_CORNER, built only in its own folder and, where
+# the pad shares its high-impedance results, that corner's shared folder
+
+bench: $(BUILD)/$(KIT_$(PAD))/$(PAD)/$(CORNER)/model.json $(BUILD)/$(KIT_$(PAD))/$(PAD)/$(CORNER)/playback.json
+	$(EXTRACT) figures --kit $(KIT_$(PAD)) --pad $(PAD) --out $(BUILD)/$(KIT_$(PAD))/$(PAD)/$(CORNER)
+
+# The drive settings that share a high-impedance folder must agree on it (run at typ, recorded
+# in doc/method.rst): each other setting is swept on the shared grid and compared.
+setting-check: $(foreach kit,$(KITS),$(foreach group,$(SHARED_$(kit)),$(BUILD)/$(kit)/$(group)/$(or $(CORNER),typ)/iv.json))
+	$(foreach kit,$(KITS),$(foreach group,$(SHARED_$(kit)),$(EXTRACT) settingcheck --kit $(kit) --group $(group) \
+		--corner $(or $(CORNER),typ) --out $(BUILD)/$(kit)/$(group)/$(or $(CORNER),typ) &&)) true
 
 # The sign-off command may start this bench once per corner side by side, so each run
 # takes the folder it is given.
+#   KIT names the kit whose integration method the calibration uses.
 tdr-cal: $(VENV)/stamp
-	$(EXTRACT) calibrate --kit $(KIT) --out $(or $(SIGNOFF_DIR),$(BUILD)/tdr_cal)
+	$(EXTRACT) calibrate --kit $(or $(KIT),ihp-sg13g2) --out $(or $(SIGNOFF_DIR),$(BUILD)/tdr_cal/$(or $(KIT),ihp-sg13g2))
 
 # tests and sign-off
 
@@ -117,10 +148,18 @@ unit: $(VENV)/stamp
 pending-check: $(VENV)/stamp
 	$(PYTHON) -m curvewatch.pending signoff/pending
 
+# Both configurations run, and the target fails when either does.
 signoff: netlists
-	signoff run signoff/$(SIGNOFF_NAME).toml
+	status=0; for name in $(foreach kit,$(KITS),$(SIGNOFF_$(kit))); do \
+		signoff run signoff/$$name.toml || status=1; done; exit $$status
 
-test: unit pending-check signoff
+# The kit files are built first, one job per core, so the sign-off benches find their
+# folders up to date: the headers and netlists they are handed equal ours in text.
+test:
+	$(MAKE) unit
+	$(MAKE) pending-check
+	$(MAKE) ibis
+	$(MAKE) signoff
 
 clean:
 	rm -rf $(BUILD)

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import config, netlist, spice, tables
+from . import config, netlist, shared, spice, tables
 
 GRID_STEP = 0.1
 MIN_STEP = 0.01
@@ -31,6 +31,8 @@ TDR_TAIL = 0.2e-9
 # stop time was a whole number of steps aborted there with "Timestep too small" (6.25e-25 s).
 STOP_OFFSET = 0.25
 POWER_TABLES = ("pullup", "power_clamp")
+DRIVER_TABLES = ("pulldown", "pullup")
+CLAMP_TABLES = ("gnd_clamp", "power_clamp")
 FINE_GRID_STEP = 0.0125
 # An interval is split where its midpoint estimate passes a quarter of the table's tolerance.
 # The three-point estimate ran up to two times low on tri30's pulldown near 6 V, where the
@@ -52,6 +54,8 @@ class Job:
     header: Path
     folder: Path
     step_scale: float = 1.0
+    # one ngspice run per analysis, for the batching comparison
+    one_per_run: bool = False
 
     @property
     def vddio(self):
@@ -119,38 +123,79 @@ def off_netlist(job, folder):
 # deck pieces
 
 def kit_rails(job):
+    """Ground and I/O power rails of the clamp split, and the core rails that take no pad current."""
     kit = config.kit(job.kit)
-    return kit["ground_rails"], kit["power_rails"], kit["core_rails"]
+    return kit["ground_rails"], kit["power_rails"], kit["core_ground_rails"], kit["core_power_rails"]
+
+
+def all_rails(job):
+    ground, power, core_ground, core_power = kit_rails(job)
+    return list(ground) + list(power) + list(core_ground) + list(core_power)
 
 
 def supply_lines(job):
-    ground, power, core = kit_rails(job)
-    lines = [f"V{rail} {rail} 0 0" for rail in ground]
+    ground, power, core_ground, core_power = kit_rails(job)
+    lines = [f"V{rail} {rail} 0 0" for rail in list(ground) + list(core_ground)]
     lines += [f"V{rail} {rail} 0 {job.vddio:g}" for rail in power]
-    core_ground, core_power = core
-    lines += [f"V{core_ground} {core_ground} 0 0", f"V{core_power} {core_power} 0 {job.corner.vdd:g}"]
+    lines += [f"V{rail} {rail} 0 {job.corner.vdd:g}" for rail in core_power]
     return lines
 
 
 def core_load_lines(pad):
-    if "core_output" not in pad:
-        return []
-    node = pad["core_output"]
-    return [f"C{node} {node} 0 {pad['core_load_ff']:g}f"]
+    return [f"C{node} {node} 0 {pad['core_load_ff']:g}f" for node in pad.get("core_outputs", [])]
 
 
-def enable_lines(job, state):
-    if "enable" not in job.pad:
-        return []
-    level = 0.0 if state == "off" else job.corner.vdd
-    return [f"V{job.pad['enable']} {job.pad['enable']} 0 {level:g}"]
+def control_levels(job, state):
+    """Data and enable levels of a state, as {source name: (node, volts)}."""
+    levels = {}
+    if "data" in job.pad:
+        levels[f"V{job.pad['data']}"] = (job.pad["data"], job.corner.vdd if state == "high" else 0.0)
+    if "enable" in job.pad:
+        active_high = job.pad.get("enable_active", "high") == "high"
+        enabled = state != "off"
+        levels[f"V{job.pad['enable']}"] = (job.pad["enable"], job.corner.vdd if enabled == active_high else 0.0)
+    return levels
 
 
-def data_lines(job, state):
-    if "data" not in job.pad:
-        return core_load_lines(job.pad)
-    level = job.corner.vdd if state == "high" else 0.0
-    return [f"V{job.pad['data']} {job.pad['data']} 0 {level:g}"]
+def state_lines(job, state):
+    """Supplies, core-output loads and the data and enable sources of one pad state."""
+    controls = [f"{name} {node} 0 {volts:g}" for name, (node, volts) in control_levels(job, state).items()]
+    return supply_lines(job) + core_load_lines(job.pad) + controls
+
+
+def alter_lines(job, state, previous):
+    """ngspice alter commands that take a deck from one state to another."""
+    before = control_levels(job, previous)
+    return [f"alter {name} {volts:g}" for name, (node, volts) in control_levels(job, state).items()
+            if before[name][1] != volts]
+
+
+def cell_ports(netlist_path, cell):
+    """Port names of a subcircuit, continuation lines joined."""
+    text = re.sub(r"\n\+", " ", Path(netlist_path).read_text())
+    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+([^\n]*)$", text, flags=re.M | re.I)
+    if not match:
+        raise ExtractionError(f"{netlist_path}: no subcircuit {cell}")
+    return [word for word in match.group(1).split() if "=" not in word]
+
+
+def pad_ports(job, netlist_path):
+    """Nodes on the cell's ports, in port order: the pad's ports list, or its pins by name."""
+    if "ports" in job.pad:
+        return list(job.pad["ports"])
+    shared = config.cell_pins(job.pad["cell"])
+    own = job.pad.get("pins", {})
+    twice = sorted(set(shared) & set(own))
+    if twice:
+        raise ExtractionError(f"pad {job.pad['name']}: pins {', '.join(twice)} are set by the pad and by its cell")
+    pins = {**shared, **own}
+    ports = cell_ports(netlist_path, job.pad["cell"])
+    missing = [port for port in ports if port not in pins]
+    unknown = sorted(set(pins) - set(ports))
+    if missing or unknown:
+        raise ExtractionError(f"pad {job.pad['name']}: pins with no node: {', '.join(missing) or 'none'}; "
+                              f"pins not on {job.pad['cell']}: {', '.join(unknown) or 'none'}")
+    return [pins[port] for port in ports]
 
 
 def common_values(job, netlist_path):
@@ -159,7 +204,7 @@ def common_values(job, netlist_path):
         "header": str(job.header),
         "netlist": str(netlist_path),
         "gmin": f"{config.kit(job.kit)['gmin']:g}",
-        "ports": " ".join(job.pad["ports"]),
+        "ports": " ".join(pad_ports(job, netlist_path)),
         "cell": job.pad["cell"],
     }
 
@@ -187,45 +232,70 @@ def sweep_grid(kit, vddio):
     return np.unique(np.round(np.concatenate([grid, marks]), 6))
 
 
-def run_sweep(job, state, voltages, folder, tag):
-    netlist_path = off_netlist(job, folder) if state == "off" else job.netlist
-    ground, power, core = kit_rails(job)
-    rails = ground + power + list(core)
+def run_sweeps(job, states, voltages, folder, tag):
+    """Sweep the pad over a voltage list in each state, one ngspice run for the states that
+    share a netlist, with alter commands between them."""
+    groups = {}
+    for state in states:
+        netlist_path = off_netlist(job, folder) if state == "off" else job.netlist
+        groups.setdefault(netlist_path, []).append(state)
+    if job.one_per_run:
+        groups = [(path, [state]) for path, group in groups.items() for state in group]
+    else:
+        groups = list(groups.items())
+    sweeps = {}
+    for netlist_path, group in groups:
+        sweeps.update(_sweep_run(job, group, voltages, folder, f"{tag}_{'_'.join(group)}", netlist_path))
+    return {state: sweeps[state] for state in states}
+
+
+def _sweep_run(job, states, voltages, folder, name, netlist_path):
+    ground, power, _, _ = kit_rails(job)
+    rails = all_rails(job)
     # pwl() needs two points, so a single voltage is held over the second index too
     listed = list(voltages) * 2 if len(voltages) == 1 else list(voltages)
     points = "\n".join(f"+ {index}, {voltage:.6f}{',' if index < len(listed) - 1 else ''}"
                        for index, voltage in enumerate(listed))
-    raw = f"{tag}_{state}.raw"
-    values = common_values(job, netlist_path)
-    values.update(
-        sources="\n".join(supply_lines(job) + data_lines(job, state) + enable_lines(job, state)),
-        points=points,
-        last_index=len(voltages) - 1,
-        raw=raw,
-        rail_vectors=" ".join(f"i(V{rail})" for rail in rails),
-    )
-    deck = spice.render("iv.sp", values)
     vectors = ["v(pad)", "i(Vpad)"] + [f"i(V{rail})" for rail in rails]
-    data = spice.run(job.kit, deck, folder, f"{tag}_{state}", {raw: vectors})[raw]
-    pad_voltage = data["v(pad)"]
-    if len(pad_voltage) != len(voltages) or np.max(np.abs(pad_voltage - voltages)) > 1e-6:
-        raise ExtractionError(f"{folder}/{tag}_{state}: swept pad voltages differ from the requested list")
-    return {
-        "v": np.asarray(voltages, dtype=float),
-        "i_pad": data["i(Vpad)"],
-        "i_ground": sum(data[f"i(V{rail})"] for rail in ground),
-        "i_power": sum(data[f"i(V{rail})"] for rail in power),
-    }
+    analyses = []
+    for index, state in enumerate(states):
+        if index:
+            analyses += alter_lines(job, state, states[index - 1])
+        analyses += [f"dc Vindex 0 {len(voltages) - 1} 1", f"write {name}_{state}.raw {' '.join(vectors)}"]
+    values = common_values(job, netlist_path)
+    values.update(sources="\n".join(state_lines(job, states[0])), points=points, analyses="\n".join(analyses))
+    deck = spice.render("iv.sp", values)
+    data = spice.run(job.kit, deck, folder, name, {f"{name}_{state}.raw": vectors for state in states})
+    sweeps = {}
+    for state in states:
+        raw = data[f"{name}_{state}.raw"]
+        pad_voltage = raw["v(pad)"]
+        if len(pad_voltage) != len(voltages) or np.max(np.abs(pad_voltage - voltages)) > 1e-6:
+            raise ExtractionError(f"{folder}/{name}_{state}: swept pad voltages differ from the requested list")
+        sweeps[state] = {
+            "v": np.asarray(voltages, dtype=float),
+            "i_pad": raw["i(Vpad)"],
+            "i_ground": sum(raw[f"i(V{rail})"] for rail in ground),
+            "i_power": sum(raw[f"i(V{rail})"] for rail in power),
+        }
+    return sweeps
 
 
-def refinement_points(job, sweeps):
+def run_sweep(job, state, voltages, folder, tag):
+    return run_sweeps(job, [state], voltages, folder, tag)[state]
+
+
+def refinement_points(job, sweeps, names=None, clamp_sweep=None):
     """Pad voltages to add, worst first: midpoints whose estimate misses the table's own tolerance.
 
     Each table is held to the tolerance that its reduction reaches on the sweep as it stands,
     so the written rows stand within that tolerance of the device and not only of the sweep.
+    names limits the refinement to some tables.
     """
     worst = {}
-    for name, table in build_tables(job, sweeps).items():
+    for name, table in build_tables(job, sweeps, clamp_sweep).items():
+        if names is not None and name not in names:
+            continue
         x = np.asarray(table["v"])
         current = np.asarray(table["i"])
         span = np.ptp(current)
@@ -240,16 +310,31 @@ def refinement_points(job, sweeps):
     return sorted(worst, key=lambda voltage: (-worst[voltage], voltage))
 
 
-def iv_sweeps(job):
-    """Every state of the pad on one shared grid, refined by bisection where a midpoint misses."""
+def iv_sweeps(job, states=None, shared_off=None):
+    """The pad's states on one grid, refined by bisection where a midpoint misses.
+
+    With shared_off (the high-impedance sweep that two drive settings share) the grid starts
+    from its points, only the driver tables are refined, and the new points are swept in all
+    three states here, so pullup and pulldown are exact differences at every point.
+    """
     folder = job.folder / "iv"
-    states = pad_states(job.pad)
-    voltages = sweep_grid(job.kit, job.vddio)
-    sweeps = {state: run_sweep(job, state, voltages, folder, "pass0") for state in states}
+    states = list(states or pad_states(job.pad))
+    names = None
+    if shared_off is None:
+        voltages = sweep_grid(job.kit, job.vddio)
+        sweeps = run_sweeps(job, states, voltages, folder, "pass0")
+        point_states = len(states) * len(voltages)
+    else:
+        shared_off = {key: np.asarray(value, dtype=float) for key, value in shared_off.items()}
+        voltages = shared_off["v"]
+        sweeps = run_sweeps(job, [state for state in states if state != "off"], voltages, folder, "pass0")
+        sweeps["off"] = shared_off
+        names = DRIVER_TABLES
+        point_states = (len(states) - 1) * len(voltages)
     passes = 1
     limited = False
     while passes <= MAX_PASSES and not limited:
-        new = refinement_points(job, sweeps)
+        new = refinement_points(job, sweeps, names, shared_off)
         if not new:
             break
         room = MAX_SWEEP_POINTS - len(voltages)
@@ -258,42 +343,53 @@ def iv_sweeps(job):
             new = new[:room]
             if not new:
                 break
-        new = np.array(sorted(new))
+        added = run_sweeps(job, states, np.array(sorted(new)), folder, f"pass{passes}")
+        point_states += len(states) * len(new)
         for state in states:
-            added = run_sweep(job, state, new, folder, f"pass{passes}")
             merged = {}
             for key in ("i_pad", "i_ground", "i_power"):
                 merged["v"], merged[key] = tables.merge_points(sweeps[state]["v"], sweeps[state][key],
-                                                               added["v"], added[key])
+                                                               added[state]["v"], added[state][key])
             sweeps[state] = merged
         voltages = sweeps[states[0]]["v"]
         passes += 1
-    return sweeps, {"iv_points": len(voltages), "iv_passes": passes, "iv_point_limit_reached": limited}
+    return sweeps, {"iv_points": len(voltages), "iv_passes": passes, "iv_point_limit_reached": limited,
+                    "iv_point_states": point_states}
 
 
-def build_tables(job, sweeps):
+def build_tables(job, sweeps, clamp_sweep=None):
     """Pulldown, pullup and clamp tables from the state sweeps (fine, before reduction).
 
-    An input pad has the clamps alone.
+    The clamps come from clamp_sweep where the high-impedance sweep is shared, else from the
+    pad's own. Driver tables need both driving sweeps; an input pad has the clamps alone.
     """
-    v = sweeps["off"]["v"]
-    off = sweeps["off"]
-    gnd_clamp, power_clamp = tables.split_clamps(v, off["i_pad"], off["i_ground"], off["i_power"], job.vddio)
     low, high = table_span(job.kit)
-    ground = (v >= low - 1e-9) & (v <= high + 1e-9)
-    referenced = job.vddio - v
-    powered = (referenced >= low - 1e-9) & (referenced <= high + 1e-9)
 
-    def ground_table(current):
+    def axes(v):
+        referenced = job.vddio - v
+        return (v >= low - 1e-9) & (v <= high + 1e-9), referenced, (referenced >= low - 1e-9) & (referenced <= high + 1e-9)
+
+    def ground_table(v, current):
+        ground, _, _ = axes(v)
         return {"v": np.round(v[ground], 6).tolist(), "i": current[ground].tolist()}
 
-    def power_table(current):
+    def power_table(v, current):
+        _, referenced, powered = axes(v)
         return {"v": np.round(referenced[powered][::-1], 6).tolist(), "i": current[powered][::-1].tolist()}
 
-    fine = {"gnd_clamp": ground_table(gnd_clamp), "power_clamp": power_table(power_clamp)}
-    if is_driver(job.pad):
-        fine["pulldown"] = ground_table(sweeps["low"]["i_pad"] - off["i_pad"])
-        fine["pullup"] = power_table(sweeps["high"]["i_pad"] - off["i_pad"])
+    clamps = sweeps["off"] if clamp_sweep is None else clamp_sweep
+    v = np.asarray(clamps["v"])
+    gnd_clamp, power_clamp = tables.split_clamps(v, np.asarray(clamps["i_pad"]), np.asarray(clamps["i_ground"]),
+                                                 np.asarray(clamps["i_power"]), job.vddio)
+    fine = {"gnd_clamp": ground_table(v, gnd_clamp), "power_clamp": power_table(v, power_clamp)}
+    if is_driver(job.pad) and "low" in sweeps and "high" in sweeps:
+        off = sweeps["off"]
+        v = np.asarray(off["v"])
+        for state in ("low", "high"):
+            if not np.array_equal(np.asarray(sweeps[state]["v"]), v):
+                raise ExtractionError(f"{job.title}: the {state} sweep is not on the high-impedance sweep's grid")
+        fine["pulldown"] = ground_table(v, np.asarray(sweeps["low"]["i_pad"]) - np.asarray(off["i_pad"]))
+        fine["pullup"] = power_table(v, np.asarray(sweeps["high"]["i_pad"]) - np.asarray(off["i_pad"]))
     return fine
 
 
@@ -370,49 +466,75 @@ def drive_figures(job, sweeps):
 
 # V-t fixtures
 
-def run_waveform(job, edge, v_fixture, folder):
-    loads = config.loads()["vt"]
+def waveform_tag(edge, v_fixture):
+    return f"{edge}_{'vddio' if v_fixture else 'gnd'}"
+
+
+def _data_ramp(job, edge):
     rising = edge == "rising"
-    lead = VT_LEAD_NS * 1e-9
-    ramp = loads["input_ramp_ps"] * 1e-12
-    t_start = lead - ramp / 2
-    tag = f"{edge}_{'vddio' if v_fixture else 'gnd'}"
+    ramp = config.loads()["vt"]["input_ramp_ps"] * 1e-12
+    t_start = VT_LEAD_NS * 1e-9 - ramp / 2
+    v_from, v_to = (0.0, job.corner.vdd) if rising else (job.corner.vdd, 0.0)
+    return f"0 {v_from:g} {t_start:.6e} {v_from:g} {t_start + ramp:.6e} {v_to:g}"
+
+
+def _vt_run(job, fixtures, stop, folder, name):
+    """One ngspice run of several fixtures, the data ramp and fixture voltage altered between them."""
+    loads = config.loads()["vt"]
+    max_step = config.kit(job.kit).get("vt_max_step_ps", loads["max_step_ps"]) * job.step_scale
+    stop_text = f"{VT_LEAD_NS * 1e-9 + stop + STOP_OFFSET * max_step * 1e-12:.6e}"
+    analyses = []
+    for index, (edge, v_fixture) in enumerate(fixtures):
+        if index:
+            analyses += [f"alter @Vdata[pwl] = [ {_data_ramp(job, edge)} ]", f"alter Vfixture {v_fixture:g}"]
+        analyses += [f"tran {max_step:g}p {stop_text} 0 {max_step:g}p",
+                     f"write {name}_{waveform_tag(edge, v_fixture)}.raw v(pad)"]
+    first_edge, first_fixture = fixtures[0]
+    sources = [line for line in state_lines(job, "low") if not line.startswith(f"V{job.pad['data']} ")]
     values = common_values(job, job.netlist)
-    values.update(
-        sources="\n".join(supply_lines(job) + enable_lines(job, "low")),
-        data=job.pad["data"],
-        v_from=f"{0.0 if rising else job.corner.vdd:g}",
-        v_to=f"{job.corner.vdd if rising else 0.0:g}",
-        t_start=f"{t_start:.6e}",
-        t_end=f"{t_start + ramp:.6e}",
-        r_fixture=f"{loads['r_fixture']:g}",
-        v_fixture=f"{v_fixture:g}",
-        max_step=f"{loads['max_step_ps'] * job.step_scale:g}p",
-    )
-    stop = VT_FIRST_STOP_NS * 1e-9
-    for attempt in range(SETTLE_TRIES):
-        values["stop"] = f"{lead + stop + STOP_OFFSET * loads['max_step_ps'] * job.step_scale * 1e-12:.6e}"
-        values["raw"] = f"{tag}.raw"
-        deck = spice.render("vt.sp", values)
-        data = spice.run(job.kit, deck, folder, tag, {f"{tag}.raw": ["time", "v(pad)"]})[f"{tag}.raw"]
-        t = data["time"] - lead
-        v = data["v(pad)"]
-        after = t >= 0
-        t, v = np.concatenate([[0.0], t[after]]), np.concatenate([[np.interp(0.0, data["time"] - lead, v)], v[after]])
-        keep = np.concatenate([[True], np.diff(t) > 0])
-        t, v = t[keep], v[keep]
-        ok, worst = tables.settled(t, v, loads["settle_tolerance_frac"] * job.vddio)
-        if ok:
-            return {"edge": edge, "v_fixture": v_fixture, "t": t, "v": v, "stop": stop}
-        stop *= 2
-    raise ExtractionError(f"{folder}/{tag}: not settled after {SETTLE_TRIES} runs up to "
-                          f"{stop / 2 * 1e9:g} ns (last 10% moves {worst * 1e3:.2f} mV)")
+    values.update(sources="\n".join(sources), data=job.pad["data"], ramp=_data_ramp(job, first_edge),
+                  r_fixture=f"{loads['r_fixture']:g}", v_fixture=f"{first_fixture:g}",
+                  analyses="\n".join(analyses))
+    deck = spice.render("vt.sp", values)
+    raws = {f"{name}_{waveform_tag(*fixture)}.raw": ["time", "v(pad)"] for fixture in fixtures}
+    data = spice.run(job.kit, deck, folder, name, raws)
+    return {fixture: data[f"{name}_{waveform_tag(*fixture)}.raw"] for fixture in fixtures}
 
 
 def vt_waveforms(job):
+    """The four fixture waveforms, each run until it has settled, the stop time doubled for
+    those that have not."""
     folder = job.folder / "vt"
-    return [run_waveform(job, edge, v_fixture, folder)
-            for edge in ("rising", "falling") for v_fixture in (0.0, job.vddio)]
+    settle = config.loads()["vt"]["settle_tolerance_frac"] * job.vddio
+    lead = VT_LEAD_NS * 1e-9
+    fixtures = [(edge, v_fixture) for edge in ("rising", "falling") for v_fixture in (0.0, job.vddio)]
+    done, worst = {}, {}
+    stop = config.kit(job.kit).get("vt_first_stop_ns", VT_FIRST_STOP_NS) * 1e-9
+    for attempt in range(SETTLE_TRIES):
+        waiting = [fixture for fixture in fixtures if fixture not in done]
+        if not waiting:
+            break
+        if attempt:
+            stop *= 2
+        groups = [[fixture] for fixture in waiting] if job.one_per_run else [waiting]
+        for group in groups:
+            name = waveform_tag(*group[0]) if len(group) == 1 else "fixtures"
+            for fixture, data in _vt_run(job, group, stop, folder, f"{name}_try{attempt}").items():
+                t = data["time"] - lead
+                v = data["v(pad)"]
+                after = t >= 0
+                t, v = np.concatenate([[0.0], t[after]]), np.concatenate([[np.interp(0.0, t, v)], v[after]])
+                keep = np.concatenate([[True], np.diff(t) > 0])
+                t, v = t[keep], v[keep]
+                ok, worst[fixture] = tables.settled(t, v, settle)
+                if ok:
+                    done[fixture] = {"edge": fixture[0], "v_fixture": fixture[1], "t": t, "v": v, "stop": stop}
+    waiting = [fixture for fixture in fixtures if fixture not in done]
+    if waiting:
+        edge, v_fixture = waiting[0]
+        raise ExtractionError(f"{folder}/{waveform_tag(edge, v_fixture)}: not settled after {SETTLE_TRIES} runs up to "
+                              f"{stop * 1e9:g} ns (last 10% moves {worst[waiting[0]] * 1e3:.2f} mV)")
+    return [done[fixture] for fixture in fixtures]
 
 
 def resample_waveforms(job, raw_waveforms):
@@ -463,6 +585,11 @@ def tdr_values(vddio, loads, step_scale=1.0):
     }, t_step, line_delay
 
 
+def tdr_method(kit):
+    """Integration method of the TDR runs, the same for the pad and its calibration."""
+    return config.kit(kit).get("tdr_method", "trap")
+
+
 def tdr_pad(job):
     loads = config.loads()["tdr"]
     folder = job.folder / "tdr"
@@ -470,8 +597,8 @@ def tdr_pad(job):
     values = common_values(job, off_netlist(job, folder))
     timing, t_step, line_delay = tdr_values(job.vddio, loads, job.step_scale)
     values.update(timing)
-    values.update(sources="\n".join(supply_lines(job) + data_lines(job, "low") + enable_lines(job, "off")),
-                  raw="tdr.raw")
+    values.update(sources="\n".join(state_lines(job, "off")),
+                  raw="tdr.raw", method=tdr_method(job.kit))
     deck = spice.render("tdr.sp", values)
     data = spice.run(job.kit, deck, folder, "tdr", {"tdr.raw": ["time", "v(near)"]})["tdr.raw"]
     c_comp = tables.tdr_capacitance(data["time"], data["v(near)"], t_step, 2 * line_delay, loads["z0"])
@@ -492,6 +619,7 @@ def tdr_calibration(kit, folder):
         circuits.append(spice.render("tdr_cal_circuit.sp", values))
     vectors = [f"v(near_{index})" for index in range(len(circuits))]
     deck = spice.render("tdr_cal.sp", {"circuits": "\n".join(circuits), "time_step": timing["time_step"],
+                                       "method": tdr_method(kit),
                                        "stop": timing["stop"], "raw": "tdr_cal.raw",
                                        "vectors": " ".join(vectors)})
     data = spice.run(kit, deck, folder, "tdr_cal", {"tdr_cal.raw": ["time"] + vectors})["tdr_cal.raw"]
@@ -526,7 +654,7 @@ def ac_capacitance(job, bias=None, name="ac"):
     folder.mkdir(parents=True, exist_ok=True)
     bias = job.vddio / 2 if bias is None else bias
     values = common_values(job, off_netlist(job, folder))
-    values.update(sources="\n".join(supply_lines(job) + data_lines(job, "low") + enable_lines(job, "off")),
+    values.update(sources="\n".join(state_lines(job, "off")),
                   v_bias=f"{bias:.6g}", points_per_decade=AC_POINTS_PER_DECADE,
                   f_start=f"{AC_START_HZ:g}", f_stop=f"{AC_STOP_HZ:g}", raw=f"{name}.raw")
     deck = spice.render("ac.sp", values)
@@ -697,26 +825,128 @@ def _runtimes(path):
 
 
 def run_costs(kit_folder):
-    """Measured cost of each run type, from the runtime records of every finished job folder."""
+    """Measured cost of each run type, from the runtime records of every finished job folder
+    and every shared folder."""
     rows = []
     for job_folder in sorted(Path(kit_folder).glob("*/*")):
-        if not (job_folder / "model.json").is_file():
+        own = (job_folder / "model.json").is_file()
+        if not own and not (job_folder / "iv.json").is_file():
             continue
-        pad = config.pad(job_folder.parent.name)
-        kinds = ("iv", "vt", "tdr", "ac") if is_driver(pad) else ("iv", "tdr", "ac")
+        if own:
+            pad = config.pad(job_folder.parent.name)
+            kinds = ["iv"] + (["vt"] if is_driver(pad) else []) + ([] if pad.get("shared") else ["tdr", "ac"])
+        else:
+            pad, kinds = None, ["iv", "tdr", "ac"]
         seconds = {kind: _runtimes(job_folder / kind / "runtime.tsv") for kind in kinds}
-        points = read_json(job_folder / "iv.json")["figures"]["iv_points"]
-        row = {"job": f"{job_folder.parent.name}/{job_folder.name}",
-               "iv_point_s": sum(seconds["iv"]) / (len(pad_states(pad)) * points),
-               "iv_runs": len(seconds["iv"]),
-               "vt_run_s": sum(seconds["vt"]) / len(seconds["vt"]) if "vt" in seconds else None,
-               "tdr_run_s": sum(seconds["tdr"]) / len(seconds["tdr"]),
-               "ac_run_s": sum(seconds["ac"]) / len(seconds["ac"]),
-               "ngspice_s": sum(sum(values) for values in seconds.values())}
-        rows.append(row)
+        figures = read_json(job_folder / "iv.json")["figures"]
+        point_states = figures.get("iv_point_states")
+        if point_states is None:
+            point_states = len(pad_states(pad) if pad else ["off"]) * figures["iv_points"]
+        rows.append({"job": f"{job_folder.parent.name}/{job_folder.name}",
+                     "iv_s": sum(seconds["iv"]), "iv_runs": len(seconds["iv"]), "iv_point_states": point_states,
+                     "iv_point_s": sum(seconds["iv"]) / point_states,
+                     "vt_s": sum(seconds["vt"]) if "vt" in seconds else None,
+                     "vt_runs": len(seconds.get("vt", [])),
+                     "tdr_s": sum(seconds["tdr"]) if "tdr" in seconds else None,
+                     "ac_s": sum(seconds["ac"]) if "ac" in seconds else None,
+                     "ngspice_s": sum(sum(values) for values in seconds.values())})
     if not rows:
         raise ExtractionError(f"{kit_folder}: no finished job folder")
     return rows
+
+
+def shared_folder(job):
+    """The folder of the high-impedance results that the pad shares, or None."""
+    name = job.pad.get("shared")
+    return None if name is None else job.folder.parent.parent / name / job.corner.name
+
+
+def own_key(job):
+    return shared.inputs_key(job.netlist.read_text(), job.header.read_text())
+
+
+def shared_result(job, name):
+    """One shared result, checked against the pad's own netlist, header and code."""
+    return shared.read(shared_folder(job) / name, own_key(job))
+
+
+def build_shared(kit, group, corner_name, netlist_path, header_path, folder):
+    """The high-impedance sweep, TDR run and AC run of a shared group at one corner.
+
+    Everything, staging included, runs under the folder's lock, so two benches started side
+    by side wait for one build and never see a half-written file.
+    """
+    owner = config.shared_owner(group)
+    folder = Path(folder)
+
+    def off_sweep():
+        (folder / "iv" / "runtime.tsv").unlink(missing_ok=True)
+        sweeps, counts = iv_sweeps(job, states=["off"])
+        return {"sweep": sweeps["off"], "fine": build_tables(job, sweeps), "figures": counts, "pad": owner}
+
+    def tdr():
+        (folder / "tdr" / "runtime.tsv").unlink(missing_ok=True)
+        return {"c_comp": tdr_pad(job), "pad": owner}
+
+    def ac():
+        (folder / "ac" / "runtime.tsv").unlink(missing_ok=True)
+        return dict(ac_capacitance(job), pad=owner)
+
+    def serialise(data):
+        return json.dumps(data, indent=1, default=_plain)
+
+    def before():
+        nonlocal job
+        stage(kit, owner, corner_name, netlist_path, header_path, folder)
+        job = make_job(kit, owner, corner_name, folder / "netlist.spice", folder / "header.spice", folder)
+
+    job = None
+    return shared.build(folder, lambda: own_key(job), {"iv.json": off_sweep, "tdr.json": tdr, "ac.json": ac},
+                        serialise, before)
+
+
+def setting_agreement(v, current_a, current_b, vddio):
+    """How far two high-impedance sweeps of one cell at two drive settings differ, as the
+    worst ratio of difference to the reduction tolerance (1% of full scale, and between the
+    rails 1 uA or 1%). Both sweeps set the limit alike, so the order does not matter."""
+    v = tables.increasing_axis("setting check voltage", v)
+    current_a = tables.finite_vector("setting check current", current_a)
+    current_b = tables.finite_vector("setting check current", current_b)
+    if current_a.shape != v.shape or current_b.shape != v.shape:
+        raise ExtractionError("setting check: the two sweeps are not on one grid")
+    span = max(np.ptp(current_a), np.ptp(current_b))
+    limit = tables.rail_limits(v, np.maximum(np.abs(current_a), np.abs(current_b)), TABLE_TOLERANCE * span,
+                               (0.0, vddio))
+    difference = np.abs(current_a - current_b)
+    # a flat pair has no full scale, so any difference beyond the rails is past the limit
+    ratio = np.divide(difference, limit, out=np.where(difference > 0, np.inf, 0.0), where=limit > 0)
+    worst = int(np.argmax(ratio))
+    return {"worst_ratio": float(ratio[worst]), "at_v": float(v[worst]),
+            "difference_a": float(current_a[worst] - current_b[worst]), "limit_a": float(limit[worst])}
+
+
+def check_setting_agreement(group, corner_name, folder):
+    """Sweep the high-impedance state of every other pad of a shared group on the shared grid
+    and hold it to the shared sweep, which the group's first pad built."""
+    folder = Path(folder)
+    owner = config.shared_owner(group)
+    results = {}
+    with shared.locked(folder):
+        reference = read_json(folder / "iv.json")
+        kit = config.pad(owner)["kit"]
+        for name in config.pads():
+            if name == owner or config.pad(name).get("shared") != group:
+                continue
+            job = make_job(kit, name, corner_name, folder / "netlist.spice", folder / "header.spice",
+                           folder / "setting_check" / name)
+            if reference.get(shared.KEY_FIELD) != own_key(job):
+                raise ExtractionError(f"{folder / 'iv.json'}: stale, rebuild the shared folder first")
+            sweep = run_sweep(job, "off", np.asarray(reference["sweep"]["v"]), job.folder, "off")
+            results[name] = setting_agreement(reference["sweep"]["v"], reference["sweep"]["i_pad"],
+                                              sweep["i_pad"], job.vddio)
+            results[name]["points"] = len(reference["sweep"]["v"])
+    write_json(folder / "setting_check.json", {"reference": owner, "pads": results})
+    return owner, results
 
 
 BENCH_FIGURES = {
@@ -742,16 +972,19 @@ def bench_figures(folder, pad):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="characterise one pad at one corner")
-    parser.add_argument("step", choices=["stage", "iv", "vt", "tdr", "ac", "model", "figures", "calibrate",
-                                         "costs", "finegrid", "swing"])
+    parser.add_argument("step", choices=["stage", "shared", "settingcheck", "iv", "vt", "tdr", "ac", "model",
+                                         "figures", "calibrate", "costs", "finegrid", "swing"])
     parser.add_argument("--kit", default="ihp-sg13g2")
     parser.add_argument("--pad")
     parser.add_argument("--corner")
     parser.add_argument("--netlist")
     parser.add_argument("--header")
     parser.add_argument("--out", required=True)
+    parser.add_argument("--group", help="shared folder name, for the shared step")
     parser.add_argument("--step-scale", type=float, default=1.0,
                         help="scale of the transient time steps, for the step-halving check")
+    parser.add_argument("--one-per-run", action="store_true",
+                        help="one ngspice run per analysis, for the batching comparison")
     args = parser.parse_args(argv)
     out = Path(args.out)
 
@@ -767,12 +1000,15 @@ def main(argv=None):
         return 0
 
     if args.step == "costs":
-        print("| Job | I-V point (s) | I-V runs | V-t run (s) | TDR run (s) | AC run (s) | ngspice in all (s) |")
-        print("|---|---|---|---|---|---|---|")
+        print("| Job | I-V (s) | I-V runs | point-states | s per point-state | V-t (s) | V-t runs | TDR (s) "
+              "| AC (s) | ngspice in all (s) |")
+        print("|---|---|---|---|---|---|---|---|---|---|")
         for row in run_costs(out):
-            vt = "none" if row["vt_run_s"] is None else f"{row['vt_run_s']:.2f}"
-            print(f"| {row['job']} | {row['iv_point_s']:.4f} | {row['iv_runs']} | {vt} "
-                  f"| {row['tdr_run_s']:.2f} | {row['ac_run_s']:.2f} | {row['ngspice_s']:.1f} |")
+            def seconds(key):
+                return "none" if row[key] is None else f"{row[key]:.1f}"
+            print(f"| {row['job']} | {row['iv_s']:.1f} | {row['iv_runs']} | {row['iv_point_states']} "
+                  f"| {row['iv_point_s']:.3f} | {seconds('vt_s')} | {row['vt_runs']} | {seconds('tdr_s')} "
+                  f"| {seconds('ac_s')} | {row['ngspice_s']:.1f} |")
         return 0
 
     if args.step == "figures":
@@ -784,15 +1020,37 @@ def main(argv=None):
         stage(args.kit, args.pad, args.corner, args.netlist, args.header, out)
         return 0
 
+    if args.step == "settingcheck":
+        owner, results = check_setting_agreement(args.group, args.corner, out)
+        failed = []
+        for name, result in results.items():
+            print(f"{name} against {owner} at {args.corner}, high impedance, {result['points']} points: worst "
+                  f"{result['worst_ratio']:.3f} of the reduction tolerance at {result['at_v']:g} V "
+                  f"({result['difference_a']:.3g} A against {result['limit_a']:.3g} A)")
+            if result["worst_ratio"] > 1:
+                failed.append(name)
+        if failed:
+            raise ExtractionError(f"high-impedance sweeps of {', '.join(failed)} differ from {owner}'s by more "
+                                  f"than the reduction tolerance, so they must not share one")
+        return 0
+
+    if args.step == "shared":
+        built = build_shared(args.kit, args.group, args.corner, args.netlist, args.header, out)
+        if built:
+            print(f"{args.group}/{args.corner}: built {', '.join(built)}")
+        return 0
+
     job = make_job(args.kit, args.pad, args.corner, out / "netlist.spice", out / "header.spice", out)
     job.step_scale = args.step_scale
+    job.one_per_run = args.one_per_run
     # a step's runtime record covers its last run only, so run_costs reads no stale runs
     (out / args.step / "runtime.tsv").unlink(missing_ok=True)
     if args.step == "iv":
-        sweeps, counts = iv_sweeps(job)
+        shared_off = shared_result(job, "iv.json")["sweep"] if job.pad.get("shared") else None
+        sweeps, counts = iv_sweeps(job, shared_off=shared_off)
         figures = drive_figures(job, sweeps) if is_driver(job.pad) else {}
         figures.update(counts)
-        write_json(out / "iv.json", {"fine": build_tables(job, sweeps), "figures": figures,
+        write_json(out / "iv.json", {"fine": build_tables(job, sweeps, shared_off), "figures": figures,
                                      "sweeps": sweeps})
     elif args.step == "vt" and is_driver(job.pad):
         write_json(out / "vt.json", {"waveforms": vt_waveforms(job)})
@@ -819,9 +1077,12 @@ def main(argv=None):
     elif args.step == "model":
         iv = read_json(out / "iv.json")
         vt = read_json(out / "vt.json")["waveforms"] if is_driver(job.pad) else None
-        c_comp = read_json(out / "tdr.json")["c_comp"]
+        if job.pad.get("shared"):
+            c_comp, ac = shared_result(job, "tdr.json")["c_comp"], shared_result(job, "ac.json")
+        else:
+            c_comp, ac = read_json(out / "tdr.json")["c_comp"], read_json(out / "ac.json")
         model = assemble(job, iv, vt, c_comp)
-        model["figures"].update(ac_figures(c_comp, read_json(out / "ac.json")))
+        model["figures"].update(ac_figures(c_comp, ac))
         write_json(out / "model.json", model)
         print(headline(model))
     return 0
@@ -831,6 +1092,6 @@ if __name__ == "__main__":
     try:
         sys.exit(main())
     except (ExtractionError, spice.SpiceError, tables.TableError, netlist.NetlistError,
-            config.ConfigError) as error:
+            config.ConfigError, shared.SharedError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

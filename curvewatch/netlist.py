@@ -2,8 +2,10 @@
 
 import argparse
 import difflib
+import os
 import re
 import sys
+from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
 from . import config
@@ -11,6 +13,14 @@ from . import config
 FIXED_SUFFIX = "_tt0"
 ANTENNA_CELLS = ("dantenna", "dpantenna")
 FIX_MARK = "* fix:"
+
+ESD_MODEL = "sky130_fd_pr__esd_nfet_g5v0d10v5"
+CORE_MODEL = "sky130_fd_pr__nfet_g5v0d10v5"
+FET_MODELS = "continuous/models_fet.spice"
+BIN_LIMITS = ("lmin", "lmax", "wmin", "wmax")
+# Sizes in the sky130 netlist are in um, because models_global.spice sets scale=1.0u.
+SKY130_UNIT = Decimal("1e-6")
+FIX_LINE = re.compile(r"^\* fix: (\S+) -> (\S+) \(instance (\S+) of (\S+),")
 
 
 class NetlistError(ValueError):
@@ -23,6 +33,25 @@ def read_subckts(text):
     for match in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends\b[^\n]*", text, flags=re.S | re.M | re.I):
         blocks[match.group(1)] = match.group(0)
     return blocks
+
+
+def statements(block):
+    """Lines of a block with continuation lines joined, as (text, indices of its lines).
+
+    Comment and blank lines between a line and its continuations are passed over, as in ngspice.
+    """
+    result = []
+    last = None
+    for index, line in enumerate(block.splitlines()):
+        stripped = line.strip()
+        if stripped.startswith("+") and last is not None:
+            text, indices = result[last]
+            result[last] = (f"{text} {stripped[1:].strip()}", indices + [index])
+            continue
+        result.append((line, [index]))
+        if stripped and not stripped.startswith("*"):
+            last = len(result) - 1
+    return result
 
 
 def instance_cell(line):
@@ -40,7 +69,7 @@ def dependencies(blocks, top):
         if name in order or name not in blocks:
             return
         order.append(name)
-        for line in blocks[name].splitlines()[1:]:
+        for line, _ in statements(blocks[name])[1:]:
             if line[:1].upper() == "X":
                 visit(instance_cell(line))
 
@@ -83,10 +112,189 @@ def _fix_line(line):
     return " ".join(tokens)
 
 
+# sky130
+
+def parameters(line):
+    """Parameters of one statement as {name: value text}, names in lower case."""
+    return {name.lower(): value for name, value in re.findall(r"(?<![\w.])(\w+)\s*=\s*([^\s=]+)", line)}
+
+
+def _number(text, where):
+    try:
+        return Decimal(text)
+    except InvalidOperation:
+        raise NetlistError(f"{where}: {text!r} is not a number") from None
+
+
+def model_bins(model_text, model, source):
+    """Size range of every bin of a model subcircuit, as (lmin, lmax, wmin, wmax) in metres."""
+    match = re.search(rf"^\.subckt\s+{re.escape(model)}\s.*?^\.ends\b", model_text, flags=re.S | re.M | re.I)
+    if not match:
+        raise NetlistError(f"{source}: model {model} missing")
+    bins = []
+    for line, _ in statements(match.group(0)):
+        if not re.match(r"\.model\s", line, flags=re.I):
+            continue
+        name = line.split()[1]
+        values = parameters(line)
+        missing = [key for key in BIN_LIMITS if key not in values]
+        if missing:
+            raise NetlistError(f"{source}: bin {name} has no {', '.join(missing)}")
+        bins.append(tuple(_number(values[key], f"{source}: bin {name} {key}") for key in BIN_LIMITS))
+    if not bins:
+        raise NetlistError(f"{source}: model {model} has no bins")
+    return bins
+
+
+def _cell_line(lines, indices, cell):
+    """Index of the line, among those of one statement, that holds the instance's cell."""
+    for index in reversed(indices):
+        if re.search(rf"(?<!\S){re.escape(cell)}(?!\S)", lines[index]):
+            return index
+    raise NetlistError(f"{cell} is not on a line of its statement")
+
+
+def _replace_cell(line, old, new):
+    return re.sub(rf"(?<!\S){re.escape(old)}(?!\S)", new, line, count=1)
+
+
+def narrow_instances(blocks, model, smallest_width):
+    """Instances of model narrower than its smallest bin, as (subcircuit, line index, instance, w, l),
+    with w and l in um as the kit writes them."""
+    found = []
+    for name, block in blocks.items():
+        lines = block.splitlines()
+        for line, indices in statements(block)[1:]:
+            if line[:1].upper() != "X" or instance_cell(line) != model:
+                continue
+            instance = line.split()[0]
+            values = parameters(line)
+            where = f"{name} {instance}"
+            sizes = []
+            for key in ("w", "l"):
+                if key not in values:
+                    raise NetlistError(f"{where}: no {key}")
+                sizes.append(_number(values[key], f"{where} {key}"))
+            # Bins are chosen by the width of one finger, which this rule does not work out.
+            if _number(values.get("nf", "1"), f"{where} nf") != 1:
+                raise NetlistError(f"{where}: nf = {values['nf']}, only nf = 1 is handled")
+            if sizes[0] * SKY130_UNIT < smallest_width:
+                found.append((name, _cell_line(lines, indices, model), instance, *sizes))
+    return found
+
+
+def _prepare_sky130(pad, kit):
+    kit_path = Path(config.expand(kit["netlist"]))
+    model_path = Path(config.expand(kit["models"])) / FET_MODELS
+    for path in (kit_path, model_path):
+        if not path.is_file():
+            raise NetlistError(f"{path}: missing")
+    kit_text = kit_path.read_text()
+    blocks = read_subckts(kit_text)
+    needed = dependencies(blocks, pad["cell"])
+    used = {name: block for name, block in blocks.items() if name in needed}
+
+    model_text = model_path.read_text()
+    smallest = min(limits[2] for limits in model_bins(model_text, ESD_MODEL, model_path.name))
+    smallest_um = f"{(smallest / SKY130_UNIT).normalize():f}"
+    narrow = narrow_instances(used, ESD_MODEL, smallest)
+    if not narrow:
+        raise NetlistError(f"{pad['cell']}: no {ESD_MODEL} instance is narrower than the model's smallest bin "
+                           f"(wmin = {smallest_um} um), so the fix to {CORE_MODEL} finds nothing to change")
+
+    # The replacement model must take the size, or ngspice stops on the same message.
+    core_bins = model_bins(model_text, CORE_MODEL, model_path.name)
+    for name, _, instance, width, length in narrow:
+        width_m, length_m = width * SKY130_UNIT, length * SKY130_UNIT
+        if not any(l_min <= length_m <= l_max and w_min <= width_m <= w_max
+                   for l_min, l_max, w_min, w_max in core_bins):
+            raise NetlistError(f"{name} {instance}: no bin of {CORE_MODEL} takes w = {width} um, l = {length} um")
+
+    body = []
+    for name, block in used.items():
+        lines = block.splitlines()
+        for subckt, index, _, _, _ in narrow:
+            if subckt == name:
+                lines[index] = _replace_cell(lines[index], ESD_MODEL, CORE_MODEL)
+        body += lines
+
+    header = [
+        f"* {pad['cell']}: prepared by curvewatch from the kit netlist {kit_path.name}",
+        "* Kit fixes, one line each below:",
+    ]
+    for name, _, instance, width, _ in narrow:
+        header.append(f"{FIX_MARK} {ESD_MODEL} -> {CORE_MODEL} (instance {instance} of {name}, w = {width} um "
+                      f"is below the ESD model's smallest bin of wmin = {smallest_um} um, same size kept)")
+    header += [f"* {len(narrow)} kit lines changed by these fixes.", ""]
+    text = "\n".join(header + body) + "\n"
+    check_prepared(kit_text, text, pad["name"])
+    return text
+
+
+def check_prepared(kit_text, prepared_text, pad_name):
+    """The prepared netlist must hold the subcircuits that the pad cell needs, in kit order, and
+    differ from the kit's text of them in exactly the lines that its fix lines list."""
+    pad = config.pad(pad_name)
+    cell = pad["cell"]
+    kit_blocks = read_subckts(kit_text)
+    needed = dependencies(kit_blocks, cell)
+    order = [name for name in kit_blocks if name in needed]
+    found = list(read_subckts(prepared_text))
+    if found != order:
+        missing = [name for name in order if name not in found]
+        extra = [name for name in found if name not in order]
+        raise NetlistError(f"{cell} prepared netlist: subcircuits not in kit order, missing {missing}, extra {extra}")
+
+    lines = prepared_text.splitlines()
+    start = next((index for index, line in enumerate(lines) if line.strip() and not line.startswith("*")),
+                 len(lines))
+    header, body = lines[:start], lines[start:]
+    expected_removed, expected_added = [], []
+    for line in header:
+        if not line.startswith(FIX_MARK):
+            continue
+        match = FIX_LINE.match(line)
+        if not match:
+            raise NetlistError(f"{cell} prepared netlist: fix line {line!r} does not name its instance")
+        old, new, instance, subckt = match.groups()
+        if subckt not in kit_blocks:
+            raise NetlistError(f"{cell} prepared netlist: fix of {instance} names {subckt}, not a kit subcircuit")
+        block_lines = kit_blocks[subckt].splitlines()
+        matches = [(text, indices) for text, indices in statements(kit_blocks[subckt])
+                   if text.split()[:1] == [instance]]
+        if len(matches) != 1 or instance_cell(matches[0][0]) != old:
+            raise NetlistError(f"{cell} prepared netlist: {subckt} has no single instance {instance} of {old}")
+        index = _cell_line(block_lines, matches[0][1], old)
+        expected_removed.append(block_lines[index])
+        expected_added.append(_replace_cell(block_lines[index], old, new))
+    counts = re.findall(r"^\* (\d+) kit lines changed", "\n".join(header), flags=re.M)
+    if counts != [str(len(expected_removed))]:
+        raise NetlistError(f"{cell} prepared netlist: the header states {counts} changed lines for "
+                           f"{len(expected_removed)} fix lines")
+
+    kit_lines = [line for name in order for line in kit_blocks[name].splitlines()]
+    removed, added = [], []
+    for line in list(difflib.unified_diff(kit_lines, body, lineterm="", n=0))[2:]:
+        if line.startswith("-"):
+            removed.append(line[1:])
+        elif line.startswith("+"):
+            added.append(line[1:])
+    for seen, expected, kind in ((added, expected_added, "line"), (removed, expected_removed, "kit line")):
+        extra = [line for line in seen if line not in expected]
+        if extra:
+            raise NetlistError(f"{cell} prepared netlist: {kind} {extra[0]!r} differs, and no fix lists it")
+        absent = [line for line in expected if line not in seen]
+        if absent or len(seen) != len(expected):
+            raise NetlistError(f"{cell} prepared netlist: listed fix {absent[:1] or expected} is not applied "
+                               "exactly once")
+
+
 def prepare(pad_name):
     """Text of the prepared netlist of one pad."""
     pad = config.pad(pad_name)
     kit = config.kit(pad["kit"])
+    if pad["kit"] == "sky130":
+        return _prepare_sky130(pad, kit)
     if pad["kit"] != "ihp-sg13g2":
         raise NetlistError(f"netlist preparation for kit {pad['kit']} is not built")
     kit_path = Path(config.expand(kit["netlist"]))
@@ -171,7 +379,8 @@ def write_if_changed(path, text):
     if path.is_file() and path.read_text() == text:
         return False
     path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_suffix(path.suffix + ".tmp")
+    # a name of this process's own, because two benches may stage the same file at once
+    temporary = path.parent / f".{path.name}.{os.getpid()}.tmp"
     temporary.write_text(text)
     temporary.replace(path)
     return True

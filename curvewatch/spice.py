@@ -34,31 +34,71 @@ class SpiceError(RuntimeError):
 
 
 def header_text(kit_name, corner):
-    """Corner header in the same form as the sign-off command writes."""
+    """Corner header in the text the sign-off command writes, so a bench finds its folder up to date.
+
+    Numbers are written as the kit table gives them (3.0 stays 3.0), as the sign-off command
+    writes the locked limits file's values.
+    """
     kit = config.kit(kit_name)
+    raw = config.raw_corner(kit_name, corner.name)
     models = config.expand(kit["models"])
-    lines = [
-        f"* {corner.name}",
-        f".lib {models}/cornerMOSlv.lib mos_{corner.process}",
-        f".lib {models}/cornerMOShv.lib mos_{corner.process}",
-        f".lib {models}/cornerRES.lib res_{corner.res}",
-        f".lib {models}/cornerCAP.lib cap_{corner.cap}",
-        f".lib {models}/cornerHBT.lib hbt_{corner.hbt}",
-        f".lib {models}/cornerDIO.lib dio_{corner.process}",
-        f".include {models}/sg13g2_bondpad.lib",
-        f".option seed={SEED} ",
-        f".temp {corner.temp:g}",
-        f".param vdd={corner.vdd:g}",
-        f".param vddio={corner.vddio:g}",
-    ]
-    return "\n".join(lines) + "\n"
+    if kit_name == "ihp-sg13g2":
+        lines = [
+            f".lib {models}/cornerMOSlv.lib mos_{corner.process}",
+            f".lib {models}/cornerMOShv.lib mos_{corner.process}",
+            f".lib {models}/cornerRES.lib res_{corner.res}",
+            f".lib {models}/cornerCAP.lib cap_{corner.cap}",
+            f".lib {models}/cornerHBT.lib hbt_{corner.hbt}",
+            f".lib {models}/cornerDIO.lib dio_{corner.process}",
+            f".include {models}/sg13g2_bondpad.lib",
+        ]
+    elif kit_name == "sky130":
+        lines = combined_models(Path(models), corner)
+    else:
+        raise SpiceError(f"no corner header for kit {kit_name}")
+    lines += [f".option seed={SEED} ", f".temp {raw['temp']}", f".param vdd={raw['vdd']}",
+              f".param vddio={raw['vddio']}"]
+    return f"* {corner.name}\n" + "\n".join(lines) + "\n"
+
+
+def combined_models(folder, corner):
+    """The model lines of one section of the sky130 combined library, written out with whole paths.
+
+    The kit pairs its resistor and capacitor corners with typical transistors only, so a
+    corner with res and cap off typical takes the transistor section and swaps the passive
+    files in it.
+    """
+    library = folder / "sky130.lib.spice"
+    if not library.is_file():
+        raise SpiceError(f"{library}: missing")
+    text = "\n".join(_section(library, corner.process))
+    if corner.res != "typ" or corner.cap != "typ":
+        if "res_nom" not in text or "res_typical__cap_typical" not in text:
+            raise SpiceError(f"section {corner.process} of {library} names no passive corner to replace")
+        text = (text.replace("res_nom", f"res_{corner.res}").replace("cap_nom", f"cap_{corner.cap}")
+                .replace("res_typical__cap_typical", f"res_{corner.res}__cap_{corner.cap}"))
+    return text.split("\n")
+
+
+def _section(path, name):
+    match = re.search(rf"^\.lib {name}[ \t]*$(.*?)^\.endl", path.read_text(), re.S | re.M)
+    if not match:
+        raise SpiceError(f"{path} has no section {name}")
+    for line in match.group(1).split("\n"):
+        words = [word.strip("\"'") for word in line.split()]
+        if line.startswith(".lib "):
+            yield from _section(path.parent / words[1], words[2])
+        elif line.startswith(".include "):
+            yield f".include {path.parent / words[1]}"
+        elif line.startswith("."):
+            yield line
 
 
 def spiceinit_text(kit_name):
     kit = config.kit(kit_name)
     path = Path(config.expand(kit["spiceinit"]))
     if not path.is_file():
-        raise SpiceError(f"{path}: the kit's .spiceinit is missing")
+        raise SpiceError(f"{path}: the kit's start-up file is missing")
     return path.read_text() + "\nset num_threads=1\n"
 
 
@@ -164,7 +204,10 @@ def run(kit_name, deck, folder, name, outputs, complex_values=False):
     text = (log_path.read_text(errors="replace") if log_path.is_file() else "") + result.stdout
     if result.returncode != 0:
         raise SpiceError(f"{folder}/{deck_path.name}: ngspice exited {result.returncode}\n{_tail(log_path)}")
+    accepted = [message.lower() for message in config.kit(kit_name).get("accepted_messages", [])]
     for line in text.lower().splitlines():
+        if any(message in line for message in accepted):
+            continue
         if any(pattern in line for pattern in FAILURE_PATTERNS):
             raise SpiceError(f"{folder}/{deck_path.name}: {line.strip()}\n{_tail(log_path)}")
     return {raw: read_raw(folder / raw, vectors, complex_values) for raw, vectors in outputs.items()}

@@ -9,6 +9,7 @@ from curvewatch import config
 KIT = "ihp-sg13g2"
 KITS = config.ROOT / "config" / "kits.toml"
 LIMITS = config.ROOT / "signoff" / "sg13g2_io.limits.toml"
+SKY130_LIMITS = config.ROOT / "signoff" / "sky130_gpiov2.limits.toml"
 FIELDS = ("process", "vdd", "temp", "res", "cap", "hbt", "vddio")
 
 
@@ -46,7 +47,7 @@ def corner_differences(kits_path, limits_path, kit_name=KIT):
     for name in sorted(set(ours) & set(locked)):
         for field in FIELDS:
             mine, theirs = ours[name].get(field), locked[name].get(field)
-            if mine is None or theirs is None or mine != theirs:
+            if mine != theirs:
                 differences.append(f"corner {name} {field}: {mine!r} against {theirs!r}")
     return differences
 
@@ -60,9 +61,18 @@ def edited_copy(source, target, old, new):
 
 # corners against the locked limits
 
-def test_corners_equal_the_limits_file():
-    assert corner_differences(KITS, LIMITS) == []
-    assert [entry.name for entry in config.corners(KIT)] == ["typ", "slow", "fast"]
+@pytest.mark.parametrize("kit_name, limits", [(KIT, LIMITS), ("sky130", SKY130_LIMITS)])
+def test_corners_equal_the_limits_file(kit_name, limits):
+    assert corner_differences(KITS, limits, kit_name) == []
+    assert [entry.name for entry in config.corners(kit_name)] == ["typ", "slow", "fast"]
+    assert read_toml(limits)["kit"] == {"ihp-sg13g2": "ihp-sg13g2", "sky130": "sky130"}[kit_name]
+
+
+def test_sky130_corner_changes_are_caught(tmp_path):
+    limits = edited_copy(SKY130_LIMITS, tmp_path / "limits.toml", 'cap = "low"', 'cap = "high"')
+    assert corner_differences(KITS, limits, "sky130") == ["corner fast cap: 'low' against 'high'"]
+    kits = edited_copy(KITS, tmp_path / "kits.toml", "vdd = 1.95", "vdd = 1.9")
+    assert corner_differences(kits, SKY130_LIMITS, "sky130") == ["corner fast vdd: 1.9 against 1.95"]
 
 
 def test_changed_limits_value_is_caught(tmp_path):
@@ -71,8 +81,8 @@ def test_changed_limits_value_is_caught(tmp_path):
 
 
 def test_changed_kits_value_is_caught(tmp_path):
-    kits = edited_copy(KITS, tmp_path / "kits.toml", "temp = -40", "temp = -45")
-    assert corner_differences(kits, LIMITS) == ["corner fast temp: -45 against -40"]
+    kits = edited_copy(KITS, tmp_path / "kits.toml", "vdd = 1.32", "vdd = 1.35")
+    assert corner_differences(kits, LIMITS) == ["corner fast vdd: 1.35 against 1.32"]
 
 
 def test_changed_library_section_is_caught(tmp_path):
@@ -137,8 +147,12 @@ def test_make_variables_list_pads_and_cells():
     result = subprocess.run([sys.executable, "-m", "curvewatch.config", "make"], cwd=config.ROOT,
                             capture_output=True, text=True, check=True)
     lines = result.stdout.splitlines()
-    pads = read_toml(config.ROOT / "config" / "pads.toml")
-    assert f"PADS_{KIT} := {' '.join(pads)}" in lines
+    pads = {name: entry for name, entry in read_toml(config.ROOT / "config" / "pads.toml").items()
+            if name != config.CELL_PINS}
+    for kit_name in ("ihp-sg13g2", "sky130"):
+        assert f"PADS_{kit_name} := {' '.join(name for name in pads if pads[name]['kit'] == kit_name)}" in lines
+    assert "SHARED_sky130 := gpiov2_common" in lines
+    assert "SHARED_gpio_slow := gpiov2_common" in lines
     for name, entry in pads.items():
         assert f"CELL_{name} := {entry['cell']}" in lines
     assert "CELL_out4 := sg13g2_IOPadOut4mA" in lines

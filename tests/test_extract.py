@@ -251,7 +251,7 @@ def tree(folder):
 
 def prepared_build(tmp_path):
     build = tmp_path / "build"
-    netlist.main(["--out", str(build / "netlists"), *config.pads_of_kit(KIT)])
+    netlist.main(["--out", str(build / "netlists"), *config.pads()])
     return build
 
 
@@ -299,10 +299,12 @@ def test_two_corners_build_side_by_side(tmp_path):
         folder = build / KIT / "out4" / corner
         setting = config.corner(KIT, corner)
         header = (folder / "header.spice").read_text().splitlines()
-        assert f".temp {setting.temp:g}" in header
-        assert f".param vddio={setting.vddio:g}" in header
-        for state in ("low", "high", "off"):
-            deck = (folder / "iv" / f"pass0_{state}.sp").read_text().splitlines()
+        raw = config.raw_corner(KIT, corner)
+        assert f".temp {raw['temp']}" in header
+        assert f".param vddio={raw['vddio']}" in header
+        # the driving states share one run; the gate-off fixture is a netlist of its own
+        for name in ("low_high", "off"):
+            deck = (folder / "iv" / f"pass0_{name}.sp").read_text().splitlines()
             assert f"Viovdd iovdd 0 {setting.vddio:g}" in deck
         assert set(json.loads((folder / "iv.json").read_text())["fine"]) == {
             "pulldown", "pullup", "gnd_clamp", "power_clamp"}
@@ -327,13 +329,14 @@ def test_second_corner_started_while_config_mk_is_written(tmp_path):
 
 # run costs
 
-def cost_folder(root, pad, kinds, points=100):
+def cost_folder(root, pad, kinds, points=100, model=True, figures=None):
     folder = root / pad / "typ"
     for kind, seconds in kinds.items():
         (folder / kind).mkdir(parents=True, exist_ok=True)
         (folder / kind / "runtime.tsv").write_text("".join(f"run{index}\t{value}\n" for index, value in enumerate(seconds)))
-    (folder / "iv.json").write_text(json.dumps({"figures": {"iv_points": points}}))
-    (folder / "model.json").write_text("{}")
+    (folder / "iv.json").write_text(json.dumps({"figures": figures or {"iv_points": points}}))
+    if model:
+        (folder / "model.json").write_text("{}")
     return folder
 
 
@@ -342,10 +345,25 @@ def test_run_costs_of_a_driver_and_an_input_pad(tmp_path):
     cost_folder(tmp_path, "in", {"iv": [0.3], "tdr": [1.5], "ac": [0.4]})
     rows = {row["job"]: row for row in extract.run_costs(tmp_path)}
     assert rows["out4/typ"]["iv_point_s"] == pytest.approx(1.5 / 300)
-    assert rows["out4/typ"]["vt_run_s"] == pytest.approx(2.0)
+    assert rows["out4/typ"]["vt_s"] == pytest.approx(4.0)
+    assert rows["out4/typ"]["vt_runs"] == 2
     assert rows["out4/typ"]["ngspice_s"] == pytest.approx(8.0)
     assert rows["in/typ"]["iv_point_s"] == pytest.approx(0.3 / 100)
-    assert rows["in/typ"]["vt_run_s"] is None
+    assert rows["in/typ"]["vt_s"] is None
+
+
+def test_run_costs_of_a_shared_folder_and_its_settings(tmp_path):
+    # two driving states on 100 shared points and three on 20 more: 260 point-states
+    cost_folder(tmp_path, "gpio_fast", {"iv": [26.0], "vt": [40.0]},
+                figures={"iv_points": 120, "iv_point_states": 260})
+    cost_folder(tmp_path, "gpiov2_common", {"iv": [50.0], "tdr": [150.0], "ac": [5.0]}, model=False,
+                figures={"iv_points": 100, "iv_point_states": 100})
+    rows = {row["job"]: row for row in extract.run_costs(tmp_path)}
+    assert rows["gpio_fast/typ"]["iv_point_s"] == pytest.approx(0.1)
+    assert rows["gpio_fast/typ"]["tdr_s"] is None
+    assert rows["gpiov2_common/typ"]["iv_point_s"] == pytest.approx(0.5)
+    assert rows["gpiov2_common/typ"]["tdr_s"] == pytest.approx(150.0)
+    assert rows["gpiov2_common/typ"]["ngspice_s"] == pytest.approx(205.0)
 
 
 def test_run_costs_with_a_missing_or_garbled_record_fail(tmp_path):

@@ -244,3 +244,221 @@ def test_unset_pdk_root_raises(monkeypatch):
     monkeypatch.delenv("PDK_ROOT")
     with pytest.raises(config.ConfigError, match="unset environment variable"):
         netlist.prepare("out4")
+
+
+# sky130 gpiov2
+
+SKY130_NETLIST = PDK_ROOT / "sky130A" / "libs.ref" / "sky130_fd_io" / "spice" / "sky130_fd_io.spice"
+SKY130_MODELS = PDK_ROOT / "sky130A" / "libs.tech" / "combined"
+GPIO_CELL = "sky130_fd_io__top_gpiov2"
+GPIO_PADS = ("gpio_fast", "gpio_slow")
+ESD_MODEL = "sky130_fd_pr__esd_nfet_g5v0d10v5"
+CORE_MODEL = "sky130_fd_pr__nfet_g5v0d10v5"
+NARROW_LINE = "XI1 IN GATE VGND NBODY sky130_fd_pr__esd_nfet_g5v0d10v5 m=1 w=5.4 l=0.6 mult=1"
+NARROW_CELL = "sky130_fd_io__signal_5_sym_hv_local_5term"
+
+
+def joined(lines):
+    """Statements of a list of lines, continuation lines joined."""
+    result = []
+    for line in lines:
+        if line.startswith("+") and result:
+            result[-1] += " " + line[1:]
+        elif not line.startswith("*"):
+            result.append(line)
+    return result
+
+
+def changed_lines(old, new):
+    removed, added = [], []
+    for line in difflib.ndiff(old, new):
+        if line.startswith("- "):
+            removed.append(line[2:])
+        elif line.startswith("+ "):
+            added.append(line[2:])
+    return removed, added
+
+
+def sky130_root(folder, netlist_text=None):
+    """A PDK_ROOT holding the real sky130 models and the kit netlist, or the given text in its place."""
+    spice = folder / "sky130A" / "libs.ref" / "sky130_fd_io" / "spice"
+    spice.mkdir(parents=True)
+    if netlist_text is not None:
+        (spice / SKY130_NETLIST.name).write_text(netlist_text)
+    (folder / "sky130A" / "libs.tech").mkdir(parents=True)
+    (folder / "sky130A" / "libs.tech" / "combined").symlink_to(SKY130_MODELS)
+    return folder
+
+
+@pytest.fixture(scope="module")
+def sky130_text():
+    return SKY130_NETLIST.read_text()
+
+
+@pytest.fixture(scope="module")
+def gpio_prepared():
+    return {name: netlist.prepare(name) for name in GPIO_PADS}
+
+
+def test_gpio_pads_share_one_prepared_netlist(gpio_prepared):
+    assert gpio_prepared["gpio_fast"] == gpio_prepared["gpio_slow"]
+    assert gpio_prepared["gpio_fast"].startswith(f"* {GPIO_CELL}: ")
+
+
+def test_gpio_header_names_the_fix(gpio_prepared):
+    text = gpio_prepared["gpio_fast"]
+    assert fixes_of(text) == {ESD_MODEL: CORE_MODEL}
+    fix_lines = [line for line in text.splitlines() if line.startswith("* fix:")]
+    assert len(fix_lines) == 1
+    assert f"instance XI1 of {NARROW_CELL}" in fix_lines[0]
+    assert stated_count(text) == 1
+
+
+def test_gpio_netlist_differs_from_the_kit_only_by_the_fix(sky130_text, gpio_prepared):
+    text = gpio_prepared["gpio_fast"]
+    kit_blocks, _ = blocks_of(sky130_text)
+    blocks, outside = blocks_of(text)
+    assert list(blocks) == [name for name in kit_blocks if name in blocks]
+    assert all(not line.strip() or line.startswith("*") for line in outside)
+
+    kit_lines = [line for name in blocks for line in kit_blocks[name]]
+    lines = [line for name in blocks for line in blocks[name]]
+    removed, added = changed_lines(kit_lines, lines)
+    assert removed == [NARROW_LINE]
+    assert added == [NARROW_LINE.replace(ESD_MODEL, CORE_MODEL)]
+    assert len(removed) == stated_count(text)
+
+    # The instance keeps its continuation line, as every other kit line is kept.
+    cell = blocks[NARROW_CELL]
+    assert cell[cell.index(added[0]) + 1].startswith("+ sa=0.0 sb=0.0")
+
+
+def test_gpio_netlist_holds_every_cell_it_instantiates(sky130_text, gpio_prepared):
+    kit_blocks, _ = blocks_of(sky130_text)
+    blocks, _ = blocks_of(gpio_prepared["gpio_fast"])
+    used = set()
+    for name, lines in blocks.items():
+        for line in joined(lines[1:]):
+            if line[:1].upper() == "X":
+                cell = [token for token in line.split() if "=" not in token][-1]
+                if cell in kit_blocks:
+                    assert cell in blocks, f"{name} instantiates {cell}, which the prepared file lacks"
+                    used.add(cell)
+    assert set(blocks) - used == {GPIO_CELL}
+
+
+def test_statements_join_continuations_across_comments():
+    block = ".SUBCKT a x y\n+ z\n*.PININFO x:I\nXI1 x y\n* note\n+ b m=1\n.ENDS"
+    assert netlist.statements(block) == [(".SUBCKT a x y z", [0, 1]), ("*.PININFO x:I", [2]),
+                                         ("XI1 x y b m=1", [3, 5]), ("* note", [4]), (".ENDS", [6])]
+
+
+def test_esd_bin_limit_is_read_from_the_model_file():
+    bins = netlist.model_bins((SKY130_MODELS / "continuous" / "models_fet.spice").read_text(), ESD_MODEL, "fets")
+    assert min(limits[2] for limits in bins) == netlist.Decimal("17.495e-6")
+
+
+@pytest.mark.parametrize("width, selected", [("17.494", True), ("17.495", False), ("5.4", True), ("40.31", False)])
+def test_narrow_rule_at_the_smallest_bin(width, selected):
+    # The size is on a continuation line, as in the kit.
+    block = f".SUBCKT probe a b\nXN a b a a {ESD_MODEL} m=1\n+ w={width} l=0.55 mult=1\n.ENDS probe"
+    found = netlist.narrow_instances({"probe": block}, ESD_MODEL, netlist.Decimal("17.495e-6"))
+    expected = [("probe", 1, "XN", netlist.Decimal(width), netlist.Decimal("0.55"))]
+    assert found == (expected if selected else [])
+
+
+@pytest.mark.parametrize("size, message", [("w=5,4 l=0.6", "not a number"), ("l=0.6", "no w"),
+                                           ("w=5.4 l=0.6 nf=2", "nf = 2")])
+def test_narrow_rule_with_a_garbled_instance_raises(size, message):
+    block = f".SUBCKT probe a b\nXN a b a a {ESD_MODEL} m=1 {size}\n.ENDS probe"
+    with pytest.raises(netlist.NetlistError, match=message):
+        netlist.narrow_instances({"probe": block}, ESD_MODEL, netlist.Decimal("17.495e-6"))
+
+
+@pytest.mark.parametrize("edit, extra", [
+    (lambda text: text.replace("+ sb=0.265 sd=0.28 ", "+ sb=0.265 sd=0.29 ", 1), "sd=0.29"),
+    (lambda text: text.replace("\n.ENDS ", "\nRextra guard 0 1e9\n.ENDS ", 1), "Rextra guard 0 1e9"),
+    (lambda text: text + "* trailing note\n", "* trailing note"),
+])
+def test_gpio_netlist_with_one_more_changed_line_fails(sky130_text, gpio_prepared, edit, extra):
+    text = gpio_prepared["gpio_fast"]
+    changed = edit(text)
+    assert changed != text
+    netlist.check_prepared(sky130_text, text, "gpio_fast")
+    with pytest.raises(netlist.NetlistError, match=re.escape(extra)):
+        netlist.check_prepared(sky130_text, changed, "gpio_fast")
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace(NARROW_LINE.replace(ESD_MODEL, CORE_MODEL), NARROW_LINE), "not applied"),
+    (lambda text: text.replace("* 1 kit lines changed", "* 2 kit lines changed"), "states"),
+    (lambda text: re.sub(r"\(instance XI1 of \w+,", "(XI1,", text), "does not name its instance"),
+    (lambda text: re.sub(rf"^\.SUBCKT {NARROW_CELL} .*?^\.ENDS[^\n]*\n", "", text, flags=re.M | re.S),
+     NARROW_CELL),
+])
+def test_gpio_netlist_with_a_broken_fix_fails(sky130_text, gpio_prepared, edit, message):
+    changed = edit(gpio_prepared["gpio_fast"])
+    assert changed != gpio_prepared["gpio_fast"]
+    with pytest.raises(netlist.NetlistError, match=message):
+        netlist.check_prepared(sky130_text, changed, "gpio_fast")
+
+
+def test_gpio_netlist_just_below_the_bin_is_still_fixed(tmp_path, monkeypatch, sky130_text):
+    text = sky130_text.replace(NARROW_LINE, NARROW_LINE.replace("w=5.4", "w=17.494"))
+    assert text.count("w=17.494 l=0.6") == 1
+    monkeypatch.setenv("PDK_ROOT", str(sky130_root(tmp_path, text)))
+    prepared = netlist.prepare("gpio_fast")
+    assert f"{CORE_MODEL} m=1 w=17.494 l=0.6" in prepared
+    assert stated_count(prepared) == 1
+
+
+def test_gpio_netlist_at_the_bin_finds_nothing_and_raises(tmp_path, monkeypatch, sky130_text):
+    text = sky130_text.replace(NARROW_LINE, NARROW_LINE.replace("w=5.4", "w=17.495"))
+    monkeypatch.setenv("PDK_ROOT", str(sky130_root(tmp_path, text)))
+    with pytest.raises(netlist.NetlistError, match=f"no {ESD_MODEL} instance is narrower"):
+        netlist.prepare("gpio_fast")
+
+
+def test_missing_sky130_netlist_raises(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(sky130_root(tmp_path)))
+    with pytest.raises(netlist.NetlistError, match="sky130_fd_io.spice: missing"):
+        netlist.prepare("gpio_fast")
+
+
+def test_missing_sky130_models_raise(tmp_path, monkeypatch, sky130_text):
+    spice = tmp_path / "sky130A" / "libs.ref" / "sky130_fd_io" / "spice"
+    spice.mkdir(parents=True)
+    (spice / SKY130_NETLIST.name).write_text(sky130_text)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(netlist.NetlistError, match="models_fet.spice: missing"):
+        netlist.prepare("gpio_fast")
+
+
+def test_gpio_command_writes_one_netlist_once(tmp_path, gpio_prepared):
+    assert netlist.main(["--out", str(tmp_path), *GPIO_PADS]) == 0
+    assert [path.name for path in tmp_path.iterdir()] == [f"{GPIO_CELL}.spice"]
+    assert (tmp_path / f"{GPIO_CELL}.spice").read_text() == gpio_prepared["gpio_fast"]
+    assert not netlist.write_if_changed(tmp_path / f"{GPIO_CELL}.spice", gpio_prepared["gpio_slow"])
+
+
+# kits without a netlist preparation
+
+def nokit_config(folder, with_table):
+    kits = (config.CONFIG / "kits.toml").read_text()
+    if with_table:
+        kits += '\n[nokit]\nnetlist = "$PDK_ROOT/nokit/pads.spice"\n'
+    (folder / "kits.toml").write_text(kits)
+    (folder / "pads.toml").write_text('[ghost]\nkit = "nokit"\ncell = "ghost_pad"\nmodel_type = "Input"\n')
+    return folder
+
+
+def test_unknown_kit_is_refused_by_name(tmp_path, monkeypatch):
+    monkeypatch.setattr(config, "CONFIG", nokit_config(tmp_path, with_table=False))
+    with pytest.raises(config.ConfigError, match="unknown kit 'nokit'"):
+        netlist.prepare("ghost")
+
+
+def test_kit_without_a_preparation_is_refused_by_name(tmp_path, monkeypatch):
+    monkeypatch.setattr(config, "CONFIG", nokit_config(tmp_path, with_table=True))
+    with pytest.raises(netlist.NetlistError, match="kit nokit is not built"):
+        netlist.prepare("ghost")

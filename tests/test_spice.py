@@ -67,7 +67,7 @@ def test_check_nodes_skips_subcircuit_bodies():
 
 # templates
 
-CAL_VALUES = {"circuits": "R1 a 0 1", "time_step": "1p", "stop": "1n", "raw": "cal.raw", "vectors": "v(a)"}
+CAL_VALUES = {"method": "trap", "circuits": "R1 a 0 1", "time_step": "1p", "stop": "1n", "raw": "cal.raw", "vectors": "v(a)"}
 
 
 def test_render_fills_every_field():
@@ -208,7 +208,7 @@ SECTIONS = {
     "fast": {"cornerMOSlv.lib": "mos_ff", "cornerMOShv.lib": "mos_ff", "cornerRES.lib": "res_bcs"},
 }
 TEMP = {"typ": "25", "slow": "125", "fast": "-40"}
-VDDIO = {"typ": "3.3", "slow": "3", "fast": "3.6"}
+VDDIO = {"typ": "3.3", "slow": "3.0", "fast": "3.6"}
 
 
 def lib_sections(text):

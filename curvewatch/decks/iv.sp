@@ -18,8 +18,8 @@ Vpad padsource pad 0
 
 Xdut {{ports}} {{cell}}
 
+* one sweep per pad state, altered in place
 .control
-dc Vindex 0 {{last_index}} 1
-write {{raw}} v(pad) i(Vpad) {{rail_vectors}}
+{{analyses}}
 .endc
 .end

@@ -1,7 +1,7 @@
 * curvewatch TDR: {{title}}
 .include {{header}}
 .include {{netlist}}
-.option gmin={{gmin}}
+.option gmin={{gmin}} method={{method}}
 
 * supplies, pad in high impedance
 {{sources}}

@@ -1,4 +1,5 @@
 * curvewatch TDR calibration on known capacitors
+.option method={{method}}
 
 {{circuits}}
 

@@ -7,7 +7,7 @@
 {{sources}}
 
 * data input ramp between the core rails
-Vdata {{data}} 0 PWL(0 {{v_from}} {{t_start}} {{v_from}} {{t_end}} {{v_to}})
+Vdata {{data}} 0 PWL({{ramp}})
 
 * fixture
 Rfixture pad fixture {{r_fixture}}
@@ -15,8 +15,8 @@ Vfixture fixture 0 {{v_fixture}}
 
 Xdut {{ports}} {{cell}}
 
+* one run per fixture, the ramp and fixture voltage altered in place
 .control
-tran {{max_step}} {{stop}} 0 {{max_step}}
-write {{raw}} v(pad)
+{{analyses}}
 .endc
 .end
