@@ -590,6 +590,34 @@ def tdr_method(kit):
     return config.kit(kit).get("tdr_method", "trap")
 
 
+TDR_LINE_MODEL = "tdrline"
+
+
+def tdr_lines(kit, near, pad, far, suffix=""):
+    """The two lossless lines of the TDR deck, as T elements or, where the kit asks for it,
+    as LTRA lines with no loss (O elements of the model tdr_line_model gives)."""
+    loads = config.loads()["tdr"]
+    z0, delay = loads["z0"], loads["line_delay_ns"] * 1e-9
+    kind = config.kit(kit).get("tdr_line", "t")
+    if kind == "t":
+        return (f"Tnear{suffix} {near} 0 {pad} 0 Z0={z0:g} TD={delay:.6e}\n"
+                f"Tfar{suffix} {pad} 0 {far} 0 Z0={z0:g} TD={delay:.6e}")
+    if kind == "ltra":
+        return (f"Onear{suffix} {near} 0 {pad} 0 {TDR_LINE_MODEL}\n"
+                f"Ofar{suffix} {pad} 0 {far} 0 {TDR_LINE_MODEL}")
+    raise ExtractionError(f"kit {kit}: tdr_line is {kind!r}, not t or ltra")
+
+
+def tdr_line_model(kit):
+    """The .model card of the LTRA lines, or nothing for T lines: L and C per unit length
+    give Z0 and TD over a length of 1."""
+    if config.kit(kit).get("tdr_line", "t") != "ltra":
+        return ""
+    loads = config.loads()["tdr"]
+    z0, delay = loads["z0"], loads["line_delay_ns"] * 1e-9
+    return f".model {TDR_LINE_MODEL} ltra r=0 g=0 l={z0 * delay:.6e} c={delay / z0:.6e} len=1"
+
+
 def tdr_pad(job):
     loads = config.loads()["tdr"]
     folder = job.folder / "tdr"
@@ -598,7 +626,9 @@ def tdr_pad(job):
     timing, t_step, line_delay = tdr_values(job.vddio, loads, job.step_scale)
     values.update(timing)
     values.update(sources="\n".join(state_lines(job, "off")),
-                  raw="tdr.raw", method=tdr_method(job.kit))
+                  raw="tdr.raw", method=tdr_method(job.kit),
+                  lines="\n".join(filter(None, [tdr_lines(job.kit, "near", "pad", "far"), tdr_line_model(job.kit)])))
+    del values["line_delay"]
     deck = spice.render("tdr.sp", values)
     data = spice.run(job.kit, deck, folder, "tdr", {"tdr.raw": ["time", "v(near)"]})["tdr.raw"]
     c_comp = tables.tdr_capacitance(data["time"], data["v(near)"], t_step, 2 * line_delay, loads["z0"])
@@ -614,12 +644,13 @@ def tdr_calibration(kit, folder):
     timing, t_step, line_delay = tdr_values(vddio, loads)
     circuits = []
     for index, picofarads in enumerate(loads["calibration_pf"]):
-        values = {key: timing[key] for key in ("v_bias", "t_step", "t_top", "v_top", "z0", "line_delay")}
-        values.update(index=index, capacitance=f"{picofarads:g}p")
+        values = {key: timing[key] for key in ("v_bias", "t_step", "t_top", "v_top", "z0")}
+        values.update(index=index, capacitance=f"{picofarads:g}p",
+                      lines=tdr_lines(kit, f"near_{index}", f"pad_{index}", f"far_{index}", f"_{index}"))
         circuits.append(spice.render("tdr_cal_circuit.sp", values))
     vectors = [f"v(near_{index})" for index in range(len(circuits))]
     deck = spice.render("tdr_cal.sp", {"circuits": "\n".join(circuits), "time_step": timing["time_step"],
-                                       "method": tdr_method(kit),
+                                       "method": tdr_method(kit), "line_model": tdr_line_model(kit),
                                        "stop": timing["stop"], "raw": "tdr_cal.raw",
                                        "vectors": " ".join(vectors)})
     data = spice.run(kit, deck, folder, "tdr_cal", {"tdr_cal.raw": ["time"] + vectors})["tdr_cal.raw"]

@@ -26,7 +26,7 @@ FAILURE_PATTERNS = (
     "ignored",
 )
 TWO_NODE = "RCLVIDB"
-FOUR_NODE = "EGFHT"
+FOUR_NODE = "EGFHTO"
 
 
 class SpiceError(RuntimeError):

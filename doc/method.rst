@@ -2,7 +2,7 @@
 Extraction method
 =================
 
-curvewatch builds IBIS models of I/O pads from our own ngspice runs of the transistor-level netlists in the PDK. The unit of work is one pad at one corner. Each such job runs in its own folder, ``build/ihp-sg13g2/PAD/CORNER/``, and leaves there a ``model.json`` with the tables, waveforms, C_comp and figures of that pad and corner, and a candidate IBIS file that holds that corner alone. Make then merges the ``model.json`` files of every pad and corner into the delivered kit file, ``build/ibis/sg13g2_io.ibs``.
+curvewatch builds IBIS models of I/O pads from our own ngspice runs of the transistor-level netlists in the PDK. The unit of work is one pad at one corner. Each such job runs in its own folder, ``build/KIT/PAD/CORNER/``, and leaves there a ``model.json`` with the tables, waveforms, C_comp and figures of that pad and corner, and a candidate IBIS file that holds that corner alone. Make then merges the ``model.json`` files of every pad and corner of a kit into its delivered kit file, ``build/ibis/sg13g2_io.ibs`` for IHP SG13G2 and ``build/ibis/sky130_gpiov2.ibs`` for sky130. The second kit's cell, its traps and its costs are described in section "The sky130 gpiov2 cell". The rest of this document describes the method on the IHP pads, and the gpiov2 pads follow it except where that section says otherwise.
 
 The models are meant to be checked the way a board team checks a vendor model, by playing them back on loads that no extraction deck uses and comparing them with the transistor-level pad ("IBIS Correlation Method Based on Product Board Measurement", sections "Curve comparison" and "Index comparison"). The playback solver and its ngspice twin are built (section "Playback"). The load cases, reference runs and indexes of the correlation are not built yet and stand in ``signoff/pending``.
 

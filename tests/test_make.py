@@ -31,3 +31,26 @@ def test_bench_builds_only_its_own_folder(tmp_path):
             continue
         assert "/ihp-sg13g2/out4/slow" in line, line
         assert "netlists" not in line.split("--netlist")[0], line
+
+
+def test_gpiov2_bench_builds_its_own_folder_and_the_shared_one(tmp_path):
+    result = subprocess.run(
+        ["make", "-n", f"BUILD={tmp_path / 'build'}", "bench", "PAD=gpio_slow", "CORNER=fast",
+         f"NETLIST={tmp_path / 'cells.spice'}", f"HEADER={tmp_path / 'header.spice'}"],
+        cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    commands = [line for line in result.stdout.splitlines() if "curvewatch." in line and "curvewatch.config" not in line]
+    assert any(" shared " in line and "/sky130/gpiov2_common/fast" in line for line in commands)
+    for line in commands:
+        assert "/sky130/gpio_slow/fast" in line or "/sky130/gpiov2_common/fast" in line, line
+        assert "netlists" not in line, line
+        assert "gpio_fast" not in line, line
+
+
+def test_kit_files_of_both_kits_are_made(tmp_path):
+    result = make_dry_run(tmp_path, "ibis")
+    assert result.returncode == 0, result.stderr
+    for kit, name in (("ihp-sg13g2", "sg13g2_io"), ("sky130", "sky130_gpiov2")):
+        assert f"merge --kit {kit} --out {tmp_path / 'build'}/ibis/{name}.ibs" in result.stdout
+    for corner in ("typ", "slow", "fast"):
+        assert result.stdout.count(f"shared --kit sky130 --group gpiov2_common --corner {corner} ") == 1

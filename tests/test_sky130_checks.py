@@ -439,3 +439,28 @@ def test_gpio_pin_table_errors_name_the_pin(gpio_netlist, monkeypatch, pad, cell
 def test_gpio_test_pad_is_complete(gpio_netlist):
     assert len(extract.pad_ports(gpio_job(gpio_test_pad(), gpio_netlist), gpio_netlist)) == len(
         subckt_ports(gpio_netlist))
+
+
+# TDR lines
+
+def test_tdr_lines_are_t_elements_on_ihp_and_ltra_lines_on_sky130():
+    assert extract.tdr_lines("ihp-sg13g2", "near", "pad", "far").splitlines() == [
+        "Tnear near 0 pad 0 Z0=50 TD=2.000000e-09", "Tfar pad 0 far 0 Z0=50 TD=2.000000e-09"]
+    assert extract.tdr_line_model("ihp-sg13g2") == ""
+    assert extract.tdr_lines("sky130", "near_1", "pad_1", "far_1", "_1").splitlines() == [
+        "Onear_1 near_1 0 pad_1 0 tdrline", "Ofar_1 pad_1 0 far_1 0 tdrline"]
+
+
+def test_ltra_model_gives_the_line_impedance_and_delay():
+    words = dict(word.split("=") for word in extract.tdr_line_model("sky130").split()[3:])
+    inductance, capacitance = float(words["l"]), float(words["c"])
+    assert (inductance / capacitance) ** 0.5 == pytest.approx(50.0, rel=1e-9)
+    assert (inductance * capacitance) ** 0.5 == pytest.approx(2e-9, rel=1e-9)
+    assert words["r"] == "0" and words["g"] == "0" and words["len"] == "1"
+
+
+def test_unknown_tdr_line_kind_is_refused(monkeypatch):
+    table = dict(config.kit("sky130"), tdr_line="coax")
+    monkeypatch.setattr(config, "kit", lambda name: table)
+    with pytest.raises(extract.ExtractionError, match="coax"):
+        extract.tdr_lines("sky130", "near", "pad", "far")

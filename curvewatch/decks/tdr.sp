@@ -9,8 +9,7 @@
 * 50 ohm source, line to the pad, line on to a matched termination
 Vstep source 0 PWL(0 {{v_bias}} {{t_step}} {{v_bias}} {{t_top}} {{v_top}})
 Rsource source near {{z0}}
-Tnear near 0 pad 0 Z0={{z0}} TD={{line_delay}}
-Tfar pad 0 far 0 Z0={{z0}} TD={{line_delay}}
+{{lines}}
 Rtermination far termination {{z0}}
 Vtermination termination 0 {{v_bias}}
 

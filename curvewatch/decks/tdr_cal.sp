@@ -1,6 +1,7 @@
 * curvewatch TDR calibration on known capacitors
 .option method={{method}}
 
+{{line_model}}
 {{circuits}}
 
 .control
