@@ -77,7 +77,7 @@ $(DIR)/netlist.spice $(DIR)/header.spice &: $(if $(NETLIST),,netlists) FORCE
 		$(if $(HEADER),--header $(HEADER))
 
 $(DIR)/iv.json: $(DIR)/netlist.spice $(DIR)/header.spice $(RUN_CODE) curvewatch/decks/iv.sp $(if $(SHARED_DIR),$(SHARED_DIR)/iv.json)
-	$(Q)$(EXTRACT) iv --kit $(KIT) --pad $(1) --corner $(2) --out $(DIR) $(ONE_PER_RUN_OPTION)
+	$(Q)$(EXTRACT) iv --kit $(KIT) --pad $(1) --corner $(2) --out $(DIR) $(STEP_SCALE_OPTION) $(ONE_PER_RUN_OPTION)
 
 $(DIR)/vt.json: $(DIR)/netlist.spice $(DIR)/header.spice $(RUN_CODE) curvewatch/decks/vt.sp
 	$(Q)$(EXTRACT) vt --kit $(KIT) --pad $(1) --corner $(2) --out $(DIR) $(STEP_SCALE_OPTION) $(ONE_PER_RUN_OPTION)
@@ -89,7 +89,7 @@ $(DIR)/ac.json: $(DIR)/netlist.spice $(DIR)/header.spice $(RUN_CODE) curvewatch/
 	$(Q)$(EXTRACT) ac --kit $(KIT) --pad $(1) --corner $(2) --out $(DIR)
 
 $(DIR)/model.json: $(DIR)/iv.json $(addprefix $(or $(SHARED_DIR),$(DIR))/,tdr.json ac.json) $(if $(filter Input,$(TYPE_$(1))),,$(DIR)/vt.json) $(RUN_CODE)
-	$(Q)$(EXTRACT) model --kit $(KIT) --pad $(1) --corner $(2) --out $(DIR)
+	$(Q)$(EXTRACT) model --kit $(KIT) --pad $(1) --corner $(2) --out $(DIR) $(STEP_SCALE_OPTION)
 
 $(DIR)/candidate.ibs: $(DIR)/model.json $(IBIS_CODE)
 	$(Q)$(PYTHON) -m curvewatch.ibis candidate $$< $$@

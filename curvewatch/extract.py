@@ -893,7 +893,9 @@ def shared_folder(job):
 
 
 def own_key(job):
-    return shared.inputs_key(job.netlist.read_text(), job.header.read_text())
+    """Key of the shared results this job may read: its netlist, header, code and step scale."""
+    key = shared.inputs_key(job.netlist.read_text(), job.header.read_text())
+    return key if job.step_scale == 1.0 else f"{key}-step{job.step_scale:g}"
 
 
 def shared_result(job, name):
@@ -901,7 +903,7 @@ def shared_result(job, name):
     return shared.read(shared_folder(job) / name, own_key(job))
 
 
-def build_shared(kit, group, corner_name, netlist_path, header_path, folder):
+def build_shared(kit, group, corner_name, netlist_path, header_path, folder, step_scale=1.0):
     """The high-impedance sweep, TDR run and AC run of a shared group at one corner.
 
     Everything, staging included, runs under the folder's lock, so two benches started side
@@ -930,6 +932,7 @@ def build_shared(kit, group, corner_name, netlist_path, header_path, folder):
         nonlocal job
         stage(kit, owner, corner_name, netlist_path, header_path, folder)
         job = make_job(kit, owner, corner_name, folder / "netlist.spice", folder / "header.spice", folder)
+        job.step_scale = step_scale
 
     job = None
     return shared.build(folder, lambda: own_key(job), {"iv.json": off_sweep, "tdr.json": tdr, "ac.json": ac},
@@ -1066,7 +1069,7 @@ def main(argv=None):
         return 0
 
     if args.step == "shared":
-        built = build_shared(args.kit, args.group, args.corner, args.netlist, args.header, out)
+        built = build_shared(args.kit, args.group, args.corner, args.netlist, args.header, out, args.step_scale)
         if built:
             print(f"{args.group}/{args.corner}: built {', '.join(built)}")
         return 0

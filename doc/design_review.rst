@@ -56,8 +56,8 @@ The design review of curvewatch worked concrete failing cases on the real kits w
    * - R9
      - The sky130 gpiov2 pad at the ss corner stops on a BSIM4 parameter check when ``ng_nomodcheck`` is not set.
      - blocks acceptance
-     - For IHP, every run folder gets the kit's ``.spiceinit`` with ``num_threads=1``. The sky130 settings come with the gpiov2 pads.
-     - Every IHP run (``.spiceinit`` in its run folder). sky130: ``plan:pads:gpio_fast``.
+     - Every IHP run folder gets the kit's ``.spiceinit`` with ``num_threads=1``. Every sky130 run folder gets the kit's ``libs.tech/combined/spinit`` (``ngbehavior=hsa``, ``ng_nomodcheck``) with ``num_threads=1``.
+     - The slow-corner gpiov2 benches of both settings. A pair of runs at ss with the prepared netlist, one without ``ng_nomodcheck`` (stops with "pdits = -1.14566e-05 is negative") and one with it (completes), and the same deck at typ without it (completes), recorded in ``doc/method.rst``, section "Netlist and kit traps".
    * - R10
      - A sign-off row not built yet stands in ``signoff/pending``. The run ends ``SIGNOFF OPEN``, which exits 0, and CI passes with an accuracy check on the list.
      - blocks acceptance
@@ -76,8 +76,8 @@ The design review of curvewatch worked concrete failing cases on the real kits w
    * - R13
      - Two corners of out16 built the slow-corner references side by side, and the lock on the input pad's candidate covered only its last write.
      - wrong result
-     - Not built yet. Settling on each corner's own reference and one lock over the whole build of a shared result come with the correlation cases.
-     - ``plan:correlation:cases``
+     - The high-impedance sweep, TDR run and AC run that gpio_fast and gpio_slow share are built whole under one lock per corner, staging included, with a key of their inputs and atomic renames, and a setting refuses a missing or stale shared result by its file name. Settling on each corner's own reference and the lock on the input pad's candidate come with the correlation cases.
+     - ``tests/test_shared.py`` (two processes and two make runs side by side build once, a reader never sees a half-written file, a changed key rebuilds, a stale or missing result fails by name). ``tests/test_make.py`` (a gpiov2 bench builds only its own folder and its corner's shared folder). The rest: ``plan:correlation:cases``.
    * - R14
      - A ``left_out:`` row is never judged again, so a stale row keeps a passing corner out of the kit file.
      - wrong result

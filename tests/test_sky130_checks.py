@@ -464,3 +464,15 @@ def test_unknown_tdr_line_kind_is_refused(monkeypatch):
     monkeypatch.setattr(config, "kit", lambda name: table)
     with pytest.raises(extract.ExtractionError, match="coax"):
         extract.tdr_lines("sky130", "near", "pad", "far")
+
+
+def test_shared_key_carries_the_step_scale(tmp_path):
+    netlist_path, header_path = tmp_path / "netlist.spice", tmp_path / "header.spice"
+    netlist_path.write_text("* cell\nR1 a 0 1\n")
+    header_path.write_text("* typ\n")
+    job = extract.Job("sky130", config.pad("gpio_fast"), config.corner("sky130", "typ"), netlist_path,
+                      header_path, tmp_path)
+    whole = extract.own_key(job)
+    job.step_scale = 0.5
+    half = extract.own_key(job)
+    assert half != whole and half.startswith(whole) and half.endswith("-step0.5")
