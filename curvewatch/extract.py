@@ -106,8 +106,12 @@ def read_netlist_text(path):
 
     lines = [line for line in text.splitlines() if line.strip()]
     if lines and all(line.startswith("*") or pattern.match(line) for line in lines):
-        return "".join(included_text(match) for match in pattern.finditer(text))
-    return pattern.sub(included_text, text)
+        text = "".join(included_text(match) for match in pattern.finditer(text))
+    else:
+        text = pattern.sub(included_text, text)
+    if not any(line.strip() and not line.startswith("*") for line in text.splitlines()):
+        raise ExtractionError(f"{path}: the netlist holds nothing but comments")
+    return text
 
 
 def off_netlist(job, folder):

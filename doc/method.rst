@@ -86,19 +86,19 @@ Every ngspice run goes through ``curvewatch.spice.run``, which handles it as fol
 
 - The deck is rendered from a template in ``curvewatch/decks/``. A template field without a value, or a value without a field, is an error.
 - A top-level node with one connection is refused before ngspice starts, because it sends ngspice into minutes of gmin stepping.
-- The run folder gets the kit's ``.spiceinit`` with ``set num_threads=1`` appended, and ngspice runs with ``OMP_NUM_THREADS=1`` and ``PDK=ihp-sg13g2``. One thread per run lets make run jobs side by side, one per core.
+- The run folder gets the kit's start-up file (IHP's ``.spiceinit``, sky130's ``combined/spinit``) with ``set num_threads=1`` appended, and ngspice runs with ``OMP_NUM_THREADS=1`` and ``PDK`` set to the kit (``ihp-sg13g2`` or ``sky130A``). One thread per run lets make run jobs side by side, one per core.
 - Raw files left from an earlier run are deleted, and ngspice runs as ``ngspice -b -o NAME.log NAME.sp``. Its wall time is appended to ``runtime.tsv`` in the run folder.
-- The run fails when ngspice exits with a non-zero code, when any line of the log or of the output contains one of the failure phrases in ``spice.FAILURE_PATTERNS`` (among them "timestep too small", "singular matrix", "no convergence", "error:", "could not find", "not a valid" and "ignored", warnings included), when the raw file is missing, or when a vector is missing or holds a value that is not finite. A failed run raises an error with the folder and the log's last lines and gives no value.
+- The run fails when ngspice exits with a non-zero code, when any line of the log or of the output contains one of the failure phrases in ``spice.FAILURE_PATTERNS`` (among them "timestep too small", "singular matrix", "no convergence", "error:", "could not find", "not a valid" and "ignored", warnings included, less the messages that a kit accepts by their whole text in ``config/kits.toml``), when the raw file is missing, or when a vector is missing or holds a value that is not finite. A failed run raises an error with the folder and the log's last lines and gives no value.
 
 
 Decks
 =====
 
 I-V sweep (``iv.sp``)
-   The pad is driven by a behavioural source ``Bpad = pwl(v(index), 0, V0, 1, V1, ...)`` through a 0 V source ``Vpad`` that measures the pad current. A ``dc`` sweep of ``Vindex`` over 0, 1, ..., N-1 then steps the pad through any list of voltages, uneven ones included, in one ngspice process. The deck writes ``v(pad)``, ``i(Vpad)`` and the current of every rail source, and the swept pad voltages must equal the list within 1 µV. The sweep runs in three states. Driving low and driving high set ``c2p`` to 0 V or VDD with the enable high. The high-impedance state sets ``c2p`` low with ``c2p_en`` low (tri30) or uses the gate-off fixture (out4, out16). The input pad has the high-impedance state alone. The deck sets ``reltol=1e-6``. With the default of 1e-3, two sweeps of tri30 at typ gave pad currents 73 µA apart at the same voltage (0.07 % of 98 mA at 5.75 V), which is more than the 0.05 % of full scale that the tables are reduced to.
+   The pad is driven by a behavioural source ``Bpad = pwl(v(index), 0, V0, 1, V1, ...)`` through a 0 V source ``Vpad`` that measures the pad current. A ``dc`` sweep of ``Vindex`` over 0, 1, ..., N-1 then steps the pad through any list of voltages, uneven ones included, in one ngspice process. The deck writes ``v(pad)``, ``i(Vpad)`` and the current of every rail source, and the swept pad voltages must equal the list within 1 µV. The sweep runs in three states. Driving low and driving high set ``c2p`` to 0 V or VDD with the enable high. The high-impedance state sets ``c2p`` low with ``c2p_en`` low (tri30) or uses the gate-off fixture (out4, out16). The input pad has the high-impedance state alone. The states that share a netlist run in one ngspice process, one ``dc`` sweep each with ``alter`` commands on the data and enable sources between them (section "Runs in one process"). The deck sets ``reltol=1e-6``. With the default of 1e-3, two sweeps of tri30 at typ gave pad currents 73 µA apart at the same voltage (0.07 % of 98 mA at 5.75 V), which is more than the 0.05 % of full scale that the tables are reduced to.
 
 V-t fixture (``vt.sp``)
-   The data input ``c2p`` ramps between the core rails in 100 ps, and the pad drives 50 Ω to a fixture voltage of 0 V or VDDIO, with no fixture capacitance and no package. The enable of tri30 is held high. Each pad and corner has four runs, rising and falling into each fixture.
+   The data input ``c2p`` ramps between the core rails in 100 ps, and the pad drives 50 Ω to a fixture voltage of 0 V or VDDIO, with no fixture capacitance and no package. The enable of tri30 is held high. Each pad and corner has four runs, rising and falling into each fixture, in one ngspice process with the data ramp and the fixture voltage altered between them.
 
 TDR (``tdr.sp``)
    A 50 Ω source drives a lossless 50 Ω line of 2 ns to the pad, and a second 2 ns line continues to a 50 Ω termination. Both lines are biased at VDDIO/2. The source steps 0.2 V open-circuit, so the incident step is 0.1 V and no clamp turns on. The pad is in its high-impedance state, and ``v(near)`` at the source end of the first line is recorded.
@@ -141,10 +141,10 @@ The key values are listed below. They live in ``config/loads.toml`` and ``curvew
      - 100 ps ramp between 0 V and VDD, 50 % point at 1 ns
    * - V-t
      - maximum step
-     - 5 ps (``tran 5p STOP 0 5p``)
+     - 5 ps (``tran 5p STOP 0 5p``); sky130 50 ps
    * - V-t
      - stop time
-     - 10 ns after time zero, doubled up to three times until settled
+     - 10 ns after time zero (sky130 80 ns), doubled up to three times until settled
    * - TDR
      - lines and source
      - Z0 = 50 Ω, two lines of td = 2 ns, matched source and termination
@@ -157,6 +157,9 @@ The key values are listed below. They live in ``config/loads.toml`` and ``curvew
    * - TDR
      - time step
      - 1 ps (``tran 1p STOP 0 1p``)
+   * - TDR
+     - lines and integration
+     - T lines and the trapezoidal rule; sky130 lossless LTRA lines and Gear, for the calibration too
    * - TDR
      - stop time
      - 8.4 ns, which is the step time, two round trips and a 0.2 ns tail
@@ -399,6 +402,18 @@ PAD.ccomp_ac_error_pct                 all               at most 2 %          ow
 =====================================  ================  ===================  ==========
 
 ``ccomp_ff`` and the AC values at 100 MHz and 1 GHz are printed with no row, because the kit documents no capacitance for the output pads and its Liberty value of the input pad holds more than the schematic netlist does (section "Input pad against the kit's Liberty").
+
+``signoff/sky130_gpiov2.toml`` configures the second sign-off run in the same way. Its locked limits file holds the kit and the three corners and no rows yet, so every row is the project's own. It reads the cell ``sky130_fd_io__top_gpiov2`` from ``build/netlists/``. The two setting benches pass the sign-off corner, header and netlist, and build only in their own folder and in their corner's shared folder (section "Shared high-impedance folder"). Whichever bench reaches a corner's shared folder first builds it under the lock, and the other waits and then reads it. The calibration bench runs the TDR method with this kit's lines and integration.
+
+=========  ===============================================================  ================  =======
+Bench      Command                                                          Corners           Minutes
+=========  ===============================================================  ================  =======
+tdr_cal    ``make -s -j1 tdr-cal KIT=sky130``                               none              5
+gpio_fast  ``make -s -j1 bench PAD=gpio_fast CORNER=$SIGNOFF_CORNER ...``   typ, slow, fast   {minutes}
+gpio_slow  ``make -s -j1 bench PAD=gpio_slow CORNER=$SIGNOFF_CORNER ...``   typ, slow, fast   {minutes}
+=========  ===============================================================  ================  =======
+
+Each setting bench prints the driver figures of an IHP driver bench. The rows bound, for both settings at every corner, ``endpoint_pct``, ``replay_pct`` and ``twin_vdiff_pct`` to at most 1 % of VDDIO, ``twin_cross_ratio`` to at most 1 and ``ccomp_ac_error_pct`` to at most 2 %, and ``tdr_cal.worst_error_pct`` to at most 2 %. ``sink_ma`` and ``source_ma`` are printed with no row. The kit on this machine gives Liberty timing for gpiov2 (``libs.ref/sky130_fd_io/lib``) but no drive current in any document we found, so there is no documented strength to hold them to and no row is proposed.
 
 
 Results

@@ -476,3 +476,14 @@ def test_shared_key_carries_the_step_scale(tmp_path):
     job.step_scale = 0.5
     half = extract.own_key(job)
     assert half != whole and half.startswith(whole) and half.endswith("-step0.5")
+
+
+def test_a_netlist_of_comments_alone_is_refused(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text("* only a comment\n\n* and another\n")
+    with pytest.raises(extract.ExtractionError, match="nothing but comments"):
+        extract.read_netlist_text(path)
+    path.write_text("* wrapper\n.include empty.spice\n")
+    (tmp_path / "empty.spice").write_text("* empty\n")
+    with pytest.raises(extract.ExtractionError, match="nothing but comments"):
+        extract.read_netlist_text(path)
