@@ -864,8 +864,9 @@ def run_costs(kit_folder):
     and every shared folder."""
     rows = []
     for job_folder in sorted(Path(kit_folder).glob("*/*")):
-        own = (job_folder / "model.json").is_file()
-        if not own and not (job_folder / "iv.json").is_file():
+        own = job_folder.parent.name in config.pads()
+        finished = "model.json" if own else "iv.json"
+        if not (job_folder / finished).is_file():
             continue
         if own:
             pad = config.pad(job_folder.parent.name)

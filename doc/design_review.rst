@@ -36,8 +36,8 @@ The design review of curvewatch worked concrete failing cases on the real kits w
    * - R5
      - A fixed fine-grid I-V sweep of the sky130 gpiov2 pad over the whole span costs more than the CI limit on its own.
      - blocks acceptance
-     - A 100 mV grid, bisected down to 12.5 mV where the midpoint estimate passes a quarter of the tolerance that the table is reduced to, with at most 400 points a sweep and one ngspice process per state and pass. The earlier rule (1 % of the pad current's full scale) never split an interval. The IHP run costs are measured and recorded. The gpiov2 pads, which would share one high-impedance sweep and TDR run between their two settings, are not built yet.
-     - ``doc/method.rst``, "Run costs" (``make -j1 BUILD=build/cost ...`` and ``curvewatch.extract costs``) and "Fine-grid check" (``curvewatch.extract finegrid`` against a 12.5 mV sweep). ``tests/test_sweep.py`` (a split just past the tolerance and none just inside it, the worst midpoints run first at the point limit). gpiov2 sharing: ``plan:pads:gpio_fast``, ``plan:pads:gpio_slow``.
+     - A 100 mV grid, bisected down to 12.5 mV where the midpoint estimate passes a quarter of the tolerance that the table is reduced to, with at most 400 points a sweep and one ngspice process per state and pass. The earlier rule (1 % of the pad current's full scale) never split an interval. The IHP run costs are measured and recorded. gpio_fast and gpio_slow share one high-impedance sweep, TDR run and AC run per corner, after a recorded run at typ in which the two settings' high-impedance sweeps agreed to 4.1e-15 A. Analyses that share a netlist run in one ngspice process. The gpiov2 extraction still takes {gpio_core_minutes} core-minutes, over the budget of 60, because the fast corner's DC points need dynamic gmin stepping at nearly every point and the V-t runs must reach 160 ns to 320 ns to settle.
+     - ``doc/method.rst``, "Run costs" (``make -j1 BUILD=build/cost ...`` and ``curvewatch.extract costs``) and "Fine-grid check" (``curvewatch.extract finegrid`` against a 12.5 mV sweep). ``tests/test_sweep.py`` (a split just past the tolerance and none just inside it, the worst midpoints run first at the point limit). ``tests/test_sky130_checks.py`` (the setting check just past and just inside its limit, in both orders). The gpiov2 costs and the CI time against the budget: ``doc/method.rst``, section "Costs". Both are over the budget, and the figures are given there.
    * - R6
      - Sign-off benches that each needed the merged kit file built every pad in one tree at once, ran past the time limit and formed a dependency cycle.
      - blocks acceptance
@@ -114,7 +114,7 @@ A second review of the plan raised four more cases. Their resolutions are listed
 Second calculations of the reported figures
 ===========================================
 
-Every kind of figure that the sign-off command does not simulate again is compared, at one point, with a hand calculation or a second simulation, tightly enough to catch a factor of 2 or a swapped edge or sense. The table lists the figures of the four IHP pads and the test or run that does it.
+Every kind of figure that the sign-off command does not simulate again is compared, at one point, with a hand calculation or a second simulation, tightly enough to catch a factor of 2 or a swapped edge or sense. The table lists the figures of the four IHP pads and of the two gpiov2 settings, which are the same kinds, and the test or run that does it.
 
 .. list-table::
    :header-rows: 1
@@ -127,7 +127,9 @@ Every kind of figure that the sign-off command does not simulate again is compar
    * - ``endpoint_pct``
      - It is itself the second calculation of a waveform's final value, the load line of the I-V tables. ``tests/test_extract.py`` and ``tests/test_ibis.py`` (waveforms exactly on the load line, and just past the limit).
    * - ``ccomp_ff`` of every pad, the input pad's included
-     - The TDR calibration on 0.1 pF, 1 pF and 10 pF (sign-off bench ``tdr_cal``), and the AC analysis of the same pad (``ccomp_ac_error_pct``, at most 2 % at every pad and corner).
+     - The TDR calibration on 0.1 pF, 1 pF and 10 pF (sign-off bench ``tdr_cal`` of each kit, the sky130 one with its LTRA lines and Gear integration), and the AC analysis of the same pad (``ccomp_ac_error_pct``, at most 2 % at every pad and corner).
+   * - the high-impedance sweep that gpio_fast and gpio_slow share
+     - ``make setting-check`` sweeps gpio_slow on the shared grid at typ and holds it to the shared sweep within the reduction tolerance (``doc/method.rst``, "Shared high-impedance folder"). ``tests/test_sky130_checks.py`` (differences just past and just inside the limit at three kinds of point, in both orders).
    * - ``ccomp_ac_100mhz_ff``, ``ccomp_ac_1ghz_ff``, ``ccomp_ac_error_pct``
      - ``tests/test_ac.py`` (a test cell of known admittance, with a capacitor, an R-C branch and a reverse-biased junction, within 1e-4 at every frequency; tri30, the input pad and out4 at typ against their own TDR run within 2 %).
    * - charge over the swing (``extract swing``, no row)

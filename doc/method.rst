@@ -370,6 +370,100 @@ The solver alone was timed on 1 µs at a 1 ps step, out4 at typ with the pattern
 An Input-model receiver at the pin, where die and pin are solved together, is the slowest case and was not timed in this run.
 
 
+The sky130 gpiov2 cell
+======================
+
+The second kit is sky130, with one cell, ``sky130_fd_io__top_gpiov2``, at two drive settings. Both are the strong push-pull drive mode (DM = 110). gpio_fast has the slew control off (SLOW = 0) and gpio_slow has it on (SLOW = 1). They are written as two 3-state models of one component, ``sky130_gpiov2``, in ``build/ibis/sky130_gpiov2.ibs``, under the same column rules, order check, timing load and assumed package as the IHP file.
+
+======  ===========  =======  ========  =========  =======  ============
+Corner  IBIS column  Process  VCCD (V)  VDDIO (V)  T (°C)   RES and CAP
+======  ===========  =======  ========  =========  =======  ============
+typ     typ          tt       1.80      3.3        25       typical
+slow    min          ss       1.60      3.0        100      high
+fast    max          ff       1.95      3.6        -40      low
+======  ===========  =======  ========  =========  =======  ============
+
+The corners are set in ``signoff/sky130_gpiov2.limits.toml``, and ``config/kits.toml`` repeats them. The models are read through ``libs.tech/combined``. The header of a corner is the section of ``sky130.lib.spice`` for its process, written out with whole paths, with the resistor and capacitor files swapped for the high or low ones where the corner asks for them, because the kit pairs its passive corners with typical transistors only. This is the text that the sign-off command writes, so a bench finds a folder that ``make`` built up to date. Every run folder gets the kit's ``combined/spinit`` (``ngbehavior=hsa`` and ``ng_nomodcheck``) with ``set num_threads=1`` appended.
+
+Netlist and kit traps
+---------------------
+
+``curvewatch.netlist`` copies ``sky130_fd_io__top_gpiov2`` and the 95 subcircuits it instantiates out of ``libs.ref/sky130_fd_io/spice/sky130_fd_io.spice``, keeping the kit's lines as they are, continuation lines included. One kit line is changed. The instance ``XI1`` of ``sky130_fd_io__signal_5_sym_hv_local_5term`` is an ``esd_nfet_g5v0d10v5`` of w = 5.4 µm, below that model's only bin (wmin = 17.495 µm), and it gets the ``nfet_g5v0d10v5`` model of the same size. The instance is found by rule, from the bins in the kit's model file, and the prepared netlist is compared with the kit's text of the same subcircuits as it is written, so one more changed line stops the preparation (``netlist.check_prepared``). The runs below confirm each kit trap, each an operating point of the cell with gpio_fast's pins, run alone in a folder of its own.
+
+==============================  ========================  ==========================================  ======
+Run                             Netlist, start-up file    Result                                      Wall
+==============================  ========================  ==========================================  ======
+typ                             kit netlist, kit spinit   stops, "could not find a valid modelname"   3.1 s
+                                                          on the w = 5.4 µm ESD transistor
+typ                             prepared, kit spinit      runs                                        8.7 s
+slow (ss, res and cap high)     prepared, no              stops, "Fatal: pdits = -1.14566e-05 is      2.9 s
+                                ``ng_nomodcheck``         negative" on an ``nfet_05v0_nvt`` bin of
+                                                          the control logic's level shifters
+slow                            prepared, kit spinit      runs                                        4.9 s
+typ                             prepared, no              runs, so the pdits trap is a slow-corner    8.6 s
+                                ``ng_nomodcheck``         one (the ss corner narrows the device)
+==============================  ========================  ==========================================  ======
+
+Every sky130 run prints "unrecognized parameter (tref) - ignored" for the metal resistor models (``res_generic_m1`` to ``m4``, ``tref = 30``). ngspice's resistor has no tref, so their temperature coefficients are taken from TNOM (27 °C), which a three-resistor deck at 30 °C confirmed. The links are a fraction of an ohm, so this is of no consequence. The run check accepts this one message, by its whole text, for this kit alone (``accepted_messages`` in ``config/kits.toml``). Every other "ignored" still fails a run.
+
+Pin states and rails
+--------------------
+
+The cell is instantiated by pin name. ``config/pads.toml`` holds the pins shared by both settings in a ``cell_pins`` table and each setting's own pins (DM and SLOW) in its pad entry, and a deck is refused when a port has no node, a pin is not on the cell, or a pin is set twice. Every other input is held in the normal output state: ENABLE_H, ENABLE_INP_H, ENABLE_VDDA_H, ENABLE_VSWITCH_H and HLD_H_N at VDDIO, ENABLE_VDDIO and INP_DIS at VCCD, HLD_OVR, IB_MODE_SEL, VTRIP_SEL and the ANALOG pins at 0 V. INP_DIS high keeps the input buffer from drawing crowbar current during the sweeps. The amux buses are tied to VSSA. PAD_A_ESD_0_H, PAD_A_ESD_1_H and PAD_A_NOESD_H are resistor taps of the pad with nothing else on them, so they are tied to the pad and carry no current. The core outputs IN, IN_H, TIE_HI_ESD and TIE_LO_ESD drive 10 fF each. OE_N is low to drive and high for high impedance.
+
+=================================  ==========  =============================
+Rails                              Level       Role
+=================================  ==========  =============================
+VSSIO, VSSIO_Q, VSSD, VSSA         0 V         ground rails of the clamp split
+VDDIO, VDDIO_Q, VDDA, VSWITCH      VDDIO       power rails of the clamp split
+VCCD, VCCHIB                       VCCD        core rails, no pad current
+=================================  ==========  =============================
+
+The clamp split and its sum check are as on IHP, with the currents of the four rails of each group added.
+
+Shared high-impedance folder
+----------------------------
+
+SLOW acts only on the enabled driver, so the high-impedance sweep, the TDR run and the AC run of a corner are the same for both settings. They are built once, in ``build/sky130/gpiov2_common/CORNER/``, with gpio_fast's pins, and both settings read them from there. The shared step stages the netlist and header, computes a key from their text and from the code and configuration that the results depend on, and builds every result whose stored key differs, all under one lock file (``CORNER.lock`` beside the folder). Each result is written to a name of the process's own and renamed into place, so two benches started side by side by the sign-off command wait for one build and never read a half-written file. A setting reads a shared result only when its key equals the key of the setting's own netlist and header, and fails naming the file otherwise. Make runs the shared step on every call, and it touches its files only when it builds them.
+
+A setting starts its driving sweeps on the shared sweep's points and refines the pullup and pulldown tables only. The points it adds are swept in all three states in the setting's own run, so every pullup and pulldown point is an exact difference. The clamp tables come from the shared sweep alone, so both models carry the same clamps.
+
+``make setting-check`` sweeps gpio_slow's high-impedance state on the shared grid and holds it to gpio_fast's, point by point, within the reduction tolerance (1 % of full scale, and between the rails 1 µA or 1 % of the value). At typ, over the 142 points of the shared grid, the two sweeps differ by at most 4.1e-15 A (at 2.2 V, where the limit is 1 µA), so the worst point uses a 4e-9 share of the tolerance. This was run with ``make setting-check CORNER=typ`` in a clone of commit 997b5ee, whose sweep code the later commits do not change.
+
+Runs in one process
+-------------------
+
+Parsing the gpiov2 netlist and its operating point take several seconds, so analyses that share a netlist and corner run in one ngspice process, with ``alter`` commands between them. The driving sweeps run both states in one process (``alter Voe_n``, ``alter Vout``), and every refinement pass runs its three states in one. The four V-t fixtures run in one process, the data ramp and the fixture voltage altered between them (``alter @Vdata[pwl]``, ``alter Vfixture``). The TDR and AC runs each have a circuit of their own. The IHP pads take the same batched decks, except that the gate-off fixture of out4 and out16 is a netlist of its own.
+
+``ONE_PER_RUN=1`` runs every analysis in a process of its own. {batching}
+
+Transient settings
+------------------
+
+A gpiov2 waveform creeps toward its final value long after its edge. On gpio_fast at typ, falling into 50 Ω to VDDIO, the pad is at 1.11 V at 12 ns, 0.76 V at 80 ns and 0.73 V at 160 ns, the value the I-V tables give. So the V-t runs start at 80 ns, doubling until the last 10 % settles, with a 50 ps maximum step. A 200 ps maximum step ran four times faster but moved the edges by up to 48 mV, so it was not taken. The TDR runs stopped with "Timestep too small" on nodes of the amux at the breakpoints of the T lines. The table lists the runs of the fast-corner and slow-corner decks that led to the choice. Gear integration on lossless LTRA lines (an ``O`` element with r = g = 0, L = Z0·TD and C = TD/Z0 over a length of 1) is the only one that completed, so this kit's TDR runs and its calibration take both (``tdr_method`` and ``tdr_line`` in ``config/kits.toml``). The sky130 sign-off runs its own calibration bench, and the calibration through LTRA lines and Gear gives 0.197 % at 0.1 pF, 0.024 % at 1 pF and 0.003 % at 10 pF (``extract calibrate --kit sky130``).
+
+======  ======================================  ==========================================
+Corner  Lines, integration, options             Result
+======  ======================================  ==========================================
+slow    T, trapezoidal                          stops at 2.00 ns on ``xmux_a_q0.mid``
+slow    T, trapezoidal, ``rshunt=1e12``         stops at 2.00 ns on ``ngb_pad_vpmp_h``
+slow    T, Gear                                 completes, C_comp 572.8 fF
+fast    T, Gear                                 stops at 4.00 ns on ``hld_i_h``
+fast    T, Gear, gmin 1e-10                     stops at 4.00 ns on ``hld_i_h``
+fast    T, Gear, gmin 1e-9                      stops at 4.00 ns on ``nga_pad_vpmp_h``
+fast    T, trapezoidal, gmin 1e-10              stops at 5.93 ns on ``nga_pad_vpmp_h``
+fast    T, Gear, ``rshunt=1e9``                 stops at 4.00 ns on ``xmux_b_q0.net79``
+fast    LTRA, Gear                              completes, C_comp 588.6 fF
+======  ======================================  ==========================================
+
+{transient_checks}
+
+Costs
+-----
+
+{costs}
+
+
 Sign-off benches
 ================
 

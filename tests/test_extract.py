@@ -358,7 +358,10 @@ def test_run_costs_of_a_shared_folder_and_its_settings(tmp_path):
                 figures={"iv_points": 120, "iv_point_states": 260})
     cost_folder(tmp_path, "gpiov2_common", {"iv": [50.0], "tdr": [150.0], "ac": [5.0]}, model=False,
                 figures={"iv_points": 100, "iv_point_states": 100})
+    # an unfinished pad folder is left out, not taken for a shared one
+    cost_folder(tmp_path, "gpio_slow", {"iv": [26.0], "vt": [40.0]}, model=False)
     rows = {row["job"]: row for row in extract.run_costs(tmp_path)}
+    assert "gpio_slow/typ" not in rows
     assert rows["gpio_fast/typ"]["iv_point_s"] == pytest.approx(0.1)
     assert rows["gpio_fast/typ"]["tdr_s"] is None
     assert rows["gpiov2_common/typ"]["iv_point_s"] == pytest.approx(0.5)
