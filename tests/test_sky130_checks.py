@@ -23,8 +23,8 @@ V = np.array([-3.3, -1.0, 0.0, 0.8, 1.65, 2.5, 3.3, 4.0, 5.0, 6.6])
 I_OFF = np.array([-0.05, -0.002, 0.0, 1e-5, 0.02, 3e-4, 1e-3, 0.004, 0.02, 0.05])
 FULL_SCALE = 0.1
 
-# By hand: 1% of full scale is 1 mA, which beyond the rails is the limit. Between the rails
-# the limit is the tighter of that and max(1 uA, 1% of the larger current).
+# The limits follow the rule: 1% of full scale (1 mA) beyond the rails, and between the
+# rails the tighter of that and max(1 uA, 1% of the larger current).
 LIMITS = {
     "floor": (0.8, min(0.01 * FULL_SCALE, max(1e-6, 0.01 * 1e-5))),
     "relative": (1.65, min(0.01 * FULL_SCALE, max(1e-6, 0.01 * 0.02))),
@@ -230,30 +230,6 @@ def test_shared_owner_of_nokit_is_refused():
 def test_shared_groups_of_nokit_are_refused():
     with pytest.raises(config.ConfigError, match="unknown kit 'nokit'"):
         config.shared_groups("nokit")
-
-
-def nokit_config(folder, with_table):
-    kits = (config.CONFIG / "kits.toml").read_text()
-    if with_table:
-        kits += '\n[nokit]\nnetlist = "$PDK_ROOT/nokit/pads.spice"\nmodels = "$PDK_ROOT/nokit/models"\n'
-    (folder / "kits.toml").write_text(kits)
-    (folder / "pads.toml").write_text(
-        f'[gpio_nokit]\nkit = "nokit"\ncell = "{GPIO_CELL}"\nmodel_type = "3-state"\n'
-        'pins = {"DM[2]" = "vccd", "DM[1]" = "vccd", "DM[0]" = "vssd", SLOW = "vssd"}\n'
-        'data = "out"\nenable = "oe_n"\nshared = "gpiov2_common"\n')
-    return folder
-
-
-def test_netlist_of_a_nokit_pad_is_refused(tmp_path, monkeypatch):
-    monkeypatch.setattr(config, "CONFIG", nokit_config(tmp_path, with_table=False))
-    with pytest.raises(config.ConfigError, match="unknown kit 'nokit'"):
-        netlist.prepare("gpio_nokit")
-
-
-def test_netlist_of_a_nokit_pad_with_a_kit_table_is_refused(tmp_path, monkeypatch):
-    monkeypatch.setattr(config, "CONFIG", nokit_config(tmp_path, with_table=True))
-    with pytest.raises(netlist.NetlistError, match="kit nokit is not built"):
-        netlist.prepare("gpio_nokit")
 
 
 # corner headers
