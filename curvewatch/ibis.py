@@ -3,6 +3,7 @@
 import argparse
 import json
 import math
+import re
 import sys
 import textwrap
 import tomllib
@@ -747,6 +748,12 @@ def read_specs(path):
         corners = spec.get("corners")
         if corners is not None and not (isinstance(corners, list) and all(isinstance(c, str) for c in corners)):
             raise IbisError(f"{label}: corners must be a list of names")
+        if corners is not None:
+            # A row that leaves out a left_out pad-corner names its key in its reason. The merge
+            # still judges that pad-corner by the row, or a listed miss would look like a pass.
+            owner = figure.split(".", 1)[0]
+            named = re.findall(rf"left_out:[\w.-]+:{re.escape(owner)}/([\w.+-]+)", str(spec.get("reason", "")))
+            corners = corners + [corner for corner in named if corner not in corners]
         rows.append((figure, *bounds, corners))
     return rows
 

@@ -513,7 +513,7 @@ Each setting bench prints the driver figures of an IHP driver bench. The rows bo
 Results
 =======
 
-The figures below come from ``make ibis`` on the 8-core development machine, at full step (V-t maximum step 5 ps, TDR time step 1 ps, gmin 1e-8), at the commit that added out16 and the input pad, and are read from ``build/ihp-sg13g2/PAD/CORNER/model.json``, except where a section names another run.
+The figures below come from ``make ibis`` on the 8-core development machine, at full step (V-t maximum step 5 ps, TDR time step 1 ps, gmin 1e-8), at the commit that added out16 and the input pad, and are read from ``build/ihp-sg13g2/PAD/CORNER/model.json``, except where a section names another run. The batched decks that came with the second kit leave them as they were: run again at commit 997b5ee, tri30 and out4 at typ gave the same fine tables to within 4.3e-16 A, and the same drive, C_comp and end points.
 
 Pads and corners
 ----------------
@@ -684,6 +684,6 @@ Main job on a clean clone
 Sign-off run
 ------------
 
-``signoff run signoff/sg13g2_io.toml`` gave ``SIGNOFF PASS`` with 25 of 25 rows (13 locked and 12 of our own, every pad at every corner) after out16 and the input pad were added, in 71 s for the spec group on 8 cores with the pad folders already built by ``make ibis``.
+``signoff run signoff/sg13g2_io.toml`` gave ``SIGNOFF PASS`` with 25 of 25 rows (13 locked and 12 of our own, every pad at every corner) after out16 and the input pad were added, in 71 s for the spec group on 8 cores with the pad folders already built by ``make ibis``. That statement held for typ and fast only. Until commit 997b5ee the header that ``make`` wrote for slow said ``vddio=3`` where the sign-off command writes ``vddio=3.0``, so every slow bench restaged its header and rebuilt its folder. The header now writes each number as the kit table types it, which is how the sign-off command writes the locked file's values. The sky130 headers of all three corners were compared once with the output of the sign-off command's own header function and were equal in text, and ``tests/test_sky130_checks.py`` holds the form of their last lines.
 
 ``bash .ci/run`` on a clean clone of commit d01ac9d, with an empty HOME, passed in 2 min 16 s on 8 cores (427 unit tests in 49 s, the sign-off run with 25 of 25 rows in 82 s) and in 5 min 18 s restricted to two cores by ``taskset -c 0,1`` (unit tests in 83 s, sign-off in 265 s). The rest is the set-up of the virtual environment. The CI budget is 45 minutes on 2 cores.

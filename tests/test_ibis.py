@@ -787,3 +787,29 @@ def test_fine_sweep_check_at_the_rail_limit(share, fails):
     else:
         leakage = ibis.check_fine_sweeps(model, sources, tolerances)
         assert leakage["typ"]["written"] == pytest.approx(np.interp(1.65, v, written))
+
+
+# rows that leave out a listed pad-corner
+
+def left_out_specs(tmp_path, reason):
+    text = ('[[spec]]\nname = "gpio_fast_replay"\nfigure = "gpio_fast.replay_pct"\nmax = 1\n'
+            f'corners = ["slow", "fast"]\nreason = "{reason}"\n')
+    (tmp_path / "limits.toml").write_text(text)
+    return ibis.read_specs(tmp_path / "limits.toml")
+
+
+def replay_model(corner, replay_pct):
+    return {"pad": "gpio_fast", "corner": corner, "figures": {"replay_pct": replay_pct}}
+
+
+def test_a_row_still_judges_the_listed_pad_corner_it_leaves_out(tmp_path):
+    specs = left_out_specs(tmp_path, "left out, listed as left_out:sky130_gpiov2:gpio_fast/typ")
+    assert specs == [("gpio_fast.replay_pct", None, 1.0, ["slow", "fast", "typ"])]
+    assert ibis.spec_misses(replay_model("typ", 1.754), specs) == ["gpio_fast.replay_pct = 1.754 is above its max 1"]
+    assert ibis.spec_misses(replay_model("typ", 0.9), specs) == []
+
+
+def test_a_row_naming_another_pads_key_leaves_its_corners_alone(tmp_path):
+    specs = left_out_specs(tmp_path, "left out, listed as left_out:sky130_gpiov2:gpio_slow/typ")
+    assert specs == [("gpio_fast.replay_pct", None, 1.0, ["slow", "fast"])]
+    assert ibis.spec_misses(replay_model("typ", 1.754), specs) == []
