@@ -68,34 +68,34 @@ $(foreach kit,$(KITS),$(foreach group,$(SHARED_$(kit)),$(foreach corner,$(CORNER
 #   NETLIST and HEADER may point elsewhere, as the sign-off benches do.
 
 define pad_corner
-$(eval KIT := $(KIT_$(1)))
-$(eval DIR := $(BUILD)/$(KIT_$(1))/$(1)/$(2))
-$(eval SHARED_DIR := $(if $(SHARED_$(1)),$(BUILD)/$(KIT_$(1))/$(SHARED_$(1))/$(2)))
-$(DIR)/netlist.spice $(DIR)/header.spice &: $(if $(NETLIST),,netlists) FORCE
-	$(Q)$(EXTRACT) stage --kit $(KIT) --pad $(1) --corner $(2) --out $(DIR) \
+$(eval PAD_KIT := $(KIT_$(1)))
+$(eval PAD_DIR := $(BUILD)/$(KIT_$(1))/$(1)/$(2))
+$(eval PAD_SHARED_DIR := $(if $(SHARED_$(1)),$(BUILD)/$(KIT_$(1))/$(SHARED_$(1))/$(2)))
+$(PAD_DIR)/netlist.spice $(PAD_DIR)/header.spice &: $(if $(NETLIST),,netlists) FORCE
+	$(Q)$(EXTRACT) stage --kit $(PAD_KIT) --pad $(1) --corner $(2) --out $(PAD_DIR) \
 		--netlist $(or $(NETLIST),$(BUILD)/netlists/$(CELL_$(1)).spice) \
 		$(if $(HEADER),--header $(HEADER))
 
-$(DIR)/iv.json: $(DIR)/netlist.spice $(DIR)/header.spice $(RUN_CODE) curvewatch/decks/iv.sp $(if $(SHARED_DIR),$(SHARED_DIR)/iv.json)
-	$(Q)$(EXTRACT) iv --kit $(KIT) --pad $(1) --corner $(2) --out $(DIR) $(STEP_SCALE_OPTION) $(ONE_PER_RUN_OPTION)
+$(PAD_DIR)/iv.json: $(PAD_DIR)/netlist.spice $(PAD_DIR)/header.spice $(RUN_CODE) curvewatch/decks/iv.sp $(if $(PAD_SHARED_DIR),$(PAD_SHARED_DIR)/iv.json)
+	$(Q)$(EXTRACT) iv --kit $(PAD_KIT) --pad $(1) --corner $(2) --out $(PAD_DIR) $(STEP_SCALE_OPTION) $(ONE_PER_RUN_OPTION)
 
-$(DIR)/vt.json: $(DIR)/netlist.spice $(DIR)/header.spice $(RUN_CODE) curvewatch/decks/vt.sp
-	$(Q)$(EXTRACT) vt --kit $(KIT) --pad $(1) --corner $(2) --out $(DIR) $(STEP_SCALE_OPTION) $(ONE_PER_RUN_OPTION)
+$(PAD_DIR)/vt.json: $(PAD_DIR)/netlist.spice $(PAD_DIR)/header.spice $(RUN_CODE) curvewatch/decks/vt.sp
+	$(Q)$(EXTRACT) vt --kit $(PAD_KIT) --pad $(1) --corner $(2) --out $(PAD_DIR) $(STEP_SCALE_OPTION) $(ONE_PER_RUN_OPTION)
 
-$(DIR)/tdr.json: $(DIR)/netlist.spice $(DIR)/header.spice $(RUN_CODE) curvewatch/decks/tdr.sp
-	$(Q)$(EXTRACT) tdr --kit $(KIT) --pad $(1) --corner $(2) --out $(DIR) $(STEP_SCALE_OPTION)
+$(PAD_DIR)/tdr.json: $(PAD_DIR)/netlist.spice $(PAD_DIR)/header.spice $(RUN_CODE) curvewatch/decks/tdr.sp
+	$(Q)$(EXTRACT) tdr --kit $(PAD_KIT) --pad $(1) --corner $(2) --out $(PAD_DIR) $(STEP_SCALE_OPTION)
 
-$(DIR)/ac.json: $(DIR)/netlist.spice $(DIR)/header.spice $(RUN_CODE) curvewatch/decks/ac.sp
-	$(Q)$(EXTRACT) ac --kit $(KIT) --pad $(1) --corner $(2) --out $(DIR)
+$(PAD_DIR)/ac.json: $(PAD_DIR)/netlist.spice $(PAD_DIR)/header.spice $(RUN_CODE) curvewatch/decks/ac.sp
+	$(Q)$(EXTRACT) ac --kit $(PAD_KIT) --pad $(1) --corner $(2) --out $(PAD_DIR)
 
-$(DIR)/model.json: $(DIR)/iv.json $(addprefix $(or $(SHARED_DIR),$(DIR))/,tdr.json ac.json) $(if $(filter Input,$(TYPE_$(1))),,$(DIR)/vt.json) $(RUN_CODE)
-	$(Q)$(EXTRACT) model --kit $(KIT) --pad $(1) --corner $(2) --out $(DIR) $(STEP_SCALE_OPTION)
+$(PAD_DIR)/model.json: $(PAD_DIR)/iv.json $(addprefix $(or $(PAD_SHARED_DIR),$(PAD_DIR))/,tdr.json ac.json) $(if $(filter Input,$(TYPE_$(1))),,$(PAD_DIR)/vt.json) $(RUN_CODE)
+	$(Q)$(EXTRACT) model --kit $(PAD_KIT) --pad $(1) --corner $(2) --out $(PAD_DIR) $(STEP_SCALE_OPTION)
 
-$(DIR)/candidate.ibs: $(DIR)/model.json $(IBIS_CODE)
+$(PAD_DIR)/candidate.ibs: $(PAD_DIR)/model.json $(IBIS_CODE)
 	$(Q)$(PYTHON) -m curvewatch.ibis candidate $$< $$@
 
-$(DIR)/playback.json: $(DIR)/candidate.ibs $(PLAYBACK_CODE)
-	$(Q)$(PYTHON) -m curvewatch.twin --kit $(KIT) --pad $(1) --out $(DIR)
+$(PAD_DIR)/playback.json: $(PAD_DIR)/candidate.ibs $(PLAYBACK_CODE)
+	$(Q)$(PYTHON) -m curvewatch.twin --kit $(PAD_KIT) --pad $(1) --out $(PAD_DIR)
 endef
 
 $(foreach pad,$(ALL_PADS),$(foreach corner,$(CORNERS),$(eval $(call pad_corner,$(pad),$(corner)))))

@@ -435,12 +435,23 @@ Runs in one process
 
 Parsing the gpiov2 netlist and its operating point take several seconds, so analyses that share a netlist and corner run in one ngspice process, with ``alter`` commands between them. The driving sweeps run both states in one process (``alter Voe_n``, ``alter Vout``), and every refinement pass runs its three states in one. The four V-t fixtures run in one process, the data ramp and the fixture voltage altered between them (``alter @Vdata[pwl]``, ``alter Vfixture``). The TDR and AC runs each have a circuit of their own. The IHP pads take the same batched decks, except that the gate-off fixture of out4 and out16 is a netlist of its own.
 
-``ONE_PER_RUN=1`` runs every analysis in a process of its own. {batching}
+``ONE_PER_RUN=1`` runs every analysis in a process of its own. We measured the two side by side: gpio_fast at typ, from the same built shared folder, batched on one core and with ``ONE_PER_RUN=1`` on another, both started together with ``taskset`` in clones of commit e1ac3f4 while two CI runs used the other cores. Both wrote the same model (76.28 mA sink, end point 0.231 %, 231 I-V points).
+
+=========================  ===============  ===============  =====
+Step                       batched          one per run      ratio
+=========================  ===============  ===============  =====
+I-V sweeps                 4 runs, 1063 s   11 runs, 1143 s  0.93
+V-t fixtures               2 runs, 362 s    5 runs, 372 s    0.97
+whole job, wall            1429 s           1518 s           0.94
+whole job, CPU             1111 s           1168 s           0.95
+=========================  ===============  ===============  =====
+
+The ratio is 0.94, far from the goal of 0.5. Parsing and the operating point cost only 5 s to 8 s a run, while a DC point-state costs about 1 s and an 80 ns fixture about 60 s, so batching saves little. The four fixtures in one process took 256 s against 250 s for the four alone.
 
 Transient settings
 ------------------
 
-A gpiov2 waveform creeps toward its final value long after its edge. On gpio_fast at typ, falling into 50 Ω to VDDIO, the pad is at 1.11 V at 12 ns, 0.76 V at 80 ns and 0.73 V at 160 ns, the value the I-V tables give. So the V-t runs start at 80 ns, doubling until the last 10 % settles, with a 50 ps maximum step. A 200 ps maximum step ran four times faster but moved the edges by up to 48 mV, so it was not taken. The TDR runs stopped with "Timestep too small" on nodes of the amux at the breakpoints of the T lines. The table lists the runs of the fast-corner and slow-corner decks that led to the choice. Gear integration on lossless LTRA lines (an ``O`` element with r = g = 0, L = Z0·TD and C = TD/Z0 over a length of 1) is the only one that completed, so this kit's TDR runs and its calibration take both (``tdr_method`` and ``tdr_line`` in ``config/kits.toml``). The sky130 sign-off runs its own calibration bench, and the calibration through LTRA lines and Gear gives 0.197 % at 0.1 pF, 0.024 % at 1 pF and 0.003 % at 10 pF (``extract calibrate --kit sky130``).
+A gpiov2 waveform creeps toward its final value long after its edge. On gpio_fast at typ, falling into 50 Ω to VDDIO, the pad is at 1.11 V at 12 ns, 0.76 V at 80 ns and 0.73 V at 160 ns, which is where the load line of the I-V tables lies (run of commit 997b5ee). So the V-t runs start at 80 ns, doubling until the last 10 % settles, with a 50 ps maximum step. A copy of that run's V-t deck of gpio_fast at typ with a 200 ps maximum step took 83 s against its 313 s, but moved the edges by up to 48 mV, so the longer step was not taken. The TDR runs stopped with "Timestep too small" on nodes of the amux at the breakpoints of the T lines. The table lists the runs of the fast-corner and slow-corner decks that led to the choice. Gear integration on lossless LTRA lines (an ``O`` element with r = g = 0, L = Z0·TD and C = TD/Z0 over a length of 1) is the only one that completed, so this kit's TDR runs and its calibration take both (``tdr_method`` and ``tdr_line`` in ``config/kits.toml``). The sky130 sign-off runs its own calibration bench, and the calibration through LTRA lines and Gear gives 0.197 % at 0.1 pF, 0.024 % at 1 pF and 0.003 % at 10 pF (``extract calibrate --kit sky130``).
 
 ======  ======================================  ==========================================
 Corner  Lines, integration, options             Result
@@ -456,12 +467,40 @@ fast    T, Gear, ``rshunt=1e9``                 stops at 4.00 ns on ``xmux_b_q0.
 fast    LTRA, Gear                              completes, C_comp 588.6 fF
 ======  ======================================  ==========================================
 
-{transient_checks}
+The half-step run of gpio_fast at typ (``make STEP_SCALE=0.5``, V-t at 25 ps and TDR at 0.5 ps, with the shared folder built at that step too) against the full-step model of the CI run of commit d1f3726 gives the differences below.
+
+==========================================  ==============  ==============
+Figure                                      full step       half step
+==========================================  ==============  ==============
+C_comp                                      579.94 fF       580.10 fF
+[Ramp] dt_r                                 1766.5 ps       1784.5 ps
+[Ramp] dt_f                                 5565.1 ps       5573.4 ps
+worst end point                             0.231 %         0.232 %
+==========================================  ==============  ==============
+
+The waveforms of the two runs differ by at most 0.27 % of VDDIO rising into 0 V (at 1.64 ns), 1.36 % rising into VDDIO (at 1.14 ns), 1.33 % falling into 0 V (at 0.96 ns) and 0.24 % falling into VDDIO (at 1.51 ns). C_comp and the end points hold, but the 50 ps step is not converged on the fastest edges. The largest differences sit on the first nanosecond of the two edges that start at a rail, and the rising [Ramp] moves by 1 %. This is a miss of the method on this kit, and the correlation's step study will have to settle the V-t step together with the reference step.
 
 Costs
 -----
 
-{costs}
+The costs below come from the runtime records of a CI run on the 8-core machine (commit d1f3726, stopped once the typ and slow settings and the three shared folders were done), read by ``extract costs --out build/sky130``. Eight jobs and up to four other runs shared the machine's eight cores, so each figure is somewhat high. I-V is the cost of every sweep of the job, and a point-state is one pad voltage in one state.
+
+==================  =======  ============  ===============  =======  ========  =======  ======
+Job                 I-V (s)  point-states  s / point-state  V-t (s)  V-t runs  TDR (s)  AC (s)
+==================  =======  ============  ===============  =======  ========  =======  ======
+gpiov2_common/typ   226.6    142           1.60             none     none      321.8    7.8
+gpiov2_common/slow  152.7    144           1.06             none     none      308.2    4.7
+gpiov2_common/fast  1073.3   140           7.67             none     none      318.7    9.8
+gpio_fast/typ       749.0    551           1.36             472.5    2         none     none
+gpio_fast/slow      581.0    630           0.92             495.0    2         none     none
+gpio_slow/typ       733.8    551           1.33             945.7    3         none     none
+==================  =======  ============  ===============  =======  ========  =======  ======
+
+Per run type, a DC point-state costs about 1 s at typ and slow and 7.7 s at fast. At fast the amux of the cell makes ngspice fall back to dynamic gmin stepping at 109 of the 112 points of the first pass, where typ needs it at 5. A run of the cell without its amux needs it at one point in twenty. Raising gmin to 1e-10 or 1e-9, ``rshunt`` of 1e9 or 1e12, ``itl2=200``, ``gminfactor=100`` and other ties of the amux buses and ENABLE_VSWITCH_H did not change this. A batch of four V-t fixtures to 80 ns costs 330 s to 390 s, and each fixture that has not settled costs about 140 s more at 160 ns and 290 s to 500 s at 320 ns. A TDR run costs 310 s to 320 s and an AC run 5 s to 10 s.
+
+{cost_totals}
+
+A correlation reference of gpiov2 was measured as well, to size the references that the correlation will add: gpio_fast at typ driving the assumed package, a 0.25 ns line and 3 pF with the pattern 0110010100 at 10 ns bits, 100 ns at a 50 ps maximum step, took 503 s (466 s of CPU) with other runs on the machine. The correlation's 24 gpiov2 references would add about 24 × 500 s, or 3.3 core-hours, at that cost.
 
 
 Sign-off benches
@@ -537,6 +576,15 @@ in     fast    none       none         none          101.9   none    none    142
 =====  ======  =========  ===========  ============  ======  ======  ======  ======  ======  ===========
 
 The end point is the worst of the four waveforms. dt_r and dt_f are the 20 % to 80 % times of [Ramp]. The rows are those of the reduced pulldown, pullup, GND_clamp and POWER_clamp tables, and every table meets 0.05 % of its full scale. At typ every driver lies within 5 % of its documented drive strength (4.0 mA, 16.0 mA and 30.0 mA), and every end point lies within 0.03 % of VDDIO against the bound of 1 %. Every waveform settled in its first 10 ns run (``stop`` in ``vt.json``). out16 and tri30 have the same point and row counts at every corner, because their final stages are scaled copies of each other (8 and 15 fingers) and their tables differ by a factor and not in shape.
+
+gpiov2 pads and corners
+-----------------------
+
+The gpiov2 figures come from the CI run of commit {final_commit} on the 8-core machine, read from ``build/sky130/PAD/CORNER/model.json`` and ``playback.json``. C_comp and the AC value are those of the shared folder, so both settings carry the same ones.
+
+{gpio_table}
+
+{gpio_remarks}
 
 Refinement
 ----------
@@ -686,4 +734,6 @@ Sign-off run
 
 ``signoff run signoff/sg13g2_io.toml`` gave ``SIGNOFF PASS`` with 25 of 25 rows (13 locked and 12 of our own, every pad at every corner) after out16 and the input pad were added, in 71 s for the spec group on 8 cores with the pad folders already built by ``make ibis``. That statement held for typ and fast only. Until commit 997b5ee the header that ``make`` wrote for slow said ``vddio=3`` where the sign-off command writes ``vddio=3.0``, so every slow bench restaged its header and rebuilt its folder. The header now writes each number as the kit table types it, which is how the sign-off command writes the locked file's values. The sky130 headers of all three corners were compared once with the output of the sign-off command's own header function and were equal in text, and ``tests/test_sky130_checks.py`` holds the form of their last lines.
 
-``bash .ci/run`` on a clean clone of commit d01ac9d, with an empty HOME, passed in 2 min 16 s on 8 cores (427 unit tests in 49 s, the sign-off run with 25 of 25 rows in 82 s) and in 5 min 18 s restricted to two cores by ``taskset -c 0,1`` (unit tests in 83 s, sign-off in 265 s). The rest is the set-up of the virtual environment. The CI budget is 45 minutes on 2 cores.
+{signoff_ci_text}
+
+Before the second kit, ``bash .ci/run`` on a clean clone of commit d01ac9d, with an empty HOME, passed in 2 min 16 s on 8 cores (427 unit tests in 49 s, the sign-off run with 25 of 25 rows in 82 s) and in 5 min 18 s restricted to two cores by ``taskset -c 0,1`` (unit tests in 83 s, sign-off in 265 s). The rest is the set-up of the virtual environment. The CI budget is 45 minutes on 2 cores.

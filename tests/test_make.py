@@ -54,3 +54,11 @@ def test_kit_files_of_both_kits_are_made(tmp_path):
         assert f"merge --kit {kit} --out {tmp_path / 'build'}/ibis/{name}.ibs" in result.stdout
     for corner in ("typ", "slow", "fast"):
         assert result.stdout.count(f"shared --kit sky130 --group gpiov2_common --corner {corner} ") == 1
+
+
+def test_calibration_takes_the_kit_it_is_given(tmp_path):
+    for arguments, kit in (([], "ihp-sg13g2"), (["KIT=sky130"], "sky130")):
+        result = subprocess.run(["make", "-n", f"BUILD={tmp_path / 'build'}", "tdr-cal", *arguments], cwd=ROOT,
+                                capture_output=True, text=True)
+        assert result.returncode == 0, result.stderr
+        assert f"calibrate --kit {kit} --out {tmp_path / 'build'}/tdr_cal/{kit}" in result.stdout
