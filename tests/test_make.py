@@ -18,13 +18,17 @@ def test_kit_file_graph_has_no_cycle(tmp_path):
             assert f"--pad {pad} --corner {corner}" in result.stdout
 
 
-def test_bench_builds_only_its_own_folder(tmp_path):
+def bench_dry_run(tmp_path, pad, corner):
     result = subprocess.run(
-        ["make", "-n", f"BUILD={tmp_path / 'build'}", "bench", "PAD=out4", "CORNER=slow",
+        ["make", "-n", f"BUILD={tmp_path / 'build'}", "bench", f"PAD={pad}", f"CORNER={corner}",
          f"NETLIST={tmp_path / 'cells.spice'}", f"HEADER={tmp_path / 'header.spice'}"],
         cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
-    commands = [line for line in result.stdout.splitlines() if "curvewatch." in line]
+    return [line for line in result.stdout.splitlines() if "curvewatch." in line]
+
+
+def test_bench_builds_only_its_own_folder(tmp_path):
+    commands = bench_dry_run(tmp_path, "out4", "slow")
     assert commands
     for line in commands:
         if "curvewatch.config" in line:
@@ -34,12 +38,7 @@ def test_bench_builds_only_its_own_folder(tmp_path):
 
 
 def test_gpiov2_bench_builds_its_own_folder_and_the_shared_one(tmp_path):
-    result = subprocess.run(
-        ["make", "-n", f"BUILD={tmp_path / 'build'}", "bench", "PAD=gpio_slow", "CORNER=fast",
-         f"NETLIST={tmp_path / 'cells.spice'}", f"HEADER={tmp_path / 'header.spice'}"],
-        cwd=ROOT, capture_output=True, text=True)
-    assert result.returncode == 0, result.stderr
-    commands = [line for line in result.stdout.splitlines() if "curvewatch." in line and "curvewatch.config" not in line]
+    commands = [line for line in bench_dry_run(tmp_path, "gpio_slow", "fast") if "curvewatch.config" not in line]
     assert any(" shared " in line and "/sky130/gpiov2_common/fast" in line for line in commands)
     for line in commands:
         assert "/sky130/gpio_slow/fast" in line or "/sky130/gpiov2_common/fast" in line, line
