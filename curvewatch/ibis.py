@@ -813,6 +813,7 @@ def merge(models, path, kits_config, limits_path, pending_path, loads=None):
     seen = set()
     unlisted = []
     stale = []
+    listed = set()
     for model in models:
         pad, corner = _item(model, "pad"), _item(model, "corner")
         if corner not in roles:
@@ -827,6 +828,7 @@ def merge(models, path, kits_config, limits_path, pending_path, loads=None):
             if not misses:
                 stale.append(key)
                 continue
+            listed.add((pad, roles[corner]["column"]))
             print(f"note: {pad}/{corner} left out of {file_name}, it misses its limits and is listed as "
                   f"{key}: {'; '.join(misses)}")
             continue
@@ -852,7 +854,15 @@ def merge(models, path, kits_config, limits_path, pending_path, loads=None):
             continue
         blocks.append(_timing(_merged_block(pad, grouped[pad]), loads))
     if not blocks:
-        raise IbisError(f"{file_name}: no pad has all three corners left to write")
+        explained = all((pad, column) in listed for pad in grouped for column in COLUMNS
+                        if column not in grouped[pad])
+        if not explained:
+            raise IbisError(f"{file_name}: no pad has all three corners left to write")
+        # Every pad misses at a listed corner, so there is nothing to deliver, and an older
+        # file must not stand in for it.
+        Path(path).unlink(missing_ok=True)
+        print(f"note: {file_name} is not written, because every pad has a corner listed as left out")
+        return None
 
     by_column = {corner["column"]: corner for corner in roles.values()}
     described = "; ".join(

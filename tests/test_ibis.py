@@ -813,3 +813,19 @@ def test_a_row_naming_another_pads_key_leaves_its_corners_alone(tmp_path):
     specs = left_out_specs(tmp_path, "left out, listed as left_out:sky130_gpiov2:gpio_slow/typ")
     assert specs == [("gpio_fast.replay_pct", None, 1.0, ["slow", "fast"])]
     assert ibis.spec_misses(replay_model("typ", 1.754), specs) == []
+
+
+def test_no_file_when_every_pad_misses_at_a_listed_corner(tmp_path, capsys):
+    models = with_figure(corners(), "typ", sink_ma=4.5)
+    stale_file = tmp_path / "sg13g2_io.ibs"
+    stale_file.write_text("[IBIS Ver] 5.0\n")
+    pending = f"left_out:{SIGNOFF}:out4/typ   sink_ma 4.5 mA\n"
+    assert merge(tmp_path, models, pending=pending) is None
+    assert not stale_file.exists()
+    assert "sg13g2_io.ibs is not written, because every pad has a corner listed as left out" in capsys.readouterr().out
+
+
+def test_a_pad_short_of_an_unlisted_corner_still_stops_an_empty_merge(tmp_path):
+    models = with_figure(corners(), "typ", sink_ma=4.5) + corners("tri30")[:2]
+    with pytest.raises(ibis.IbisError, match="no pad has all three corners"):
+        merge(tmp_path, models, pending=f"left_out:{SIGNOFF}:out4/typ   sink_ma 4.5 mA\n")
