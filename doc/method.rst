@@ -483,22 +483,25 @@ The waveforms of the two runs differ by at most 0.27 % of VDDIO rising into 0 V 
 Costs
 -----
 
-The costs below come from the runtime records of a CI run on the 8-core machine (commit d1f3726, stopped once the typ and slow settings and the three shared folders were done), read by ``extract costs --out build/sky130``. Eight jobs and up to four other runs shared the machine's eight cores, so each figure is somewhat high. I-V is the cost of every sweep of the job, and a point-state is one pad voltage in one state.
+The costs below come from the runtime records of the CI run of commit 16db9d0 on the 8-core machine, read by ``extract costs --out build/sky130``. Eight jobs ran side by side, and for its first 40 minutes other runs shared the machine too, so the figures are somewhat high. I-V is the cost of every sweep of the job, a point-state is one pad voltage in one state, and a V-t run is one ngspice process of up to four fixtures.
 
-==================  =======  ============  ===============  =======  ========  =======  ======
-Job                 I-V (s)  point-states  s / point-state  V-t (s)  V-t runs  TDR (s)  AC (s)
-==================  =======  ============  ===============  =======  ========  =======  ======
-gpiov2_common/typ   226.6    142           1.60             none     none      321.8    7.8
-gpiov2_common/slow  152.7    144           1.06             none     none      308.2    4.7
-gpiov2_common/fast  1073.3   140           7.67             none     none      318.7    9.8
-gpio_fast/typ       749.0    551           1.36             472.5    2         none     none
-gpio_fast/slow      581.0    630           0.92             495.0    2         none     none
-gpio_slow/typ       733.8    551           1.33             945.7    3         none     none
-==================  =======  ============  ===============  =======  ========  =======  ======
+==================  =======  ============  ===============  =======  ========  =======  ======  ===========
+Job                 I-V (s)  point-states  s / point-state  V-t (s)  V-t runs  TDR (s)  AC (s)  ngspice (s)
+==================  =======  ============  ===============  =======  ========  =======  ======  ===========
+gpiov2_common/typ   237.2    142           1.67             none     none      419.8    8.1     665.0
+gpiov2_common/slow  166.6    144           1.16             none     none      364.8    10.7    542.1
+gpiov2_common/fast  1340.3   140           9.57             none     none      337.2    9.0     1686.5
+gpio_fast/typ       882.0    551           1.60             547.8    2         none     none    1429.8
+gpio_fast/slow      765.4    630           1.22             557.0    2         none     none    1322.4
+gpio_fast/fast      3648.4   562           6.49             423.3    1         none     none    4071.7
+gpio_slow/typ       865.2    551           1.57             1156.2   3         none     none    2021.3
+gpio_slow/slow      727.6    630           1.16             1876.2   4         none     none    2603.8
+gpio_slow/fast      3158.7   562           5.62             696.0    2         none     none    3854.7
+==================  =======  ============  ===============  =======  ========  =======  ======  ===========
 
-Per run type, a DC point-state costs about 1 s at typ and slow and 7.7 s at fast. At fast the amux of the cell makes ngspice fall back to dynamic gmin stepping at 109 of the 112 points of the first pass, where typ needs it at 5. A run of the cell without its amux needs it at one point in twenty. Raising gmin to 1e-10 or 1e-9, ``rshunt`` of 1e9 or 1e12, ``itl2=200``, ``gminfactor=100`` and other ties of the amux buses and ENABLE_VSWITCH_H did not change this. A batch of four V-t fixtures to 80 ns costs 330 s to 390 s, and each fixture that has not settled costs about 140 s more at 160 ns and 290 s to 500 s at 320 ns. A TDR run costs 310 s to 320 s and an AC run 5 s to 10 s.
+Per run type, a DC point-state costs 1.2 s to 1.7 s at typ and slow and 5.6 s to 9.6 s at fast. At fast the amux of the cell makes ngspice fall back to dynamic gmin stepping at 109 of the 112 points of the first pass, where typ needs it at 5. A run of the cell without its amux needs it once in twenty points. Raising gmin to 1e-10 or 1e-9, ``rshunt`` of 1e9 or 1e12, ``itl2=200``, ``gminfactor=100`` and other ties of the amux buses and ENABLE_VSWITCH_H did not change this. A batch of four V-t fixtures to 80 ns costs 330 s to 490 s, and each fixture that has not settled costs about 140 s to 210 s more at 160 ns and 290 s to 500 s at 320 ns. A TDR run costs 340 s to 420 s and an AC run 8 s to 11 s.
 
-{cost_totals}
+In all, the gpiov2 extraction took 18,638 s of ngspice in that run, 311 core-minutes, against the budget of 60 for both settings at all corners (the IHP pads took 506 s). The fast corner alone took 163 core-minutes. The longest chain that make must run one step after another, the fast shared folder (28 minutes) and then gpio_fast's fast I-V sweeps (61 minutes), took 90 of the run's 91 minutes, so no number of cores brings a whole CI run under 45 minutes. On 2 cores (``taskset -c 0,1``, commit d1f3726) CI was still in the gpiov2 extraction when it was stopped at 45 minutes, with the three shared folders and two of the twelve V-t and I-V steps done.
 
 A correlation reference of gpiov2 was measured as well, to size the references that the correlation will add: gpio_fast at typ driving the assumed package, a 0.25 ns line and 3 pF with the pattern 0110010100 at 10 ns bits, 100 ns at a 50 ps maximum step, took 503 s (466 s of CPU) with other runs on the machine. The correlation's 24 gpiov2 references would add about 24 × 500 s, or 3.3 core-hours, at that cost.
 
@@ -580,11 +583,22 @@ The end point is the worst of the four waveforms. dt_r and dt_f are the 20 % to 
 gpiov2 pads and corners
 -----------------------
 
-The gpiov2 figures come from the CI run of commit {final_commit} on the 8-core machine, read from ``build/sky130/PAD/CORNER/model.json`` and ``playback.json``. C_comp and the AC value are those of the shared folder, so both settings carry the same ones.
+The gpiov2 figures come from the CI run of commit 16db9d0 on the 8-core machine, read from ``build/sky130/PAD/CORNER/model.json`` and ``playback.json``. C_comp and the AC value are those of the shared folder, so both settings carry the same ones.
 
-{gpio_table}
+=========  ======  =========  ===========  =============  ===========  ===============  =========  =========  ==========  ==========  ========  ==========
+Pad        Corner  sink (mA)  source (mA)  end point (%)  C_comp (fF)  AC 100 MHz (fF)  dt_r (ps)  dt_f (ps)  I-V points  replay (%)  twin (%)  twin cross
+=========  ======  =========  ===========  =============  ===========  ===============  =========  =========  ==========  ==========  ========  ==========
+gpio_fast  typ     76.28      36.59        0.231          579.9        578.7            1766       5565       231         1.754       0.0016    0.00004
+gpio_fast  slow    52.75      25.46        0.657          572.6        570.7            1984       10719      258         0.397       0.0006    0.00006
+gpio_fast  fast    102.82     51.57        0.176          588.6        587.8            5134       3410       234         1.283       0.0018    0.00024
+gpio_slow  typ     76.28      36.59        0.049          579.9        578.7            39939      45829      231         0.835       0.0031    0.00023
+gpio_slow  slow    52.75      25.46        0.015          572.6        570.7            69542      78245      258         0.397       0.0016    0.00009
+gpio_slow  fast    102.82     51.57        0.189          588.6        587.8            22579      26669      234         2.494       0.0051    0.00026
+=========  ======  =========  ===========  =============  ===========  ===============  =========  =========  ==========  ==========  ========  ==========
 
-{gpio_remarks}
+The end point is the worst of the four waveforms, and replay, twin and twin cross are ``replay_pct``, ``twin_vdiff_pct`` and ``twin_cross_ratio``. SLOW changes only the edges, so both settings have the same drive, and C_comp is the shared folder's, so it is the same too. The AC value at 100 MHz lies within 0.33 % of C_comp by TDR at every corner. [Ramp] is taken from the 20 % and 80 % points of the final swing, and the slow creep after the edge puts the 80 % point late, most of all at fast and with the slew control on.
+
+Three pad-corners miss the replay bound of 1 % of VDDIO: gpio_fast at typ (1.754 %) and at fast (1.283 %), and gpio_slow at fast (2.494 %). In each the worst fixture is the one rising into 50 Ω to VDDIO, replayed through the solver with the switching coefficients of the two rising fixtures. They stand in ``signoff/pending`` as left_out rows with their measured errors, and the replay rows of ``signoff/sky130_gpiov2.toml`` judge the other corners and name those rows. A model needs all three columns, so neither setting can be delivered. The merge then writes no ``sky130_gpiov2.ibs`` and removes an older one, and says so, because every pad misses at a listed corner.
 
 Refinement
 ----------
@@ -734,6 +748,6 @@ Sign-off run
 
 ``signoff run signoff/sg13g2_io.toml`` gave ``SIGNOFF PASS`` with 25 of 25 rows (13 locked and 12 of our own, every pad at every corner) after out16 and the input pad were added, in 71 s for the spec group on 8 cores with the pad folders already built by ``make ibis``. That statement held for typ and fast only. Until commit 997b5ee the header that ``make`` wrote for slow said ``vddio=3`` where the sign-off command writes ``vddio=3.0``, so every slow bench restaged its header and rebuilt its folder. The header now writes each number as the kit table types it, which is how the sign-off command writes the locked file's values. The sky130 headers of all three corners were compared once with the output of the sign-off command's own header function and were equal in text, and ``tests/test_sky130_checks.py`` holds the form of their last lines.
 
-{signoff_ci_text}
+With the second kit, ``bash .ci/run`` on a clean clone of commit 16db9d0, with an empty HOME, on 8 cores, took 91 min 17 s and failed in ``make ibis``. Two pad-corners missed the replay bound without a row in the pending list (gpio_fast and gpio_slow at fast), which the merge refuses by name. With their rows added and the merge taught to write no sky130 file when every pad misses at a listed corner (commit cd061bf), ``bash .ci/run`` in the same clone, its tree already built, passed in 3 min 35 s. It ran 566 unit tests in 49 s, merged both kits, and gave ``SIGNOFF PASS`` for both configurations: 25 of 25 rows for sg13g2_io and 11 of 11 for sky130_gpiov2. The candidates and playbacks were rebuilt there, because the IBIS code had changed, and nothing was extracted again. A second ``make ibis`` in that tree took 2.4 s, because the sky130 merge runs on every call when it writes no file.
 
 Before the second kit, ``bash .ci/run`` on a clean clone of commit d01ac9d, with an empty HOME, passed in 2 min 16 s on 8 cores (427 unit tests in 49 s, the sign-off run with 25 of 25 rows in 82 s) and in 5 min 18 s restricted to two cores by ``taskset -c 0,1`` (unit tests in 83 s, sign-off in 265 s). The rest is the set-up of the virtual environment. The CI budget is 45 minutes on 2 cores.

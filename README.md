@@ -24,7 +24,7 @@ make
 make test
 ```
 
-`make` creates the virtual environment in `.venv`, prepares the netlists, characterises every pad at every corner and writes `build/ibis/sg13g2_io.ibs` and `build/ibis/sky130_gpiov2.ibs`. It runs its jobs side by side on every core unless the command line gives its own `-j`, and prints one line per finished pad-corner with its drive, end point, C_comp and I-V point count (`V=1` shows the commands as well). The IHP pads take a few minutes of one core. The gpiov2 cell takes far longer, and its measured costs are in doc/method.rst.
+`make` creates the virtual environment in `.venv`, prepares the netlists, characterises every pad at every corner and writes `build/ibis/sg13g2_io.ibs` and `build/ibis/sky130_gpiov2.ibs`, less every pad-corner that `signoff/pending` lists as left out with its measured error. At present each gpiov2 setting has such a corner (the fixture replay misses its bound), and a model needs all three columns, so the sky130 file is not written and `make` says so. It runs its jobs side by side on every core unless the command line gives its own `-j`, and prints one line per finished pad-corner with its drive, end point, C_comp and I-V point count (`V=1` shows the commands as well). The IHP pads take a few minutes of one core. The gpiov2 cell takes far longer, and its measured costs are in doc/method.rst.
 
 `make test` runs the unit tests, checks the pending list, builds both kit files and runs the sign-off command on both configurations, `signoff/sg13g2_io.toml` and `signoff/sky130_gpiov2.toml`. It fails when either sign-off run fails. `signoff` is a tool the project needs, and only a sign-off run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which lists every part of the design not built or not met yet, with its reason. Because `SIGNOFF OPEN` exits 0, `make test` also fails when `signoff/pending` holds a row other than a plan (`plan:`), a pad-corner left out of the kit file (`left_out:KIT:PAD/CORNER`, with its measured error) or a fault of the sign-off command itself (reason starting with `tool:`).
 
