@@ -549,7 +549,7 @@ gpio_fast  ``make -s -j1 bench PAD=gpio_fast CORNER=$SIGNOFF_CORNER ...``   typ,
 gpio_slow  ``make -s -j1 bench PAD=gpio_slow CORNER=$SIGNOFF_CORNER ...``   typ, slow, fast   180
 =========  ===============================================================  ================  =======
 
-Each setting bench prints the driver figures of an IHP driver bench. The rows bound, for both settings at every corner, ``endpoint_pct``, ``replay_pct`` and ``twin_vdiff_pct`` to at most 1 % of VDDIO, ``twin_cross_ratio`` to at most 1 and ``ccomp_ac_error_pct`` to at most 2 %, and ``tdr_cal.worst_error_pct`` to at most 2 %. ``sink_ma`` and ``source_ma`` are printed with no row. The kit on this machine gives Liberty timing for gpiov2 (``libs.ref/sky130_fd_io/lib``) but no drive current in any document we found, so there is no documented strength to hold them to and no row is proposed.
+Each setting bench prints the driver figures of an IHP driver bench. The rows bound, for both settings at every corner but the left-out ones (section "gpiov2 pads and corners"), whose rows name them, ``endpoint_pct``, ``replay_pct`` and ``twin_vdiff_pct`` to at most 1 % of VDDIO, ``twin_cross_ratio`` to at most 1 and ``ccomp_ac_error_pct`` to at most 2 %, and ``tdr_cal.worst_error_pct`` to at most 2 %. ``sink_ma`` and ``source_ma`` are printed with no row. The kit on this machine gives Liberty timing for gpiov2 (``libs.ref/sky130_fd_io/lib``) but no drive current in any document we found, so there is no documented strength to hold them to and no row is proposed.
 
 
 Results
