@@ -971,15 +971,13 @@ def check_setting_agreement(group, corner_name, folder):
     owner = config.shared_owner(group)
     results = {}
     with shared.locked(folder):
-        reference = read_json(folder / "iv.json")
         kit = config.pad(owner)["kit"]
         for name in config.pads():
             if name == owner or config.pad(name).get("shared") != group:
                 continue
             job = make_job(kit, name, corner_name, folder / "netlist.spice", folder / "header.spice",
                            folder / "setting_check" / name)
-            if reference.get(shared.KEY_FIELD) != own_key(job):
-                raise ExtractionError(f"{folder / 'iv.json'}: stale, rebuild the shared folder first")
+            reference = shared.read(folder / "iv.json", own_key(job))
             sweep = run_sweep(job, "off", np.asarray(reference["sweep"]["v"]), job.folder, "off")
             results[name] = setting_agreement(reference["sweep"]["v"], reference["sweep"]["i_pad"],
                                               sweep["i_pad"], job.vddio)

@@ -2,13 +2,12 @@
 
 import argparse
 import difflib
-import os
 import re
 import sys
 from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
-from . import config
+from . import config, shared
 
 FIXED_SUFFIX = "_tt0"
 ANTENNA_CELLS = ("dantenna", "dpantenna")
@@ -378,11 +377,8 @@ def write_if_changed(path, text):
     path = Path(path)
     if path.is_file() and path.read_text() == text:
         return False
-    path.parent.mkdir(parents=True, exist_ok=True)
-    # a name of this process's own, because two benches may stage the same file at once
-    temporary = path.parent / f".{path.name}.{os.getpid()}.tmp"
-    temporary.write_text(text)
-    temporary.replace(path)
+    # two benches may stage the same file at once
+    shared.write_atomic(path, text)
     return True
 
 
