@@ -36,7 +36,7 @@ The design review of curvewatch worked concrete failing cases on the real kits w
    * - R5
      - A fixed fine-grid I-V sweep of the sky130 gpiov2 pad over the whole span costs more than the CI limit on its own.
      - blocks acceptance
-     - A 100 mV grid, bisected down to 12.5 mV where the midpoint estimate passes a quarter of the tolerance that the table is reduced to, with at most 400 points a sweep and one ngspice process per state and pass. The earlier rule (1 % of the pad current's full scale) never split an interval. The IHP run costs are measured and recorded. gpio_fast and gpio_slow share one high-impedance sweep, TDR run and AC run per corner, after a recorded run at typ in which the two settings' high-impedance sweeps agreed to 4.1e-15 A. Analyses that share a netlist run in one ngspice process. The gpiov2 extraction still takes 311 core-minutes (CI run of commit 16db9d0), over the budget of 60, because the fast corner's DC points need dynamic gmin stepping at nearly every point and the V-t runs must reach 160 ns to 320 ns to settle.
+     - A 100 mV grid, bisected down to 12.5 mV where the midpoint estimate passes a quarter of the tolerance that the table is reduced to, with at most 400 points a sweep and one ngspice process per state and pass. The earlier rule (1 % of the pad current's full scale) never split an interval. The IHP run costs are measured and recorded. gpio_fast and gpio_slow share one high-impedance sweep, TDR run and AC run per corner, after a recorded run at typ in which the two settings' high-impedance sweeps agreed to 4.1e-15 A. Analyses that share a netlist run in one ngspice process. The gpiov2 extraction still takes 311 core-minutes (CI run of commit 16db9d0), over the budget of 60, because the fast corner's DC points need dynamic gmin stepping at nearly every point and the V-t runs must reach 160 ns to 640 ns to settle.
      - ``doc/method.rst``, "Run costs" (``make -j1 BUILD=build/cost ...`` and ``curvewatch.extract costs``) and "Fine-grid check" (``curvewatch.extract finegrid`` against a 12.5 mV sweep). ``tests/test_sweep.py`` (a split just past the tolerance and none just inside it, the worst midpoints run first at the point limit). ``tests/test_sky130_checks.py`` (the setting check just past and just inside its limit, in both orders). The gpiov2 costs and the CI time against the budget: ``doc/method.rst``, section "Costs". Both are over the budget, and the figures are given there.
    * - R6
      - Sign-off benches that each needed the merged kit file built every pad in one tree at once, ran past the time limit and formed a dependency cycle.

@@ -499,7 +499,7 @@ gpio_slow/slow      727.6    630           1.16             1876.2   4         n
 gpio_slow/fast      3158.7   562           5.62             696.0    2         none     none    3854.7
 ==================  =======  ============  ===============  =======  ========  =======  ======  ===========
 
-Per run type, a DC point-state costs 1.2 s to 1.7 s at typ and slow and 5.6 s to 9.6 s at fast. At fast the amux of the cell makes ngspice fall back to dynamic gmin stepping at 109 of the 112 points of the first pass, where typ needs it at 5. A run of the cell without its amux needs it once in twenty points. Raising gmin to 1e-10 or 1e-9, ``rshunt`` of 1e9 or 1e12, ``itl2=200``, ``gminfactor=100`` and other ties of the amux buses and ENABLE_VSWITCH_H did not change this. A batch of four V-t fixtures to 80 ns costs 330 s to 490 s, and each fixture that has not settled costs about 140 s to 210 s more at 160 ns and 290 s to 500 s at 320 ns. A TDR run costs 340 s to 420 s and an AC run 8 s to 11 s.
+Per run type, a DC point-state costs 1.2 s to 1.7 s at typ and slow and 5.6 s to 9.6 s at fast. At fast the amux of the cell makes ngspice fall back to dynamic gmin stepping at 109 of the 112 points of the first pass, where typ needs it at 5. A run of the cell without its amux needs it once in twenty points. Raising gmin to 1e-10 or 1e-9, ``rshunt`` of 1e9 or 1e12, ``itl2=200``, ``gminfactor=100`` and other ties of the amux buses and ENABLE_VSWITCH_H did not change this. A batch of four V-t fixtures to 80 ns costs 366 s to 486 s. A fixture that has not settled is run again alone or with the others that have not, at twice the stop time: one fixture cost 176 s to 210 s at 160 ns, 359 s at 320 ns and 454 s at 640 ns, and a batch of them 399 s to 419 s at 160 ns and 640 s at 320 ns. gpio_slow at slow needed all four runs, up to 640 ns, before its fixture falling into VDDIO settled. A TDR run costs 340 s to 420 s and an AC run 8 s to 11 s.
 
 In all, the gpiov2 extraction took 18,638 s of ngspice in that run, 311 core-minutes, against the budget of 60 for both settings at all corners (the IHP pads took 506 s). The fast corner alone took 163 core-minutes. The longest chain that make must run one step after another, the fast shared folder (28 minutes) and then gpio_fast's fast I-V sweeps (61 minutes), took 90 of the run's 91 minutes, so no number of cores brings a whole CI run under 45 minutes. On 2 cores (``taskset -c 0,1``, commit d1f3726) CI was still in the gpiov2 extraction when it was stopped at 45 minutes, with the three shared folders and two of the twelve V-t and I-V steps done.
 
