@@ -141,6 +141,9 @@ def main(argv=None):
             print(f"CELL_{name} := {entry['cell']}")
             print(f"TYPE_{name} := {entry['model_type']}")
             print(f"SHARED_{name} := {entry.get('shared', '')}")
+            cases = [case for case in loads().get("correlation", {}).get("case", []) if case.get("pad") == name]
+            print(f"CASES_{name} := {len(cases) or ''}")
+            print(f"RECEIVER_{name} := {' '.join(sorted({case['receiver_pad'] for case in cases if 'receiver_pad' in case}))}")
     else:
         raise ConfigError("usage: python -m curvewatch.config pads KIT | make")
 

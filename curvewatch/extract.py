@@ -1,6 +1,7 @@
 """Characterisation of one pad at one corner: I-V sweeps, V-t fixtures and C_comp by TDR."""
 
 import argparse
+import hashlib
 import json
 import os
 import re
@@ -944,6 +945,68 @@ def build_shared(kit, group, corner_name, netlist_path, header_path, folder, ste
                         serialise, before)
 
 
+def receiver_key(netlist_text, header_text):
+    """Key of a receiver pad's results: its netlist, the corner header, and the code up to the writer."""
+    key = shared.inputs_key(netlist_text, header_text)
+    writer = (config.ROOT / "curvewatch" / "ibis.py").read_text()
+    return hashlib.sha256(f"{key}\0{writer}".encode()).hexdigest()
+
+
+def build_receiver(kit, pad_name, corner_name, netlist_path, header_path, folder):
+    """Sweep, TDR, AC, model and candidate of an Input pad at one corner, whole under one lock.
+
+    Other pads play this candidate as their receiver, so benches of several pads may ask for
+    it side by side. Each file is written under a temporary name and renamed into place.
+    """
+    from . import ibis
+
+    folder = Path(folder)
+    job = None
+
+    def before():
+        nonlocal job
+        stage(kit, pad_name, corner_name, netlist_path, header_path, folder)
+        job = make_job(kit, pad_name, corner_name, folder / "netlist.spice", folder / "header.spice", folder)
+
+    def key():
+        return receiver_key(job.netlist.read_text(), job.header.read_text())
+
+    def iv():
+        (folder / "iv" / "runtime.tsv").unlink(missing_ok=True)
+        sweeps, counts = iv_sweeps(job)
+        return {"fine": build_tables(job, sweeps), "figures": dict(counts), "sweeps": sweeps}
+
+    def tdr():
+        (folder / "tdr" / "runtime.tsv").unlink(missing_ok=True)
+        return {"c_comp": tdr_pad(job)}
+
+    def ac():
+        (folder / "ac" / "runtime.tsv").unlink(missing_ok=True)
+        return ac_capacitance(job)
+
+    def model():
+        c_comp = read_json(folder / "tdr.json")["c_comp"]
+        result = assemble(job, read_json(folder / "iv.json"), None, c_comp)
+        result["figures"].update(ac_figures(c_comp, read_json(folder / "ac.json")))
+        print(headline(result))
+        return result
+
+    def candidate():
+        staging = folder / f".candidate.{os.getpid()}"
+        staging.mkdir(parents=True, exist_ok=True)
+        ibis.write_candidate(read_json(folder / "model.json"), staging / "candidate.ibs")
+        text = (staging / "candidate.ibs").read_text()
+        os.replace(staging / "candidate.ibs", folder / "candidate.ibs")
+        staging.rmdir()
+        return {"sha256": hashlib.sha256(text.encode()).hexdigest()}
+
+    def serialise(data):
+        return json.dumps(data, indent=1, default=_plain)
+
+    products = {"iv.json": iv, "tdr.json": tdr, "ac.json": ac, "model.json": model, "candidate.key": candidate}
+    return shared.build(folder, key, products, serialise, before)
+
+
 def setting_agreement(v, current_a, current_b, vddio):
     """How far two high-impedance sweeps of one cell at two drive settings differ, as the
     worst ratio of difference to the reduction tolerance (1% of full scale, and between the
@@ -995,10 +1058,22 @@ BENCH_FIGURES = {
 }
 
 
+CORRELATION_FIGURES = ("corr_timing_ratio", "corr_level_pct", "corr_shoot_pct", "corr_shape_mismatch",
+                       "corr_failed_arcs")
+
+
+def has_cases(pad):
+    return any(case.get("pad") == pad["name"] for case in config.loads().get("correlation", {}).get("case", []))
+
+
 def bench_figures(folder, pad):
-    """Figures of one pad-corner for the sign-off bench, from model.json and playback.json."""
+    """Figures of one pad-corner for the sign-off bench, from model.json, playback.json and,
+    for a pad with correlation cases, correlation.json."""
     figures = {}
-    for name, keys in BENCH_FIGURES["driver" if is_driver(pad) else "input"]:
+    sources = list(BENCH_FIGURES["driver" if is_driver(pad) else "input"])
+    if has_cases(pad):
+        sources.append(("correlation.json", CORRELATION_FIGURES))
+    for name, keys in sources:
         found = read_json(Path(folder) / name)["figures"]
         for key in keys:
             if key not in found:
@@ -1009,7 +1084,7 @@ def bench_figures(folder, pad):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="characterise one pad at one corner")
-    parser.add_argument("step", choices=["stage", "shared", "settingcheck", "iv", "vt", "tdr", "ac", "model",
+    parser.add_argument("step", choices=["stage", "shared", "receiver", "settingcheck", "iv", "vt", "tdr", "ac", "model",
                                          "figures", "calibrate", "costs", "finegrid", "swing"])
     parser.add_argument("--kit", default="ihp-sg13g2")
     parser.add_argument("--pad")
@@ -1026,8 +1101,10 @@ def main(argv=None):
     out = Path(args.out)
 
     if args.step == "calibrate":
-        results = tdr_calibration(args.kit, out)
-        write_json(out / "tdr_cal.json", results)
+        # Runs started side by side in the default folder take turns, as each rewrites its deck.
+        with shared.locked(out):
+            results = tdr_calibration(args.kit, out)
+            write_json(out / "tdr_cal.json", results)
         limit = config.loads()["tdr"]["calibration_tolerance_pct"]
         for entry in results:
             print(f"# {entry['nominal_pf']:g} pF measured {entry['measured_pf']:.5g} pF, "
@@ -1055,6 +1132,12 @@ def main(argv=None):
 
     if args.step == "stage":
         stage(args.kit, args.pad, args.corner, args.netlist, args.header, out)
+        return 0
+
+    if args.step == "receiver":
+        built = build_receiver(args.kit, args.pad, args.corner, args.netlist, args.header, out)
+        if built:
+            print(f"{args.pad}/{args.corner}: built {', '.join(built)}")
         return 0
 
     if args.step == "settingcheck":

@@ -784,8 +784,14 @@ def spec_misses(model, specs):
 
 # kit file
 
-def merge(models, path, kits_config, limits_path, pending_path, loads=None):
-    """Kit file from the model.json dicts of every pad and corner; returns it as read back."""
+def merge(models, path, kits_config, limits_path, pending_path, loads=None, play=None):
+    """Kit file from the model.json dicts of every pad and corner; returns it as read back.
+
+    play, when given, plays a written file back: play(path, [(pad, corner), ...]) returns
+    {(pad, corner): figures} for the pad-corners it correlates. The merge then first writes a
+    trial file with every pad-corner, listed ones too, and judges each column by the same
+    rows; after the listed ones are left out it plays the delivered file back again.
+    """
     loads = config.loads() if loads is None else loads
     file_name = _file_name(path)
     if not models:
@@ -806,7 +812,8 @@ def merge(models, path, kits_config, limits_path, pending_path, loads=None):
         raise IbisError(f"kit {kit_name}: the corners must fill the columns typ, min and max once each")
 
     sources = limits_path if isinstance(limits_path, (list, tuple)) else [limits_path]
-    specs = [row for source in sources for row in read_specs(source)]
+    specs = [row for source in sources
+             for row in ([source] if isinstance(source, tuple) else read_specs(source))]
     pending = read_pending(pending_path)
 
     grouped = {}
@@ -821,9 +828,29 @@ def merge(models, path, kits_config, limits_path, pending_path, loads=None):
         if (pad, corner) in seen:
             raise IbisError(f"{_where(model)}: given twice")
         seen.add((pad, corner))
+
+    # trial file: every pad-corner, its columns played back and judged like the candidates
+    trial_misses = {}
+    if play is not None:
+        trial_path = Path(path).parent / f"{Path(path).stem}_trial{Path(path).suffix}"
+        everything = {}
+        for model in models:
+            everything.setdefault(_item(model, "pad"), {})[roles[_item(model, "corner")]["column"]] = model
+        complete = {pad: columns for pad, columns in everything.items() if len(columns) == len(COLUMNS)}
+        if complete:
+            _kit_file(trial_path, kit_name, kit, roles, complete, specs, loads, trial=True)
+            trial_corners = [(_item(m, "pad"), _item(m, "corner")) for m in models if _item(m, "pad") in complete]
+            for (pad, corner), figures in play(trial_path, trial_corners).items():
+                model = next(m for m in models if _item(m, "pad") == pad and _item(m, "corner") == corner)
+                judged = dict(model, figures={**model.get("figures", {}), **figures})
+                trial_misses[(pad, corner)] = [f"{miss} (trial kit file)" for miss in spec_misses(judged, specs)
+                                               if miss.split(" ", 1)[0].split(".", 1)[1] in figures]
+
+    for model in models:
+        pad, corner = _item(model, "pad"), _item(model, "corner")
         corners = grouped.setdefault(pad, {})
         key = left_out_key(kit["signoff"], pad, corner)
-        misses = spec_misses(model, specs)
+        misses = list(dict.fromkeys(spec_misses(model, specs) + trial_misses.get((pad, corner), [])))
         if key in pending:
             if not misses:
                 stale.append(key)
@@ -846,14 +873,14 @@ def merge(models, path, kits_config, limits_path, pending_path, loads=None):
     if failures:
         raise IbisError(f"{file_name}: " + "\n".join(failures))
 
-    blocks = []
+    delivered = []
     for pad in sorted(grouped):
         missing = [column for column in COLUMNS if column not in grouped[pad]]
         if missing:
             print(f"note: pad {pad} left out of {file_name}, no data for column {', '.join(missing)}")
             continue
-        blocks.append(_timing(_merged_block(pad, grouped[pad]), loads))
-    if not blocks:
+        delivered.append(pad)
+    if not delivered:
         explained = all((pad, column) in listed for pad in grouped for column in COLUMNS
                         if column not in grouped[pad])
         if not explained:
@@ -864,6 +891,28 @@ def merge(models, path, kits_config, limits_path, pending_path, loads=None):
         print(f"note: {file_name} is not written, because every pad has a corner listed as left out")
         return None
 
+    parsed = _kit_file(path, kit_name, kit, roles, {block: grouped[block] for block in delivered}, specs, loads)
+    if play is not None:
+        delivered_corners = [(pad, corner) for pad in delivered for corner, role in roles.items()]
+        misses = []
+        for (pad, corner), figures in play(path, delivered_corners).items():
+            model = grouped[pad][roles[corner]["column"]]
+            judged = dict(model, figures={**model.get("figures", {}), **figures})
+            misses += [f"{pad}/{corner}: {miss}" for miss in spec_misses(judged, specs)
+                       if miss.split(" ", 1)[0].split(".", 1)[1] in figures]
+        if misses:
+            Path(path).unlink(missing_ok=True)
+            raise IbisError(f"{file_name}: the delivered file, without the listed pad-corners, misses where the "
+                            f"trial file did not:\n" + "\n".join(f"  {miss}" for miss in misses))
+        print(f"note: every delivered column of {file_name} was played back on its corner's cases and met the "
+              f"correlation rows")
+    return parsed
+
+
+def _kit_file(path, kit_name, kit, roles, grouped, specs, loads, trial=False):
+    """Write and check one kit file of the pads in grouped ({pad: {column: model}})."""
+    file_name = _file_name(path)
+    blocks = [_timing(_merged_block(pad, grouped[pad]), loads) for pad in sorted(grouped)]
     by_column = {corner["column"]: corner for corner in roles.values()}
     described = "; ".join(
         f"{column} is corner {by_column[column]['name']} ({by_column[column].get('process', '?')}, "
@@ -885,8 +934,9 @@ def merge(models, path, kits_config, limits_path, pending_path, loads=None):
     parsed = _write_checked(path, text, endpoint_limit(specs), sources)
     worst = max(((abs(current["written"]), name, column) for name, model in parsed["models"].items()
                  for column, current in model["leakage"].items()))
-    print(f"wrote {path}: {', '.join(parsed['models'])} in three columns; the largest high-impedance pad "
-          f"current at VDDIO/2 as written is {worst[0]:.3g} A ({worst[1]}, {worst[2]})")
+    print(f"wrote {path}{' (trial, every pad-corner)' if trial else ''}: {', '.join(parsed['models'])} in three "
+          f"columns; the largest high-impedance pad current at VDDIO/2 as written is {worst[0]:.3g} A "
+          f"({worst[1]}, {worst[2]})")
     return parsed
 
 
@@ -1188,6 +1238,8 @@ def main(argv=None):
     kit_file = commands.add_parser("merge", help="the kit file from every pad and corner")
     kit_file.add_argument("--kit", required=True)
     kit_file.add_argument("--out", required=True)
+    kit_file.add_argument("--build", help="build folder with the references; the written files are played back")
+    kit_file.add_argument("--pending", default=str(config.ROOT / "signoff" / "pending"))
     kit_file.add_argument("models", nargs="+")
     args = parser.parse_args(argv)
 
@@ -1200,12 +1252,29 @@ def main(argv=None):
         for path, model in zip(args.models, models):
             if model.get("kit") != args.kit:
                 raise IbisError(f"{path}: kit {model.get('kit')!r}, not {args.kit}")
-            # playback figures sit beside the model and are judged with it
-            playback = Path(path).parent / "playback.json"
-            if playback.is_file():
-                model["figures"].update(_read_json(playback)["figures"])
+            # playback and candidate correlation figures sit beside the model and are judged with it
+            for name in ("playback.json", "correlation.json"):
+                beside = Path(path).parent / name
+                if beside.is_file():
+                    model["figures"].update(_read_json(beside)["figures"])
         specs = [config.ROOT / kit["limits"], config.ROOT / kit["signoff_config"]]
-        merge(models, args.out, config.kits(), specs, config.ROOT / "signoff" / "pending")
+        specs = [row for source in specs for row in read_specs(source)]
+        play = None
+        if args.build:
+            from . import correlation
+
+            if correlation.correlated_pads(args.kit):
+                play = correlation.file_player(args.kit, args.build, Path(args.build) / "report" / args.kit)
+                # The class bounds judge every pad-corner with cases, also where the sign-off
+                # rows leave a corner out because it is listed.
+                specs += correlation.bound_rows(args.kit)
+            else:
+                print(f"note: kit {args.kit} has no correlation cases yet, so its written file is not played back")
+        parsed = merge(models, args.out, config.kits(), specs, Path(args.pending), play=play)
+        # make's target: the kit file is not written when every pad has a listed corner
+        record = Path(args.out).with_suffix(".merge.json")
+        record.write_text(json.dumps({"file": args.out, "written": parsed is not None,
+                                      "models": sorted(parsed["models"]) if parsed else []}, indent=1) + "\n")
     except (IbisError, config.ConfigError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -771,6 +771,30 @@ def simulate_input(model, package, line, source, stimulus, step, stop):
     return result
 
 
+def simulate_held(driver, package, line, source, stimulus, step, stop, state):
+    """A driver held in one state, driven through line and package by a source at the far end.
+
+    state is "off" (both coefficients zero, the high-impedance state of a 3-state pad) or
+    "low" (the settled end of the falling edge, for an output-only pad). The source switches
+    between 0 V and the driver's VDDIO with the pattern. v_receiver is the far end of the line.
+    """
+    if not isinstance(driver, Driver):
+        raise PlaybackError(f"driver {driver!r} is not a Driver")
+    if not isinstance(line, Line) or line.td == 0:
+        raise PlaybackError(f"a source needs a line between it and the pin, got {line!r}")
+    if state == "off":
+        held = (0.0, 0.0)
+    elif state == "low":
+        falling = switching_coefficients(driver, "falling")
+        held = (float(falling.k_up[-1]), float(falling.k_down[-1]))
+    else:
+        raise PlaybackError(f"held state {state!r} is not off or low")
+    corners = source_wave(source, stimulus, 0.0, driver.vddio)
+    result = _transient(driver, package, line, Resistor(source.r, 0.0), [], held, step, stop, termination=corners)
+    result.edges = stimulus.edges()
+    return result
+
+
 def _fixture_error(driver, waveform, coefficients, step):
     """Worst difference in % of VDDIO between a fixture's waveform and its playback."""
     receiver = Resistor(waveform.r_fixture, waveform.v_fixture)

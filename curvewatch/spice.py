@@ -219,13 +219,20 @@ def read_raw(path, vectors, complex_values=False):
     path = Path(path)
     if not path.is_file():
         raise SpiceError(f"{path}: raw file missing\n{_tail(path.with_suffix('.log'))}")
-    raw = RawRead(str(path), verbose=False)
-    names = {name.lower(): name for name in raw.get_trace_names()}
+    try:
+        raw = RawRead(str(path), verbose=False)
+        names = {name.lower(): name for name in raw.get_trace_names()}
+    except Exception as error:
+        # spicelib raises its own exceptions, and KeyError on a header without a plot name
+        raise SpiceError(f"{path}: raw file not readable ({type(error).__name__}: {error})") from None
     data = {}
     for vector in vectors:
         if vector.lower() not in names:
             raise SpiceError(f"{path}: vector {vector} missing (has {', '.join(names)})")
-        values = np.asarray(raw.get_trace(names[vector.lower()]).get_wave(), dtype=complex)
+        try:
+            values = np.asarray(raw.get_trace(names[vector.lower()]).get_wave(), dtype=complex)
+        except Exception as error:
+            raise SpiceError(f"{path}: vector {vector} not readable ({type(error).__name__}: {error})") from None
         data[vector] = values if complex_values else np.real(values)
         if not np.all(np.isfinite(data[vector])):
             raise SpiceError(f"{path}: vector {vector} holds NaN or infinity")

@@ -9,26 +9,42 @@ INPUT = config.pad("in")
 MODEL_FIGURES = {"sink_ma": 4.0, "source_ma": 3.9, "endpoint_pct": 0.1, "ccomp_ff": 105.0,
                  "ccomp_ac_100mhz_ff": 104.5, "ccomp_ac_1ghz_ff": 75.0, "ccomp_ac_error_pct": 0.48}
 PLAYBACK_FIGURES = {"replay_pct": 0.02, "twin_vdiff_pct": 0.01, "twin_cross_ratio": 0.001}
+CORRELATION_FIGURES = {"corr_timing_ratio": 0.8, "corr_level_pct": 0.1, "corr_shoot_pct": 1.5,
+                       "corr_shape_mismatch": 0, "corr_failed_arcs": 0}
 
 
-def write(folder, model=None, playback=None):
+def write(folder, model=None, playback=None, correlation=CORRELATION_FIGURES):
     if model is not None:
         (folder / "model.json").write_text(json.dumps({"figures": model}))
     if playback is not None:
         (folder / "playback.json").write_text(json.dumps({"figures": playback}))
+    if correlation is not None:
+        figures = dict(correlation, where={"corr_timing_ratio": {"case": "short_c"}})
+        (folder / "correlation.json").write_text(json.dumps({"figures": figures}))
 
 
 def test_bench_prints_every_figure(tmp_path):
     write(tmp_path, MODEL_FIGURES, PLAYBACK_FIGURES)
     figures = extract.bench_figures(tmp_path, DRIVER)
-    assert figures == {**MODEL_FIGURES, **PLAYBACK_FIGURES}
+    assert figures == {**MODEL_FIGURES, **PLAYBACK_FIGURES, **CORRELATION_FIGURES}
+
+
+def test_bench_without_correlation_fails(tmp_path):
+    write(tmp_path, MODEL_FIGURES, PLAYBACK_FIGURES, correlation=None)
+    with pytest.raises(extract.ExtractionError, match="correlation.json"):
+        extract.bench_figures(tmp_path, DRIVER)
+
+
+def test_pad_without_cases_has_no_correlation_figures(tmp_path):
+    write(tmp_path, MODEL_FIGURES, PLAYBACK_FIGURES, correlation=None)
+    assert extract.bench_figures(tmp_path, config.pad("gpio_fast")) == {**MODEL_FIGURES, **PLAYBACK_FIGURES}
 
 
 def test_input_bench_prints_its_own_figures(tmp_path):
     write(tmp_path, MODEL_FIGURES, {"twin_vdiff_pct": 0.01, "twin_cross_ratio": 0.001})
     assert extract.bench_figures(tmp_path, INPUT) == {
         "ccomp_ff": 105.0, "ccomp_ac_100mhz_ff": 104.5, "ccomp_ac_1ghz_ff": 75.0, "ccomp_ac_error_pct": 0.48,
-        "twin_vdiff_pct": 0.01, "twin_cross_ratio": 0.001}
+        "twin_vdiff_pct": 0.01, "twin_cross_ratio": 0.001, **CORRELATION_FIGURES}
     write(tmp_path, {"sink_ma": 4.0}, {"twin_vdiff_pct": 0.01, "twin_cross_ratio": 0.001})
     with pytest.raises(extract.ExtractionError, match="ccomp_ff"):
         extract.bench_figures(tmp_path, INPUT)

@@ -618,6 +618,15 @@ def playback_beside(path, figures=None):
     write_json(Path(path).parent / "playback.json", {"figures": dict(PLAYBACK["figures"], **(figures or {}))})
 
 
+def own_pending(tmp_path):
+    """The project's pending list less its IHP left_out rows, which name the pads these tests build."""
+    path = tmp_path / "pending"
+    rows = [line for line in (ibis.config.ROOT / "signoff" / "pending").read_text().splitlines()
+            if not line.startswith("left_out:sg13g2_io:")]
+    path.write_text("\n".join(rows) + "\n")
+    return str(path)
+
+
 def test_command_line(tmp_path, capsys):
     paths = [write_json(tmp_path / model["corner"] / "model.json", model) for model in corners()]
     for path in paths:
@@ -626,7 +635,7 @@ def test_command_line(tmp_path, capsys):
     assert ibis.read_ibis(tmp_path / "candidate.ibs")["component"] == "out4_typ"
 
     out = tmp_path / "ibis" / "sg13g2_io.ibs"
-    assert ibis.main(["merge", "--kit", "ihp-sg13g2", "--out", str(out)] + paths) == 0
+    assert ibis.main(["merge", "--kit", "ihp-sg13g2", "--out", str(out), "--pending", own_pending(tmp_path)] + paths) == 0
     assert list(ibis.read_ibis(out)["models"]) == ["out4"]
 
     Path(paths[0]).write_text('{"pad": "out4",\n "corner": }')
@@ -642,7 +651,7 @@ def test_playback_figure_past_its_row_stops_the_merge(tmp_path, capsys, figure, 
     for path in paths:
         playback_beside(path, {figure: value} if "slow" in path else None)
     out = tmp_path / "ibis" / "sg13g2_io.ibs"
-    assert ibis.main(["merge", "--kit", "ihp-sg13g2", "--out", str(out)] + paths) == 1
+    assert ibis.main(["merge", "--kit", "ihp-sg13g2", "--out", str(out), "--pending", own_pending(tmp_path)] + paths) == 1
     error = capsys.readouterr().err
     assert "left_out:sg13g2_io:out4/slow" in error and figure in error
     assert not out.exists()
@@ -653,7 +662,7 @@ def test_playback_figure_just_inside_its_row_is_written(tmp_path):
     for path in paths:
         playback_beside(path, {"replay_pct": 0.99, "twin_vdiff_pct": 1.0, "twin_cross_ratio": 0.99})
     out = tmp_path / "ibis" / "sg13g2_io.ibs"
-    assert ibis.main(["merge", "--kit", "ihp-sg13g2", "--out", str(out)] + paths) == 0
+    assert ibis.main(["merge", "--kit", "ihp-sg13g2", "--out", str(out), "--pending", own_pending(tmp_path)] + paths) == 0
     assert list(ibis.read_ibis(out)["models"]) == ["out4"]
 
 

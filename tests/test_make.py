@@ -30,11 +30,16 @@ def bench_dry_run(tmp_path, pad, corner):
 def test_bench_builds_only_its_own_folder(tmp_path):
     commands = bench_dry_run(tmp_path, "out4", "slow")
     assert commands
+    receiver = [line for line in commands if " receiver " in line]
+    assert len(receiver) == 1 and "/ihp-sg13g2/in/slow " in receiver[0]
+    # the receiver pad takes the prepared netlist, and the bench's own pad the one it is handed
+    assert "netlists/sg13g2_IOPadIn.spice" in receiver[0]
     for line in commands:
-        if "curvewatch.config" in line:
+        if "curvewatch.config" in line or line in receiver:
             continue
         assert "/ihp-sg13g2/out4/slow" in line, line
         assert "netlists" not in line.split("--netlist")[0], line
+        assert "/in/fast" not in line and "/in/typ" not in line, line
 
 
 def test_gpiov2_bench_builds_its_own_folder_and_the_shared_one(tmp_path):

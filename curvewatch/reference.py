@@ -1,0 +1,376 @@
+"""Transistor-level reference runs of the correlation cases, one pad at one corner."""
+
+import argparse
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import config, correlate, extract, indexes, netlist, shared, spice
+
+RECEIVER_KINDS = ("receiver_pf", "termination_ohm", "receiver_pad", "source_ohm")
+PROBES = {"receiver_pf": "far", "termination_ohm": "far", "receiver_pad": "far", "source_ohm": "pad"}
+
+
+class ReferenceError(RuntimeError):
+    pass
+
+
+# cases of config/loads.toml
+
+def settings():
+    return config.loads()["correlation"]
+
+
+def cases(pad_name):
+    found = [case for case in settings()["case"] if case.get("pad") == pad_name]
+    if not found:
+        raise ReferenceError(f"config/loads.toml has no correlation case for pad {pad_name}")
+    names = [case.get("name") for case in found]
+    if len(set(names)) != len(names):
+        raise ReferenceError(f"config/loads.toml: pad {pad_name} has two correlation cases of one name")
+    for case in found:
+        case_kind(case)
+    return found
+
+
+def _positive(case, key, allow_zero=False):
+    label = f"correlation case {case.get('pad')} {case.get('name')}"
+    if key not in case:
+        raise ReferenceError(f"{label}: {key} is missing")
+    value = case[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not np.isfinite(value):
+        raise ReferenceError(f"{label}: {key} = {value!r} is not a number")
+    if value < 0 or (value == 0 and not allow_zero):
+        raise ReferenceError(f"{label}: {key} = {value!r} must be {'at least' if allow_zero else 'above'} zero")
+    return float(value)
+
+
+def case_kind(case):
+    """The receiver key of a case; each case has exactly one."""
+    kinds = [key for key in RECEIVER_KINDS if key in case]
+    if len(kinds) != 1:
+        raise ReferenceError(f"correlation case {case.get('pad')} {case.get('name')}: needs exactly one of "
+                             f"{', '.join(RECEIVER_KINDS)}, has {' and '.join(kinds) or 'none'}")
+    kind = kinds[0]
+    if kind == "receiver_pad":
+        receiver = config.pad(case[kind])
+        if receiver["model_type"] != "Input":
+            raise ReferenceError(f"correlation case {case['pad']} {case['name']}: receiver pad {case[kind]} "
+                                 f"is not an Input model")
+    else:
+        _positive(case, kind, allow_zero=kind == "receiver_pf")
+    _positive(case, "line_delay_ns")
+    _positive(case, "bit_time_ns")
+    return kind
+
+
+def probe(case):
+    """The receiver node, or the die where a source drives the pad."""
+    return PROBES[case_kind(case)]
+
+
+def pad_state(pad, case):
+    """Pad state of a case: the pattern drives a driver, and a source case holds it still."""
+    if case_kind(case) != "source_ohm":
+        if not extract.is_driver(pad):
+            raise ReferenceError(f"correlation case {pad['name']} {case['name']}: an Input pad is driven "
+                                 f"from a source, and the case has no source_ohm")
+        return "pattern"
+    if not extract.is_driver(pad):
+        return "off"
+    # output-only pads have no high-impedance state, so they drive low
+    return "low" if pad["high_impedance"] == "gate_off" else "off"
+
+
+# stimulus
+
+def pattern_corners(pattern, bit_time, ramp, low, high):
+    """Corner points (t, v) of a pattern whose edges are ramps centred on the bit boundaries."""
+    if ramp >= bit_time:
+        raise ReferenceError(f"input ramp {ramp:g} s must be shorter than the bit time {bit_time:g} s")
+    level = {"0": low, "1": high}
+    t, v = [0.0], [level[pattern[0]]]
+    for index in range(1, len(pattern)):
+        if pattern[index] != pattern[index - 1]:
+            t += [index * bit_time - ramp / 2, index * bit_time + ramp / 2]
+            v += [level[pattern[index - 1]], level[pattern[index]]]
+    return t, v
+
+
+def pwl_text(t, v):
+    return " ".join(f"{time:.6e} {volts:.6g}" for time, volts in zip(t, v))
+
+
+# receiver pad netlist
+
+def _blocks(text):
+    """Subcircuit blocks and model lines by name, from a prepared netlist."""
+    subcircuits = {}
+    for match in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends\b[^\n]*$", text, flags=re.M | re.S | re.I):
+        subcircuits[match.group(1).lower()] = match.group(0)
+    models = {match.group(1).lower(): match.group(0)
+              for match in re.finditer(r"^\.model\s+(\S+)[^\n]*(?:\n\+[^\n]*)*", text, flags=re.M | re.I)}
+    return subcircuits, models
+
+
+def receiver_netlist_text(dut_text, receiver_text):
+    """The receiver pad's netlist less what the driver's netlist already defines.
+
+    ngspice refuses a subcircuit or model given twice, and both IHP pads carry the same
+    guard rings, diodes and renamed antenna models. A shared name must have the same text.
+    """
+    dut_subcircuits, dut_models = _blocks(dut_text)
+    subcircuits, models = _blocks(receiver_text)
+    text = receiver_text
+    for kind, own, theirs in (("subcircuit", subcircuits, dut_subcircuits), ("model", models, dut_models)):
+        for name, block in own.items():
+            if name not in theirs:
+                continue
+            if " ".join(block.split()) != " ".join(theirs[name].split()):
+                raise ReferenceError(f"{kind} {name} differs between the driver's and the receiver's netlist")
+            text = text.replace(block, f"* {kind} {name}: defined in the driver's netlist")
+    return text
+
+
+# deck
+
+def _receiver_lines(job, case, corner, stimulus_values):
+    kind = case_kind(case)
+    if kind == "receiver_pf":
+        return [f"Crx far 0 {case['receiver_pf']:g}p"]
+    if kind == "termination_ohm":
+        return [f"Rterm far term {case['termination_ohm']:g}", f"Vterm term 0 {corner.vddio / 2:g}"]
+    if kind == "source_ohm":
+        return [f"Rsource far source {case['source_ohm']:g}", f"Vsource source 0 PWL({stimulus_values})"]
+    receiver = config.pad(case["receiver_pad"])
+    nodes = {"pad": "far", **{node: f"rx_{node}" for node in receiver.get("core_outputs", [])}}
+    ports = [nodes.get(port, port) for port in receiver["ports"]]
+    loads = [f"Crx_{node} rx_{node} 0 {receiver['core_load_ff']:g}f" for node in receiver.get("core_outputs", [])]
+    return [f"Xrx {' '.join(ports)} {receiver['cell']}"] + loads
+
+
+def deck(job, case, receiver_netlist=None, step_scale=1.0):
+    """Deck text and run time of one case."""
+    values = settings()
+    corner = job.corner
+    kind = case_kind(case)
+    pattern = values["pattern"]
+    bit_time = case["bit_time_ns"] * 1e-9
+    ramp = values["input_ramp_ps"] * 1e-12
+    state = pad_state(job.pad, case)
+
+    if state == "pattern":
+        t, v = pattern_corners(pattern, bit_time, ramp, 0.0, corner.vdd)
+        sources = [line for line in extract.state_lines(job, "high")
+                   if not line.startswith(f"V{job.pad['data']} ")]
+        stimulus = f"V{job.pad['data']} {job.pad['data']} 0 PWL({pwl_text(t, v)})"
+        source_values = None
+    else:
+        t, v = pattern_corners(pattern, bit_time, ramp, 0.0, corner.vddio)
+        sources = extract.state_lines(job, state)
+        stimulus = "* the source at the far end carries the pattern"
+        source_values = pwl_text(t, v)
+
+    include = "* no receiver pad"
+    if kind == "receiver_pad":
+        if receiver_netlist is None:
+            raise ReferenceError(f"case {case['name']}: the receiver pad's netlist is not given")
+        include = f".include {receiver_netlist}"
+
+    package = config.loads()["package"]
+    max_step = values["max_step_ps"] * step_scale
+    deck_values = extract.common_values(job, job.netlist)
+    deck_values.update(
+        title=f"{job.title}, case {case['name']}", receiver_include=include, sources="\n".join(sources),
+        stimulus=stimulus, r_pkg=f"{package['r_pkg']:g}", l_pkg=f"{package['l_pkg']:g}",
+        c_pkg=f"{package['c_pkg']:g}", z0=f"{values['z0']:g}", line_delay=f"{case['line_delay_ns']:g}n",
+        receiver="\n".join(_receiver_lines(job, case, corner, source_values)), max_step=f"{max_step:g}p",
+        trtol=f"{values['trtol']:g}", stop=f"{len(pattern) * bit_time + extract.STOP_OFFSET * max_step * 1e-12:.7e}",
+        raw=f"ref_{case['name']}.raw")
+    return spice.render("reference.sp", deck_values), len(pattern) * bit_time
+
+
+def run_case(job, case, folder, receiver_netlist=None, step_scale=1.0):
+    """Probe waveform of one case; a run that aborts raises with its log named."""
+    text, stop = deck(job, case, receiver_netlist, step_scale)
+    node = f"v({probe(case)})"
+    raw = f"ref_{case['name']}.raw"
+    data = spice.run(job.kit, text, folder, f"ref_{case['name']}", {raw: ["time", node]})[raw]
+    t, v = data["time"], data[node]
+    keep = np.concatenate([[True], np.diff(t) > 0])
+    t, v = t[keep], v[keep]
+    if t[-1] < stop * (1 - 1e-6):
+        raise ReferenceError(f"{folder}/ref_{case['name']}.raw ends at {t[-1]:.6g} s, before {stop:.6g} s")
+    return t, v
+
+
+# indexes on the reference alone
+
+def thresholds(job):
+    """Vmeas, Vinl and Vinh of a kit: Vmeas is VDDIO/2, the input levels are the kit's receiver pad's."""
+    receivers = [pad for pad in config.pads_of_kit(job.kit) if config.pad(pad)["model_type"] == "Input"]
+    if len(receivers) != 1:
+        raise ReferenceError(f"kit {job.kit}: the input levels need exactly one Input pad, has {len(receivers)}")
+    receiver = config.pad(receivers[0])
+    return {"vmeas": job.vddio / 2, "vinl": float(receiver["vinl"]), "vinh": float(receiver["vinh"])}
+
+
+def measure_case(job, case, t, v):
+    """Indexes of one reference, with the case rules: settling and crossing conditioning."""
+    values = settings()
+    levels = thresholds(job)
+    common = dict(pattern=values["pattern"], bit_time=case["bit_time_ns"] * 1e-9, vddio=job.vddio)
+    measured = indexes.measure(t, v, **common, **levels)
+    settled = indexes.settling(t, v, measured, **common, tolerance_frac=values["settle_pct"] / 100)
+    conditioned = indexes.conditioning(t, v, measured, vddio=job.vddio,
+                                       offset_frac=values["offset_pct"] / 100)
+    failures = []
+    for record in settled:
+        if not record["ok"]:
+            failures.append(f"not settled in {record['arc']}: " + (
+                record.get("reason") or f"{record['worst'] * 1e3:.1f} mV from its level against "
+                                        f"{record['limit'] * 1e3:.1f} mV"))
+    for record in conditioned:
+        if not record["ok"]:
+            failures.append(f"ill-conditioned {record['index']} {record['arc']} at {record['threshold']} = "
+                            f"{record['level']:.4g} V: moves {record['shift'] * 1e12:.1f} ps under a "
+                            f"{values['offset_pct']:g} % of VDDIO offset, limit {record['limit'] * 1e12:.1f} ps")
+    return {"measurement": measured, "settling": settled, "conditioning": conditioned, "failures": failures,
+            "points": int(t.size)}
+
+
+def receiver_netlist(job, folder, source):
+    """The receiver pad's netlist for the rx_pad case, written into the run folder."""
+    if source is None:
+        return None
+    path = Path(source)
+    if not path.is_file():
+        raise ReferenceError(f"{path}: the receiver pad's netlist is missing")
+    text = receiver_netlist_text(job.netlist.read_text(), extract.read_netlist_text(path))
+    target = Path(folder) / "receiver.spice"
+    netlist.write_if_changed(target, text)
+    return target.resolve()
+
+
+def build(kit, pad_name, corner_name, folder, receiver_source=None, step_scale=1.0):
+    """reference.json of one pad-corner: every case run, measured and checked.
+
+    A case whose run aborts, or whose raw file is missing or garbled, is a failure of that
+    case with the log named, and the other cases still run.
+    """
+    folder = Path(folder)
+    job = extract.make_job(kit, pad_name, corner_name, folder / "netlist.spice", folder / "header.spice", folder)
+    run_folder = folder / ("reference" if step_scale == 1.0 else f"reference_step{step_scale:g}")
+    needs_receiver = any(case_kind(case) == "receiver_pad" for case in cases(pad_name))
+    if needs_receiver and receiver_source is None:
+        raise ReferenceError(f"{job.title}: a case needs the receiver pad's netlist (--receiver-netlist)")
+    rx_netlist = receiver_netlist(job, run_folder, receiver_source) if needs_receiver else None
+    results = []
+    for case in cases(pad_name):
+        entry = {"name": case["name"], "probe": probe(case), "bit_time": case["bit_time_ns"] * 1e-9}
+        try:
+            t, v = run_case(job, case, run_folder, rx_netlist, step_scale)
+        except (spice.SpiceError, ReferenceError) as error:
+            log = run_folder / f"ref_{case['name']}.log"
+            entry.update(measurement=None, failures=[f"reference run failed (log {log}): {str(error).splitlines()[0]}"])
+        else:
+            entry.update(measure_case(job, case, t, v))
+        results.append(entry)
+    return {"kit": kit, "pad": pad_name, "corner": corner_name, "vddio": job.vddio, "step_scale": step_scale,
+            "max_step_ps": settings()["max_step_ps"] * step_scale, "thresholds": thresholds(job),
+            "cases": results}
+
+
+STUDY_SHARE = 0.2
+
+
+def step_study(full, half):
+    """Index moves between the reference step and half of it, each over its class bound.
+
+    Returns one record per case with the worst move as a share of the bound, and a list of
+    moves past a fifth of the bound, which fail the study. A case that either step could not
+    measure fails too.
+    """
+    halves = {case["name"]: case for case in half["cases"]}
+    records, failures = [], []
+    for case in full["cases"]:
+        other = halves.get(case["name"])
+        label = f"{full['pad']}/{full['corner']} {case['name']}"
+        if other is None or case.get("measurement") is None or other.get("measurement") is None:
+            failures.append(f"{label}: not measured at both steps")
+            continue
+        rows = correlate.compare(case["measurement"], other["measurement"], vddio=full["vddio"])
+        worst = None
+        for row in rows:
+            if row["failure"] is not None:
+                failures.append(f"{label} {row['index']} {row['arc']}: {row['failure']}")
+                continue
+            share = row["ratio"] if row["class"] != "shape" else (math.inf if row["ratio"] else 0.0)
+            if worst is None or share > worst[0]:
+                worst = (share, row["index"], row["arc"])
+            if share > STUDY_SHARE:
+                failures.append(f"{label} {row['index']} {row['arc']}: moves {share:.3f} of its bound")
+        if worst is not None:
+            records.append({"pad": full["pad"], "corner": full["corner"], "case": case["name"],
+                            "worst_share": worst[0], "index": worst[1], "arc": worst[2]})
+    return records, failures
+
+
+def main(argv=None):
+    if argv is None and len(sys.argv) > 1 and sys.argv[1] == "study":
+        return study_main(sys.argv[2:])
+    parser = argparse.ArgumentParser(description="reference runs of one pad at one corner")
+    parser.add_argument("--kit", required=True)
+    parser.add_argument("--pad", required=True)
+    parser.add_argument("--corner", required=True)
+    parser.add_argument("--out", required=True)
+    parser.add_argument("--receiver-netlist")
+    parser.add_argument("--step-scale", type=float, default=1.0)
+    args = parser.parse_args(argv)
+    result = build(args.kit, args.pad, args.corner, args.out, args.receiver_netlist, args.step_scale)
+    name = "reference.json" if args.step_scale == 1.0 else f"reference_step{args.step_scale:g}.json"
+    extract.write_json(Path(args.out) / name, result)
+    failed = [f"{case['name']}: {failure}" for case in result["cases"] for failure in case["failures"]]
+    print(f"{args.pad}/{args.corner}: {len(result['cases'])} reference cases, {len(failed)} case failures")
+    for line in failed:
+        print(f"  {line}")
+    return 0
+
+
+def study_main(argv):
+    """python -m curvewatch.reference study FOLDER...: each pad-corner folder's reference.json
+    against its reference_step0.5.json."""
+    import json
+
+    if not argv:
+        raise ReferenceError("usage: python -m curvewatch.reference study PAD_CORNER_FOLDER...")
+    failures = []
+    print("| Pad | Corner | Case | Worst move over bound | Index | Arc |")
+    print("|---|---|---|---|---|---|")
+    for folder in argv:
+        documents = []
+        for name in ("reference.json", "reference_step0.5.json"):
+            path = Path(folder) / name
+            if not path.is_file():
+                raise ReferenceError(f"{path}: missing")
+            documents.append(json.loads(path.read_text()))
+        records, missed = step_study(*documents)
+        failures += missed
+        for record in records:
+            print(f"| {record['pad']} | {record['corner']} | {record['case']} | {record['worst_share']:.3f} "
+                  f"| {record['index']} | {record['arc']} |")
+    for failure in failures:
+        print(f"study miss: {failure}")
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (ReferenceError, extract.ExtractionError, spice.SpiceError, config.ConfigError,
+            indexes.IndexMeasureError, netlist.NetlistError, shared.SharedError, correlate.CorrelationError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
