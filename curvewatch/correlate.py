@@ -4,6 +4,8 @@ import argparse
 import json
 import math
 import os
+import re
+import shlex
 import sys
 from pathlib import Path
 
@@ -46,6 +48,10 @@ CORNERS = ("fast", "typ", "slow")
 COLUMN_OF = {"typ": "typ", "slow": "min", "fast": "max"}
 CORNER_NAMES = {"fast": "Fast", "typ": "Typical", "slow": "Slow"}
 SIDE_NAMES = {"test value": "test value", "fast": "fast", "typ": "typical", "slow": "slow"}
+METHOD_HEADER = ("Index", "Arc", "Fast (max)", "Typical (typ)", "Slow (min)", "Test value", "Comparative result",
+                 "Remark")
+METHOD_NOTE = ("The test value is the transistor-level reference at typ, and the fast, typical and slow "
+               "values are playback of the max, typ and min columns on the same load.")
 
 # histograms
 HISTOGRAM_UNITS = {"timing": "signed % of the reference value", "level": "signed % of VDDIO",
@@ -328,8 +334,8 @@ def _cell(entries, key, missing):
     return _value_text(key[0], entry["value"]), entry["value"], None
 
 
-def method_table(pad, case, reference_typ, playback_by_corner, vddio):
-    """The method's index table as Markdown. A corner given as None is printed as missing."""
+def _method_rows(pad, case, reference_typ, playback_by_corner, vddio):
+    """Printed cells of the method's index table, one list a row, and how many rows lie between the corners."""
     unknown = set(playback_by_corner) - set(CORNERS)
     if unknown:
         raise CorrelationError(f"{pad} {case}: unknown corners {sorted(unknown)}")
@@ -342,11 +348,7 @@ def method_table(pad, case, reference_typ, playback_by_corner, vddio):
     for corner in CORNERS:
         keys += [key for key in entries[corner] if key not in keys]
 
-    lines = [f"# {pad}, {case}", "",
-             "The test value is the transistor-level reference at typ, and the fast, typical and slow "
-             "values are playback of the max, typ and min columns on the same load.", "",
-             "| Index | Arc | Fast (max) | Typical (typ) | Slow (min) | Test value | Comparative result | Remark |",
-             "|---|---|---|---|---|---|---|---|"]
+    rows = []
     between = 0
     for key in keys:
         index, arc = key
@@ -370,10 +372,22 @@ def method_table(pad, case, reference_typ, playback_by_corner, vddio):
                 remark_text = "NA" if value is None else f"{value:.2f} %"
             between += verdict.startswith("Between") or verdict == "Equal"
         row = [LABELS[index], arc] + [cells[name][0] for name in ("fast", "typ", "slow", "test value")]
-        lines.append("| " + " | ".join(row + [verdict, remark_text]) + " |")
+        rows.append(row + [verdict, remark_text])
+    return rows, between
 
-    lines += ["", f"{between} of {len(keys)} indexes lie between the fast and slow corners "
-              "or, for monotony, agree at every corner.", ""]
+
+def _between_text(between, count):
+    return (f"{between} of {count} indexes lie between the fast and slow corners "
+            "or, for monotony, agree at every corner.")
+
+
+def method_table(pad, case, reference_typ, playback_by_corner, vddio):
+    """The method's index table as Markdown. A corner given as None is printed as missing."""
+    rows, between = _method_rows(pad, case, reference_typ, playback_by_corner, vddio)
+    lines = [f"# {pad}, {case}", "", METHOD_NOTE, "",
+             "| " + " | ".join(METHOD_HEADER) + " |", "|" + "---|" * len(METHOD_HEADER)]
+    lines += ["| " + " | ".join(row) + " |" for row in rows]
+    lines += ["", _between_text(between, len(rows)), ""]
     return "\n".join(lines)
 
 
@@ -499,42 +513,130 @@ def draw_histograms(errors, png_path):
 
 # report
 
+def _checked_document(document):
+    """One pad-corner's correlation result, checked so far as the reports read it."""
+    if not isinstance(document, dict):
+        raise CorrelationError("holds no table")
+    for field in ("kit", "pad", "corner", "column"):
+        if not isinstance(document.get(field), str):
+            raise CorrelationError(f"no {field}")
+    corner = document["corner"]
+    if corner not in COLUMN_OF:
+        raise CorrelationError(f"unknown corner {corner!r}")
+    if document["column"] != COLUMN_OF[corner]:
+        raise CorrelationError(f"corner {corner} with column {document['column']!r}, "
+                               f"not {COLUMN_OF[corner]}")
+    document["vddio"] = _vddio(document.get("vddio"))
+    _checked_cases(document.get("cases"))
+    names = [case["name"] for case in document["cases"]]
+    if len(set(names)) != len(names):
+        raise CorrelationError("a case is listed twice")
+    for case in document["cases"]:
+        for side in ("reference", "playback"):
+            _entries(case.get(side), f"case {case['name']} {side}")
+        for row in case["rows"]:
+            if row.get("failure") is None and row["class"] != "shape":
+                _number(row.get("error"), f"case {case['name']} {row['index']} {row['arc']} error")
+    return document
+
+
+def _read_json(path, missing):
+    path = Path(path)
+    if not path.is_file():
+        raise CorrelationError(f"{path}: {missing}")
+    try:
+        return json.loads(path.read_text())
+    except (OSError, ValueError) as error:
+        raise CorrelationError(f"{path}: not readable JSON ({error})") from None
+
+
 def _load(path):
     """One pad-corner's correlation file, checked so far as the report reads it."""
     path = Path(path)
-    if not path.is_file():
-        raise CorrelationError(f"{path}: correlation file missing")
+    document = _read_json(path, "correlation file missing")
     try:
-        document = json.loads(path.read_text())
-    except (OSError, ValueError) as error:
-        raise CorrelationError(f"{path}: not readable JSON ({error})") from None
-    if not isinstance(document, dict):
-        raise CorrelationError(f"{path}: holds no table")
-    try:
-        for field in ("kit", "pad", "corner", "column"):
-            if not isinstance(document.get(field), str):
-                raise CorrelationError(f"no {field}")
-        corner = document["corner"]
-        if corner not in COLUMN_OF:
-            raise CorrelationError(f"unknown corner {corner!r}")
-        if document["column"] != COLUMN_OF[corner]:
-            raise CorrelationError(f"corner {corner} with column {document['column']!r}, "
-                                   f"not {COLUMN_OF[corner]}")
-        document["vddio"] = _vddio(document.get("vddio"))
-        _checked_cases(document.get("cases"))
-        names = [case["name"] for case in document["cases"]]
-        if len(set(names)) != len(names):
-            raise CorrelationError("a case is listed twice")
-        for case in document["cases"]:
-            for side in ("reference", "playback"):
-                _entries(case.get(side), f"case {case['name']} {side}")
-            for row in case["rows"]:
-                if row.get("failure") is None and row["class"] != "shape":
-                    _number(row.get("error"), f"case {case['name']} {row['index']} {row['arc']} error")
+        _checked_document(document)
     except CorrelationError as error:
         raise CorrelationError(f"{path}: {error}") from None
     document["path"] = str(path)
     return document
+
+
+def _load_played(path):
+    """The playback of one written kit file, its columns by (pad, corner)."""
+    path = Path(path)
+    data = _read_json(path, "played kit file results missing")
+    if not isinstance(data, dict) or not isinstance(data.get("file"), str):
+        raise CorrelationError(f"{path}: names no played kit file")
+    if not isinstance(data.get("columns"), list) or not data["columns"]:
+        raise CorrelationError(f"{path}: holds no list of played columns")
+    columns = {}
+    for number, document in enumerate(data["columns"], 1):
+        try:
+            _checked_document(document)
+        except CorrelationError as error:
+            raise CorrelationError(f"{path}: column {number}: {error}") from None
+        key = (document["pad"], document["corner"])
+        if key in columns:
+            raise CorrelationError(f"{path}: {key[0]} at {key[1]} is played twice")
+        document["path"] = str(path)
+        columns[key] = document
+    return {"path": str(path), "file": data["file"], "columns": columns}
+
+
+def _by_pad(documents):
+    """Correlation results by pad and corner, refused when a pad-corner comes twice or a pad mixes kits."""
+    pads = {}
+    for document in documents:
+        corners = pads.setdefault(document["pad"], {})
+        if document["corner"] in corners:
+            raise CorrelationError(f"{document['path']}: {document['pad']} at {document['corner']} "
+                                   f"is also in {corners[document['corner']]['path']}")
+        kits = {other["kit"] for other in corners.values()}
+        if kits and document["kit"] not in kits:
+            raise CorrelationError(f"{document['path']}: pad {document['pad']} of kit {document['kit']}, "
+                                   f"and of {sorted(kits)[0]} in another file")
+        corners[document["corner"]] = document
+    return pads
+
+
+def _method_inputs(pads):
+    """(pad, case, reference, playbacks, vddio) of every pad and case, and the corners and cases missing."""
+    missing = []
+    inputs = []
+    for pad in sorted(pads):
+        corners = pads[pad]
+        missing += [(pad, corner, "no correlation file given") for corner in CORNERS if corner not in corners]
+        names = []
+        for corner in ("typ", "fast", "slow"):
+            if corner in corners:
+                names += [case["name"] for case in corners[corner]["cases"] if case["name"] not in names]
+        for name in names:
+            cases = {corner: {case["name"]: case for case in document["cases"]}.get(name)
+                     for corner, document in corners.items()}
+            for corner in CORNERS:
+                if corner in corners and cases[corner] is None:
+                    missing.append((pad, corner, f"case {name} is not in {corners[corner]['path']}"))
+            reference = cases.get("typ") and cases["typ"]["reference"]
+            playbacks = {corner: (cases.get(corner) or {}).get("playback") for corner in CORNERS}
+            vddio = corners["typ"]["vddio"] if "typ" in corners else None
+            inputs.append((pad, name, reference, playbacks, vddio))
+    return inputs, missing
+
+
+def _failures(pads):
+    """(pad, case, corner, index, arc, reason) of every case failure and every row that failed or missed."""
+    failures = []
+    for pad in sorted(pads):
+        for corner in CORNERS:
+            document = pads[pad].get(corner)
+            if document is None:
+                continue
+            for case in document["cases"]:
+                failures += [(pad, case["name"], corner, "case", "", reason) for reason in case["case_failures"]]
+                failures += [(pad, case["name"], corner, row["index"], row["arc"], _miss_reason(row))
+                             for row in case["rows"] if row["failure"] is not None or not row["pass"]]
+    return failures
 
 
 def _where_text(where):
@@ -567,63 +669,47 @@ def _miss_reason(row):
     return f"monotony {row['playback']} in playback, {row['reference']} in the reference"
 
 
+BOUND_ROWS = (
+    ("timing", "worst error over its allowance (5 % of the reference or 2 ps, whichever is larger)", "at most 1"),
+    ("level", "worst high or low DC level error in % of VDDIO", "at most 2"),
+    ("shoot", "worst overshoot or downshoot error in % of the reference swing", "at most 10"),
+    ("shape", "edges whose monotony differs", "at most 0"),
+)
+FIGURE_HEADER = ("Timing ratio", "Worst timing arc", "Level (% of VDDIO)", "Worst level arc", "Shoot (% of swing)",
+                 "Worst shoot arc", "Monotony mismatches", "Failed arcs")
+FAILURE_HEADER = ("Pad", "Case", "Corner", "Index", "Arc", "Reason")
+MISSING_HEADER = ("Pad", "Corner", "Reason")
+ALL_PRESENT = "Every pad has all three corners and every case at each of them."
+ALL_WITHIN = "Every row is within its bound."
+HISTOGRAM_NOTE = "Errors are playback minus reference over every pad, corner, case and edge."
+
+
 def write_report(correlation_files, out_folder):
     """Method tables per pad and case, report.md and histograms.png from pad-corner correlation files."""
     documents = [_load(path) for path in correlation_files]
     if not documents:
         raise CorrelationError("no correlation files given")
-
-    pads = {}
-    for document in documents:
-        corners = pads.setdefault(document["pad"], {})
-        if document["corner"] in corners:
-            raise CorrelationError(f"{document['path']}: {document['pad']} at {document['corner']} "
-                                   f"is also in {corners[document['corner']]['path']}")
-        kits = {other["kit"] for other in corners.values()}
-        if kits and document["kit"] not in kits:
-            raise CorrelationError(f"{document['path']}: pad {document['pad']} of kit {document['kit']}, "
-                                   f"and of {sorted(kits)[0]} in another file")
-        corners[document["corner"]] = document
+    pads = _by_pad(documents)
     out_folder = Path(out_folder)
 
     # method tables
-    missing = []
+    inputs, missing = _method_inputs(pads)
     tables = []
-    for pad in sorted(pads):
-        corners = pads[pad]
-        missing += [(pad, corner, "no correlation file given") for corner in CORNERS if corner not in corners]
-        names = []
-        for corner in ("typ", "fast", "slow"):
-            if corner in corners:
-                names += [case["name"] for case in corners[corner]["cases"] if case["name"] not in names]
-        for name in names:
-            cases = {corner: {case["name"]: case for case in document["cases"]}.get(name)
-                     for corner, document in corners.items()}
-            for corner in CORNERS:
-                if corner in corners and cases[corner] is None:
-                    missing.append((pad, corner, f"case {name} is not in {corners[corner]['path']}"))
-            reference = cases.get("typ") and cases["typ"]["reference"]
-            playbacks = {corner: (cases.get(corner) or {}).get("playback") for corner in CORNERS}
-            vddio = corners["typ"]["vddio"] if "typ" in corners else None
-            file_name = f"{pad}_{name}.md"
-            shared.write_atomic(out_folder / file_name, method_table(pad, name, reference, playbacks, vddio))
-            tables.append((pad, name, file_name))
+    for pad, name, reference, playbacks, vddio in inputs:
+        file_name = f"{pad}_{name}.md"
+        shared.write_atomic(out_folder / file_name, method_table(pad, name, reference, playbacks, vddio))
+        tables.append((pad, name, file_name))
 
     # figures per pad and corner
     lines = ["# Correlation report", "",
              "Playback of each corner's IBIS column is compared with the transistor-level reference of the "
              "same pad at the same corner and on the same load. Every figure below must stay within its "
              "class bound, and a row that could not be measured counts as a failed arc.", "",
-             "| Class | Figure | Bound |", "|---|---|---|",
-             "| timing | worst error over its allowance (5 % of the reference or 2 ps, whichever is larger) "
-             "| at most 1 |",
-             "| level | worst high or low DC level error in % of VDDIO | at most 2 |",
-             "| shoot | worst overshoot or downshoot error in % of the reference swing | at most 10 |",
-             "| shape | edges whose monotony differs | at most 0 |", "",
-             "## Figures", "",
-             "| Pad | Corner | Column | Timing ratio | Worst timing arc | Level (% of VDDIO) | Worst level arc "
-             "| Shoot (% of swing) | Worst shoot arc | Monotony mismatches | Failed arcs |",
-             "|---|---|---|---|---|---|---|---|---|---|---|"]
+             "| Class | Figure | Bound |", "|---|---|---|"]
+    lines += ["| " + " | ".join(row) + " |" for row in BOUND_ROWS]
+    lines += ["", "## Figures", "",
+              "| " + " | ".join(("Pad", "Corner", "Column") + FIGURE_HEADER) + " |",
+              "|" + "---|" * (3 + len(FIGURE_HEADER))]
     for pad in sorted(pads):
         for corner in CORNERS:
             if corner in pads[pad]:
@@ -638,31 +724,21 @@ def write_report(correlation_files, out_folder):
         lines += ["| Pad | Corner | Reason |", "|---|---|---|"]
         lines += [f"| {pad} | {corner} | {reason} |" for pad, corner, reason in missing]
     else:
-        lines.append("Every pad has all three corners and every case at each of them.")
+        lines.append(ALL_PRESENT)
 
     # failed rows
     lines += ["", "## Failed rows", ""]
-    failures = []
-    for pad in sorted(pads):
-        for corner in CORNERS:
-            document = pads[pad].get(corner)
-            if document is None:
-                continue
-            for case in document["cases"]:
-                failures += [(pad, case["name"], corner, "case", "", reason) for reason in case["case_failures"]]
-                failures += [(pad, case["name"], corner, row["index"], row["arc"], _miss_reason(row))
-                             for row in case["rows"] if row["failure"] is not None or not row["pass"]]
+    failures = _failures(pads)
     if failures:
-        lines += ["| Pad | Case | Corner | Index | Arc | Reason |", "|---|---|---|---|---|---|"]
+        lines += ["| " + " | ".join(FAILURE_HEADER) + " |", "|---|---|---|---|---|---|"]
         lines += ["| " + " | ".join(str(cell).replace("|", "/") for cell in failure) + " |"
                   for failure in failures]
     else:
-        lines.append("Every row is within its bound.")
+        lines.append(ALL_WITHIN)
 
     # histograms
     errors = errors_by_index(documents)
-    lines += ["", "## Error histograms", "",
-              "Errors are playback minus reference over every pad, corner, case and edge.", "",
+    lines += ["", "## Error histograms", "", HISTOGRAM_NOTE, "",
               "```text", histogram_text(errors).rstrip(), "```", "",
               "![Error histograms](histograms.png)", "",
               "## Method tables", ""]
@@ -674,16 +750,181 @@ def write_report(correlation_files, out_folder):
                                                                     out_folder / "histograms.png"]
 
 
+# results page in reStructuredText
+
+def _rst_text(text):
+    """Text that docutils prints as given, with inline markup, list markers and literal-block colons escaped."""
+    text = " ".join(str(text).split())
+    text = text.replace("\\", "\\\\")
+    text = re.sub(r"([*`|])", r"\\\1", text)
+    text = re.sub(r"_+(?=\W|$)", lambda match: "\\_" * len(match.group()), text)
+    # A cell or title that begins like a list, a comment or a field would be parsed as one.
+    text = re.sub(r"^([0-9]+|[A-Za-z]|[ivxlcdmIVXLCDM]+)([.)])(?=\s|$)", r"\1\\\2", text)
+    if text and not text[0].isalnum() and text[0] != "\\" and not re.match(r"[-+][0-9]|/", text):
+        text = "\\" + text
+    if text.endswith("::"):
+        text = text[:-1] + "\\:"
+    return text
+
+
+def _rst_heading(text, mark, over=False):
+    text = _rst_text(text)
+    rule = mark * len(text)
+    return ([rule] if over else []) + [text, rule, ""]
+
+
+def _rst_table(header, rows):
+    """Grid table, which takes any cell text, an empty one too."""
+    cells = [[_rst_text(cell) for cell in row] for row in [header] + list(rows)]
+    widths = [max(len(row[number]) for row in cells) for number in range(len(header))]
+    rule = "+" + "+".join("-" * (width + 2) for width in widths) + "+"
+    lines = [rule]
+    for number, row in enumerate(cells):
+        lines.append("| " + " | ".join(cell.ljust(width) for cell, width in zip(row, widths)) + " |")
+        lines.append(rule.replace("-", "=") if number == 0 else rule)
+    return lines + [""]
+
+
+def _rst_literal(text):
+    return ["::", ""] + [f"    {line}".rstrip() for line in text.rstrip().splitlines()] + [""]
+
+
+def _wrapped_command(command, width=100):
+    """The command in lines of about width characters, joined by shell continuations."""
+    try:
+        words = shlex.split(command)
+    except ValueError:
+        return command
+    lines = [""]
+    for word in map(shlex.quote, words):
+        if lines[-1] and len(lines[-1]) + 1 + len(word) > width:
+            lines.append("")
+        lines[-1] = f"{lines[-1]} {word}".strip()
+    return " \\\n    ".join(lines)
+
+
+def results_rst(correlation_files, played_files, command):
+    """doc/results.rst from pad-corner correlation files and the playback of written kit files."""
+    documents = [_load(path) for path in correlation_files]
+    if not documents:
+        raise CorrelationError("no correlation files given")
+    played = [_load_played(path) for path in played_files]
+    pads = _by_pad(documents)
+    inputs, missing = _method_inputs(pads)
+    kits = sorted({document["kit"] for document in documents})
+
+    # provenance
+    lines = [".. This file is generated. To update it, run the command under the title again.", "",
+             *_rst_heading("Correlation results", "=", over=True),
+             "This page is generated by the command below from the files in the table under it.", "",
+             *_rst_literal(_wrapped_command(command))]
+    sources = [(document["path"], f"correlation of {document['pad']} at {document['corner']}")
+               for document in documents]
+    sources += [(result["path"], f"playback of the kit file {result['file']}") for result in played]
+    lines += _rst_table(("File", "Contents"), sources)
+
+    # method and bounds
+    lines += [
+        "The transistor-level reference of every pad at each corner is compared with playback of that "
+        "corner's candidate column (max at fast, typ at typ and min at slow) on the same load. The indexes, "
+        "the comparative result and the remark follow \"IBIS Correlation Method Based on Product Board "
+        "Measurement\", sections \"Index comparison\" and \"Index criteria\". Every figure must stay within "
+        "its class bound, and a row that could not be measured counts as a failed arc.", ""]
+    lines += _rst_table(("Class", "Figure", "Bound"), BOUND_ROWS)
+
+    # figures per pad and corner
+    lines += _rst_heading("Figures", "=")
+    rows = []
+    for pad in sorted(pads):
+        for corner in CORNERS:
+            if corner in pads[pad]:
+                rows.append([pad, corner, pads[pad][corner]["column"]] + _figure_cells(pads[pad][corner]))
+            else:
+                rows.append([pad, corner, COLUMN_OF[corner], "missing"] + [""] * 7)
+    lines += _rst_table(("Pad", "Corner", "Column") + FIGURE_HEADER, rows)
+
+    # played kit files
+    lines += _rst_heading("Played kit files", "=")
+    if played:
+        lines += ["The merge plays each kit file it writes back on the cases of every corner, column by column, "
+                  "and judges it by the same rows. The trial file holds every pad-corner, and the delivered file "
+                  "leaves out the pad-corners listed in ``signoff/pending``. A pad-corner that a file does not "
+                  "hold is marked as not played.", ""]
+        rows = []
+        for result in played:
+            names = sorted(set(pads) | {pad for pad, _ in result["columns"]})
+            for pad in names:
+                for corner in CORNERS:
+                    document = result["columns"].get((pad, corner))
+                    if document is None:
+                        cells = ["not played"] + [""] * 7
+                    else:
+                        cells = _figure_cells(document)
+                    rows.append([Path(result["file"]).name, pad, COLUMN_OF[corner], corner] + cells)
+        lines += _rst_table(("Kit file", "Pad", "Column", "Cases of") + FIGURE_HEADER, rows)
+    else:
+        lines += ["No played kit file was given.", ""]
+
+    lines += _rst_heading("Missing corners and cases", "=")
+    if missing:
+        lines += _rst_table(MISSING_HEADER, missing)
+    else:
+        lines += [ALL_PRESENT, ""]
+
+    lines += _rst_heading("Failed rows", "=")
+    failures = _failures(pads)
+    if failures:
+        lines += _rst_table(FAILURE_HEADER, failures)
+    else:
+        lines += [ALL_WITHIN, ""]
+
+    # histograms
+    errors = errors_by_index(documents)
+    pictures = " and ".join(f"``build/report/{kit}/histograms.png``" for kit in kits)
+    lines += _rst_heading("Error histograms", "=")
+    lines += [f"{HISTOGRAM_NOTE} Each bin is half a class bound wide. The same errors are drawn, with the bounds "
+              f"as dashed lines, by ``python -m curvewatch.correlate report`` in {pictures}.", ""]
+    lines += _rst_literal(histogram_text(errors))
+
+    # method tables
+    lines += _rst_heading("Method tables", "=")
+    lines += [METHOD_NOTE + " A corner or case without a correlation file is marked as missing.", ""]
+    current = None
+    for pad, name, reference, playbacks, vddio in inputs:
+        if pad != current:
+            lines += _rst_heading(f"Pad {pad}", "-")
+            current = pad
+        method_rows, between = _method_rows(pad, name, reference, playbacks, vddio)
+        lines += _rst_heading(f"{pad}, {name}", "~")
+        lines += _rst_table(METHOD_HEADER, method_rows)
+        lines += [_between_text(between, len(method_rows)), ""]
+    return "\n".join(lines).rstrip() + "\n"
+
+
+def write_results(correlation_files, played_files, out_path, command):
+    text = results_rst(correlation_files, played_files, command)
+    shared.write_atomic(out_path, text)
+    return Path(out_path)
+
+
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
     parser = argparse.ArgumentParser(prog="python -m curvewatch.correlate")
     commands = parser.add_subparsers(dest="command", required=True)
     report = commands.add_parser("report", help="method tables, summary and histograms")
     report.add_argument("--out", required=True)
     report.add_argument("files", nargs="+")
+    results = commands.add_parser("results", help="the results page in reStructuredText")
+    results.add_argument("--out", required=True)
+    results.add_argument("--played", action="append", default=[], help="playback JSON of a written kit file")
+    results.add_argument("files", nargs="+")
     args = parser.parse_args(argv)
 
     try:
-        write_report(args.files, args.out)
+        if args.command == "report":
+            write_report(args.files, args.out)
+        else:
+            write_results(args.files, args.played, args.out, f"{parser.prog} {shlex.join(argv)}")
     except (CorrelationError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

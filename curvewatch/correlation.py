@@ -1,6 +1,7 @@
 """Playback of the correlation cases against their transistor-level references."""
 
 import argparse
+import hashlib
 import json
 import os
 import sys
@@ -127,8 +128,13 @@ def receiver_candidate(kit, receiver, corner, build, header):
         raise CorrelationRunError(f"{source}: the receiver pad's netlist is missing")
     key = extract.receiver_key(extract.read_netlist_text(source), Path(header).read_text())
     with shared.locked(folder):
-        shared.read(folder / "candidate.key", key)
-        return playback.read_input(folder / "candidate.ibs", receiver, "typ")
+        record = shared.read(folder / "candidate.key", key)
+        candidate = folder / "candidate.ibs"
+        if not candidate.is_file():
+            raise CorrelationRunError(f"{candidate}: missing, though {folder / 'candidate.key'} is current")
+        if hashlib.sha256(candidate.read_text().encode()).hexdigest() != record.get("sha256"):
+            raise CorrelationRunError(f"{candidate}: differs from the candidate its key file records")
+        return playback.read_input(candidate, receiver, "typ")
 
 
 def candidate_correlation(kit, pad_name, corner, folder, build):

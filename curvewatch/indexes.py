@@ -97,18 +97,10 @@ class _Wave:
     def crossing(self, level, direction, start, end=None):
         """First crossing of level in direction within [start, end), or None; end None runs to the record end."""
         end = np.inf if end is None else end
-        t, v = self.t, self.v
-        if direction == "rising":
-            hits = (v[:-1] < level) & (v[1:] >= level)
-        elif direction == "falling":
-            hits = (v[:-1] > level) & (v[1:] <= level)
-        else:
-            raise IndexMeasureError(f"direction {direction!r} is neither rising nor falling")
-        for k in np.flatnonzero(hits & (t[1:] >= start) & (t[:-1] < end)):
-            time = t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
-            if start <= time < end:
-                return float(time)
-        return None
+        try:
+            return tables.crossing_in(self.t, self.v, level, direction, start, end)
+        except tables.TableError:
+            raise IndexMeasureError(f"direction {direction!r} is neither rising nor falling") from None
 
     def missing(self, name, level, direction, context, start, end):
         """Words for a crossing that is not there, with the extreme the waveform reached instead."""

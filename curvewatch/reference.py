@@ -188,7 +188,7 @@ def deck(job, case, receiver_netlist=None, step_scale=1.0):
         stimulus=stimulus, r_pkg=f"{package['r_pkg']:g}", l_pkg=f"{package['l_pkg']:g}",
         c_pkg=f"{package['c_pkg']:g}", z0=f"{values['z0']:g}", line_delay=f"{case['line_delay_ns']:g}n",
         receiver="\n".join(_receiver_lines(job, case, corner, source_values)), max_step=f"{max_step:g}p",
-        trtol=f"{values['trtol']:g}", stop=f"{len(pattern) * bit_time + extract.STOP_OFFSET * max_step * 1e-12:.7e}",
+        line_breakpoints=f"rel={values['line_rel']:g} abs={values['line_abs']:g}", stop=f"{len(pattern) * bit_time + extract.STOP_OFFSET * max_step * 1e-12:.7e}",
         raw=f"ref_{case['name']}.raw")
     return spice.render("reference.sp", deck_values), len(pattern) * bit_time
 
@@ -231,7 +231,7 @@ def measure_case(job, case, t, v):
     for record in settled:
         if not record["ok"]:
             failures.append(f"not settled in {record['arc']}: " + (
-                record.get("reason") or f"{record['worst'] * 1e3:.1f} mV from its level against "
+                record.get("failure") or f"{record['worst'] * 1e3:.1f} mV from its level against "
                                         f"{record['limit'] * 1e3:.1f} mV"))
     for record in conditioned:
         if not record["ok"]:
@@ -268,6 +268,7 @@ def build(kit, pad_name, corner_name, folder, receiver_source=None, step_scale=1
     if needs_receiver and receiver_source is None:
         raise ReferenceError(f"{job.title}: a case needs the receiver pad's netlist (--receiver-netlist)")
     rx_netlist = receiver_netlist(job, run_folder, receiver_source) if needs_receiver else None
+    (run_folder / "runtime.tsv").unlink(missing_ok=True)
     results = []
     for case in cases(pad_name):
         entry = {"name": case["name"], "probe": probe(case), "bit_time": case["bit_time_ns"] * 1e-9}

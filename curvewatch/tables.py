@@ -434,6 +434,22 @@ def endpoint_errors(iv_tables, vddio, waveforms):
 
 # waveform measures
 
+def crossing_in(t, v, level, direction, start, end):
+    """First crossing of level in direction ("rising" or "falling") within [start, end), linearly
+    interpolated, or None."""
+    if direction == "rising":
+        hits = (v[:-1] < level) & (v[1:] >= level)
+    elif direction == "falling":
+        hits = (v[:-1] > level) & (v[1:] <= level)
+    else:
+        raise TableError(f"direction {direction!r} is neither rising nor falling")
+    for index in np.flatnonzero(hits & (t[1:] >= start) & (t[:-1] < end)):
+        time = t[index] + (level - v[index]) * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
+        if start <= time < end:
+            return float(time)
+    return None
+
+
 def _first_crossing(t, v, level, rising):
     # The last sample is the final value itself, so every level between the ends is reached.
     reached = v >= level if rising else v <= level

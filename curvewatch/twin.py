@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import config, ibis, playback, spice
+from . import config, ibis, playback, spice, tables
 
 RAW = "twin.raw"
 PAIRS_PER_LINE = 4
@@ -248,17 +248,10 @@ def _wave(values, label, size=None):
 
 def crossing(t, v, level, edge, start, end):
     """First crossing of level in the direction of the edge within [start, end), or None."""
-    if edge == "rising":
-        hits = (v[:-1] < level) & (v[1:] >= level)
-    elif edge == "falling":
-        hits = (v[:-1] > level) & (v[1:] <= level)
-    else:
-        raise TwinError(f"edge {edge!r} is neither rising nor falling")
-    for index in np.flatnonzero(hits & (t[1:] >= start) & (t[:-1] < end)):
-        time = t[index] + (level - v[index]) * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
-        if start <= time < end:
-            return float(time)
-    return None
+    try:
+        return tables.crossing_in(t, v, level, edge, start, end)
+    except tables.TableError:
+        raise TwinError(f"edge {edge!r} is neither rising nor falling") from None
 
 
 def compare(result, twin_t, twin_die, twin_receiver, vddio, vmeas=None):

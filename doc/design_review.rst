@@ -17,12 +17,12 @@ The design review of curvewatch worked concrete failing cases on the real kits w
      - The antenna diodes of the IHP kit (``dantenna``, ``dpantenna``) are built for reverse bias, and ``dantenna`` has a long transit time. A transient in which one of them goes slightly forward stops with "Timestep too small".
      - blocks acceptance
      - Prepared netlists instantiate renamed copies ``dantenna_tt0`` and ``dpantenna_tt0`` whose diode models have tt = 0. The fix is listed in the header of each prepared netlist with the number of kit lines it changes. Every pad deck keeps gmin = 1e-8.
-     - ``tests/test_netlist.py`` (a prepared cell differs from the kit only in the listed lines). The step-halving run of every deck kind of every pad at typ, slow and fast (``doc/method.rst``, "Step halving"). The same confirmation on the reference runs of every pad, load case and corner comes with ``plan:correlation:cases``.
+     - ``tests/test_netlist.py`` (a prepared cell differs from the kit only in the listed lines). The step-halving run of every deck kind of every pad at typ, slow and fast (``doc/method.rst``, "Step halving"). The reference runs of every IHP pad, load case and corner finish at their step of 23 ps with ``trtol=1`` (development run of ``make ibis report`` at commit 74955cc, ``doc/method.rst``, "Reference runs"). Their half-step confirmation is the step study (``make step-study``), whose table is not recorded yet ("Reference step study").
    * - R2
      - On a long line, out4 slews so slowly that the pad does not reach Vmeas within a bit, so no index of that arc can be measured.
      - blocks acceptance
-     - Not built yet. Load cases and bit times per pad, with a settling rule checked on the slow-corner reference, come with the correlation cases.
-     - ``plan:correlation:cases``
+     - Lines, loads, sources and bit times are set per pad in ``config/loads.toml`` by the case search of 2026-12-20 (``doc/method.rst``, "Case search"), which gave out4 a 0.15 ns open line with 25 ns bits. Settling is checked on each corner's own reference. Over the second bit of every two-bit run the probe must stay within 2 % of VDDIO of its DC level. An index that cannot be produced, and a case that breaks a rule, is a named failure of its arc and counts in ``corr_failed_arcs``, never NA and never a crash.
+     - ``tests/test_indexes.py`` (settling just inside and just past 2 % of VDDIO, and a missing crossing, level or Vt crossing failing by name). ``tests/test_reference.py`` (every configured case has one receiver kind, an aborted case fails by name while the others run, a run that ends before the pattern fails). ``tests/test_correlate.py`` (failed entries and rule breaks count as failed arcs). In the development run of ``make ibis report`` at commit 74955cc every case of every IHP pad settles at every corner.
    * - R3
      - A timing load of 50 Ω to ground with Vmeas at VDDIO/2 is never crossed by the weak pads.
      - wrong result
@@ -31,8 +31,8 @@ The design review of curvewatch worked concrete failing cases on the real kits w
    * - R4
      - The fault "POWER_clamp referenced to ground" changes the die current only beyond the rails. No planned load takes the pad there, so the fault goes unseen.
      - blocks acceptance
-     - Not built yet. A clamp case that overdrives the pad in its high-impedance state, and the planted fault.
-     - ``plan:correlation:cases``, ``plan:faults:power_clamp_ground``
+     - Every IHP pad has a clamp case. An ideal source behind 15 Ω steps between 0 V and VDDIO at the far end of a 1 ns line into the pad held still (tri30 with ``c2p_en`` low, out4 and out16 driving low, the input pad as it is), and the die goes past both rails (tri30 at typ reaches 4.43 V and -1.34 V in its reference in the development run of ``make ibis report`` at commit 74955cc). The plan's 10 Ω broke a case rule on three pads (``doc/method.rst``, "Case search"). The planted fault ``power_clamp_ground`` is stopped before any playback by the candidate writer, whose comparison of each written table with its fine sweep fails with "the written rows do not span the fine sweep".
+     - The ``[[fault]]`` entry ``power_clamp_ground`` of ``signoff/sg13g2_io.toml``, whose build step ``make candidates`` must fail naming [POWER Clamp]. That is the writer check and not a correlation row. The plan's catch, ``tri30.corr_shoot_pct`` on the clamp case, is never reached by this fault, and no tri30 corner is delivered to carry such a row. ``tests/test_reference.py`` (the clamp deck holds out4 low and drives the far end).
    * - R5
      - A fixed fine-grid I-V sweep of the sky130 gpiov2 pad over the whole span costs more than the CI limit on its own.
      - blocks acceptance
@@ -71,18 +71,18 @@ The design review of curvewatch worked concrete failing cases on the real kits w
    * - R12
      - On out4 at fast an open line put a plateau on Vmeas, and one crossing moved by 160 ps for 5 mV. Only Vmeas was checked, and a case refused at run time left the rows instead of failing.
      - wrong result
-     - Not built yet. The conditioning rule at five thresholds and run-time refusals as named failures come with the correlation cases.
-     - ``plan:correlation:cases``
+     - Conditioning is checked on each corner's own reference at Vmeas, Vinh, Vinl, 20 % and 80 %. With the threshold held and the waveform offset by ±0.5 % of VDDIO, each crossing must move by less than half of its index's timing allowance. The case list is fixed in ``config/loads.toml``, and a break is a named failure of its arc, counted in ``corr_failed_arcs``. The case search moved out4's open line from 0.25 ns, where the crossing moved 198 ps against 60 ps at fast, to 0.15 ns. tri30 long_open at typ stays ill-conditioned (the 80 % crossing moves 59 ps against 35 ps) and fails its three rising arcs by name.
+     - ``tests/test_indexes.py`` (the limit at 0.98 and 1.02 of itself at every threshold, the worse of the two offsets, every crossing of a pulse with the 2 ps floor, a crossing that vanishes under the offset). ``tests/test_correlate.py`` (a rule break counts as a failed arc). The development run of ``make ibis report`` at commit 74955cc (tri30 long_open at typ in ``build/report/ihp-sg13g2/report.md``). Not covered: a watch test in which a refused arc is reported, because the watch is not built (``plan:watch:summary``).
    * - R13
      - Two corners of out16 built the slow-corner references side by side, and the lock on the input pad's candidate covered only its last write.
      - wrong result
-     - The high-impedance sweep, TDR run and AC run that gpio_fast and gpio_slow share are built whole under one lock per corner, staging included, with a key of their inputs and atomic renames, and a setting refuses a missing or stale shared result by its file name. Settling on each corner's own reference and the lock on the input pad's candidate come with the correlation cases.
-     - ``tests/test_shared.py`` (two processes and two make runs side by side build once, a reader never sees a half-written file, a changed key rebuilds, a stale or missing result fails by name). ``tests/test_make.py`` (a gpiov2 bench builds only its own folder and its corner's shared folder). The rest: ``plan:correlation:cases``.
+     - The high-impedance sweep, TDR run and AC run that gpio_fast and gpio_slow share are built whole under one lock per corner, staging included, with a key of their inputs and atomic renames, and a setting refuses a missing or stale shared result by its file name. Settling is checked on each corner's own reference, so no bench reads another corner's folder. The input pad is built whole at each corner (staging, sweep, TDR, AC, model and candidate) by one ``extract receiver`` step under ``build/ihp-sg13g2/in/CORNER.lock``, each file renamed into place, and ``candidate.key`` holds the key and the candidate's sha256. A driver's correlation takes the lock and refuses a missing or stale key, naming the file. ``make test`` and the build step of each planted fault make every candidate through ``candidates``, which does not merge, because a planted writer fault stops the merge.
+     - ``tests/test_shared.py`` (two processes and two make runs side by side build once, a reader never sees a half-written file, a changed key rebuilds, a stale or missing result fails by name). ``tests/test_make.py`` (a gpiov2 bench builds only its own folder and its corner's shared folder). ``tests/test_correlation.py`` (the receiver build writes the candidate once under the reader's key, a changed header is refused as stale, a missing netlist is named, the key follows netlist, header and writer). ``tests/test_race.py`` (``make race``, from a clean tree: benches of tri30 and the input pad at typ and of out16 at typ and slow, and three ``tdr-cal`` starts, all side by side, with the input pad built once at each corner asked for, no folder of another corner made and no temporary file left).
    * - R14
      - A ``left_out:`` row is never judged again, so a stale row keeps a passing corner out of the kit file.
      - wrong result
-     - Partly built. The merge stops when a listed pad-corner meets every row of its figures, until the row is removed. The trial playback of every pad-corner, listed ones too, comes with the correlation of the delivered columns.
-     - ``tests/test_ibis.py`` (a listed pad-corner that passes stops the merge). ``plan:correlation:cases``
+     - The merge writes a trial file with every pad-corner, listed ones too, plays each column back on its corner's cases and judges it by the class bounds and the sign-off rows. It stops on an unlisted miss and on a listed pad-corner that now meets every bound, until the row is removed. It then writes the delivered file without the listed pad-corners, plays it back again and removes it on a miss.
+     - ``tests/test_merge_trial.py`` (a stale row, an unlisted miss in the trial and one just past its row, a listed miss left out, a delivered file that misses and is removed, all with a stand-in for the playback that returns chosen figures). ``tests/test_ibis.py`` (a listed pad-corner that passes stops the merge). The development run of ``make ibis report`` at commit 74955cc, in which the trial file of all twelve IHP pad-corners was played back and every listed pad-corner still misses.
 
 A second review of the plan raised four more cases. Their resolutions are listed below.
 
@@ -96,20 +96,20 @@ A second review of the plan raised four more cases. Their resolutions are listed
      - Where it stands
    * - 1
      - The columns of the kit file are not correlated, and ordering C_comp by value can pair the slow tables with the fast C_comp.
-     - partly fixed
-     - The merge reads its written file back and checks, column by column, that every waveform ends where the tables of that column put it on its fixture, within the end-point bound of the specification (1 % of VDDIO). So tables and waveforms taken from different corners are caught, and ``tests/test_ibis.py`` swaps the slow and fast waveforms to show that the merge stops. Playing back each written column with its written C_comp against the reference runs of its corner needs the reference runs of the correlation cases (the playback solver is built), and is written into the reason of ``plan:correlation:cases``.
+     - fixed
+     - The merge reads its written file back and checks, column by column, that every waveform ends where the tables of that column put it on its fixture, within the end-point bound of the specification (1 % of VDDIO), and ``tests/test_ibis.py`` swaps the slow and fast waveforms to show that the merge stops. Each column of the written file, with its written C_comp, is also played back on every case of its corner and judged by the class bounds, first in the trial file with every pad-corner and then in the delivered file (``doc/method.rst``, "Playback of the kit file"). ``tests/test_merge_trial.py`` covers the order of the two playbacks and their stops. In the development run of ``make ibis report`` at commit 74955cc every IHP pad-corner is listed, so the trial file was played and no delivered file was written to play.
    * - 2
      - The locked limits hold no correlation, replay, twin or watch rows, and no rows for out16.
      - partly fixed
-     - The specification took over the replay and twin rows of out4 and tri30. The drive, end-point, replay and twin rows of out16, the twin rows of the input pad and the AC rows of every pad are the project's own, in ``signoff/sg13g2_io.toml``, with the bounds of the design. Correlation and watch rows come with those parts (``plan:correlation:indexes``, ``plan:watch:summary``).
+     - The specification took over the replay and twin rows of out4 and tri30. The drive, end-point, replay and twin rows of out16, the twin rows of the input pad and the AC rows of every pad are the project's own, in ``signoff/sg13g2_io.toml``, with the bounds of the design. Every IHP bench prints the five correlation figures, and the merge judges every pad-corner by the class bounds. No correlation row stands in ``signoff/sg13g2_io.toml``, because every IHP pad-corner is left out and no column is delivered (``doc/method.rst``, "Correlation"). The watch rows come with the watch (``plan:watch:summary``).
    * - 3
      - The merge left a pad-corner out only when it stood in the pending list, whatever its figures.
      - fixed
      - The merge checks the figures of each pad-corner against every row of the specification and of ``signoff/sg13g2_io.toml`` that applies to it. A miss stops the merge unless it stands in ``signoff/pending`` as ``left_out:sg13g2_io:PAD/CORNER`` with its measured error, in which case the pad-corner is left out with a note. The locked list now holds ``left_out:*``, so such rows may be listed (``tests/test_ibis.py``).
    * - 4
      - Results that two pads share have no owner. These are the input-pad candidate for the rx_pad case, and the gpiov2 high-impedance sweep and TDR run that gpio_fast and gpio_slow would share.
-     - not built yet
-     - Such a result is to be built once per corner under a lock, with atomic renames, in one common folder that benches may read. The rule is written into the reasons of ``plan:correlation:cases``, ``plan:pads:gpio_fast`` and ``plan:pads:gpio_slow``.
+     - fixed
+     - Each is built once per corner under a lock, with atomic renames, in one folder that benches may read. The input pad's whole build is the ``extract receiver`` step in ``build/ihp-sg13g2/in/CORNER/`` (R13 above), and the gpiov2 results are in ``build/sky130/gpiov2_common/CORNER/``. A reader refuses a missing or stale result by its file name. ``tests/test_correlation.py``, ``tests/test_shared.py`` and ``tests/test_race.py`` cover them.
 
 Second calculations of the reported figures
 ===========================================
@@ -142,5 +142,7 @@ Every kind of figure that the sign-off command does not simulate again is compar
      - ``tests/test_playback.py`` (the source's corner points against their formula, a C_comp-only die behind a line against the closed-form RC response, resistive clamps settling on their divider in both orders). ``tests/test_twin.py`` (solver against ngspice on a synthetic Input model overdriven past both rails, and a twin with a 20 Ω source that must fail).
    * - written I-V tables against the device (``extract finegrid``, no row)
      - ``tests/test_sweep.py`` (rows every 100 mV of a parabola miss a 12.5 mV sweep by I''h²/8 at their midpoints, and the worst point is picked in both orders).
+   * - ``corr_timing_ratio``, ``corr_level_pct``, ``corr_shoot_pct``, ``corr_shape_mismatch``, ``corr_failed_arcs``
+     - ``tests/test_indexes.py`` (RC edges give RC·ln 4 within 0.5 %, a damped ring gives its closed-form peak, trapezoids give their pulse widths at Vinh and Vinl). ``tests/test_correlate.py`` (each class bound just inside and just past). ``tests/test_correlation.py`` (a candidate's playback used as its own reference gives every figure 0, and the same reference delayed by 100 ps misses on the Vmeas delay alone, by 100 ps over its allowance).
    * - high-impedance current at VDDIO/2 as written
      - ``tests/test_ibis.py`` (a written column 1.05 times the rail limit off at 1 V fails, 0.95 times passes, and the interpolated current is read back).

@@ -4,7 +4,7 @@ Extraction method
 
 curvewatch builds IBIS models of I/O pads from our own ngspice runs of the transistor-level netlists in the PDK. The unit of work is one pad at one corner. Each such job runs in its own folder, ``build/KIT/PAD/CORNER/``, and leaves there a ``model.json`` with the tables, waveforms, C_comp and figures of that pad and corner, and a candidate IBIS file that holds that corner alone. Make then merges the ``model.json`` files of every pad and corner of a kit into its delivered kit file, ``build/ibis/sg13g2_io.ibs`` for IHP SG13G2 and ``build/ibis/sky130_gpiov2.ibs`` for sky130. The second kit's cell, its traps and its costs are described in section "The sky130 gpiov2 cell". The rest of this document describes the method on the IHP pads, and the gpiov2 pads follow it except where that section says otherwise.
 
-The models are meant to be checked the way a board team checks a vendor model, by playing them back on loads that no extraction deck uses and comparing them with the transistor-level pad ("IBIS Correlation Method Based on Product Board Measurement", sections "Curve comparison" and "Index comparison"). The playback solver and its ngspice twin are built (section "Playback"). The load cases, reference runs and indexes of the correlation are not built yet and stand in ``signoff/pending``.
+The models are meant to be checked the way a board team checks a vendor model, by playing them back on loads that no extraction deck uses and comparing them with the transistor-level pad ("IBIS Correlation Method Based on Product Board Measurement", sections "Curve comparison" and "Index comparison"). The playback solver and its ngspice twin are described in section "Playback", and the correlation of the IHP pads on their load cases in section "Correlation". The gpiov2 pads have no load cases yet, and their correlation stands in ``signoff/pending``.
 
 The pads of the first kit, IHP SG13G2, are listed below.
 
@@ -29,7 +29,7 @@ slow    min          ss       1.08     3.0        125      wcs
 fast    max          ff       1.32     3.6        -40      bcs
 ======  ===========  =======  =======  =========  =======  ===========
 
-The steps of one job and of the merge are listed below, where ``extract`` stands for ``python -m curvewatch.extract`` and ``ibis`` for ``python -m curvewatch.ibis``.
+The steps of one job and of the merge are listed below, where ``extract`` stands for ``python -m curvewatch.extract``, ``ibis`` for ``python -m curvewatch.ibis``, and ``reference``, ``correlation`` and ``correlate`` for the modules of the same names.
 
 ============  =====================  ==============================================
 Step          Command                Output
@@ -42,7 +42,11 @@ TDR           ``extract tdr``        ``tdr.json`` and the run folder ``tdr/``
 AC check      ``extract ac``         ``ac.json`` and the run folder ``ac/``
 Model         ``extract model``      ``model.json``
 Candidate     ``ibis candidate``     ``candidate.ibs``
-Kit file      ``ibis merge``         ``build/ibis/sg13g2_io.ibs``
+Receiver pad  ``extract receiver``   staging to candidate of the input pad, under one lock
+References    ``reference``          ``reference.json`` and the run folder ``reference/``
+Correlation   ``correlation``        ``correlation.json``
+Kit file      ``ibis merge``         ``build/ibis/sg13g2_io.ibs`` and its merge record
+Report        ``correlate report``   ``build/report/ihp-sg13g2/``
 ============  =====================  ==============================================
 
 ``make`` runs these steps side by side, one job per core, unless its command line gives a ``-j`` of its own. The sign-off benches run with ``-j1``, because the sign-off command already runs one bench per core. The model step prints one line per pad-corner with its headline figures, and the merge prints one line for the kit file.
@@ -230,7 +234,7 @@ C_comp by AC analysis
 
 The AC check is a second simulation of C_comp, with its own deck and arithmetic. The pad sits in the same high-impedance state as for the TDR run, held at VDDIO/2, and the admittance into it gives C = Im(Y)/(2πf), interpolated on log frequency. The model step records the value at 100 MHz (``ccomp_ac_100mhz_ff``), the value at 1 GHz (``ccomp_ac_1ghz_ff``) and the difference at 100 MHz in % of C_comp by TDR (``ccomp_ac_error_pct``), which a row of our own bounds at 2 % for every pad at every corner. ``tests/test_ac.py`` runs the deck on a test cell of known admittance (a capacitor, an R-C branch and a reverse-biased junction) and matches the formula within 1e-4. The AC check builds the pad's high-impedance state from the same sources and fixture as the TDR run, so it checks the TDR waveform, its timing and its arithmetic, and a fault in that shared set-up (a wrong enable level, say) would pass both.
 
-At 1 GHz the pads show 17 % to 32 % less capacitance than at 100 MHz (table under "Results"). Part of each pad's capacitance sits behind several kΩ of series resistance in its protection diodes, and at high frequency that part is no longer charged within a cycle. C_comp is a single capacitor at the die, so it carries the low-frequency value, which is what a slow edge sees. An edge whose 20 % to 80 % time is below a few hundred ps has most of its energy around 1 GHz, and it sees a smaller load than C_comp. The model's die node will therefore slew slower than the pad on light loads, and a capacitor that depends on frequency is a candidate for the edge-time misses that the correlation may show.
+At 1 GHz the pads show 17 % to 32 % less capacitance than at 100 MHz (table under "Results"). Part of each pad's capacitance sits behind several kΩ of series resistance in its protection diodes, and at high frequency that part is no longer charged within a cycle. C_comp is a single capacitor at the die, so it carries the low-frequency value, which is what a slow edge sees. An edge whose 20 % to 80 % time is below a few hundred ps has most of its energy around 1 GHz, and it sees a smaller load than C_comp. We expected the model's die node to slew slower than the pad on light loads. The correlation shows the opposite where a source drives the die, because the series resistance damps the pad's own edge and the lossless C_comp does not (section "Correlation", "Results").
 
 Input pad against the kit's Liberty
 -----------------------------------
@@ -281,7 +285,7 @@ Order check
    For every driver the merge interpolates the fine pulldown current of each corner at half that corner's VDDIO. Unless min < typ < max, the merge stops and names the three currents. An Input model has no such check, and its C_comp follows the by-value rule like every other.
 
 Misses
-   Each pad-corner's figures are checked against every [[spec]] row of the specification and of ``signoff/sg13g2_io.toml`` that applies to that pad and corner. A pad-corner that misses and stands in ``signoff/pending`` as ``left_out:sg13g2_io:PAD/CORNER``, with its measured error as the reason, is left out with a note. A miss that is not listed stops the merge, and so does a listed pad-corner that now meets every row, until its row is removed. Every such pad-corner is named. A pad that is left without one of its three corners is left out of the kit file, with a note.
+   Each pad-corner's figures are checked against every [[spec]] row of the specification and of ``signoff/sg13g2_io.toml`` that applies to that pad and corner. A pad-corner that misses and stands in ``signoff/pending`` as ``left_out:sg13g2_io:PAD/CORNER``, with its measured error as the reason, is left out with a note. A miss that is not listed stops the merge, and so does a listed pad-corner that now meets every row, until its row is removed. Every such pad-corner is named. A pad that is left without one of its three corners is left out of the kit file, with a note. When the merge is given the build folder, as ``make ibis`` does, it also plays back a trial file with every pad-corner and then the delivered file, and judges both by the correlation's class bounds (section "Correlation", "Playback of the kit file").
 
 End-point check per column
    The merge reads its written text back and, for every driver column, solves each waveform's fixture against that column's own written tables. Each final value must lie within the specification's end-point bound (1 % of VDDIO), taken from the ``endpoint_pct`` rows of the limits file, which must all give the same value. This pairs the tables and waveforms of one column as written, so a merge that takes them from different corners is caught (second review, case 1).
@@ -368,6 +372,231 @@ The solver alone was timed on 1 µs at a 1 ps step, out4 at typ with the pattern
               stimulus, 1e-12, 1e-6)
 
 An Input-model receiver at the pin, where die and pin are solved together, is the slowest case and was not timed in this run.
+
+
+Correlation
+===========
+
+Each IHP model is checked the way a board team checks a vendor model. It is played back on loads that no extraction deck uses, and the indexes of its waveform are compared with those of a reference ("IBIS Correlation Method Based on Product Board Measurement", sections "Curve comparison", "Index comparison" and "Index criteria"). Where the method takes a scope trace from the product board, we take the transistor-level ngspice waveform of the same pad at the same corner on the same load. The gpiov2 pads have no load cases yet (``plan:correlation:cases``).
+
+Cases
+-----
+
+The cases are the ``[[correlation.case]]`` entries of ``config/loads.toml``, listed below. Every line is a lossless 50 Ω T line, and the assumed package (R_pkg 0.2 Ω, L_pkg 2 nH, C_pkg 0.5 pF) sits between the die and the line, in the reference and in playback alike. The stimulus is the pattern 0110010100 at the case's bit time, with every edge a 100 ps ramp centred on its bit boundary. In a driven case it moves the data input ``c2p`` between the core rails. In a source case it moves an ideal source between 0 V and VDDIO, placed behind its resistance at the far end of the line.
+
+=====  =========  ==========  ==================  ========
+Pad    Case       Line delay  Receiver or source  Bit time
+=====  =========  ==========  ==================  ========
+tri30  short_c    0.25 ns     3 pF                10 ns
+tri30  long_open  2.0 ns      2 pF                20 ns
+tri30  rx_pad     0.8 ns      sg13g2_IOPadIn      10 ns
+tri30  term       1.0 ns      150 Ω to VDDIO/2    10 ns
+tri30  clamp      1.0 ns      15 Ω source         20 ns
+out16  short_c    0.25 ns     2 pF                10 ns
+out16  long_open  0.25 ns     open                15 ns
+out16  rx_pad     0.4 ns      sg13g2_IOPadIn      10 ns
+out16  term       0.5 ns      500 Ω to VDDIO/2    10 ns
+out16  clamp      1.0 ns      15 Ω source         20 ns
+out4   short_c    0.1 ns      1 pF                15 ns
+out4   long_open  0.15 ns     open                25 ns
+out4   rx_pad     0.25 ns     sg13g2_IOPadIn      15 ns
+out4   term       0.1 ns      2000 Ω to VDDIO/2   15 ns
+out4   clamp      1.0 ns      15 Ω source         20 ns
+in     short_c    0.25 ns     10 Ω source         10 ns
+in     clamp      1.0 ns      15 Ω source         20 ns
+=====  =========  ==========  ==================  ========
+
+The probe is the far end of the line in the driven cases. Where a source drives the pad, which is every clamp case and both cases of the input pad, the probe is the die, ``v(pad)`` of the cell ahead of the package. In a source case the pad is held still: tri30 with ``c2p_en`` low, out4 and out16 driving low because they have no high-impedance state outside the gate-off fixture, and the input pad as it is. The clamp case's source doubles its step at the open pad end, so the die is driven past both rails and the clamp tables carry current (tri30 at typ reaches 4.43 V and -1.34 V in its reference).
+
+In the rx_pad case the receiver is the input pad. The reference deck includes the input pad's prepared netlist, less the subcircuits and models that the driver's netlist already defines, which must be the same in text apart from white space, and loads its core output ``p2c`` with 10 fF as the extraction decks do. Playback puts the input pad's Input model at the far end: the candidate of the same corner when a candidate is played, and the same file's Input model when a kit file is played. Neither side has a package at the receiver.
+
+Case search
+-----------
+
+The cases that the design gives for the strong drivers (short_c 0.25 ns into 3 pF, long_open 2 ns into 2 pF, rx_pad 0.8 ns, term 1 ns into 50 Ω, clamp 1 ns behind 10 Ω) are far too heavy for out4 and out16, and some of them broke a case rule (section "Case rules" below) on tri30 as well. The lines, loads, sources and bit times were therefore set by the case search of 2026-12-20, which ran each candidate value at typ, slow and fast at the reference step of 23 ps, on the development tree before commit 74955cc. The table lists every value that broke a rule and the value chosen, which is the one now in ``config/loads.toml``.
+
+=====  =========  ============  ===========================
+Pad    Case       Broke a rule  Chosen
+=====  =========  ============  ===========================
+tri30  term       50 Ω          150 Ω
+tri30  long_open  12 ns bits    20 ns bits
+tri30  clamp      10 Ω source   15 Ω source
+out16  rx_pad     0.5 ns line   0.4 ns line
+out16  long_open  1 ns line     0.25 ns line
+out16  term       200 Ω         500 Ω behind a 0.5 ns line
+out4   long_open  0.25 ns line  0.15 ns line, 25 ns bits
+out4   term       1000 Ω        2000 Ω behind a 0.1 ns line
+out4   clamp      10 Ω source   15 Ω source
+in     clamp      10 Ω source   15 Ω source
+=====  =========  ============  ===========================
+
+On tri30 term at 50 Ω the 20 % and 80 % crossings were ill-conditioned at every corner, and on tri30 long_open with 12 ns bits the probe had not settled at slow and fast. out4 long_open at 0.25 ns put a plateau on Vmeas at fast, the one of design review R12, and the crossing moved by 198 ps under the offset against a limit of 60 ps. The 10 Ω clamp source broke a rule on three pad-corners: tri30 at slow (the first ring after the falling edge peaks at 0.75 V, 50 mV under Vinl), out4 at slow and the input pad at fast. Every clamp case now takes 15 Ω, and the input pad's short_c keeps its 10 Ω source.
+
+One case could not be made well conditioned. On tri30 long_open at typ the first step at the open end settles at 2.75 V, just above the 80 % level of 2.64 V, so the 80 % crossing of each rising edge moves by about 59 ps under the offset against a limit of 35 ps. Lines of 1, 1.5 and 2 ns and receivers of 0.5, 1, 2 and 5 pF all gave the same. The case stays in the list, and its three rising arcs at typ are named failures.
+
+Reference runs
+--------------
+
+``python -m curvewatch.reference`` renders ``decks/reference.sp`` for every case of one pad-corner, runs it in the folder ``reference/`` of that pad-corner, measures the probe, applies the case rules and writes ``reference.json``. The deck holds the unmodified pad cell with its supplies and controls, the stimulus, the package, the T line and the receiver. It runs ``tran`` to the end of the pattern plus a quarter step with a maximum step of 23 ps, gmin 1e-8 and ``trtol=1``. A run that aborts, or whose raw file is missing or ends early, is a failure of its case with its log named, and the other cases still run.
+
+The step of 23 ps divides no line delay and no bit time. With ngspice's default trtol of 7, a 4.3 ps step stopped 5 of the 51 runs, and the 23 ps step stopped the long runs (bits of 20 ns and more) with "Timestep too small" on the core supply's branch (``vvdd#branch``), at times such as 42.1 ns, 64.2 ns, 159.6 ns and 198.3 ns. On one such deck, ``method=gear``, ``trtol=1``, ``abstol=1e-10`` and a print step of 100 ps each let the run finish, while ``minbreak=1e-12`` and a stop time a quarter step off did not. We kept ``trtol=1`` because it only tightens the truncation-error control. With it, every reference run of every IHP pad, case and corner finishes.
+
+The edge times were checked for convergence on two source-driven cases at five steps, on the development tree before commit 74955cc. The table gives the 20 % to 80 % rise time of the first rising edge.
+
+============  ================  ================
+Maximum step  in, short_c, typ  out4, clamp, typ
+============  ================  ================
+23 ps         42.99 ps          40.61 ps
+4.3 ps        42.90 ps          40.93 ps
+2.1 ps        42.92 ps          41.02 ps
+1.03 ps       42.92 ps          stopped
+0.51 ps       42.92 ps          stopped
+============  ================  ================
+
+The input pad's edge moves by at most 0.09 ps. out4's moves by 0.41 ps from 23 ps to 2.1 ps, which is about a fifth of its 2 ps allowance, and at the two finest steps ngspice stopped the run. We take the edge times as converged at 23 ps. The step study below is the check for every index.
+
+Reference step study
+~~~~~~~~~~~~~~~~~~~~
+
+``make step-study`` runs every case of every IHP pad-corner again at half the step (11.5 ps), into ``reference_step0.5.json`` and the run folder ``reference_step0.5/``, and ``python -m curvewatch.reference study`` compares each index at the two steps. The study passes when no index moves by more than a fifth of its class bound and every case is measured at both steps.
+
+The study's table is added with the run that made it.
+
+Reference costs
+~~~~~~~~~~~~~~~
+
+In the development run of ``make ibis report`` at commit 74955cc, eight jobs side by side on the 8-core development machine, the 51 reference runs took 795 s of ngspice: 164 s for out4, 265 s for out16, 353 s for tri30 and 13 s for the input pad. With the extraction of about 5 minutes (section "Run costs"), the IHP pads need over 18 minutes of one core before playback and correlation, which were not timed. That is above the budget of 10 minutes for all IHP pads on one core.
+
+Indexes
+-------
+
+``curvewatch.indexes`` measures the indexes below on the probe of each case, with Vmeas = VDDIO/2 and the input pad's Vinl = 0.8 V and Vinh = 2.0 V. The arcs are those of the pattern 0110010100, whose bits are counted from 0.
+
+=======================  ===================  ==========================================================
+Index                    Arcs                 Definition
+=======================  ===================  ==========================================================
+High DC level            bits 1-2             mean over the last 10 % of the two-bit high run
+Low DC level             bits 3-4             mean over the last 10 % of the first two-bit low run
+Overshoot                after bit 1 rising   highest voltage from the first rising edge to the end
+Downshoot                after bit 3 falling  lowest voltage from the first falling edge to the end
+High-level valid pulse   bits 5 and 7         time above Vinh during a one-bit high pulse
+Low-level valid pulse    bit 6                time below Vinl during the one-bit low pulse
+Rise time, fall time     every edge           20 % to 80 % of the swing between the two DC levels
+Edge monotony            every edge           no move against the edge larger than 1 % of VDDIO between its 20 % and 80 % points
+Vmeas delay              every edge           from the bit boundary to the Vmeas crossing, not aligned
+=======================  ===================  ==========================================================
+
+A crossing is the first one within its edge's window, which runs from the edge's bit boundary to the next edge's. A valid pulse opens within its own bit and closes before the edge after its closing edge. Playback is aligned on the reference at Vt = VDDIO/2 on the first rising edge, as in section "Curve comparison": every window of the playback is moved by the time between the two Vt crossings. The Vmeas delay keeps the stimulus as its origin and is never aligned, so the pad's own delay is judged as well. An index that cannot be produced (no crossing, a window outside the record, an 80 % point before the 20 % point) is a failure of its arc with the reason, never NA.
+
+Case rules
+----------
+
+Two rules are checked on each corner's own reference, and never on playback, so they cannot be tuned to a model's error.
+
+Settling
+   Over the second bit of every two-bit run (bits 2, 4 and 9), the probe stays within 2 % of VDDIO of its DC level.
+
+Conditioning
+   Every timing crossing, at Vmeas, Vinh, Vinl and the 20 % and 80 % points, is found again with its threshold held and the waveform offset by +0.5 % and by -0.5 % of VDDIO. The larger move must stay below half of that index's timing allowance (the allowance is given under "Class bounds").
+
+A case that breaks a rule keeps its place in the list, and each break is a named failure in ``reference.json`` with the pad, case, arc, threshold and move (for example ``ill-conditioned rise_time bit 1 rising at 80% = 2.64 V: moves 59.4 ps under a 0.5 % of VDDIO offset, limit 34.9 ps``). It counts in ``corr_failed_arcs``.
+
+Class bounds
+------------
+
+``python -m curvewatch.correlation`` plays a pad-corner's candidate on each of its cases at a 1 ps step, aligns it, measures the same indexes and compares them with the reference of that corner, into ``correlation.json``. Every index belongs to a class with one bound, and each class gives the pad-corner one figure, the worst over its cases and arcs.
+
+======  ======================================  =====================================  =======================  ========
+Class   Indexes                                 Bound                                  Figure                   Limit
+======  ======================================  =====================================  =======================  ========
+timing  Vmeas delay, edge times, valid pulses   5 % of the reference or 2 ps, larger   ``corr_timing_ratio``    1
+level   high and low DC level                   2 % of VDDIO                           ``corr_level_pct``       2
+shoot   overshoot and downshoot                 10 % of the reference swing            ``corr_shoot_pct``       10
+shape   edge monotony                           equal                                  ``corr_shape_mismatch``  0
+======  ======================================  =====================================  =======================  ========
+
+``corr_timing_ratio`` is the worst error over its allowance, ``corr_level_pct`` is in % of VDDIO and ``corr_shoot_pct`` in % of the reference swing. A fifth figure, ``corr_failed_arcs``, counts every index that the reference or the playback could not produce and every break of a case rule, and its limit is 0.
+
+Method tables and histograms
+----------------------------
+
+``make report`` writes ``build/report/ihp-sg13g2/`` from the ``correlation.json`` of every pad-corner. ``PAD_CASE.md`` holds the method's table for one pad and case. Its test value is the reference at typ, and its fast, typical and slow values are playback of the max, typ and min columns, each on the case at its own corner. The comparative result says whether the test value lies between the fast and slow values and which is closest, or beyond the fast or the slow one, and monotony reads Equal or Differs. The remark is (test − closest)/test in %, and NA for a voltage index whose test value lies within 5 % of VDDIO of 0 V. ``report.md`` gives the five figures of every pad-corner with the arc of each worst one, every row past its bound with the reason, and a text histogram of the signed error of each index over every pad, corner, case and arc. ``histograms.png`` draws the same histograms with the class bounds dashed. The full tables are in ``doc/results.rst``.
+
+Note that the method's table sets every column against the typ reference, as the method does with its one scope trace, while the class bounds compare each column with the reference of its own corner.
+
+Playback of the kit file
+------------------------
+
+The kit file's columns differ from the candidates (C_comp is ordered by value and the three columns of a table are reduced together), so ``make ibis`` plays the written file back too. The merge first writes ``build/ibis/sg13g2_io_trial.ibs`` with every pad-corner, the listed ones included, plays each column on its own corner's cases and judges every pad-corner by the class bounds and the sign-off rows. An unlisted pad-corner that misses stops the merge, and so does a pad-corner that stands in ``signoff/pending`` but meets every bound as a candidate and in the trial file, whose row is then stale. The merge then writes the delivered file without the listed pad-corners and plays it back once more, because leaving a corner out changes the others. A miss there removes the file and stops the merge. The figures of each played file go to ``build/report/ihp-sg13g2/NAME.json``.
+
+When every pad has a listed corner, no kit file is written. Make therefore tracks the merge record ``build/ibis/sg13g2_io.merge.json``, which says whether the file was written and which models it holds, in place of the kit file.
+
+Receiver pad
+------------
+
+The input pad's candidate is the receiver of three other pads' rx_pad cases, so benches of several pads can ask for it side by side. ``extract receiver`` builds the whole of the input pad at one corner (staging, I-V sweep, TDR, AC, model and candidate) under the lock file ``build/ihp-sg13g2/in/CORNER.lock``. Each file is written under a temporary name and renamed into place, and it is rebuilt only when its stored key differs. The key covers the netlist, the header, the extraction code and configuration and the IBIS writer (``extract.receiver_key``). ``candidate.key`` holds the key and the sha256 of the candidate's text. A driver's rx_pad reference includes the netlist staged in that folder, and its correlation reads the candidate under the same lock and refuses it, with the file named, when ``candidate.key`` is missing or its key is stale. The reader does not compare the sha256 with the candidate it reads. Make runs the step on every call, and it touches its files only when it builds them.
+
+Results
+-------
+
+The figures below come from the development run of ``make ibis report`` at commit 74955cc, read from ``correlation.json``, from ``build/report/ihp-sg13g2/`` and from the merge's output. Every IHP pad-corner misses at least one bound, so every one stands in ``signoff/pending`` as ``left_out:sg13g2_io:PAD/CORNER`` with its measured error, and ``build/ibis/sg13g2_io.ibs`` is not written. Only the trial file was played back, because no pad has all three corners left to deliver. The table gives each pad-corner's timing figure as a candidate and as a column of the trial file, and the worst arc of the candidate.
+
+==========  =========  =====  ===================================  ==========  =========  ===============================
+Pad-corner  Candidate  Trial  Worst timing arc                     Reference   Playback   Also past its bound
+==========  =========  =====  ===================================  ==========  =========  ===============================
+out4/typ    5.44       5.44   clamp, fall time, bit 3              48.6 ps     35.4 ps    corr_shape_mismatch 3 (trial 3)
+out4/slow   5.25       5.01   clamp, fall time, bit 6              47.0 ps     34.7 ps
+out4/fast   5.33       5.64   clamp, fall time, bit 3              49.4 ps     36.3 ps    corr_shape_mismatch 9 (trial 9)
+out16/typ   4.83       4.83   clamp, fall time, bit 3              49.9 ps     37.8 ps
+out16/slow  4.83       4.70   clamp, fall time, bit 8              47.5 ps     36.1 ps
+out16/fast  4.72       5.14   clamp, fall time, bit 6              53.4 ps     40.8 ps
+tri30/typ   17.88      17.88  clamp, low-level valid pulse, bit 6  19969.3 ps  2120.3 ps  corr_failed_arcs 3 (trial 3)
+tri30/slow  1.54       1.74   clamp, rise time, bit 1              37.6 ps     34.5 ps
+tri30/fast  17.88      17.88  clamp, low-level valid pulse, bit 6  19966.5 ps  2111.9 ps
+in/typ      5.47       5.47   short_c, rise time, bit 1            43.0 ps     31.2 ps
+in/slow     5.47       5.40   short_c, rise time, bit 1            42.9 ps     31.2 ps
+in/fast     5.42       5.49   short_c, rise time, bit 1            43.0 ps     31.3 ps
+==========  =========  =====  ===================================  ==========  =========  ===============================
+
+The main miss is the edge at the die where a source drives it. On both cases of the input pad and on the falling edges of out4's and out16's clamp cases, the die takes 42 ps to 53 ps from 20 % to 80 % at transistor level, and playback is 10.3 ps to 13.2 ps faster, which is 4.3 to 5.5 times the allowance. The rising edges of those clamp cases are 2.2 ps to 8.4 ps fast. tri30's clamp edges (35 ps to 38 ps) are 0.6 ps to 3.6 ps fast, so its rising edges still miss, by 1.5 to 1.8 times the allowance. The model's C_comp is a lossless capacitor at the die, and with the 2 nH of L_pkg it rings with little damping. The pad's own capacitance falls by about 30 % from 100 MHz to 1 GHz in the AC check (the input pad at typ gives 105.3 fF and 73.7 fF), a sign of capacitance behind resistance that damps the transistor-level edge. A larger C_comp does not close the gap: played back with its C_comp scaled by 1.5 to 3, the input pad's candidate at typ moved its short_c rise time only from 31.2 ps to 34.8 ps, against 43.0 ps in the reference.
+
+The other misses are listed below.
+
+- tri30 term: the edges are slower in playback, 1.02 to 2.41 times the allowance at typ (the falling edges by 101.5 ps) and 1.37 to 1.59 times at fast. An independent trial of the models had found the same miss, and edge-time accuracy is taken up by a later issue.
+- tri30 clamp, low-level valid pulse at typ and fast: the reference stays below Vinl for the whole 20 ns bit, while playback rings back above Vinl 2.1 ns after the falling edge.
+- tri30 short_c at slow: the fall time, 1.43 ns in the reference and 108 ps shorter in playback, 1.50 times the allowance.
+- The input pad's short_c at typ: the high-level valid pulse, 1.05 and 1.06 times the allowance.
+- out4's edge monotony: playback moves against the edge where the reference does not, on rx_pad at typ (3 edges) and fast (6 edges) and on long_open at fast (3 edges). On rx_pad at fast the rising edges' Vmeas delay is also 1.14 to 1.15 times the allowance.
+
+Levels and shoots lie within their bounds everywhere. The worst level error is 0.04 % of VDDIO (tri30 at typ, against 2 %), and the worst shoot error is 3.99 % of the reference swing (out16's max column in the trial file, against 10 %).
+
+Planted faults
+--------------
+
+The three writer faults are ``[[fault]]`` entries of ``signoff/sg13g2_io.toml``, each a patch under ``tests/faults/`` that the sign-off command applies to a copy of the tree. The design asks that the swapped waveforms and the C_comp unit fail a delivered pad's ``corr_timing_ratio`` row. No IHP pad-corner is delivered, so there is no such row to fail, and both faults are judged by out16's ``corr_level_pct`` at typ through ``make corr-check``, which prints the figure and exits 1 when it is past its class bound (the entries expect "past its bound"). On a clean tree that figure is 0.016 %. The figures with each fault were measured in copies of the tree with the patch applied.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 22 34
+
+   * - Fault
+     - Patch
+     - Build and command
+     - Result
+   * - ``swap_vt``
+     - rising and falling waveforms swapped
+     - ``make candidates``, then ``make corr-check``
+     - ``corr_level_pct`` 100 %, ``corr_timing_ratio`` 17.8
+   * - ``ccomp_pf``
+     - C_comp in fF written as pF
+     - ``make candidates``, then ``make corr-check``
+     - ``corr_level_pct`` 67 %, ``corr_timing_ratio`` 143
+   * - ``power_clamp_ground``
+     - POWER_clamp referenced to ground
+     - ``make candidates``
+     - stops in the candidate writer, naming [POWER Clamp]
+
+The POWER_clamp fault never reaches playback. The candidate writer compares each written table with its fine sweep, and the flipped axis fails with "the written rows do not span the fine sweep". The design's catch for it, ``tri30.corr_shoot_pct`` on the clamp case, is therefore not exercised by this fault.
 
 
 The sky130 gpiov2 cell
@@ -515,13 +744,13 @@ Sign-off benches
 Bench    Command                                                        Corners           Minutes
 =======  =============================================================  ================  =======
 tdr_cal  ``make -s -j1 tdr-cal``                                        none              5
-out4     ``make -s -j1 bench PAD=out4 CORNER=$SIGNOFF_CORNER ...``      typ, slow, fast   15
-out16    ``make -s -j1 bench PAD=out16 CORNER=$SIGNOFF_CORNER ...``     typ, slow, fast   15
-tri30    ``make -s -j1 bench PAD=tri30 CORNER=$SIGNOFF_CORNER ...``     typ, slow, fast   15
-in       ``make -s -j1 bench PAD=in CORNER=$SIGNOFF_CORNER ...``        typ, slow, fast   15
+out4     ``make -s -j1 bench PAD=out4 CORNER=$SIGNOFF_CORNER ...``      typ, slow, fast   20
+out16    ``make -s -j1 bench PAD=out16 CORNER=$SIGNOFF_CORNER ...``     typ, slow, fast   20
+tri30    ``make -s -j1 bench PAD=tri30 CORNER=$SIGNOFF_CORNER ...``     typ, slow, fast   20
+in       ``make -s -j1 bench PAD=in CORNER=$SIGNOFF_CORNER ...``        typ, slow, fast   20
 =======  =============================================================  ================  =======
 
-A pad bench passes the corner, header and netlist that the sign-off command hands it (``HEADER=$SIGNOFF_HEADER NETLIST=$SIGNOFF_NETLIST``), builds ``model.json``, ``candidate.ibs`` and ``playback.json`` in ``build/ihp-sg13g2/PAD/CORNER/`` and nowhere else, and prints its figures as ``name = value``. A driver bench prints ``sink_ma``, ``source_ma``, ``endpoint_pct``, ``ccomp_ff``, the three AC figures, ``replay_pct``, ``twin_vdiff_pct`` and ``twin_cross_ratio``. The input bench prints ``ccomp_ff``, the three AC figures, ``twin_vdiff_pct`` and ``twin_cross_ratio``. The calibration bench prints ``worst_error_pct`` in the folder the sign-off command gives it, because the command may start it once per corner side by side. The locked limits hold thirteen rows, and ``signoff/sg13g2_io.toml`` adds twelve of the project's own with the bounds of the design, until the specification takes them over.
+A pad bench passes the corner, header and netlist that the sign-off command hands it (``HEADER=$SIGNOFF_HEADER NETLIST=$SIGNOFF_NETLIST``), builds ``model.json``, ``candidate.ibs`` and ``playback.json`` in ``build/ihp-sg13g2/PAD/CORNER/`` and nowhere else, and prints its figures as ``name = value``. A driver bench prints ``sink_ma``, ``source_ma``, ``endpoint_pct``, ``ccomp_ff``, the three AC figures, ``replay_pct``, ``twin_vdiff_pct`` and ``twin_cross_ratio``. The input bench prints ``ccomp_ff``, the three AC figures, ``twin_vdiff_pct`` and ``twin_cross_ratio``. Every IHP bench also builds its reference runs and ``correlation.json`` and prints the five correlation figures (section "Correlation"). No row judges them, because every IHP pad-corner is left out, and the merge judges them by the class bounds instead. The calibration bench prints ``worst_error_pct`` in the folder the sign-off command gives it, because the command may start it once per corner side by side. The locked limits hold thirteen rows, and ``signoff/sg13g2_io.toml`` adds twelve of the project's own with the bounds of the design, until the specification takes them over.
 
 =====================================  ================  ===================  ==========
 Figure                                 Corners           Bound                Rows
@@ -713,7 +942,7 @@ Design review R1 asks for runs at the reference step and at half of it. For the 
 | in    | fast   | none   | none   | 101.89 | 101.89 | none   | none   | none   | none   |
 +-------+--------+--------+--------+--------+--------+--------+--------+--------+--------+
 
-The end points do not move in the digits shown, and C_comp moves by at most 0.13 fF (0.06 %, tri30 at fast). No [Ramp] time moves by more than 0.1 ps. A first run of this comparison took [Ramp] from the resampled waveforms, whose tolerance of 0.02 % of VDDIO is about 0.5 % of out4's 0.12 V swing into 50 Ω, and the falling edge of out4 at slow then moved from 234.5 ps to 230.6 ps between the two steps. [Ramp] is now measured on the waveforms as simulated, and the resampling also keeps 0.1 % of each waveform's own swing. The specification sets no bound on these moves yet. The confirmation on the reference runs of every pad, load case and corner comes with the correlation cases (``plan:correlation:cases``).
+The end points do not move in the digits shown, and C_comp moves by at most 0.13 fF (0.06 %, tri30 at fast). No [Ramp] time moves by more than 0.1 ps. A first run of this comparison took [Ramp] from the resampled waveforms, whose tolerance of 0.02 % of VDDIO is about 0.5 % of out4's 0.12 V swing into 50 Ω, and the falling edge of out4 at slow then moved from 234.5 ps to 230.6 ps between the two steps. [Ramp] is now measured on the waveforms as simulated, and the resampling also keeps 0.1 % of each waveform's own swing. The specification sets no bound on these moves yet. The reference runs of every IHP pad, load case and corner finish at their step of 23 ps, and their half-step confirmation is the step study (section "Correlation", "Reference step study").
 
 The first half-step run aborted at the last point of every TDR run, at every pad and corner, with "Timestep too small" (6.25e-25 s). The stop time of that deck was a whole number of 0.5 ps steps. Every stop time, V-t and TDR, is now placed a quarter of a step past its nominal value, and then every run completed.
 
@@ -731,7 +960,7 @@ tri30/typ  0.0137         12        3.83         13.31        0.37        38.4
 in/typ     0.0080         3         none         1.59         0.36        3.1
 =========  =============  ========  ===========  ===========  ==========  ==================
 
-A driver's I-V step is four passes of three states, each pass one ngspice process whose parsing and operating point cost about 0.5 s, so the cost per point is about twice what it was with one pass of the start grid (0.0030 s for out4 and 0.0059 s for tri30), and ``reltol=1e-6`` adds to it. The four jobs took 77 s of ngspice and 102 s in all, the rest being Python and the merge of each step's results. Taking the typ costs for every corner, the four pads at three corners need about 3 × 102 s, or 5.1 minutes on one core, against the budget of 10 minutes for all IHP pads on one core. In ``signoff/sg13g2_io.toml`` each pad bench is given 15 minutes and the calibration bench 5 minutes.
+A driver's I-V step is four passes of three states, each pass one ngspice process whose parsing and operating point cost about 0.5 s, so the cost per point is about twice what it was with one pass of the start grid (0.0030 s for out4 and 0.0059 s for tri30), and ``reltol=1e-6`` adds to it. The four jobs took 77 s of ngspice and 102 s in all, the rest being Python and the merge of each step's results. Taking the typ costs for every corner, the four pads at three corners need about 3 × 102 s, or 5.1 minutes on one core, against the budget of 10 minutes for all IHP pads on one core. The reference runs came later and cost more than the extraction (section "Correlation", "Reference costs"). In ``signoff/sg13g2_io.toml`` each pad bench is given 20 minutes and the calibration bench 5 minutes.
 
 Incremental runs
 ----------------

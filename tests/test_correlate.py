@@ -1,4 +1,9 @@
+import functools
 import json
+import re
+import shutil
+import subprocess
+import sys
 
 import pytest
 
@@ -586,3 +591,225 @@ def test_timing_reference_of_zero_in_a_histogram_fails_with_its_path(tmp_path):
 
 def test_no_errors_give_a_plain_histogram():
     assert correlate.histogram_text({}) == "no errors\n"
+
+
+# results page
+
+DOCUTILS_CHECK = """
+import io, json, sys
+import docutils.core, docutils.nodes
+stream = io.StringIO()
+tree = docutils.core.publish_doctree(sys.stdin.read(), source_path="results.rst",
+                                     settings_overrides={"report_level": 1, "halt_level": 5,
+                                                         "warning_stream": stream})
+cells = [entry.astext() for entry in tree.findall(docutils.nodes.entry)]
+print(json.dumps({"messages": stream.getvalue(), "cells": cells}))
+"""
+
+
+@functools.lru_cache(maxsize=None)
+def docutils_python():
+    for candidate in (sys.executable, shutil.which("python3"), "/usr/bin/python3"):
+        if candidate and subprocess.run([candidate, "-c", "import docutils"], capture_output=True).returncode == 0:
+            return candidate
+    return None
+
+
+def parsed_rst(text):
+    python = docutils_python()
+    if python is None:
+        pytest.fail(f"docutils is importable in none of {sys.executable}, python3 on PATH and /usr/bin/python3")
+    done = subprocess.run([python, "-c", DOCUTILS_CHECK], input=text, capture_output=True, text=True, check=True)
+    return json.loads(done.stdout)
+
+
+def grid_rows(text):
+    """Cells of every grid-table row in the text, header rows included."""
+    return [[cell.strip() for cell in line[1:-1].split(" | ")] for line in text.splitlines()
+            if line.startswith("| ") and line.endswith(" |")]
+
+
+def section(text, title):
+    return text.split(f"\n{title}\n", 1)[1]
+
+
+def played(tmp_path, documents, name="sg13g2_io_trial"):
+    path = tmp_path / "report" / f"{name}.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    kit_file = f"build/ibis/{name}.ibs"
+    path.write_text(json.dumps({"file": kit_file, "columns": [dict(document, file=kit_file)
+                                                             for document in documents]}))
+    return path
+
+
+ODD_REASON = "probe *did* not `settle` | see bit_ and - x::"
+
+
+def results_inputs(tmp_path):
+    documents = [correlation("tri30", corner, case_failures={"short_c": [ODD_REASON]} if corner == "typ" else None)
+                 for corner in ("typ", "slow", "fast")]
+    documents += [correlation("out16", "typ", playback_failures={"long_open": {"fall_time": "no crossing"}}),
+                  correlation("out16", "fast")]
+    files = [write(tmp_path, document) for document in documents]
+    return files, [played(tmp_path, documents[:3])]
+
+
+def test_results_rst_parses_without_messages(tmp_path):
+    files, played_files = results_inputs(tmp_path)
+    text = correlate.results_rst(files, played_files, "python -m curvewatch.correlate results")
+    result = parsed_rst(text)
+    assert result["messages"] == ""
+    assert ODD_REASON in result["cells"]
+    assert "-2.5 %" not in text and "\\-0." not in text
+
+
+def test_results_header_names_the_command_and_files(tmp_path):
+    files, played_files = results_inputs(tmp_path)
+    command = ("python -m curvewatch.correlate results --out doc/results.rst --played "
+               + " ".join(map(str, played_files + files)))
+    text = correlate.results_rst(files, played_files, command)
+    assert text.startswith(".. This file is generated.")
+    head = text.split("\nFigures\n")[0]
+    assert f"::\n\n    {command}\n" in head.replace(" \\\n        ", " ")
+    listed = [row[0] for row in grid_rows(head)]
+    assert [str(path) for path in files + played_files] == listed[1:len(files) + 2]
+    assert re.search(r"\b20[0-9]{2}-[0-9]{2}-[0-9]{2}\b", text) is None
+
+
+def test_results_state_a_missing_corner_case_and_played_column(tmp_path):
+    files, played_files = results_inputs(tmp_path)
+    files[1] = write(tmp_path, correlation("tri30", "slow", cases=("short_c",)))
+    text = correlate.results_rst(files, played_files, "command")
+
+    figures = grid_rows(section(text, "Figures"))
+    assert ["out16", "slow", "min", "missing"] + [""] * 7 in figures
+    missing = grid_rows(section(text, "Missing corners and cases"))
+    assert ["out16", "slow", "no correlation file given"] in missing
+    assert any(row[:2] == ["tri30", "slow"] and row[2].startswith("case long_open is not in") for row in missing)
+    trial = grid_rows(section(text, "Played kit files"))
+    assert ["sg13g2_io_trial.ibs", "out16", "min", "slow", "not played"] + [""] * 7 in trial
+    table = grid_rows(section(text, "tri30, long_open").split("\n~~~", 1)[0])
+    rise = [row for row in table if row[:2] == ["Rise time (ns)", "bit 1 rising"]][0]
+    assert rise[4] == "missing" and rise[6:] == ["No verdict (slow missing)", "missing"]
+
+
+def test_results_state_when_nothing_is_missing_or_failed(tmp_path):
+    files = [write(tmp_path, correlation("tri30", corner)) for corner in ("typ", "slow", "fast")]
+    text = correlate.results_rst(files, [], "command")
+    assert "Every pad has all three corners and every case at each of them." in text
+    assert "Every row is within its bound." in text
+    assert "No played kit file was given." in text
+
+
+@pytest.mark.parametrize("order", ["worst last", "worst first"])
+def test_results_figures_pick_the_worst_in_both_orders(tmp_path, order):
+    changes = {"short_c": {"vmeas_delay": 1.41e-9, "high_level": 3.29, "overshoot": 3.9 + 0.1},
+               "long_open": {"vmeas_delay": 1.43e-9, "high_level": 3.31, "overshoot": 3.9 - 0.2}}
+    cases = ("short_c", "long_open") if order == "worst last" else ("long_open", "short_c")
+    document = correlation("tri30", "typ", cases=cases, playback_changes=changes)
+    text = correlate.results_rst([write(tmp_path, document)], [played(tmp_path, [document])], "command")
+
+    swing = 3.28 - BASE["low_level"]
+    worst = [f"{0.03 / 0.07:.3f}", "long_open vmeas_delay bit 1 rising",
+             f"{0.03 / VDDIO * 100:.2f}", "long_open high_level bits 1-2",
+             f"{0.2 / swing * 100:.2f}", "long_open overshoot bit 1 rising", "0", "0"]
+    assert ["tri30", "typ", "typ"] + worst in grid_rows(section(text, "Figures"))
+    trial = grid_rows(section(text, "Played kit files"))
+    assert ["sg13g2_io_trial.ibs", "tri30", "typ", "typ"] + worst in trial
+
+
+def test_results_method_tables_agree_with_the_markdown(tmp_path):
+    files, played_files = results_inputs(tmp_path)
+    text = correlate.results_rst(files, played_files, "command")
+    documents = {corner: json.loads(path.read_text()) for corner, path in zip(("typ", "slow", "fast"), files[:3])}
+    cases = {corner: document["cases"][0] for corner, document in documents.items()}
+    markdown = correlate.method_table("tri30", "short_c", cases["typ"]["reference"],
+                                      {corner: case["playback"] for corner, case in cases.items()}, VDDIO)
+    expected = [[cell.strip() for cell in line.strip("|").split("|")] for line in markdown.splitlines()
+                if line.startswith("| ") and not line.startswith("| Index")]
+    table = section(text, "tri30, short_c").split("\n~~~", 1)[0].split("\n\n")[1]
+    rows = grid_rows(table)
+    assert rows[0] == list(correlate.METHOD_HEADER)
+    assert rows[1:] == expected
+    assert "10 of 10 indexes lie between the fast and slow corners" in section(text, "tri30, short_c")
+
+
+def test_results_list_every_failed_row_and_case_failure(tmp_path):
+    files, played_files = results_inputs(tmp_path)
+    text = correlate.results_rst(files, played_files, "command")
+    failed = grid_rows(section(text, "Failed rows").split("\nError histograms\n")[0])
+    assert failed[0] == ["Pad", "Case", "Corner", "Index", "Arc", "Reason"]
+    assert ["out16", "long_open", "typ", "fall_time", "bit 3 falling", "playback: no crossing"] in failed
+    assert ["tri30", "short_c", "typ", "case", "", correlate._rst_text(ODD_REASON)] in failed
+
+
+def test_results_histograms_in_a_literal_block(tmp_path):
+    files, played_files = results_inputs(tmp_path)
+    text = correlate.results_rst(files, played_files, "command")
+    histograms = section(text, "Error histograms").split("\nMethod tables\n")[0]
+    assert "``build/report/ihp-sg13g2/histograms.png``" in histograms
+    block = histograms.split("::\n\n", 1)[1]
+    assert block.startswith("    high_level, signed % of VDDIO (")
+    assert "    rise_time, signed % of the reference value (10 errors)" in block
+
+
+@pytest.mark.parametrize("which, content, message", [
+    ("correlation", "{not json", "not readable JSON"),
+    ("correlation", json.dumps(dict(correlation("tri30", "typ"), corner="ss")), "unknown corner 'ss'"),
+    ("played", "{not json", "not readable JSON"),
+    ("played", json.dumps({"columns": []}), "names no played kit file"),
+    ("played", json.dumps({"file": "build/ibis/nokit.ibs", "columns": []}), "holds no list of played columns"),
+    ("played", json.dumps({"file": "build/ibis/nokit.ibs", "columns": [dict(correlation("tri30", "typ"),
+                                                                           column="max")]}),
+     "column 1: corner typ with column 'max', not typ"),
+    ("played", json.dumps({"file": "build/ibis/nokit.ibs", "columns": [correlation("tri30", "typ")] * 2}),
+     "tri30 at typ is played twice"),
+])
+def test_results_garbled_input_fails_naming_the_file(tmp_path, which, content, message):
+    path = tmp_path / f"{which}.json"
+    path.write_text(content)
+    good = write(tmp_path, correlation("tri30", "typ"))
+    files, played_files = ([path], []) if which == "correlation" else ([good], [path])
+    with pytest.raises(CorrelationError, match=message) as raised:
+        correlate.results_rst(files, played_files, "command")
+    assert str(raised.value).startswith(f"{path}: ")
+
+
+@pytest.mark.parametrize("which, message", [("correlation", "correlation file missing"),
+                                            ("played", "played kit file results missing")])
+def test_results_missing_input_fails_naming_the_file(tmp_path, which, message):
+    path = tmp_path / "absent.json"
+    good = write(tmp_path, correlation("tri30", "typ"))
+    files, played_files = ([good, path], []) if which == "correlation" else ([good], [path])
+    with pytest.raises(CorrelationError, match=f"{path}: {message}"):
+        correlate.results_rst(files, played_files, "command")
+
+
+def test_results_need_a_correlation_file():
+    with pytest.raises(CorrelationError, match="no correlation files given"):
+        correlate.results_rst([], [], "command")
+
+
+@pytest.mark.parametrize("text, escaped", [
+    ("-2.686", "-2.686"), ("+1.5 %", "+1.5 %"), ("/tmp/a.json", "/tmp/a.json"), ("- x", "\\- x"),
+    (".. x", "\\.. x"), ("1. x", "1\\. x"),
+    ("a) x", "a\\) x"), ("high_level", "high_level"), ("bit_ x", "bit\\_ x"), ("a__", "a\\_\\_"),
+    ("*x* `y` |z|", "\\*x\\* \\`y\\` \\|z\\|"), ("x::", "x:\\:"), ("a\\b", "a\\\\b"), ("", ""),
+])
+def test_rst_text_escapes_only_what_docutils_would_parse(text, escaped):
+    assert correlate._rst_text(text) == escaped
+
+
+def test_main_results_writes_the_page(tmp_path, capsys):
+    files, played_files = results_inputs(tmp_path)
+    out = tmp_path / "doc" / "results.rst"
+    argv = ["results", "--out", str(out), "--played", str(played_files[0]), *map(str, files)]
+    assert correlate.main(argv) == 0
+    text = out.read_text()
+    assert "python -m curvewatch.correlate results --out" in text
+    assert [path.name for path in out.parent.iterdir()] == ["results.rst"]
+
+    absent = str(tmp_path / "absent.json")
+    assert correlate.main(["results", "--out", str(out), absent]) == 1
+    assert capsys.readouterr().err == f"error: {absent}: correlation file missing\n"
+    assert out.read_text() == text

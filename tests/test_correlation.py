@@ -214,7 +214,8 @@ def receiver_build(tmp_path):
     folder = build / "ihp-sg13g2" / "in" / "typ"
     ibis.write_candidate(make_input("typ"), folder / "candidate.ibs")
     key = extract.receiver_key(netlist.read_text(), header.read_text())
-    (folder / "candidate.key").write_text(json.dumps({shared.KEY_FIELD: key}))
+    digest = hashlib.sha256((folder / "candidate.ibs").read_text().encode()).hexdigest()
+    (folder / "candidate.key").write_text(json.dumps({shared.KEY_FIELD: key, "sha256": digest}))
     return build, header
 
 
@@ -228,6 +229,21 @@ def test_receiver_candidate_of_another_header_is_stale(receiver_build):
     build, header = receiver_build
     header.write_text("* typ, changed\n")
     with pytest.raises(shared.SharedError, match="candidate.key: stale"):
+        correlation.receiver_candidate("ihp-sg13g2", "in", "typ", build, header)
+
+
+def test_receiver_candidate_changed_after_its_key_is_refused(receiver_build):
+    build, header = receiver_build
+    candidate = build / "ihp-sg13g2" / "in" / "typ" / "candidate.ibs"
+    candidate.write_text(candidate.read_text().replace("[Notes]", "[Notes]\nchanged by hand", 1))
+    with pytest.raises(correlation.CorrelationRunError, match="differs from the candidate its key file records"):
+        correlation.receiver_candidate("ihp-sg13g2", "in", "typ", build, header)
+
+
+def test_receiver_candidate_missing_beside_a_current_key(receiver_build):
+    build, header = receiver_build
+    (build / "ihp-sg13g2" / "in" / "typ" / "candidate.ibs").unlink()
+    with pytest.raises(correlation.CorrelationRunError, match="candidate.ibs: missing"):
         correlation.receiver_candidate("ihp-sg13g2", "in", "typ", build, header)
 
 

@@ -45,9 +45,10 @@ def test_benches_side_by_side_share_the_receiver_build(tmp_path):
     for name, process in runs.items():
         assert process.returncode == 0, f"{name}:\n{outputs[name]}"
 
-    # the receiver pad was built once, by whichever bench came first
-    builds = sum(output.count("in/typ: built") for output in outputs.values())
-    assert builds == 1, "\n".join(outputs.values())
+    # each receiver pad-corner was built once, at typ by whichever bench came first
+    for corner in ("typ", "slow"):
+        builds = sum(output.count(f"in/{corner}: built") for output in outputs.values())
+        assert builds == 1, "\n".join(outputs.values())
     for name in ("tri30/typ", "in/typ", "out16/typ", "out16/slow"):
         assert "corr_timing_ratio = " in outputs[name], outputs[name]
     for index in range(3):
@@ -57,4 +58,4 @@ def test_benches_side_by_side_share_the_receiver_build(tmp_path):
     build = tree / "build"
     assert not [path for path in build.rglob("*") if path.name.endswith(".tmp") or ".candidate." in path.name]
     assert not (build / "ihp-sg13g2" / "tri30" / "slow").exists()
-    assert not (build / "ihp-sg13g2" / "in" / "slow").exists()
+    assert not (build / "ihp-sg13g2" / "in" / "fast").exists()

@@ -245,8 +245,11 @@ def check_common(text, run_time, case, step_scale=1.0):
     bit_time = case["bit_time_ns"] * 1e-9
     max_step = values["max_step_ps"] * step_scale
     assert run_time == pytest.approx(10 * bit_time, rel=1e-12)
-    assert f".option gmin=1e-08 trtol={values['trtol']:g}" in text.splitlines()
-    assert f"Tline pin 0 far 0 z0=50 td={case['line_delay_ns']:g}n" in text.splitlines()
+    assert ".option gmin=1e-08" in text.splitlines()
+    assert any(line.startswith("Tline ") and line.endswith(f"rel={values['line_rel']:g} abs={values['line_abs']:g}")
+               for line in text.splitlines())
+    assert (f"Tline pin 0 far 0 z0=50 td={case['line_delay_ns']:g}n rel={values['line_rel']:g} "
+            f"abs={values['line_abs']:g}") in text.splitlines()
 
     tran = re.search(r"^tran (\S+)p (\S+) 0 (\S+)p$", text, flags=re.M)
     assert float(tran.group(1)) == float(tran.group(3)) == pytest.approx(max_step, rel=1e-12)

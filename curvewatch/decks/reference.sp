@@ -2,7 +2,7 @@
 .include {{header}}
 .include {{netlist}}
 {{receiver_include}}
-.option gmin={{gmin}} trtol={{trtol}}
+.option gmin={{gmin}}
 
 * supplies, core loads and controls
 {{sources}}
@@ -15,7 +15,7 @@ Xdut {{ports}} {{cell}}
 Rpkg pad pkg {{r_pkg}}
 Lpkg pkg pin {{l_pkg}}
 Cpkg pin 0 {{c_pkg}}
-Tline pin 0 far 0 z0={{z0}} td={{line_delay}}
+Tline pin 0 far 0 z0={{z0}} td={{line_delay}} {{line_breakpoints}}
 
 * receiver at the far end
 {{receiver}}

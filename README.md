@@ -13,7 +13,7 @@ curvewatch extracts IBIS models from the transistor-level netlists of I/O pads a
 
 The two gpiov2 models are the strong push-pull drive mode with the slew control off and on, as two models of one component. They share one high-impedance sweep, TDR run and AC run per corner, because SLOW acts only on the enabled driver.
 
-Every candidate model is played back from its written text by our own solver, which is checked against the same circuit in ngspice. The input thresholds of `in` are the LVTTL levels (Vinl = 0.8 V, Vinh = 2.0 V), assumed and not extracted, and the file's [Notes] say so. The method, its decks and the measured figures are in doc/method.rst. The design review findings and where each is covered are in doc/design_review.rst.
+Every candidate model is played back from its written text by our own solver, which is checked against the same circuit in ngspice. The IHP models are then correlated the way the product-board method does it ("IBIS Correlation Method Based on Product Board Measurement"). Each one is played back on load cases that no extraction deck uses, and its indexes (DC levels, over- and downshoot, valid pulses, edge times, edge monotony and Vmeas delay) are compared with those of the transistor-level ngspice waveform of the same pad on the same load, which stands where the method puts the scope trace. The gpiov2 models have no load cases yet. The input thresholds of `in` are the LVTTL levels (Vinl = 0.8 V, Vinh = 2.0 V), assumed and not extracted, and the file's [Notes] say so. The method, its decks and the measured figures are in doc/method.rst, and the correlation tables in doc/results.rst. The design review findings and where each is covered are in doc/design_review.rst.
 
 ## Set-up
 
@@ -24,9 +24,9 @@ make
 make test
 ```
 
-`make` creates the virtual environment in `.venv`, prepares the netlists, characterises every pad at every corner and writes `build/ibis/sg13g2_io.ibs` and `build/ibis/sky130_gpiov2.ibs`, less every pad-corner that `signoff/pending` lists as left out with its measured error. At present each gpiov2 setting has such a corner (the fixture replay misses its bound), and a model needs all three columns, so the sky130 file is not written and `make` says so. It runs its jobs side by side on every core unless the command line gives its own `-j`, and prints one line per finished pad-corner with its drive, end point, C_comp and I-V point count (`V=1` shows the commands as well). The IHP pads take a few minutes of one core. The gpiov2 cell takes far longer, and its measured costs are in doc/method.rst.
+`make` creates the virtual environment in `.venv`, prepares the netlists, characterises every pad at every corner, runs the reference runs and the correlation of the IHP pads, writes `build/ibis/sg13g2_io.ibs` and `build/ibis/sky130_gpiov2.ibs`, less every pad-corner that `signoff/pending` lists as left out with its measured error, and writes the correlation report. At present each gpiov2 setting has such a corner (the fixture replay misses its bound), and a model needs all three columns, so the sky130 file is not written and `make` says so. No IHP pad-corner meets every correlation bound at present either (the main miss is the edge at the die where a source drives the pad, which is about 11 ps faster in playback than at transistor level), so every one stands in `signoff/pending` as left out, `build/ibis/sg13g2_io.ibs` is not written, and `make` says so too. It runs its jobs side by side on every core unless the command line gives its own `-j`, and prints one line per finished pad-corner with its drive, end point, C_comp and I-V point count (`V=1` shows the commands as well). The IHP pads take about 5 minutes of one core to extract, and their 51 reference runs took another 795 s of ngspice in the development run of `make ibis report` at commit 74955cc, which puts them above their budget of 10 minutes on one core. The gpiov2 cell takes far longer, and its measured costs are in doc/method.rst.
 
-`make test` runs the unit tests, checks the pending list, builds both kit files and runs the sign-off command on both configurations, `signoff/sg13g2_io.toml` and `signoff/sky130_gpiov2.toml`. It fails when either sign-off run fails. `signoff` is a tool the project needs, and only a sign-off run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which lists every part of the design not built or not met yet, with its reason. Because `SIGNOFF OPEN` exits 0, `make test` also fails when `signoff/pending` holds a row other than a plan (`plan:`), a pad-corner left out of the kit file (`left_out:KIT:PAD/CORNER`, with its measured error) or a fault of the sign-off command itself (reason starting with `tool:`).
+`make test` runs the unit tests (`make unit`), the benches side by side in a clean tree (`make race`), the check of the pending list (`make pending-check`), every candidate (`make candidates`), both kit files with the correlation report (`make ibis report`) and the sign-off command on both configurations (`make signoff`, with `signoff/sg13g2_io.toml` and `signoff/sky130_gpiov2.toml`). It fails when either sign-off run fails. `signoff` is a tool the project needs, and only a sign-off run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which lists every part of the design not built or not met yet, with its reason. Because `SIGNOFF OPEN` exits 0, `make test` also fails when `signoff/pending` holds a row other than a plan (`plan:`), a pad-corner left out of the kit file (`left_out:KIT:PAD/CORNER`, with its measured error) or a fault of the sign-off command itself (reason starting with `tool:`).
 
 ## Build outputs
 
@@ -34,9 +34,24 @@ make test
 |---|---|
 | build/netlists/CELL.spice | prepared netlist with the kit fixes listed in its header |
 | build/netlists/CELL_gateoff.spice | gate-off fixture of an output-only pad, for reading (each job writes its own from the netlist it is given) |
-| build/KIT/PAD/CORNER/ | decks, logs and raw files of one pad at one corner, model.json, candidate.ibs and playback.json (fixture replay and the solver against its ngspice twin) |
+| build/KIT/PAD/CORNER/ | decks, logs and raw files of one pad at one corner, model.json, candidate.ibs, playback.json (fixture replay and the solver against its ngspice twin), and for an IHP pad reference.json with the run folder reference/ and correlation.json |
+| build/ihp-sg13g2/in/CORNER/ | the input pad, which the other IHP pads take as their receiver, built whole under the lock file `CORNER.lock` beside it, with candidate.key |
 | build/sky130/gpiov2_common/CORNER/ | the high-impedance sweep, TDR run and AC run that gpio_fast and gpio_slow share, built under the lock file `CORNER.lock` beside it |
 | build/ibis/sg13g2_io.ibs, build/ibis/sky130_gpiov2.ibs | the delivered kit files, typ, min and max columns |
+| build/ibis/sg13g2_io_trial.ibs | the trial kit file with every IHP pad-corner, listed ones too, that the merge plays back first |
+| build/ibis/NAME.merge.json | the merge record, which make tracks in place of a kit file that may not be written |
+| build/report/ihp-sg13g2/ | report.md (correlation figures of every pad-corner, rows past their bounds, error histograms as text), PAD_CASE.md (the method's table of one pad and case), histograms.png, and the played kit files' figures as JSON |
 | build/signoff/NAME/ | the sign-off command's report and logs |
+
+The correlation has make targets of its own.
+
+| Target | Does |
+|---|---|
+| `make references` | the reference runs of every IHP pad-corner |
+| `make correlation` | every IHP candidate played back on its cases and compared with its references (correlation.json) |
+| `make report` | the method tables, report.md and histograms.png, after the merge |
+| `make step-study` | every reference run again at half the step, each index move held to a fifth of its class bound |
+| `make race` | benches of several pads started side by side in a clean copy of the tree |
+| `make corr-check PAD=out16 CORNER=typ FIGURE=corr_level_pct` | one correlation figure of one pad-corner against its class bound, as the planted faults use it |
 
 Single steps can be made on their own, for example `make build/ihp-sg13g2/tri30/slow/model.json`, `make build/sky130/gpio_slow/fast/model.json` or `make ibis`. Make tracks netlists and corner headers by content, so a run with nothing changed rebuilds nothing.
