@@ -17,7 +17,7 @@ The design review of curvewatch worked concrete failing cases on the real kits w
      - The antenna diodes of the IHP kit (``dantenna``, ``dpantenna``) are built for reverse bias, and ``dantenna`` has a long transit time. A transient in which one of them goes slightly forward stops with "Timestep too small".
      - blocks acceptance
      - Prepared netlists instantiate renamed copies ``dantenna_tt0`` and ``dpantenna_tt0`` whose diode models have tt = 0. The fix is listed in the header of each prepared netlist with the number of kit lines it changes. Every pad deck keeps gmin = 1e-8.
-     - ``tests/test_netlist.py`` (a prepared cell differs from the kit only in the listed lines). The step-halving run of every deck kind of every pad at typ, slow and fast (``doc/method.rst``, "Step halving"). The reference runs of every IHP pad, load case and corner finish at their step of 23 ps with ``trtol=1`` (development run of ``make ibis report`` at commit 74955cc, ``doc/method.rst``, "Reference runs"). Their half-step confirmation is the step study (``make step-study``), whose table is not recorded yet ("Reference step study").
+     - ``tests/test_netlist.py`` (a prepared cell differs from the kit only in the listed lines). The step-halving run of every deck kind of every pad at typ, slow and fast (``doc/method.rst``, "Step halving"). The reference runs of every IHP pad, load case and corner finish at their step of 23 ps with ``trtol=1`` and the T line's breakpoint control at ``rel=10 abs=10`` (``doc/method.rst``, "Reference runs"). Their half-step confirmation is the step study (``make step-study``), whose table is not recorded yet ("Reference step study").
    * - R2
      - On a long line, out4 slews so slowly that the pad does not reach Vmeas within a bit, so no index of that arc can be measured.
      - blocks acceptance

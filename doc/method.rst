@@ -400,7 +400,7 @@ out16  clamp      1.0 ns      15 Ω source         20 ns
 out4   short_c    0.1 ns      1 pF                15 ns
 out4   long_open  0.15 ns     open                25 ns
 out4   rx_pad     0.25 ns     sg13g2_IOPadIn      15 ns
-out4   term       0.1 ns      2000 Ω to VDDIO/2   15 ns
+out4   term       0.1 ns      3000 Ω to VDDIO/2   15 ns
 out4   clamp      1.0 ns      15 Ω source         20 ns
 in     short_c    0.25 ns     10 Ω source         10 ns
 in     clamp      1.0 ns      15 Ω source         20 ns
@@ -425,23 +425,37 @@ out16  rx_pad     0.5 ns line   0.4 ns line
 out16  long_open  1 ns line     0.25 ns line
 out16  term       200 Ω         500 Ω behind a 0.5 ns line
 out4   long_open  0.25 ns line  0.15 ns line, 25 ns bits
-out4   term       1000 Ω        2000 Ω behind a 0.1 ns line
+out4   term       1000 Ω        3000 Ω behind a 0.1 ns line
 out4   clamp      10 Ω source   15 Ω source
 in     clamp      10 Ω source   15 Ω source
 =====  =========  ============  ===========================
 
-On tri30 term at 50 Ω the 20 % and 80 % crossings were ill-conditioned at every corner, and on tri30 long_open with 12 ns bits the probe had not settled at slow and fast. out4 long_open at 0.25 ns put a plateau on Vmeas at fast, the one of design review R12, and the crossing moved by 198 ps under the offset against a limit of 60 ps. The 10 Ω clamp source broke a rule on three pad-corners: tri30 at slow (the first ring after the falling edge peaks at 0.75 V, 50 mV under Vinl), out4 at slow and the input pad at fast. Every clamp case now takes 15 Ω, and the input pad's short_c keeps its 10 Ω source.
+On tri30 term at 50 Ω the 20 % and 80 % crossings were ill-conditioned at every corner, and on tri30 long_open with 12 ns bits the probe had not settled at slow and fast. out4 long_open at 0.25 ns put a plateau on Vmeas at fast, the one of design review R12, and the crossing moved by 198 ps under the offset against a limit of 60 ps. The 10 Ω clamp source broke a rule on three pad-corners: tri30 at slow (the first ring after the falling edge peaks at 0.75 V, 50 mV under Vinl), out4 at slow and the input pad at fast. Every clamp case now takes 15 Ω, and the input pad's short_c keeps its 10 Ω source. out4 term was first set to 2000 Ω, which held every rule at the search's settings, but with the reference decks' final settings (``trtol=1``, ``rel=10 abs=10``) its 20 % crossing at fast moved by 25.4 ps under the offset against a limit of 24.3 ps, so it now takes 3000 Ω (a second search on the development tree after commit 74955cc, in which 3000 Ω behind 0.1 ns and 2000 Ω or 3000 Ω behind 0.05 ns held every rule and 1500 Ω did not).
 
 One case could not be made well conditioned. On tri30 long_open at typ the first step at the open end settles at 2.75 V, just above the 80 % level of 2.64 V, so the 80 % crossing of each rising edge moves by about 59 ps under the offset against a limit of 35 ps. Lines of 1, 1.5 and 2 ns and receivers of 0.5, 1, 2 and 5 pF all gave the same. The case stays in the list, and its three rising arcs at typ are named failures.
 
 Reference runs
 --------------
 
-``python -m curvewatch.reference`` renders ``decks/reference.sp`` for every case of one pad-corner, runs it in the folder ``reference/`` of that pad-corner, measures the probe, applies the case rules and writes ``reference.json``. The deck holds the unmodified pad cell with its supplies and controls, the stimulus, the package, the T line and the receiver. It runs ``tran`` to the end of the pattern plus a quarter step with a maximum step of 23 ps, gmin 1e-8 and ``trtol=1``. A run that aborts, or whose raw file is missing or ends early, is a failure of its case with its log named, and the other cases still run.
+``python -m curvewatch.reference`` renders ``decks/reference.sp`` for every case of one pad-corner, runs it in the folder ``reference/`` of that pad-corner, measures the probe, applies the case rules and writes ``reference.json``. The deck holds the unmodified pad cell with its supplies and controls, the stimulus, the package, the T line and the receiver. It runs ``tran`` to the end of the pattern plus a quarter step with a maximum step of 23 ps, gmin 1e-8 and ``trtol=1``, and its T line carries ``rel=10 abs=10``. A run that aborts, or whose raw file is missing or ends early, is a failure of its case with its log named, and the other cases still run.
 
-The step of 23 ps divides no line delay and no bit time. With ngspice's default trtol of 7, a 4.3 ps step stopped 5 of the 51 runs, and the 23 ps step stopped the long runs (bits of 20 ns and more) with "Timestep too small" on the core supply's branch (``vvdd#branch``), at times such as 42.1 ns, 64.2 ns, 159.6 ns and 198.3 ns. On one such deck, ``method=gear``, ``trtol=1``, ``abstol=1e-10`` and a print step of 100 ps each let the run finish, while ``minbreak=1e-12`` and a stop time a quarter step off did not. We kept ``trtol=1`` because it only tightens the truncation-error control. With it, every reference run of every IHP pad, case and corner finishes.
+The step of 23 ps divides no line delay and no bit time. Two settings come with it, one for completion and one for accuracy.
 
-The edge times were checked for convergence on two source-driven cases at five steps, on the development tree before commit 74955cc. The table gives the 20 % to 80 % rise time of the first rising edge.
+With the T line's default breakpoint control (rel = abs = 1) and ngspice's default trtol of 7, a 4.3 ps step stopped 5 of the 51 runs, and the 23 ps step stopped the long runs (bits of 20 ns and more) with "Timestep too small" on the core supply's branch (``vvdd#branch``), at times such as 42.1 ns, 64.2 ns, 159.6 ns and 198.3 ns, with a time step at the floating-point resolution of the time (2.9e-23 s at 200 ns). On one such deck, ``method=gear``, ``trtol=1``, ``abstol=1e-10`` and a print step of 100 ps each let the run finish, while ``minbreak=1e-12`` and a stop time a quarter step off did not. With ``trtol=1`` alone, half the step still stopped three runs (out4 term at typ, out4 clamp at slow, out16 clamp at typ). Raising the line's own breakpoint control to ``rel=10 abs=10`` let all three finish, with or without ``trtol=1``, and in a third of the time (out4 term at typ, half step: 6.2 s against 17.3 s), so the stops came from breakpoints that the line set in quiet stretches.
+
+The line's breakpoint control hardly moves the edges, but trtol does. On tri30's clamp case at slow the die's 20 % to 80 % rise time was:
+
+=========  ==================  ==================  ==================  ==================
+Max step   rel 1, trtol 1      rel 10, trtol 1     rel 1, trtol 7      rel 10, trtol 7
+=========  ==================  ==================  ==================  ==================
+23 ps      37.61 ps            37.61 ps            42.59 ps            42.59 ps
+11.5 ps    37.74 ps            37.74 ps            38.26 ps            38.26 ps
+2.1 ps     37.36 ps            37.36 ps            37.35 ps            37.35 ps
+=========  ==================  ==================  ==================  ==================
+
+At the default trtol the 23 ps step is 5.2 ps long against an allowance of 2 ps, and the step study would have failed it. The reference decks therefore take ``trtol=1`` and give the line ``rel=10 abs=10`` (``trtol``, ``line_rel`` and ``line_abs`` in ``config/loads.toml``). These runs were made on decks of the development tree after commit 74955cc, one folder each under ``/tmp``.
+
+The edge times were first checked for convergence on two source-driven cases at five steps, on decks with ``trtol=1`` and the line's default breakpoint control (development tree before commit 74955cc). The table gives the 20 % to 80 % rise time of the first rising edge.
 
 ============  ================  ================
 Maximum step  in, short_c, typ  out4, clamp, typ
@@ -453,12 +467,23 @@ Maximum step  in, short_c, typ  out4, clamp, typ
 0.51 ps       42.92 ps          stopped
 ============  ================  ================
 
-The input pad's edge moves by at most 0.09 ps. out4's moves by 0.41 ps from 23 ps to 2.1 ps, which is about a fifth of its 2 ps allowance, and at the two finest steps ngspice stopped the run. We take the edge times as converged at 23 ps. The step study below is the check for every index.
+The input pad's edge moves by at most 0.09 ps, but out4's moves by 0.41 ps from 23 ps to 2.1 ps, about a fifth of its 2 ps allowance. The step study at 23 ps confirmed it: with ``trtol=1`` and ``rel=10 abs=10`` every index of every case stayed within a fifth of its bound except the die edges of the clamp cases of out16 (0.51 to 0.56 of the bound) and out4 (0.21 to 0.23). These die edges take 40 ps to 55 ps from 20 % to 80 %, so their allowance is the 2 ps floor or a little more. The source-driven cases (every clamp case and both cases of the input pad) therefore take their own maximum step of 4.7 ps (``max_step_ps`` of the case), which divides neither their 1 ns or 0.25 ns line nor their bit time. At 9.4, 4.7 and 2.35 ps the clamp case's die edges gave (decks of the development tree after commit 74955cc):
+
+=============  ==========================  ==========================  ==========================
+Case           9.4 ps, rise / fall         4.7 ps, rise / fall         2.35 ps, rise / fall
+=============  ==========================  ==========================  ==========================
+out16, typ     39.09 / 49.77 ps            38.83 / 49.81 ps            38.83 / 49.91 ps
+out16, slow    39.51 / 46.77 ps            39.50 / 46.94 ps            39.46 / 47.07 ps
+out16, fast    39.03 / 52.35 ps            38.65 / 52.38 ps            38.59 / 52.44 ps
+out4, fast     38.71 / 48.95 ps            39.02 / 49.15 ps            39.09 / 49.22 ps
+=============  ==========================  ==========================  ==========================
+
+From 4.7 ps to 2.35 ps no edge moves by more than 0.13 ps, against a fifth of the bound of 0.4 ps to 0.5 ps.
 
 Reference step study
 ~~~~~~~~~~~~~~~~~~~~
 
-``make step-study`` runs every case of every IHP pad-corner again at half the step (11.5 ps), into ``reference_step0.5.json`` and the run folder ``reference_step0.5/``, and ``python -m curvewatch.reference study`` compares each index at the two steps. The study passes when no index moves by more than a fifth of its class bound and every case is measured at both steps.
+``make step-study`` runs every case of every IHP pad-corner again at half its step (11.5 ps, and 2.35 ps for the source-driven cases), into ``reference_step0.5.json`` and the run folder ``reference_step0.5/``, and ``python -m curvewatch.reference study`` compares each index at the two steps. The study passes when no index moves by more than a fifth of its class bound and every case is measured at both steps.
 
 The study's table is added with the run that made it.
 
@@ -534,7 +559,7 @@ When every pad has a listed corner, no kit file is written. Make therefore track
 Receiver pad
 ------------
 
-The input pad's candidate is the receiver of three other pads' rx_pad cases, so benches of several pads can ask for it side by side. ``extract receiver`` builds the whole of the input pad at one corner (staging, I-V sweep, TDR, AC, model and candidate) under the lock file ``build/ihp-sg13g2/in/CORNER.lock``. Each file is written under a temporary name and renamed into place, and it is rebuilt only when its stored key differs. The key covers the netlist, the header, the extraction code and configuration and the IBIS writer (``extract.receiver_key``). ``candidate.key`` holds the key and the sha256 of the candidate's text. A driver's rx_pad reference includes the netlist staged in that folder, and its correlation reads the candidate under the same lock and refuses it, with the file named, when ``candidate.key`` is missing or its key is stale. The reader does not compare the sha256 with the candidate it reads. Make runs the step on every call, and it touches its files only when it builds them.
+The input pad's candidate is the receiver of three other pads' rx_pad cases, so benches of several pads can ask for it side by side. ``extract receiver`` builds the whole of the input pad at one corner (staging, I-V sweep, TDR, AC, model and candidate) under the lock file ``build/ihp-sg13g2/in/CORNER.lock``. Each file is written under a temporary name and renamed into place, and it is rebuilt only when its stored key differs. The key covers the netlist, the header, the extraction code and configuration and the IBIS writer (``extract.receiver_key``). ``candidate.key`` holds the key and the sha256 of the candidate's text. A driver's rx_pad reference includes the netlist staged in that folder, and its correlation reads the candidate under the same lock and refuses it, with the file named, when ``candidate.key`` is missing, its key is stale, the candidate is missing or its text does not match the recorded sha256. Make runs the step on every call, and it touches its files only when it builds them.
 
 Results
 -------
@@ -596,7 +621,7 @@ The three writer faults are ``[[fault]]`` entries of ``signoff/sg13g2_io.toml``,
      - ``make candidates``
      - stops in the candidate writer, naming [POWER Clamp]
 
-The POWER_clamp fault never reaches playback. The candidate writer compares each written table with its fine sweep, and the flipped axis fails with "the written rows do not span the fine sweep". The design's catch for it, ``tri30.corr_shoot_pct`` on the clamp case, is therefore not exercised by this fault.
+The POWER_clamp fault never reaches playback. The candidate writer compares each written table with its fine sweep, and the flipped axis fails with "the written rows do not span the fine sweep". The design's catch for it, ``tri30.corr_shoot_pct`` on the clamp case, is therefore not exercised by this fault. ``tests/test_correlation.py`` plays the same fault past the writer: out4's candidate with its POWER_clamp table referenced to ground, against the correct model as reference. The solver then finds no die voltage on the clamp case past the rail, and the case fails by name (``corr_failed_arcs``), so the fault is not passed unseen, but it fails as a failed arc and not as a shoot or level figure.
 
 
 The sky130 gpiov2 cell

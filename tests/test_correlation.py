@@ -338,3 +338,24 @@ def test_receiver_build_writes_the_candidate_once(receiver_sources, monkeypatch)
     header.write_text("* typ, another model library\n")
     assert build_receiver(build, netlist, header) == products
     assert runs.calls == ["iv", "tdr", "ac"] * 2
+
+
+def test_clamp_case_sees_a_power_clamp_referenced_to_ground(played, driver, receiver):
+    """The clamp case catches the fault that the candidate writer's own check stops first.
+
+    The POWER_clamp table is rebuilt with its voltages taken from ground instead of VDDIO,
+    as the planted writer fault writes them, and played against the correct model as reference.
+    """
+    clamp = driver.power_clamp
+    grounded = playback.Table(np.sort(VDDIO - clamp.v), clamp.i[np.argsort(VDDIO - clamp.v)])
+    faulty = playback.Driver(driver.name, driver.column, driver.vddio, driver.c_comp, driver.pulldown,
+                             driver.pullup, driver.gnd_clamp, grounded, driver.waveforms)
+    result = correlation.correlate_pad("out4", "typ", faulty, references(played), receiver)
+    clamp_case = next(case for case in result["cases"] if case["name"] == "clamp")
+    worst = {cls: max((row["figure"] for row in clamp_case["rows"] if row["class"] == cls and row["figure"] is not None),
+                      default=None) for cls in ("level", "shoot")}
+    failed = [failure for failure in clamp_case["case_failures"] if failure.startswith("playback failed")]
+    # the grounded table leaves the die with no solution past the rail, which is a named failure
+    assert failed or worst["shoot"] > 10 or worst["level"] > 2, (worst, clamp_case["case_failures"])
+    assert result["figures"]["corr_failed_arcs"] > 0 or result["figures"]["corr_shoot_pct"] > 10 \
+        or result["figures"]["corr_level_pct"] > 2

@@ -243,9 +243,9 @@ def section(text, title, end):
 def check_common(text, run_time, case, step_scale=1.0):
     values = config.loads()["correlation"]
     bit_time = case["bit_time_ns"] * 1e-9
-    max_step = values["max_step_ps"] * step_scale
+    max_step = reference.case_step_ps(case) * step_scale
     assert run_time == pytest.approx(10 * bit_time, rel=1e-12)
-    assert ".option gmin=1e-08" in text.splitlines()
+    assert f".option gmin=1e-08 trtol={values['trtol']:g}" in text.splitlines()
     assert any(line.startswith("Tline ") and line.endswith(f"rel={values['line_rel']:g} abs={values['line_abs']:g}")
                for line in text.splitlines())
     assert (f"Tline pin 0 far 0 z0=50 td={case['line_delay_ns']:g}n rel={values['line_rel']:g} "
@@ -443,3 +443,19 @@ def test_raw_file_cut_short(tmp_path):
     path.write_bytes(RAW_HEADER + np.arange(41, dtype="<f8").tobytes())
     with pytest.raises(spice.SpiceError, match=re.escape(str(path))):
         spice.read_raw(path, ["time", "v(far)"])
+
+
+def test_a_case_may_take_its_own_step():
+    case = {"pad": "in", "name": "own", "line_delay_ns": 1.0, "source_ohm": 15.0, "bit_time_ns": 20}
+    assert reference.case_step_ps(case) == config.loads()["correlation"]["max_step_ps"]
+    assert reference.case_step_ps(dict(case, max_step_ps=4.7)) == 4.7
+    for garbled in (0, -1.0, "fine", True):
+        with pytest.raises(reference.ReferenceError, match="max_step_ps"):
+            reference.case_kind(dict(case, max_step_ps=garbled))
+
+
+def test_source_cases_take_a_finer_step_than_the_rest():
+    for pad in ("out4", "out16", "tri30", "in"):
+        for case in reference.cases(pad):
+            finer = reference.case_step_ps(case) < config.loads()["correlation"]["max_step_ps"]
+            assert finer == (reference.case_kind(case) == "source_ohm"), (pad, case["name"])

@@ -2,7 +2,7 @@
 .include {{header}}
 .include {{netlist}}
 {{receiver_include}}
-.option gmin={{gmin}}
+.option gmin={{gmin}} trtol={{trtol}}
 
 * supplies, core loads and controls
 {{sources}}
