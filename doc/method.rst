@@ -400,7 +400,7 @@ out16  clamp      1.0 ns      15 Ω source         20 ns
 out4   short_c    0.1 ns      1 pF                15 ns
 out4   long_open  0.15 ns     open                25 ns
 out4   rx_pad     0.25 ns     sg13g2_IOPadIn      15 ns
-out4   term       0.1 ns      3000 Ω to VDDIO/2   15 ns
+out4   term       0.05 ns     2000 Ω to VDDIO/2   15 ns
 out4   clamp      1.0 ns      15 Ω source         20 ns
 in     short_c    0.25 ns     10 Ω source         10 ns
 in     clamp      1.0 ns      15 Ω source         20 ns
@@ -425,12 +425,12 @@ out16  rx_pad     0.5 ns line   0.4 ns line
 out16  long_open  1 ns line     0.25 ns line
 out16  term       200 Ω         500 Ω behind a 0.5 ns line
 out4   long_open  0.25 ns line  0.15 ns line, 25 ns bits
-out4   term       1000 Ω        3000 Ω behind a 0.1 ns line
+out4   term       1000 Ω        2000 Ω behind a 0.05 ns line
 out4   clamp      10 Ω source   15 Ω source
 in     clamp      10 Ω source   15 Ω source
 =====  =========  ============  ===========================
 
-On tri30 term at 50 Ω the 20 % and 80 % crossings were ill-conditioned at every corner, and on tri30 long_open with 12 ns bits the probe had not settled at slow and fast. out4 long_open at 0.25 ns put a plateau on Vmeas at fast, the one of design review R12, and the crossing moved by 198 ps under the offset against a limit of 60 ps. The 10 Ω clamp source broke a rule on three pad-corners: tri30 at slow (the first ring after the falling edge peaks at 0.75 V, 50 mV under Vinl), out4 at slow and the input pad at fast. Every clamp case now takes 15 Ω, and the input pad's short_c keeps its 10 Ω source. out4 term was first set to 2000 Ω, which held every rule at the search's settings, but with the reference decks' final settings (``trtol=1``, ``rel=10 abs=10``) its 20 % crossing at fast moved by 25.4 ps under the offset against a limit of 24.3 ps, so it now takes 3000 Ω (a second search on the development tree after commit 74955cc, in which 3000 Ω behind 0.1 ns and 2000 Ω or 3000 Ω behind 0.05 ns held every rule and 1500 Ω did not).
+On tri30 term at 50 Ω the 20 % and 80 % crossings were ill-conditioned at every corner, and on tri30 long_open with 12 ns bits the probe had not settled at slow and fast. out4 long_open at 0.25 ns put a plateau on Vmeas at fast, the one of design review R12, and the crossing moved by 198 ps under the offset against a limit of 60 ps. The 10 Ω clamp source broke a rule on three pad-corners: tri30 at slow (the first ring after the falling edge peaks at 0.75 V, 50 mV under Vinl), out4 at slow and the input pad at fast. Every clamp case now takes 15 Ω, and the input pad's short_c keeps its 10 Ω source. out4 term was first set to 2000 Ω, which held every rule at the search's settings, but with the reference decks' final settings (``trtol=1``, ``rel=10 abs=10``) its 20 % crossing at fast moved by 25.4 ps under the offset against a limit of 24.3 ps, and 3000 Ω behind the same 0.1 ns line held the rules at the reference step but not at half of it (the falling Vmeas crossing at fast moved by 1.14 times its limit at 11.5 ps, against 0.60 at 23 ps). With the staircase of a short, mismatched line the crossing's conditioning depends on the step, so the case now takes 2000 Ω behind a 0.05 ns line, whose worst crossing uses 0.61 to 0.71 of its limit at both steps and every corner (searches on the development tree after commit 74955cc).
 
 One case could not be made well conditioned. On tri30 long_open at typ the first step at the open end settles at 2.75 V, just above the 80 % level of 2.64 V, so the 80 % crossing of each rising edge moves by about 59 ps under the offset against a limit of 35 ps. Lines of 1, 1.5 and 2 ns and receivers of 0.5, 1, 2 and 5 pF all gave the same. The case stays in the list, and its three rising arcs at typ are named failures.
 
@@ -485,12 +485,31 @@ Reference step study
 
 ``make step-study`` runs every case of every IHP pad-corner again at half its step (11.5 ps, and 2.35 ps for the source-driven cases), into ``reference_step0.5.json`` and the run folder ``reference_step0.5/``, and ``python -m curvewatch.reference study`` compares each index at the two steps. The study passes when no index moves by more than a fifth of its class bound and every case is measured at both steps.
 
-The study's table is added with the run that made it.
+The study of the development tree at commit cf92ca9 with out4's term case at 2000 Ω behind 0.05 ns (the tree of the commit that follows it) measured all 51 cases at both steps, and no index moved by more than 0.069 of its bound, against the limit of 0.2. The table gives the worst move of each pad-corner.
+
+==========  =========  ==========================  ================
+Pad-corner  Case       Index and arc               Move over bound
+==========  =========  ==========================  ================
+out4/typ    clamp      rise time bit 7 rising      0.042
+out4/slow   clamp      fall time bit 8 falling     0.044
+out4/fast   term       fall time bit 8 falling     0.069
+out16/typ   clamp      fall time bit 6 falling     0.041
+out16/slow  clamp      fall time bit 8 falling     0.056
+out16/fast  clamp      rise time bit 1 rising      0.027
+tri30/typ   clamp      fall time bit 8 falling     0.029
+tri30/slow  clamp      fall time bit 3 falling     0.046
+tri30/fast  clamp      rise time bit 7 rising      0.023
+in/typ      short_c    rise time bit 1 rising      0.004
+in/slow     short_c    fall time bit 3 falling     0.005
+in/fast     clamp      rise time bit 7 rising      0.005
+==========  =========  ==========================  ================
+
+Two earlier studies failed and led to the settings above. With ngspice's default trtol and ``rel=10 abs=10``, 43 indexes moved by more than a fifth of their bound, all of them die edges of the clamp cases, up to 2.37 times the bound (tri30 at slow, fall time). With ``trtol=1`` at the common 23 ps step, 19 still did, on the clamp cases of out16 (up to 0.56) and out4 (up to 0.23), which gave the source-driven cases their 4.7 ps step.
 
 Reference costs
 ~~~~~~~~~~~~~~~
 
-In the development run of ``make ibis report`` at commit 74955cc, eight jobs side by side on the 8-core development machine, the 51 reference runs took 795 s of ngspice: 164 s for out4, 265 s for out16, 353 s for tri30 and 13 s for the input pad. With the extraction of about 5 minutes (section "Run costs"), the IHP pads need over 18 minutes of one core before playback and correlation, which were not timed. That is above the budget of 10 minutes for all IHP pads on one core.
+In the development run of ``make ibis report`` at commit cf92ca9, eight jobs side by side on the 8-core development machine, the 51 reference runs took 787 s of ngspice: 146 s for out4, 216 s for out16, 396 s for tri30 and 30 s for the input pad (the source-driven cases at their 4.7 ps step). The extraction of the same run took 249 s of ngspice (I-V 51 s, V-t 110 s, TDR 82 s, AC 7 s), so the IHP pads need about 17 minutes of ngspice on one core before playback and correlation, which were not timed. That is above the budget of 10 minutes for all IHP pads on one core, and it is a miss of this issue's design.
 
 Indexes
 -------
@@ -564,36 +583,36 @@ The input pad's candidate is the receiver of three other pads' rx_pad cases, so 
 Results
 -------
 
-The figures below come from the development run of ``make ibis report`` at commit 74955cc, read from ``correlation.json``, from ``build/report/ihp-sg13g2/`` and from the merge's output. Every IHP pad-corner misses at least one bound, so every one stands in ``signoff/pending`` as ``left_out:sg13g2_io:PAD/CORNER`` with its measured error, and ``build/ibis/sg13g2_io.ibs`` is not written. Only the trial file was played back, because no pad has all three corners left to deliver. The table gives each pad-corner's timing figure as a candidate and as a column of the trial file, and the worst arc of the candidate.
+The figures below come from the development run of ``make ibis report`` at commit cf92ca9, read from ``correlation.json``, from ``build/report/ihp-sg13g2/`` and from the merge's output. Every IHP pad-corner misses at least one bound, so every one stands in ``signoff/pending`` as ``left_out:sg13g2_io:PAD/CORNER`` with its measured error, and ``build/ibis/sg13g2_io.ibs`` is not written. Only the trial file was played back, because no pad has all three corners left to deliver. The table gives each pad-corner's timing figure as a candidate and as a column of the trial file, and the worst arc of the candidate.
 
 ==========  =========  =====  ===================================  ==========  =========  ===============================
 Pad-corner  Candidate  Trial  Worst timing arc                     Reference   Playback   Also past its bound
 ==========  =========  =====  ===================================  ==========  =========  ===============================
-out4/typ    5.44       5.44   clamp, fall time, bit 3              48.6 ps     35.4 ps    corr_shape_mismatch 3 (trial 3)
-out4/slow   5.25       5.01   clamp, fall time, bit 6              47.0 ps     34.7 ps
-out4/fast   5.33       5.64   clamp, fall time, bit 3              49.4 ps     36.3 ps    corr_shape_mismatch 9 (trial 9)
-out16/typ   4.83       4.83   clamp, fall time, bit 3              49.9 ps     37.8 ps
-out16/slow  4.83       4.70   clamp, fall time, bit 8              47.5 ps     36.1 ps
-out16/fast  4.72       5.14   clamp, fall time, bit 6              53.4 ps     40.8 ps
-tri30/typ   17.88      17.88  clamp, low-level valid pulse, bit 6  19969.3 ps  2120.3 ps  corr_failed_arcs 3 (trial 3)
-tri30/slow  1.54       1.74   clamp, rise time, bit 1              37.6 ps     34.5 ps
-tri30/fast  17.88      17.88  clamp, low-level valid pulse, bit 6  19966.5 ps  2111.9 ps
-in/typ      5.47       5.47   short_c, rise time, bit 1            43.0 ps     31.2 ps
-in/slow     5.47       5.40   short_c, rise time, bit 1            42.9 ps     31.2 ps
-in/fast     5.42       5.49   short_c, rise time, bit 1            43.0 ps     31.3 ps
+out4/typ    5.36       5.36   clamp, fall time, bit 8              48.3 ps     35.4 ps    corr_shape_mismatch 3 (trial 3)
+out4/slow   5.37       5.12   clamp, fall time, bit 6              47.4 ps     34.7 ps
+out4/fast   5.25       5.56   clamp, fall time, bit 6              49.2 ps     36.3 ps    corr_shape_mismatch 9 (trial 9)
+out16/typ   4.82       4.82   clamp, fall time, bit 3              49.8 ps     37.8 ps
+out16/slow  4.64       4.51   clamp, fall time, bit 3              46.9 ps     36.1 ps
+out16/fast  4.43       4.86   clamp, fall time, bit 3              52.4 ps     40.8 ps
+tri30/typ   17.88      17.88  clamp, low-level valid pulse, bit 6  19969.6 ps  2120.3 ps  corr_failed_arcs 3 (trial 3)
+tri30/slow  1.50       1.61   short_c, fall time, bit 8            1431.6 ps   1323.9 ps
+tri30/fast  17.88      17.88  clamp, low-level valid pulse, bit 6  19966.7 ps  2111.9 ps
+in/typ      5.44       5.44   short_c, rise time, bit 1            42.9 ps     31.2 ps
+in/slow     5.46       5.39   short_c, rise time, bit 1            42.9 ps     31.2 ps
+in/fast     5.40       5.47   short_c, rise time, bit 1            42.9 ps     31.3 ps
 ==========  =========  =====  ===================================  ==========  =========  ===============================
 
-The main miss is the edge at the die where a source drives it. On both cases of the input pad and on the falling edges of out4's and out16's clamp cases, the die takes 42 ps to 53 ps from 20 % to 80 % at transistor level, and playback is 10.3 ps to 13.2 ps faster, which is 4.3 to 5.5 times the allowance. The rising edges of those clamp cases are 2.2 ps to 8.4 ps fast. tri30's clamp edges (35 ps to 38 ps) are 0.6 ps to 3.6 ps fast, so its rising edges still miss, by 1.5 to 1.8 times the allowance. The model's C_comp is a lossless capacitor at the die, and with the 2 nH of L_pkg it rings with little damping. The pad's own capacitance falls by about 30 % from 100 MHz to 1 GHz in the AC check (the input pad at typ gives 105.3 fF and 73.7 fF), a sign of capacitance behind resistance that damps the transistor-level edge. A larger C_comp does not close the gap: played back with its C_comp scaled by 1.5 to 3, the input pad's candidate at typ moved its short_c rise time only from 31.2 ps to 34.8 ps, against 43.0 ps in the reference.
+The main miss is the edge at the die where a source drives it. On both cases of the input pad and on the falling edges of out4's and out16's clamp cases, the die takes 42 ps to 53 ps from 20 % to 80 % at transistor level, and playback is 10 ps to 13 ps faster, which is 4.4 to 5.5 times the allowance. The rising edges of those clamp cases miss by 1.03 to 4.01 times the allowance, and tri30's clamp-case rising edges by 1.39 to 1.65 times. The model's C_comp is a lossless capacitor at the die, and with the 2 nH of L_pkg it rings with little damping. The pad's own capacitance falls by about 30 % from 100 MHz to 1 GHz in the AC check (the input pad at typ gives 105.3 fF and 73.7 fF), a sign of capacitance behind resistance that damps the transistor-level edge. A larger C_comp does not close the gap: played back with its C_comp scaled by 1.5 to 3, the input pad's candidate at typ moved its short_c rise time only from 31.2 ps to 34.8 ps, against 43.0 ps in the reference (development tree before commit 74955cc).
 
 The other misses are listed below.
 
-- tri30 term: the edges are slower in playback, 1.02 to 2.41 times the allowance at typ (the falling edges by 101.5 ps) and 1.37 to 1.59 times at fast. An independent trial of the models had found the same miss, and edge-time accuracy is taken up by a later issue.
+- tri30 term: the edges are slower in playback, 1.02 to 2.41 times the allowance at typ and 1.37 to 1.59 times at fast. An independent trial of the models had found the same miss, and edge-time accuracy is taken up by a later issue.
 - tri30 clamp, low-level valid pulse at typ and fast: the reference stays below Vinl for the whole 20 ns bit, while playback rings back above Vinl 2.1 ns after the falling edge.
 - tri30 short_c at slow: the fall time, 1.43 ns in the reference and 108 ps shorter in playback, 1.50 times the allowance.
-- The input pad's short_c at typ: the high-level valid pulse, 1.05 and 1.06 times the allowance.
-- out4's edge monotony: playback moves against the edge where the reference does not, on rx_pad at typ (3 edges) and fast (6 edges) and on long_open at fast (3 edges). On rx_pad at fast the rising edges' Vmeas delay is also 1.14 to 1.15 times the allowance.
+- tri30 long_open at typ: the three rising arcs whose 80 % crossing is ill-conditioned (section "Case search") count as failed arcs.
+- out4's edge monotony: playback moves against the edge where the reference does not, on rx_pad at typ (3 edges) and fast (6 edges) and on long_open at fast (3 edges). On rx_pad at fast the rising edges' Vmeas delay is also 1.13 to 1.15 times the allowance.
 
-Levels and shoots lie within their bounds everywhere. The worst level error is 0.04 % of VDDIO (tri30 at typ, against 2 %), and the worst shoot error is 3.99 % of the reference swing (out16's max column in the trial file, against 10 %).
+Levels and shoots lie within their bounds everywhere. The worst level error is 0.04 % of VDDIO (tri30 at typ, against 2 %), and the worst shoot error is 3.86 % of the reference swing (out16's max column in the trial file, against 10 %).
 
 Planted faults
 --------------

@@ -791,7 +791,7 @@ def test_results_need_a_correlation_file():
 
 
 @pytest.mark.parametrize("text, escaped", [
-    ("-2.686", "-2.686"), ("+1.5 %", "+1.5 %"), ("/tmp/a.json", "/tmp/a.json"), ("- x", "\\- x"),
+    ("-2.686", "-2.686"), ("+1.5 %", "+1.5 %"), ("build/a.json", "build/a.json"), ("- x", "\\- x"),
     (".. x", "\\.. x"), ("1. x", "1\\. x"),
     ("a) x", "a\\) x"), ("high_level", "high_level"), ("bit_ x", "bit\\_ x"), ("a__", "a\\_\\_"),
     ("*x* `y` |z|", "\\*x\\* \\`y\\` \\|z\\|"), ("x::", "x:\\:"), ("a\\b", "a\\\\b"), ("", ""),

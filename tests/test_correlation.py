@@ -235,7 +235,7 @@ def test_receiver_candidate_of_another_header_is_stale(receiver_build):
 def test_receiver_candidate_changed_after_its_key_is_refused(receiver_build):
     build, header = receiver_build
     candidate = build / "ihp-sg13g2" / "in" / "typ" / "candidate.ibs"
-    candidate.write_text(candidate.read_text().replace("[Notes]", "[Notes]\nchanged by hand", 1))
+    candidate.write_text(candidate.read_text().replace("[Notes]", "[Notes]\nchanged after its key was written", 1))
     with pytest.raises(correlation.CorrelationRunError, match="differs from the candidate its key file records"):
         correlation.receiver_candidate("ihp-sg13g2", "in", "typ", build, header)
 

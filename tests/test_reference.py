@@ -3,15 +3,22 @@ import re
 import numpy as np
 import pytest
 
-from curvewatch import config, extract, reference, spice
+from curvewatch import config, extract, netlist, reference, spice
 
-ROOT = config.ROOT
-OUT4 = ROOT / "build" / "ihp-sg13g2" / "out4" / "typ"
-TRI30 = ROOT / "build" / "ihp-sg13g2" / "tri30" / "typ"
 PATTERN = "0110010100"
-NEEDS_BUILD = pytest.mark.skipif(
-    not (OUT4 / "netlist.spice").is_file(),
-    reason=f"{OUT4 / 'netlist.spice'} is missing; the out4 typ stage of make writes it")
+
+
+@pytest.fixture(scope="module")
+def staged(tmp_path_factory):
+    """Prepared netlists and the typ header of out4 and tri30, as the stage step writes them."""
+    folders = {}
+    header = spice.header_text("ihp-sg13g2", config.corner("ihp-sg13g2", "typ"))
+    for pad in ("out4", "tri30"):
+        folder = tmp_path_factory.mktemp(pad)
+        (folder / "netlist.spice").write_text(netlist.prepare(pad))
+        (folder / "header.spice").write_text(header)
+        folders[pad] = folder
+    return folders
 
 
 def hand_case(**fields):
@@ -264,17 +271,16 @@ def check_corners(line, bit_time, high):
     np.testing.assert_allclose(v, expected_v, rtol=1e-6, atol=0)
 
 
-@NEEDS_BUILD
 @pytest.mark.parametrize("name, receiver", [
     ("short_c", ["Crx far 0 {receiver_pf:g}p"]),
     ("long_open", ["Crx far 0 {receiver_pf:g}p"]),
     ("term", ["Rterm far term {termination_ohm:g}", "Vterm term 0 1.65"]),
 ])
-def test_out4_deck_driven_by_the_pattern(tmp_path, name, receiver):
+def test_out4_deck_driven_by_the_pattern(tmp_path, staged, name, receiver):
     assert config.loads()["correlation"]["pattern"] == PATTERN
     case = config_case("out4", name)
     receiver = [line.format(**case) for line in receiver]
-    text, run_time = reference.deck(job_of("out4", tmp_path, OUT4), case)
+    text, run_time = reference.deck(job_of("out4", tmp_path, staged["out4"]), case)
     check_common(text, run_time, case)
 
     data = [line for line in text.splitlines() if line.startswith("Vc2p ")]
@@ -284,10 +290,9 @@ def test_out4_deck_driven_by_the_pattern(tmp_path, name, receiver):
     assert "* no receiver pad" in text.splitlines()
 
 
-@NEEDS_BUILD
-def test_out4_clamp_deck_holds_the_pad_low_and_drives_the_far_end(tmp_path):
+def test_out4_clamp_deck_holds_the_pad_low_and_drives_the_far_end(tmp_path, staged):
     case = config_case("out4", "clamp")
-    text, run_time = reference.deck(job_of("out4", tmp_path, OUT4), case)
+    text, run_time = reference.deck(job_of("out4", tmp_path, staged["out4"]), case)
     check_common(text, run_time, case)
 
     assert [line for line in text.splitlines() if line.startswith("Vc2p ")] == ["Vc2p c2p 0 0"]
@@ -297,9 +302,8 @@ def test_out4_clamp_deck_holds_the_pad_low_and_drives_the_far_end(tmp_path):
     check_corners(receiver[1], case["bit_time_ns"] * 1e-9, 3.3)
 
 
-@NEEDS_BUILD
-def test_tri30_decks_with_the_receiver_pad_and_in_high_impedance(tmp_path):
-    job = job_of("tri30", tmp_path, TRI30)
+def test_tri30_decks_with_the_receiver_pad_and_in_high_impedance(tmp_path, staged):
+    job = job_of("tri30", tmp_path, staged["tri30"])
     receiver_netlist = tmp_path / "receiver.spice"
     case = config_case("tri30", "rx_pad")
     text, run_time = reference.deck(job, case, receiver_netlist)
@@ -318,10 +322,9 @@ def test_tri30_decks_with_the_receiver_pad_and_in_high_impedance(tmp_path):
     assert {"Vc2p c2p 0 0", "Vc2p_en c2p_en 0 0"} <= set(text.splitlines())
 
 
-@NEEDS_BUILD
-def test_deck_at_half_the_step(tmp_path):
+def test_deck_at_half_the_step(tmp_path, staged):
     case = config_case("out4", "short_c")
-    text, run_time = reference.deck(job_of("out4", tmp_path, OUT4), case, step_scale=0.5)
+    text, run_time = reference.deck(job_of("out4", tmp_path, staged["out4"]), case, step_scale=0.5)
     check_common(text, run_time, case, step_scale=0.5)
 
 

@@ -24,7 +24,7 @@ make
 make test
 ```
 
-`make` creates the virtual environment in `.venv`, prepares the netlists, characterises every pad at every corner, runs the reference runs and the correlation of the IHP pads, writes `build/ibis/sg13g2_io.ibs` and `build/ibis/sky130_gpiov2.ibs`, less every pad-corner that `signoff/pending` lists as left out with its measured error, and writes the correlation report. At present each gpiov2 setting has such a corner (the fixture replay misses its bound), and a model needs all three columns, so the sky130 file is not written and `make` says so. No IHP pad-corner meets every correlation bound at present either (the main miss is the edge at the die where a source drives the pad, which is about 11 ps faster in playback than at transistor level), so every one stands in `signoff/pending` as left out, `build/ibis/sg13g2_io.ibs` is not written, and `make` says so too. It runs its jobs side by side on every core unless the command line gives its own `-j`, and prints one line per finished pad-corner with its drive, end point, C_comp and I-V point count (`V=1` shows the commands as well). The IHP pads take about 5 minutes of one core to extract, and their 51 reference runs took another 795 s of ngspice in the development run of `make ibis report` at commit 74955cc, which puts them above their budget of 10 minutes on one core. The gpiov2 cell takes far longer, and its measured costs are in doc/method.rst.
+`make` creates the virtual environment in `.venv`, prepares the netlists, characterises every pad at every corner, runs the reference runs and the correlation of the IHP pads, writes `build/ibis/sg13g2_io.ibs` and `build/ibis/sky130_gpiov2.ibs`, less every pad-corner that `signoff/pending` lists as left out with its measured error, and writes the correlation report. At present each gpiov2 setting has such a corner (the fixture replay misses its bound), and a model needs all three columns, so the sky130 file is not written and `make` says so. No IHP pad-corner meets every correlation bound at present either (the main miss is the edge at the die where a source drives the pad, which is about 11 ps faster in playback than at transistor level), so every one stands in `signoff/pending` as left out, `build/ibis/sg13g2_io.ibs` is not written, and `make` says so too. It runs its jobs side by side on every core unless the command line gives its own `-j`, and prints one line per finished pad-corner with its drive, end point, C_comp and I-V point count (`V=1` shows the commands as well). The IHP pads took 249 s of ngspice to extract and another 787 s for their 51 reference runs in the development run of `make ibis report` at commit cf92ca9, which puts them above their budget of 10 minutes on one core. The gpiov2 cell takes far longer, and its measured costs are in doc/method.rst.
 
 `make test` runs the unit tests (`make unit`), the benches side by side in a clean tree (`make race`), the check of the pending list (`make pending-check`), every candidate (`make candidates`), both kit files with the correlation report (`make ibis report`) and the sign-off command on both configurations (`make signoff`, with `signoff/sg13g2_io.toml` and `signoff/sky130_gpiov2.toml`). It fails when either sign-off run fails. `signoff` is a tool the project needs, and only a sign-off run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which lists every part of the design not built or not met yet, with its reason. Because `SIGNOFF OPEN` exits 0, `make test` also fails when `signoff/pending` holds a row other than a plan (`plan:`), a pad-corner left out of the kit file (`left_out:KIT:PAD/CORNER`, with its measured error) or a fault of the sign-off command itself (reason starting with `tool:`).
 
