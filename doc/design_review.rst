@@ -17,12 +17,12 @@ The design review of curvewatch worked concrete failing cases on the real kits w
      - The antenna diodes of the IHP kit (``dantenna``, ``dpantenna``) are built for reverse bias, and ``dantenna`` has a long transit time. A transient in which one of them goes slightly forward stops with "Timestep too small".
      - blocks acceptance
      - Prepared netlists instantiate renamed copies ``dantenna_tt0`` and ``dpantenna_tt0`` whose diode models have tt = 0. The fix is listed in the header of each prepared netlist with the number of kit lines it changes. Every pad deck keeps gmin = 1e-8.
-     - ``tests/test_netlist.py`` (a prepared cell differs from the kit only in the listed lines). The step-halving run of every deck kind of every pad at typ, slow and fast (``doc/method.rst``, "Step halving"). The reference runs of every IHP pad, load case and corner finish at their step of 23 ps with ``trtol=1`` and the T line's breakpoint control at ``rel=10 abs=10`` (``doc/method.rst``, "Reference runs"). Their half-step confirmation is the step study (``make step-study``), whose table is not recorded yet ("Reference step study").
+     - ``tests/test_netlist.py`` (a prepared cell differs from the kit only in the listed lines). The step-halving run of every deck kind of every pad at typ, slow and fast (``doc/method.rst``, "Step halving"). The reference runs of every IHP pad, load case and corner finish at their step of 23 ps with ``trtol=1`` and the T line's breakpoint control at ``rel=10 abs=10`` (``doc/method.rst``, "Reference runs"). Their half-step confirmation is the step study (``make step-study``), in which no index of any case moved by more than 0.069 of its bound ("Reference step study").
    * - R2
      - On a long line, out4 slews so slowly that the pad does not reach Vmeas within a bit, so no index of that arc can be measured.
      - blocks acceptance
      - Lines, loads, sources and bit times are set per pad in ``config/loads.toml`` by the case search of 2026-12-20 (``doc/method.rst``, "Case search"), which gave out4 a 0.15 ns open line with 25 ns bits. Settling is checked on each corner's own reference. Over the second bit of every two-bit run the probe must stay within 2 % of VDDIO of its DC level. An index that cannot be produced, and a case that breaks a rule, is a named failure of its arc and counts in ``corr_failed_arcs``, never NA and never a crash.
-     - ``tests/test_indexes.py`` (settling just inside and just past 2 % of VDDIO, and a missing crossing, level or Vt crossing failing by name). ``tests/test_reference.py`` (every configured case has one receiver kind, an aborted case fails by name while the others run, a run that ends before the pattern fails). ``tests/test_correlate.py`` (failed entries and rule breaks count as failed arcs). In the development run of ``make ibis report`` at commit 74955cc every case of every IHP pad settles at every corner.
+     - ``tests/test_indexes.py`` (settling just inside and just past 2 % of VDDIO, and a missing crossing, level or Vt crossing failing by name). ``tests/test_reference.py`` (every configured case has one receiver kind, an aborted case fails by name while the others run, a run that ends before the pattern fails). ``tests/test_correlate.py`` (failed entries and rule breaks count as failed arcs). In the development run of ``make ibis report`` at commit de7fa47 every case of every IHP pad settles at every corner.
    * - R3
      - A timing load of 50 Ω to ground with Vmeas at VDDIO/2 is never crossed by the weak pads.
      - wrong result
@@ -31,8 +31,8 @@ The design review of curvewatch worked concrete failing cases on the real kits w
    * - R4
      - The fault "POWER_clamp referenced to ground" changes the die current only beyond the rails. No planned load takes the pad there, so the fault goes unseen.
      - blocks acceptance
-     - Every IHP pad has a clamp case. An ideal source behind 15 Ω steps between 0 V and VDDIO at the far end of a 1 ns line into the pad held still (tri30 with ``c2p_en`` low, out4 and out16 driving low, the input pad as it is), and the die goes past both rails (tri30 at typ reaches 4.43 V and -1.34 V in its reference in the development run of ``make ibis report`` at commit 74955cc). The plan's 10 Ω broke a case rule on three pads (``doc/method.rst``, "Case search"). The planted fault ``power_clamp_ground`` is stopped before any playback by the candidate writer, whose comparison of each written table with its fine sweep fails with "the written rows do not span the fine sweep".
-     - The ``[[fault]]`` entry ``power_clamp_ground`` of ``signoff/sg13g2_io.toml``, whose build step ``make candidates`` must fail naming [POWER Clamp]. That is the writer check and not a correlation row. The plan's catch, ``tri30.corr_shoot_pct`` on the clamp case, is never reached by this fault, and no tri30 corner is delivered to carry such a row. ``tests/test_reference.py`` (the clamp deck holds out4 low and drives the far end).
+     - Every IHP pad has a clamp case. An ideal source behind 15 Ω steps between 0 V and VDDIO at the far end of a 1 ns line into the pad held still (tri30 with ``c2p_en`` low, out4 and out16 driving low, the input pad as it is), and the die goes past both rails (tri30 at typ reaches 4.43 V and -1.34 V in its reference in the development run of ``make ibis report`` at commit de7fa47). The plan's 10 Ω broke a case rule on three pads (``doc/method.rst``, "Case search"). The planted fault ``power_clamp_ground`` is stopped before any playback by the candidate writer, whose comparison of each written table with its fine sweep fails with "the written rows do not span the fine sweep".
+     - The ``[[fault]]`` entry ``power_clamp_ground`` of ``signoff/sg13g2_io.toml``, whose build step ``make candidates`` must fail naming [POWER Clamp]. That is the writer check and not a correlation row. The plan's catch, ``tri30.corr_shoot_pct`` on the clamp case, is never reached by this fault, and no tri30 corner is delivered to carry such a row. ``tests/test_reference.py`` (the clamp deck holds out4 low and drives the far end). ``tests/test_correlation.py`` plays out4's candidate with its POWER_clamp table referenced to ground on the clamp case, past the writer's check, and the case fails by name (the solver finds no die voltage past the rail), so it counts in ``corr_failed_arcs`` rather than in the shoot or level figure.
    * - R5
      - A fixed fine-grid I-V sweep of the sky130 gpiov2 pad over the whole span costs more than the CI limit on its own.
      - blocks acceptance
@@ -72,7 +72,7 @@ The design review of curvewatch worked concrete failing cases on the real kits w
      - On out4 at fast an open line put a plateau on Vmeas, and one crossing moved by 160 ps for 5 mV. Only Vmeas was checked, and a case refused at run time left the rows instead of failing.
      - wrong result
      - Conditioning is checked on each corner's own reference at Vmeas, Vinh, Vinl, 20 % and 80 %. With the threshold held and the waveform offset by ±0.5 % of VDDIO, each crossing must move by less than half of its index's timing allowance. The case list is fixed in ``config/loads.toml``, and a break is a named failure of its arc, counted in ``corr_failed_arcs``. The case search moved out4's open line from 0.25 ns, where the crossing moved 198 ps against 60 ps at fast, to 0.15 ns. tri30 long_open at typ stays ill-conditioned (the 80 % crossing moves 59 ps against 35 ps) and fails its three rising arcs by name.
-     - ``tests/test_indexes.py`` (the limit at 0.98 and 1.02 of itself at every threshold, the worse of the two offsets, every crossing of a pulse with the 2 ps floor, a crossing that vanishes under the offset). ``tests/test_correlate.py`` (a rule break counts as a failed arc). The development run of ``make ibis report`` at commit 74955cc (tri30 long_open at typ in ``build/report/ihp-sg13g2/report.md``). Not covered: a watch test in which a refused arc is reported, because the watch is not built (``plan:watch:summary``).
+     - ``tests/test_indexes.py`` (the limit at 0.98 and 1.02 of itself at every threshold, the worse of the two offsets, every crossing of a pulse with the 2 ps floor, a crossing that vanishes under the offset). ``tests/test_correlate.py`` (a rule break counts as a failed arc). The development run of ``make ibis report`` at commit de7fa47 (tri30 long_open at typ in ``build/report/ihp-sg13g2/report.md``). Not covered: a watch test in which a refused arc is reported, because the watch is not built (``plan:watch:summary``).
    * - R13
      - Two corners of out16 built the slow-corner references side by side, and the lock on the input pad's candidate covered only its last write.
      - wrong result
@@ -82,7 +82,7 @@ The design review of curvewatch worked concrete failing cases on the real kits w
      - A ``left_out:`` row is never judged again, so a stale row keeps a passing corner out of the kit file.
      - wrong result
      - The merge writes a trial file with every pad-corner, listed ones too, plays each column back on its corner's cases and judges it by the class bounds and the sign-off rows. It stops on an unlisted miss and on a listed pad-corner that now meets every bound, until the row is removed. It then writes the delivered file without the listed pad-corners, plays it back again and removes it on a miss.
-     - ``tests/test_merge_trial.py`` (a stale row, an unlisted miss in the trial and one just past its row, a listed miss left out, a delivered file that misses and is removed, all with a stand-in for the playback that returns chosen figures). ``tests/test_ibis.py`` (a listed pad-corner that passes stops the merge). The development run of ``make ibis report`` at commit 74955cc, in which the trial file of all twelve IHP pad-corners was played back and every listed pad-corner still misses.
+     - ``tests/test_merge_trial.py`` (a stale row, an unlisted miss in the trial and one just past its row, a listed miss left out, a delivered file that misses and is removed, all with a stand-in for the playback that returns chosen figures). ``tests/test_ibis.py`` (a listed pad-corner that passes stops the merge). The development run of ``make ibis report`` at commit de7fa47, in which the trial file of all twelve IHP pad-corners was played back and every listed pad-corner still misses.
 
 A second review of the plan raised four more cases. Their resolutions are listed below.
 
@@ -97,7 +97,7 @@ A second review of the plan raised four more cases. Their resolutions are listed
    * - 1
      - The columns of the kit file are not correlated, and ordering C_comp by value can pair the slow tables with the fast C_comp.
      - fixed
-     - The merge reads its written file back and checks, column by column, that every waveform ends where the tables of that column put it on its fixture, within the end-point bound of the specification (1 % of VDDIO), and ``tests/test_ibis.py`` swaps the slow and fast waveforms to show that the merge stops. Each column of the written file, with its written C_comp, is also played back on every case of its corner and judged by the class bounds, first in the trial file with every pad-corner and then in the delivered file (``doc/method.rst``, "Playback of the kit file"). ``tests/test_merge_trial.py`` covers the order of the two playbacks and their stops. In the development run of ``make ibis report`` at commit 74955cc every IHP pad-corner is listed, so the trial file was played and no delivered file was written to play.
+     - The merge reads its written file back and checks, column by column, that every waveform ends where the tables of that column put it on its fixture, within the end-point bound of the specification (1 % of VDDIO), and ``tests/test_ibis.py`` swaps the slow and fast waveforms to show that the merge stops. Each column of the written file, with its written C_comp, is also played back on every case of its corner and judged by the class bounds, first in the trial file with every pad-corner and then in the delivered file (``doc/method.rst``, "Playback of the kit file"). ``tests/test_merge_trial.py`` covers the order of the two playbacks and their stops. In the development run of ``make ibis report`` at commit de7fa47 every IHP pad-corner is listed, so the trial file was played and no delivered file was written to play.
    * - 2
      - The locked limits hold no correlation, replay, twin or watch rows, and no rows for out16.
      - partly fixed

@@ -204,13 +204,21 @@ def test_read_references_without_a_key(tmp_path, key):
 # receiver candidate
 
 @pytest.fixture
-def receiver_build(tmp_path):
+def receiver_sources(tmp_path, monkeypatch):
+    for name in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_VDDIO", "SIGNOFF_TEMP"):
+        monkeypatch.delenv(name, raising=False)
     build = tmp_path / "build"
     netlist = build / "netlists" / "sg13g2_IOPadIn.spice"
     netlist.parent.mkdir(parents=True)
     netlist.write_text(".subckt sg13g2_IOPadIn vss vdd iovss iovdd p2c pad\n.ends sg13g2_IOPadIn\n")
     header = tmp_path / "header.spice"
     header.write_text("* typ\n")
+    return build, netlist, header
+
+
+@pytest.fixture
+def receiver_build(receiver_sources):
+    build, netlist, header = receiver_sources
     folder = build / "ihp-sg13g2" / "in" / "typ"
     ibis.write_candidate(make_input("typ"), folder / "candidate.ibs")
     key = extract.receiver_key(netlist.read_text(), header.read_text())
@@ -296,19 +304,6 @@ class CheapRuns:
     def ac_capacitance(self, job):
         self.calls.append("ac")
         return {"frequency_hz": [1e7, 1e8, 1e9, 1e10], "c_ff": [1900.0, 1900.0, 1890.0, 1880.0]}
-
-
-@pytest.fixture
-def receiver_sources(tmp_path, monkeypatch):
-    for name in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_VDDIO", "SIGNOFF_TEMP"):
-        monkeypatch.delenv(name, raising=False)
-    build = tmp_path / "build"
-    netlist = build / "netlists" / "sg13g2_IOPadIn.spice"
-    netlist.parent.mkdir(parents=True)
-    netlist.write_text(".subckt sg13g2_IOPadIn vss vdd iovss iovdd p2c pad\n.ends sg13g2_IOPadIn\n")
-    header = tmp_path / "header.spice"
-    header.write_text("* typ\n")
-    return build, netlist, header
 
 
 def build_receiver(build, netlist, header):
