@@ -462,3 +462,53 @@ def test_source_cases_take_a_finer_step_than_the_rest():
         for case in reference.cases(pad):
             finer = reference.case_step_ps(case) < config.loads()["correlation"]["max_step_ps"]
             assert finer == (reference.case_kind(case) == "source_ohm"), (pad, case["name"])
+
+
+# case rules on a reference
+
+def rc_wave(bit_time, tau, vddio=3.3, plateau=None, points=40000):
+    """The pattern as RC edges between 0 V and VDDIO; plateau=(level, length) holds the first rising edge there."""
+    t = np.linspace(0.0, len(PATTERN) * bit_time, points)
+    v = np.zeros_like(t)
+    level = 0.0
+    for index, bit in enumerate(PATTERN):
+        start = index * bit_time
+        inside = (t >= start) & (t < start + bit_time)
+        target = vddio if bit == "1" else 0.0
+        v[inside] = target + (level - target) * np.exp(-(t[inside] - start) / tau)
+        level = v[inside][-1] if inside.any() else target
+    if plateau is not None:
+        height, length = plateau
+        edge = bit_time
+        reach = edge - tau * np.log(1 - height / vddio)
+        held = (t >= reach) & (t < reach + length)
+        after = t >= reach + length
+        v[held] = height
+        first = after & (t < 3 * bit_time)
+        v[first] = vddio + (height - vddio) * np.exp(-(t[first] - reach - length) / tau)
+    return t, v
+
+
+def test_clean_reference_breaks_no_case_rule(tmp_path, staged):
+    job = job_of("out4", tmp_path, staged["out4"])
+    case = config_case("out4", "short_c")
+    t, v = rc_wave(case["bit_time_ns"] * 1e-9, 0.3e-9)
+    assert reference.measure_case(job, case, t, v)["failures"] == []
+
+
+def test_plateau_on_vmeas_is_a_named_failure_of_its_arc(tmp_path, staged):
+    job = job_of("out4", tmp_path, staged["out4"])
+    case = config_case("out4", "short_c")
+    t, v = rc_wave(case["bit_time_ns"] * 1e-9, 0.3e-9, plateau=(job.vddio / 2 + 0.004, 2e-9))
+    failures = reference.measure_case(job, case, t, v)["failures"]
+    assert any(failure.startswith("ill-conditioned vmeas_delay bit 1 rising at Vmeas = 1.65 V") for failure in failures)
+    assert not any("bit 5 rising" in failure for failure in failures)
+
+
+def test_unsettled_run_is_a_named_failure(tmp_path, staged):
+    job = job_of("out4", tmp_path, staged["out4"])
+    case = config_case("out4", "short_c")
+    bit_time = case["bit_time_ns"] * 1e-9
+    t, v = rc_wave(bit_time, bit_time / 3)
+    failures = reference.measure_case(job, case, t, v)["failures"]
+    assert any(failure.startswith("not settled in bits 1-2") for failure in failures), failures
