@@ -144,7 +144,7 @@ correlations_of = $(foreach pad,$(PADS_$(1)),$(if $(CASES_$(pad)),$(foreach corn
 CORRELATIONS := $(foreach kit,$(KITS),$(call correlations_of,$(kit)))
 # The merge record stands for the kit file, which is not written when every pad has a listed corner.
 IBIS_FILES := $(foreach kit,$(KITS),$(BUILD)/ibis/$(SIGNOFF_$(kit)).merge.json)
-REPORTS := $(foreach kit,$(KITS),$(if $(call correlations_of,$(kit)),$(BUILD)/report/$(kit)/report.md))
+REPORTS := $(foreach kit,$(KITS),$(if $(strip $(call correlations_of,$(kit))),$(BUILD)/report/$(kit)/report.md))
 
 # Every candidate (KIT= for one kit's), and the receiver results other pads share, without a
 # merge: a planted writer fault stops the merge, and its sign-off benches still need their folders.

@@ -66,3 +66,10 @@ def test_calibration_takes_the_kit_it_is_given(tmp_path):
                                 capture_output=True, text=True)
         assert result.returncode == 0, result.stderr
         assert f"calibrate --kit {kit} --out {tmp_path / 'build'}/tdr_cal/{kit}" in result.stdout
+
+
+def test_report_only_for_kits_with_cases(tmp_path):
+    result = make_dry_run(tmp_path, "report")
+    assert result.returncode == 0, result.stderr
+    assert f"correlate report --out {tmp_path / 'build'}/report/ihp-sg13g2 " in result.stdout
+    assert "report/sky130" not in result.stdout
