@@ -8,7 +8,7 @@ from curvewatch import config, extract, netlist, spice
 
 KIT = "ihp-sg13g2"
 AC_PAD = Path(__file__).parent / "cases" / "ac_pad.spice"
-with open(config.ROOT / "signoff" / "sg13g2_io.toml", "rb") as handle:
+with open(config.ROOT / "signoff" / "sg13g2_io.limits.toml", "rb") as handle:
     SPECS = tomllib.load(handle)["spec"]
 
 
