@@ -16,6 +16,24 @@ Q := $(if $(filter 1,$(V)),,@)
 
 -include $(BUILD)/config.mk
 ALL_PADS := $(foreach kit,$(KITS),$(PADS_$(kit)))
+
+# SAMPLE=NAME builds only the pads and corners that config/kits.toml samples under NAME, and a
+# kit with no such sample runs whole. Empty SAMPLE is the whole run. Only the command line sets
+# it, because a SAMPLE left in the environment must not shrink a release run. The check waits
+# until config.mk has been read.
+SAMPLE :=
+ifneq ($(KITS),)
+ifneq ($(strip $(SAMPLE)),)
+ifneq ($(words $(SAMPLE))$(filter-out $(SAMPLES),$(SAMPLE)),1)
+$(error unknown sample '$(SAMPLE)' (config/kits.toml defines: $(SAMPLES)))
+endif
+endif
+endif
+corners_of = $(or $(SAMPLE_CORNERS_$(1)_$(SAMPLE)),$(CORNERS))
+pads_of = $(or $(SAMPLE_PADS_$(1)_$(SAMPLE)),$(PADS_$(1)))
+sample_of = $(if $(SAMPLE_CORNERS_$(1)_$(SAMPLE)),$(SAMPLE))
+SAMPLE_OPTION := $(if $(strip $(SAMPLE)),--sample $(strip $(SAMPLE)))
+
 EXTRACT := $(PYTHON) -m curvewatch.extract
 STEP_SCALE ?= 1
 STEP_SCALE_OPTION := $(if $(filter-out 1,$(STEP_SCALE)),--step-scale $(STEP_SCALE))
@@ -29,7 +47,7 @@ REFERENCE_CODE := $(RUN_CODE) $(addprefix curvewatch/,reference.py indexes.py de
 CORRELATION_CODE := $(PLAYBACK_CODE) $(addprefix curvewatch/,reference.py indexes.py correlate.py correlation.py)
 
 .PHONY: all venv netlists ibis candidates models playback references correlation report test unit pending-check signoff \
-	bench corr-check tdr-cal setting-check step-study race clean FORCE
+	release-check bench corr-check tdr-cal setting-check step-study transient-study dc-study race clean FORCE
 .DELETE_ON_ERROR:
 
 all: ibis report
@@ -58,13 +76,13 @@ netlists: $(VENV)/stamp FORCE
 #   it runs on every call and touches its files only when it builds them.
 
 define shared_corner
-$(BUILD)/$(1)/$(2)/$(3)/iv.json $(BUILD)/$(1)/$(2)/$(3)/tdr.json $(BUILD)/$(1)/$(2)/$(3)/ac.json &: $(if $(NETLIST),,netlists) FORCE
+$(addprefix $(BUILD)/$(1)/$(2)/$(3)/,iv.json drive.json tdr.json ac.json) &: $(if $(NETLIST),,netlists) FORCE
 	$(Q)$(EXTRACT) shared --kit $(1) --group $(2) --corner $(3) --out $(BUILD)/$(1)/$(2)/$(3) \
 		--netlist $(or $(NETLIST),$(BUILD)/netlists/$(SHARED_CELL_$(2)).spice) \
 		$(if $(HEADER),--header $(HEADER)) $(STEP_SCALE_OPTION) $(ONE_PER_RUN_OPTION)
 endef
 
-$(foreach kit,$(KITS),$(foreach group,$(SHARED_$(kit)),$(foreach corner,$(CORNERS),\
+$(foreach kit,$(KITS),$(foreach group,$(SHARED_$(kit)),$(foreach corner,$(call corners_of,$(kit)),\
 	$(eval $(call shared_corner,$(kit),$(group),$(corner))))))
 
 # one pad at one corner
@@ -81,7 +99,7 @@ $(PAD_DIR)/netlist.spice $(PAD_DIR)/header.spice &: $(if $(NETLIST),,netlists) F
 	$(Q)$(EXTRACT) stage --kit $(PAD_KIT) --pad $(1) --corner $(2) --out $(PAD_DIR) \
 		--netlist $(call pad_netlist,$(1)) $(if $(HEADER),--header $(HEADER))
 
-$(PAD_DIR)/iv.json: $(PAD_DIR)/netlist.spice $(PAD_DIR)/header.spice $(RUN_CODE) curvewatch/decks/iv.sp $(if $(PAD_SHARED_DIR),$(PAD_SHARED_DIR)/iv.json)
+$(PAD_DIR)/iv.json: $(PAD_DIR)/netlist.spice $(PAD_DIR)/header.spice $(RUN_CODE) curvewatch/decks/iv.sp $(if $(PAD_SHARED_DIR),$(PAD_SHARED_DIR)/iv.json $(PAD_SHARED_DIR)/drive.json)
 	$(Q)$(EXTRACT) iv --kit $(PAD_KIT) --pad $(1) --corner $(2) --out $(PAD_DIR) $(STEP_SCALE_OPTION) $(ONE_PER_RUN_OPTION)
 
 $(PAD_DIR)/vt.json: $(PAD_DIR)/netlist.spice $(PAD_DIR)/header.spice $(RUN_CODE) curvewatch/decks/vt.sp
@@ -132,14 +150,14 @@ $(PAD_DIR)/correlation.json: $(PAD_DIR)/reference.json $(PAD_DIR)/candidate.ibs 
 	$(Q)$(PYTHON) -m curvewatch.correlation --kit $(PAD_KIT) --pad $(1) --corner $(2) --out $(PAD_DIR) --build $(BUILD)
 endef
 
-$(foreach pad,$(ALL_PADS),$(foreach corner,$(CORNERS),\
-	$(eval $(call $(if $(filter Input,$(TYPE_$(pad))),receiver_corner,pad_corner),$(pad),$(corner)))))
+$(foreach kit,$(KITS),$(foreach pad,$(call pads_of,$(kit)),$(foreach corner,$(call corners_of,$(kit)),\
+	$(eval $(call $(if $(filter Input,$(TYPE_$(pad))),receiver_corner,pad_corner),$(pad),$(corner))))))
 
-models_of = $(foreach pad,$(PADS_$(1)),$(foreach corner,$(CORNERS),$(BUILD)/$(1)/$(pad)/$(corner)/model.json))
+models_of = $(foreach pad,$(call pads_of,$(1)),$(foreach corner,$(call corners_of,$(1)),$(BUILD)/$(1)/$(pad)/$(corner)/model.json))
 MODELS := $(foreach kit,$(KITS),$(call models_of,$(kit)))
 CANDIDATES := $(MODELS:model.json=candidate.ibs)
 PLAYBACKS := $(MODELS:model.json=playback.json)
-correlations_of = $(foreach pad,$(PADS_$(1)),$(if $(CASES_$(pad)),$(foreach corner,$(CORNERS),\
+correlations_of = $(foreach pad,$(call pads_of,$(1)),$(if $(CASES_$(pad)),$(foreach corner,$(call corners_of,$(1)),\
 	$(BUILD)/$(1)/$(pad)/$(corner)/correlation.json)))
 CORRELATIONS := $(foreach kit,$(KITS),$(call correlations_of,$(kit)))
 # The merge record stands for the kit file, which is not written when every pad has a listed corner.
@@ -158,16 +176,65 @@ step-study: $(CORRELATIONS:correlation.json=reference.json) $(CORRELATIONS:corre
 	$(PYTHON) -m curvewatch.reference study $(patsubst %/correlation.json,%,$(CORRELATIONS))
 correlation: $(CORRELATIONS)
 
+# Transient settings study: every candidate of curvewatch/study.py against a run at a quarter of
+# its step, for V-t, TDR and reference runs of every kit at every corner (doc/method.rst).
+STUDY := $(BUILD)/study
+tdr_pads_of = $(foreach pad,$(PADS_$(1)),$(if $(SHARED_$(pad)),,$(pad))) $(foreach group,$(SHARED_$(1)),$(SHARED_OWNER_$(group)))
+
+define study_item
+$(STUDY)/$(1)/$(2)/$(3)/$(4)/study.json: $(BUILD)/$(1)/$(3)/$(4)/netlist.spice $(if $(filter reference,$(2)),$(foreach receiver,$(RECEIVER_$(3)),$(BUILD)/$(1)/$(receiver)/$(4)/netlist.spice)) $(RUN_CODE) curvewatch/study.py curvewatch/reference.py
+	$(Q)$(PYTHON) -m curvewatch.study $(2) --kit $(1) --pad $(3) --corner $(4) --stage $(BUILD)/$(1)/$(3)/$(4) \
+		--out $(STUDY)/$(1)/$(2)/$(3)/$(4) $(foreach receiver,$(RECEIVER_$(3)),--receiver-netlist $(BUILD)/$(1)/$(receiver)/$(4)/netlist.spice)
+endef
+
+STUDY_ITEMS :=
+$(foreach kit,$(KITS),$(foreach corner,$(CORNERS),\
+	$(foreach pad,$(PADS_$(kit)),$(if $(filter Input,$(TYPE_$(pad))),,\
+		$(eval $(call study_item,$(kit),vt,$(pad),$(corner)))$(eval STUDY_ITEMS += $(STUDY)/$(kit)/vt/$(pad)/$(corner)/study.json)))\
+	$(foreach pad,$(call tdr_pads_of,$(kit)),\
+		$(eval $(call study_item,$(kit),tdr,$(pad),$(corner)))$(eval STUDY_ITEMS += $(STUDY)/$(kit)/tdr/$(pad)/$(corner)/study.json))\
+	$(foreach pad,$(PADS_$(kit)),$(if $(CASES_$(pad)),\
+		$(eval $(call study_item,$(kit),reference,$(pad),$(corner)))$(eval STUDY_ITEMS += $(STUDY)/$(kit)/reference/$(pad)/$(corner)/study.json)))))
+
+$(STUDY)/%/calibration/study.json: $(RUN_CODE) curvewatch/study.py
+	$(Q)$(PYTHON) -m curvewatch.study calibration --kit $* --out $(STUDY)/$*/calibration
+
+transient-study: $(STUDY_ITEMS) $(foreach kit,$(KITS),$(STUDY)/$(kit)/calibration/study.json)
+	$(PYTHON) -m curvewatch.study summary --out $(STUDY)/summary.json $^
+
+# DC option of the gpiov2 sweeps: every state on the start grid at every corner, with and
+# without gminfactor, each currents held within a thousandth of the reduction tolerance.
+DC_OPTION := gminfactor=1000
+DC_STUDY_PAD := gpio_fast
+
+define dc_item
+$(STUDY)/sky130/dc/$(1)/$(2)/$(3)/dc.json: $(BUILD)/sky130/$(DC_STUDY_PAD)/$(1)/netlist.spice $(RUN_CODE) curvewatch/study.py
+	$(Q)$(PYTHON) -m curvewatch.study dc --kit sky130 --pad $(DC_STUDY_PAD) --corner $(1) --state $(2) \
+		--stage $(BUILD)/sky130/$(DC_STUDY_PAD)/$(1) --out $(STUDY)/sky130/dc/$(1)/$(2)/$(3) $(if $(filter option,$(3)),--dc-option $(DC_OPTION))
+endef
+
+DC_ITEMS := $(foreach corner,$(CORNERS),$(foreach state,off low high,$(foreach kind,plain option,$(STUDY)/sky130/dc/$(corner)/$(state)/$(kind)/dc.json)))
+$(foreach corner,$(CORNERS),$(foreach state,off low high,$(foreach kind,plain option,$(eval $(call dc_item,$(corner),$(state),$(kind))))))
+
+dc-study: $(DC_ITEMS)
+	$(PYTHON) -m curvewatch.study dc-summary --out $(STUDY)/sky130/dc/summary.json $^
+
 # kit files, less the misses in signoff/pending
 
 ibis: $(IBIS_FILES)
 
 define kit_file
 $(BUILD)/ibis/$(SIGNOFF_$(1)).merge.json: $(call models_of,$(1)) $(patsubst %model.json,%playback.json,$(call models_of,$(1))) \
-		$(call correlations_of,$(1)) signoff/pending signoff/$(SIGNOFF_$(1)).limits.toml signoff/$(SIGNOFF_$(1)).toml \
-		$(IBIS_CODE) $(CORRELATION_CODE)
+		$(call correlations_of,$(1)) signoff/pending $(wildcard signoff/$(SIGNOFF_$(1))*.toml) \
+		$(BUILD)/ibis/$(SIGNOFF_$(1)).sample $(IBIS_CODE) $(CORRELATION_CODE)
 	$(Q)$(PYTHON) -m curvewatch.ibis merge --kit $(1) --out $(BUILD)/ibis/$(SIGNOFF_$(1)).ibs --build $(BUILD) \
-		$(call models_of,$(1))
+		$(SAMPLE_OPTION) $(call models_of,$(1))
+
+# The kit's sample, rewritten only when it changes, so that a merge made under another
+# sample is made again: models built before it would leave it standing.
+$(BUILD)/ibis/$(SIGNOFF_$(1)).sample: FORCE
+	@mkdir -p $$(@D)
+	@echo '$(call sample_of,$(1))' | cmp -s - $$@ || echo '$(call sample_of,$(1))' > $$@
 
 # correlation report: the method's tables of every pad and case, and the histograms
 $(BUILD)/report/$(1)/report.md: $(call correlations_of,$(1)) $(BUILD)/ibis/$(SIGNOFF_$(1)).merge.json $(CORRELATION_CODE)
@@ -181,6 +248,15 @@ report: $(REPORTS)
 # sign-off benches: one pad at SIGNOFF_CORNER, built only in its own folder and, where
 # the pad shares its high-impedance results, that corner's shared folder
 
+# A bench outside the sample stops here rather than build what the sample leaves out.
+ifneq ($(filter bench corr-check,$(MAKECMDGOALS)),)
+ifneq ($(call sample_of,$(KIT_$(PAD))),)
+ifeq ($(and $(filter $(PAD),$(call pads_of,$(KIT_$(PAD)))),$(filter $(CORNER),$(call corners_of,$(KIT_$(PAD))))),)
+$(error pad $(PAD) at corner $(CORNER) is outside the sample $(SAMPLE) (pads $(call pads_of,$(KIT_$(PAD))), corners $(call corners_of,$(KIT_$(PAD)))))
+endif
+endif
+endif
+
 bench: $(addprefix $(BUILD)/$(KIT_$(PAD))/$(PAD)/$(CORNER)/,model.json playback.json $(if $(CASES_$(PAD)),correlation.json))
 	$(EXTRACT) figures --kit $(KIT_$(PAD)) --pad $(PAD) --out $(BUILD)/$(KIT_$(PAD))/$(PAD)/$(CORNER)
 
@@ -189,8 +265,8 @@ corr-check: $(BUILD)/$(KIT_$(PAD))/$(PAD)/$(CORNER)/correlation.json
 	$(PYTHON) -m curvewatch.correlation --kit $(KIT_$(PAD)) --pad $(PAD) --corner $(CORNER) \
 		--out $(BUILD)/$(KIT_$(PAD))/$(PAD)/$(CORNER) --check $(FIGURE)
 
-# The drive settings that share a high-impedance folder must agree on it (run at typ, recorded
-# in doc/method.rst): each other setting is swept on the shared grid and compared.
+# The drive settings that share a folder must agree on its sweeps at each corner (recorded in
+# doc/method.rst): each other setting is swept on the shared grids and compared.
 setting-check: $(foreach kit,$(KITS),$(foreach group,$(SHARED_$(kit)),$(BUILD)/$(kit)/$(group)/$(or $(CORNER),typ)/iv.json))
 	$(foreach kit,$(KITS),$(foreach group,$(SHARED_$(kit)),$(EXTRACT) settingcheck --kit $(kit) --group $(group) \
 		--corner $(or $(CORNER),typ) --out $(BUILD)/$(kit)/$(group)/$(or $(CORNER),typ) &&)) true
@@ -214,20 +290,30 @@ race: $(VENV)/stamp
 pending-check: $(VENV)/stamp
 	$(PYTHON) -m curvewatch.pending signoff/pending
 
-# Both configurations run, and the target fails when either does.
+# One configuration a kit, that of the kit's sample where SAMPLE gives one, and the target
+# fails when any run does.
+SIGNOFF_CONFIGS := $(foreach kit,$(KITS),$(or $(SAMPLE_SIGNOFF_$(kit)_$(SAMPLE)),$(SIGNOFF_$(kit))))
+
 signoff: netlists
-	status=0; for name in $(foreach kit,$(KITS),$(SIGNOFF_$(kit))); do \
+	status=0; for name in $(SIGNOFF_CONFIGS); do \
 		signoff run signoff/$$name.toml || status=1; done; exit $$status
 
 # The kit files are built first, one job per core, so the sign-off benches find their
 # folders up to date: the headers and netlists they are handed equal ours in text.
+#   CI runs the ci sample, and a release needs the whole run as well. Every step that builds
+#   names its SAMPLE, so that one on the caller's command line cannot reach it.
 test:
 	$(MAKE) unit
 	$(MAKE) race
 	$(MAKE) pending-check
-	$(MAKE) candidates
-	$(MAKE) ibis report
-	$(MAKE) signoff
+	$(MAKE) candidates SAMPLE=ci
+	$(MAKE) ibis report SAMPLE=ci
+	$(MAKE) signoff SAMPLE=ci
+
+release-check:
+	$(MAKE) candidates SAMPLE=
+	$(MAKE) ibis report SAMPLE=
+	$(MAKE) signoff SAMPLE=
 
 clean:
 	rm -rf $(BUILD)

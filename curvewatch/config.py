@@ -121,6 +121,96 @@ def loads():
     return _load("loads.toml")
 
 
+TRANSIENT_RUNS = ("vt", "tdr", "reference")
+TRANSIENT_KEYS = ("max_step_ps", "trtol", "reltol")
+DC_KEYS = ("gminfactor",)
+
+
+def _positive_numbers(table, keys, label, required=True):
+    if not isinstance(table, dict):
+        raise ConfigError(f"{label}: not a table")
+    unknown = sorted(set(table) - set(keys))
+    missing = [key for key in keys if key not in table] if required else []
+    if unknown or missing:
+        raise ConfigError(f"{label}: unknown keys {unknown}, missing keys {missing}")
+    for key, value in table.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+            raise ConfigError(f"{label}: {key} = {value!r} is not a positive number")
+    return {key: float(value) for key, value in table.items()}
+
+
+def transient(kit_name, run):
+    """Maximum step, trtol and reltol of one kind of transient run of a kit."""
+    if run not in TRANSIENT_RUNS:
+        raise ConfigError(f"no transient run type {run!r} (known: {', '.join(TRANSIENT_RUNS)})")
+    table = kit(kit_name).get("transient", {}).get(run)
+    if table is None:
+        raise ConfigError(f"kit {kit_name} has no transient settings for {run} runs (config/kits.toml)")
+    return _positive_numbers(table, TRANSIENT_KEYS, f"kit {kit_name}, transient.{run}")
+
+
+def dc_options(kit_name):
+    """ngspice options of a kit's I-V sweeps beyond the deck's own, as {name: value}."""
+    return _positive_numbers(kit(kit_name).get("dc", {}), DC_KEYS, f"kit {kit_name}, dc", required=False)
+
+
+SAMPLE_KEYS = ("corners", "pads", "signoff")
+
+
+def samples(table=None):
+    """Names of the samples that any kit of config/kits.toml defines."""
+    table = kits() if table is None else table
+    names = set()
+    for kit_name, entry in table.items():
+        defined = entry.get("sample", {})
+        if not isinstance(defined, dict):
+            raise ConfigError(f"kit {kit_name}: sample is not a table of named samples")
+        names.update(defined)
+    return sorted(names)
+
+
+def _names(entry, key, own, label):
+    given = entry.get(key)
+    if not isinstance(given, list) or not given or not all(isinstance(name, str) for name in given):
+        raise ConfigError(f"{label}: {key} must be a list of names, found {given!r}")
+    foreign = [name for name in given if name not in own]
+    if foreign or len(set(given)) < len(given):
+        raise ConfigError(f"{label}: {key} {given} must name the kit's own {key} once each "
+                          f"(not its own: {foreign}; its own: {own})")
+    return [name for name in own if name in given]
+
+
+def sample(kit_name, name, table=None):
+    """Corners, pads and sign-off configuration of a named sample of a kit, or None where the
+    kit defines no such sample and runs whole under it."""
+    table = kits() if table is None else table
+    known = samples(table)
+    if name not in known:
+        raise ConfigError(f"unknown sample {name!r} (config/kits.toml defines {', '.join(known) or 'none'})")
+    if kit_name not in table:
+        raise ConfigError(f"unknown kit {kit_name!r} (config/kits.toml has {', '.join(table)})")
+    entry = table[kit_name].get("sample", {}).get(name)
+    if entry is None:
+        return None
+
+    label = f"kit {kit_name}, sample {name}"
+    if not isinstance(entry, dict) or set(entry) != set(SAMPLE_KEYS):
+        raise ConfigError(f"{label}: must hold exactly the keys {', '.join(SAMPLE_KEYS)}")
+    if not isinstance(entry["signoff"], str):
+        raise ConfigError(f"{label}: signoff must name a sign-off configuration")
+    own_corners = [corner["name"] for corner in table[kit_name]["corner"]]
+    own_pads = [pad_name for pad_name, pad_entry in pads().items() if pad_entry["kit"] == kit_name]
+    chosen = _names(entry, "pads", own_pads, label)
+
+    # A receiver pad is built at the same corner as the pad it receives for.
+    cases = loads().get("correlation", {}).get("case", [])
+    receivers = {case["receiver_pad"] for case in cases if case.get("pad") in chosen and "receiver_pad" in case}
+    if receivers - set(chosen):
+        raise ConfigError(f"{label}: pads must hold the receiver pads {sorted(receivers - set(chosen))} too")
+    return {"name": name, "kit": kit_name, "corners": _names(entry, "corners", own_corners, label),
+            "pads": chosen, "signoff": entry["signoff"]}
+
+
 def main(argv=None):
     import sys
 
@@ -136,6 +226,7 @@ def main(argv=None):
             print(f"SHARED_{kit_name} := {' '.join(shared_groups(kit_name))}")
             for group in shared_groups(kit_name):
                 print(f"SHARED_CELL_{group} := {pads()[shared_owner(group)]['cell']}")
+                print(f"SHARED_OWNER_{group} := {shared_owner(group)}")
         for name, entry in pads().items():
             print(f"KIT_{name} := {entry['kit']}")
             print(f"CELL_{name} := {entry['cell']}")
@@ -144,6 +235,14 @@ def main(argv=None):
             cases = [case for case in loads().get("correlation", {}).get("case", []) if case.get("pad") == name]
             print(f"CASES_{name} := {len(cases) or ''}")
             print(f"RECEIVER_{name} := {' '.join(sorted({case['receiver_pad'] for case in cases if 'receiver_pad' in case}))}")
+        print(f"SAMPLES := {' '.join(samples())}")
+        for name in samples():
+            for kit_name in kits():
+                chosen = sample(kit_name, name)
+                if chosen is not None:
+                    print(f"SAMPLE_CORNERS_{kit_name}_{name} := {' '.join(chosen['corners'])}")
+                    print(f"SAMPLE_PADS_{kit_name}_{name} := {' '.join(chosen['pads'])}")
+                    print(f"SAMPLE_SIGNOFF_{kit_name}_{name} := {chosen['signoff']}")
     else:
         raise ConfigError("usage: python -m curvewatch.config pads KIT | make")
 

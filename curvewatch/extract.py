@@ -6,7 +6,7 @@ import json
 import os
 import re
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -57,6 +57,8 @@ class Job:
     step_scale: float = 1.0
     # one ngspice run per analysis, for the batching comparison
     one_per_run: bool = False
+    # transient settings by run type, in place of the kit's, for the settings study
+    settings: dict = field(default_factory=dict)
 
     @property
     def vddio(self):
@@ -65,6 +67,24 @@ class Job:
     @property
     def title(self):
         return f"{self.pad['name']} ({self.pad['cell']}) at {self.corner.name}"
+
+
+def run_settings(job, run):
+    """Maximum step (scaled by the job's step scale), trtol and reltol of one kind of transient run."""
+    settings = dict(job.settings.get(run) or config.transient(job.kit, run))
+    settings["max_step_ps"] *= job.step_scale
+    return settings
+
+
+def option_words(settings):
+    """The .option words of a run's trtol and reltol."""
+    return f"trtol={settings['trtol']:g} reltol={settings['reltol']:g}"
+
+
+def dc_option_words(job):
+    """The kit's DC options, or the job's own ("dc" in its settings, empty for none)."""
+    options = job.settings["dc"] if "dc" in job.settings else config.dc_options(job.kit)
+    return " ".join(f"{name}={value:g}" for name, value in options.items())
 
 
 def is_driver(pad):
@@ -268,7 +288,8 @@ def _sweep_run(job, states, voltages, folder, name, netlist_path):
             analyses += alter_lines(job, state, states[index - 1])
         analyses += [f"dc Vindex 0 {len(voltages) - 1} 1", f"write {name}_{state}.raw {' '.join(vectors)}"]
     values = common_values(job, netlist_path)
-    values.update(sources="\n".join(state_lines(job, states[0])), points=points, analyses="\n".join(analyses))
+    values.update(sources="\n".join(state_lines(job, states[0])), points=points, analyses="\n".join(analyses),
+                  options=dc_option_words(job))
     deck = spice.render("iv.sp", values)
     data = spice.run(job.kit, deck, folder, name, {f"{name}_{state}.raw": vectors for state in states})
     sweeps = {}
@@ -486,7 +507,8 @@ def _data_ramp(job, edge):
 def _vt_run(job, fixtures, stop, folder, name):
     """One ngspice run of several fixtures, the data ramp and fixture voltage altered between them."""
     loads = config.loads()["vt"]
-    max_step = config.kit(job.kit).get("vt_max_step_ps", loads["max_step_ps"]) * job.step_scale
+    settings = run_settings(job, "vt")
+    max_step = settings["max_step_ps"]
     stop_text = f"{VT_LEAD_NS * 1e-9 + stop + STOP_OFFSET * max_step * 1e-12:.6e}"
     analyses = []
     for index, (edge, v_fixture) in enumerate(fixtures):
@@ -499,7 +521,7 @@ def _vt_run(job, fixtures, stop, folder, name):
     values = common_values(job, job.netlist)
     values.update(sources="\n".join(sources), data=job.pad["data"], ramp=_data_ramp(job, first_edge),
                   r_fixture=f"{loads['r_fixture']:g}", v_fixture=f"{first_fixture:g}",
-                  analyses="\n".join(analyses))
+                  analyses="\n".join(analyses), options=option_words(settings))
     deck = spice.render("vt.sp", values)
     raws = {f"{name}_{waveform_tag(*fixture)}.raw": ["time", "v(pad)"] for fixture in fixtures}
     data = spice.run(job.kit, deck, folder, name, raws)
@@ -574,7 +596,7 @@ def endpoint_errors(job, reduced, waveforms):
 
 # C_comp by TDR
 
-def tdr_values(vddio, loads, step_scale=1.0):
+def tdr_values(vddio, loads, time_step_ps):
     t_step = 0.2e-9
     line_delay = loads["line_delay_ns"] * 1e-9
     bias = vddio / 2
@@ -585,8 +607,8 @@ def tdr_values(vddio, loads, step_scale=1.0):
         "v_top": f"{bias + loads['step_open_circuit_v']:.6g}",
         "z0": f"{loads['z0']:g}",
         "line_delay": f"{line_delay:.6e}",
-        "time_step": f"{loads['time_step_ps'] * step_scale:g}p",
-        "stop": f"{t_step + 4 * line_delay + TDR_TAIL + STOP_OFFSET * loads['time_step_ps'] * step_scale * 1e-12:.6e}",
+        "time_step": f"{time_step_ps:g}p",
+        "stop": f"{t_step + 4 * line_delay + TDR_TAIL + STOP_OFFSET * time_step_ps * 1e-12:.6e}",
     }, t_step, line_delay
 
 
@@ -605,8 +627,9 @@ def tdr_lines(kit, near, pad, far, suffix=""):
     z0, delay = loads["z0"], loads["line_delay_ns"] * 1e-9
     kind = config.kit(kit).get("tdr_line", "t")
     if kind == "t":
-        return (f"Tnear{suffix} {near} 0 {pad} 0 Z0={z0:g} TD={delay:.6e}\n"
-                f"Tfar{suffix} {pad} 0 {far} 0 Z0={z0:g} TD={delay:.6e}")
+        control = f"rel={loads['line_rel']:g} abs={loads['line_abs']:g}"
+        return (f"Tnear{suffix} {near} 0 {pad} 0 Z0={z0:g} TD={delay:.6e} {control}\n"
+                f"Tfar{suffix} {pad} 0 {far} 0 Z0={z0:g} TD={delay:.6e} {control}")
     if kind == "ltra":
         return (f"Onear{suffix} {near} 0 {pad} 0 {TDR_LINE_MODEL}\n"
                 f"Ofar{suffix} {pad} 0 {far} 0 {TDR_LINE_MODEL}")
@@ -628,10 +651,11 @@ def tdr_pad(job):
     folder = job.folder / "tdr"
     folder.mkdir(parents=True, exist_ok=True)
     values = common_values(job, off_netlist(job, folder))
-    timing, t_step, line_delay = tdr_values(job.vddio, loads, job.step_scale)
+    settings = run_settings(job, "tdr")
+    timing, t_step, line_delay = tdr_values(job.vddio, loads, settings["max_step_ps"])
     values.update(timing)
     values.update(sources="\n".join(state_lines(job, "off")),
-                  raw="tdr.raw", method=tdr_method(job.kit),
+                  raw="tdr.raw", method=tdr_method(job.kit), options=option_words(settings),
                   lines="\n".join(filter(None, [tdr_lines(job.kit, "near", "pad", "far"), tdr_line_model(job.kit)])))
     del values["line_delay"]
     deck = spice.render("tdr.sp", values)
@@ -642,11 +666,13 @@ def tdr_pad(job):
     return float(c_comp)
 
 
-def tdr_calibration(kit, folder):
-    """The TDR method on known capacitors, which is its own hand calculation."""
+def tdr_calibration(kit, folder, settings=None):
+    """The TDR method on known capacitors, which is its own hand calculation, with the kit's
+    TDR settings or those given."""
     loads = config.loads()["tdr"]
     vddio = config.corners(kit)[0].vddio
-    timing, t_step, line_delay = tdr_values(vddio, loads)
+    settings = settings or config.transient(kit, "tdr")
+    timing, t_step, line_delay = tdr_values(vddio, loads, settings["max_step_ps"])
     circuits = []
     for index, picofarads in enumerate(loads["calibration_pf"]):
         values = {key: timing[key] for key in ("v_bias", "t_step", "t_top", "v_top", "z0")}
@@ -656,6 +682,7 @@ def tdr_calibration(kit, folder):
     vectors = [f"v(near_{index})" for index in range(len(circuits))]
     deck = spice.render("tdr_cal.sp", {"circuits": "\n".join(circuits), "time_step": timing["time_step"],
                                        "method": tdr_method(kit), "line_model": tdr_line_model(kit),
+                                       "options": option_words(settings),
                                        "stop": timing["stop"], "raw": "tdr_cal.raw",
                                        "vectors": " ".join(vectors)})
     data = spice.run(kit, deck, folder, "tdr_cal", {"tdr_cal.raw": ["time"] + vectors})["tdr_cal.raw"]
@@ -862,26 +889,43 @@ def _runtimes(path):
 
 def run_costs(kit_folder):
     """Measured cost of each run type, from the runtime records of every finished job folder
-    and every shared folder."""
+    and every shared folder. A shared folder's I-V cost holds its driving sweeps, and a pad
+    that takes its driving sweeps from there has no I-V runs of its own."""
     rows = []
     for job_folder in sorted(Path(kit_folder).glob("*/*")):
         own = job_folder.parent.name in config.pads()
         finished = "model.json" if own else "iv.json"
         if not (job_folder / finished).is_file():
             continue
+        records = {}
         if own:
             pad = config.pad(job_folder.parent.name)
-            kinds = ["iv"] + (["vt"] if is_driver(pad) else []) + ([] if pad.get("shared") else ["tdr", "ac"])
+            if not shares_drive(pad, job_folder.name):
+                records["iv"] = ["iv"]
+            if is_driver(pad):
+                records["vt"] = ["vt"]
+            if not pad.get("shared"):
+                records.update(tdr=["tdr"], ac=["ac"])
         else:
-            pad, kinds = None, ["iv", "tdr", "ac"]
-        seconds = {kind: _runtimes(job_folder / kind / "runtime.tsv") for kind in kinds}
-        figures = read_json(job_folder / "iv.json")["figures"]
-        point_states = figures.get("iv_point_states")
-        if point_states is None:
-            point_states = len(pad_states(pad) if pad else ["off"]) * figures["iv_points"]
+            pad = None
+            records = {"iv": ["iv"], "tdr": ["tdr"], "ac": ["ac"]}
+            if (job_folder / "drive.json").is_file():
+                records["iv"].append("drive/iv")
+        seconds = {kind: [value for path in paths for value in _runtimes(job_folder / path / "runtime.tsv")]
+                   for kind, paths in records.items()}
+        point_states = 0
+        for name in ("iv.json", "drive.json") if "iv" in records else ():
+            if name == "drive.json" and "drive/iv" not in records["iv"]:
+                continue
+            figures = read_json(job_folder / name)["figures"]
+            states = figures.get("iv_point_states")
+            if states is None:
+                states = len(pad_states(pad) if pad else ["off"]) * figures["iv_points"]
+            point_states += states
+        iv_s = sum(seconds["iv"]) if "iv" in seconds else None
         rows.append({"job": f"{job_folder.parent.name}/{job_folder.name}",
-                     "iv_s": sum(seconds["iv"]), "iv_runs": len(seconds["iv"]), "iv_point_states": point_states,
-                     "iv_point_s": sum(seconds["iv"]) / point_states,
+                     "iv_s": iv_s, "iv_runs": len(seconds.get("iv", [])), "iv_point_states": point_states,
+                     "iv_point_s": iv_s / point_states if iv_s is not None and point_states else None,
                      "vt_s": sum(seconds["vt"]) if "vt" in seconds else None,
                      "vt_runs": len(seconds.get("vt", [])),
                      "tdr_s": sum(seconds["tdr"]) if "tdr" in seconds else None,
@@ -890,6 +934,20 @@ def run_costs(kit_folder):
     if not rows:
         raise ExtractionError(f"{kit_folder}: no finished job folder")
     return rows
+
+
+def shares_drive(pad, corner_name):
+    """Whether a pad takes its driving sweeps from its shared folder at a corner: the folder's
+    owner always, another pad at the corners its shared_drive list names."""
+    group = pad.get("shared")
+    if group is None:
+        return False
+    if config.shared_owner(group) == pad["name"]:
+        return True
+    corners = pad.get("shared_drive", [])
+    if not isinstance(corners, list) or not all(isinstance(name, str) for name in corners):
+        raise ExtractionError(f"pad {pad['name']}: shared_drive must be a list of corner names")
+    return corner_name in corners
 
 
 def shared_folder(job):
@@ -923,6 +981,19 @@ def build_shared(kit, group, corner_name, netlist_path, header_path, folder, ste
         sweeps, counts = iv_sweeps(job, states=["off"])
         return {"sweep": sweeps["off"], "fine": build_tables(job, sweeps), "figures": counts, "pad": owner}
 
+    def drive():
+        # The driving sweeps start on the shared sweep's points and refine the driver tables,
+        # in a run folder of their own.
+        drive_job = make_job(kit, owner, corner_name, folder / "netlist.spice", folder / "header.spice",
+                             folder / "drive")
+        drive_job.step_scale = step_scale
+        (drive_job.folder / "iv" / "runtime.tsv").unlink(missing_ok=True)
+        off = shared.read(folder / "iv.json", own_key(job))["sweep"]
+        sweeps, counts = iv_sweeps(drive_job, shared_off=off)
+        figures = drive_figures(drive_job, sweeps)
+        figures.update(counts)
+        return {"sweeps": sweeps, "figures": figures, "pad": owner}
+
     def tdr():
         (folder / "tdr" / "runtime.tsv").unlink(missing_ok=True)
         return {"c_comp": tdr_pad(job), "pad": owner}
@@ -941,8 +1012,8 @@ def build_shared(kit, group, corner_name, netlist_path, header_path, folder, ste
         job.step_scale = step_scale
 
     job = None
-    return shared.build(folder, lambda: own_key(job), {"iv.json": off_sweep, "tdr.json": tdr, "ac.json": ac},
-                        serialise, before)
+    products = {"iv.json": off_sweep, "drive.json": drive, "tdr.json": tdr, "ac.json": ac}
+    return shared.build(folder, lambda: own_key(job), products, serialise, before)
 
 
 def receiver_key(netlist_text, header_text):
@@ -1028,8 +1099,9 @@ def setting_agreement(v, current_a, current_b, vddio):
 
 
 def check_setting_agreement(group, corner_name, folder):
-    """Sweep the high-impedance state of every other pad of a shared group on the shared grid
-    and hold it to the shared sweep, which the group's first pad built."""
+    """Sweep every other pad of a shared group on the shared grids and hold it to the shared
+    sweeps, which the group's first pad built: its high-impedance state on the high-impedance
+    grid, and its driving states on the driving grid."""
     folder = Path(folder)
     owner = config.shared_owner(group)
     results = {}
@@ -1040,12 +1112,16 @@ def check_setting_agreement(group, corner_name, folder):
                 continue
             job = make_job(kit, name, corner_name, folder / "netlist.spice", folder / "header.spice",
                            folder / "setting_check" / name)
-            reference = shared.read(folder / "iv.json", own_key(job))
-            sweep = run_sweep(job, "off", np.asarray(reference["sweep"]["v"]), job.folder, "off")
-            results[name] = setting_agreement(reference["sweep"]["v"], reference["sweep"]["i_pad"],
-                                              sweep["i_pad"], job.vddio)
-            results[name]["points"] = len(reference["sweep"]["v"])
-    write_json(folder / "setting_check.json", {"reference": owner, "pads": results})
+            off = shared.read(folder / "iv.json", own_key(job))["sweep"]
+            drive = shared.read(folder / "drive.json", own_key(job))["sweeps"]
+            sweeps = {"off": run_sweep(job, "off", np.asarray(off["v"]), job.folder, "off")}
+            sweeps.update(run_sweeps(job, ["low", "high"], np.asarray(drive["low"]["v"]), job.folder, "drive"))
+            results[name] = {}
+            for state, reference in (("off", off), ("low", drive["low"]), ("high", drive["high"])):
+                results[name][state] = setting_agreement(reference["v"], reference["i_pad"], sweeps[state]["i_pad"],
+                                                         job.vddio)
+                results[name][state]["points"] = len(reference["v"])
+    write_json(folder / "setting_check.json", {"reference": owner, "corner": corner_name, "pads": results})
     return owner, results
 
 
@@ -1120,8 +1196,9 @@ def main(argv=None):
         for row in run_costs(out):
             def seconds(key):
                 return "none" if row[key] is None else f"{row[key]:.1f}"
-            print(f"| {row['job']} | {row['iv_s']:.1f} | {row['iv_runs']} | {row['iv_point_states']} "
-                  f"| {row['iv_point_s']:.3f} | {seconds('vt_s')} | {row['vt_runs']} | {seconds('tdr_s')} "
+            point_s = "none" if row["iv_point_s"] is None else f"{row['iv_point_s']:.3f}"
+            print(f"| {row['job']} | {seconds('iv_s')} | {row['iv_runs']} | {row['iv_point_states']} "
+                  f"| {point_s} | {seconds('vt_s')} | {row['vt_runs']} | {seconds('tdr_s')} "
                   f"| {seconds('ac_s')} | {row['ngspice_s']:.1f} |")
         return 0
 
@@ -1143,15 +1220,16 @@ def main(argv=None):
     if args.step == "settingcheck":
         owner, results = check_setting_agreement(args.group, args.corner, out)
         failed = []
-        for name, result in results.items():
-            print(f"{name} against {owner} at {args.corner}, high impedance, {result['points']} points: worst "
-                  f"{result['worst_ratio']:.3f} of the reduction tolerance at {result['at_v']:g} V "
-                  f"({result['difference_a']:.3g} A against {result['limit_a']:.3g} A)")
-            if result["worst_ratio"] > 1:
-                failed.append(name)
+        for name, states in results.items():
+            for state, result in states.items():
+                print(f"{name} against {owner} at {args.corner}, {state}, {result['points']} points: worst "
+                      f"{result['worst_ratio']:.3g} of the reduction tolerance at {result['at_v']:g} V "
+                      f"({result['difference_a']:.3g} A against {result['limit_a']:.3g} A)")
+                if result["worst_ratio"] > 1:
+                    failed.append(f"{name} {state}")
         if failed:
-            raise ExtractionError(f"high-impedance sweeps of {', '.join(failed)} differ from {owner}'s by more "
-                                  f"than the reduction tolerance, so they must not share one")
+            raise ExtractionError(f"at {args.corner}, the sweeps of {', '.join(failed)} differ from {owner}'s by "
+                                  f"more than the reduction tolerance, so they must not be shared there")
         return 0
 
     if args.step == "shared":
@@ -1167,7 +1245,15 @@ def main(argv=None):
     (out / args.step / "runtime.tsv").unlink(missing_ok=True)
     if args.step == "iv":
         shared_off = shared_result(job, "iv.json")["sweep"] if job.pad.get("shared") else None
-        sweeps, counts = iv_sweeps(job, shared_off=shared_off)
+        if shares_drive(job.pad, job.corner.name):
+            drive = shared_result(job, "drive.json")
+            sweeps = {state: {key: np.asarray(value, dtype=float) for key, value in sweep.items()}
+                      for state, sweep in drive["sweeps"].items()}
+            counts = {key: drive["figures"][key] for key in ("iv_points", "iv_passes", "iv_point_limit_reached",
+                                                             "iv_point_states")}
+            counts["iv_from_shared_folder"] = True
+        else:
+            sweeps, counts = iv_sweeps(job, shared_off=shared_off)
         figures = drive_figures(job, sweeps) if is_driver(job.pad) else {}
         figures.update(counts)
         write_json(out / "iv.json", {"fine": build_tables(job, sweeps, shared_off), "figures": figures,

@@ -380,7 +380,7 @@ def _check_drive_order(pad, corners):
     return current
 
 
-def _merged_block(pad, corners):
+def _merged_block(pad, corners, order=True):
     kinds = {column: _model_type(model) for column, model in corners.items()}
     kind = kinds["typ"]
     if len(set(kinds.values())) > 1:
@@ -397,7 +397,7 @@ def _merged_block(pad, corners):
         "voltage": {column: _scalar(model, "vddio") for column, model in corners.items()},
         "tables": {},
     }
-    if kind in DRIVERS:
+    if kind in DRIVERS and order:
         _check_drive_order(pad, corners)
 
     # Between the rails of its own corner each column also meets the rail limit, and the
@@ -758,6 +758,24 @@ def read_specs(path):
     return rows
 
 
+def configuration_files(path, root=config.ROOT):
+    """A sign-off configuration and the files it includes, each once, in reading order."""
+    found = []
+    waiting = [Path(path)]
+    while waiting:
+        current = waiting.pop(0)
+        if current.resolve() in (known.resolve() for known in found):
+            continue
+        found.append(current)
+        included = _load_toml(current, "sign-off configuration").get("include", [])
+        if isinstance(included, str):
+            included = [included]
+        if not isinstance(included, list) or not all(isinstance(name, str) for name in included):
+            raise IbisError(f"{current}: include must be a path or a list of paths")
+        waiting += [Path(root) / name for name in included]
+    return found
+
+
 def spec_misses(model, specs):
     """Spec rows of this pad and corner that its figures miss, as sentences."""
     pad, corner = _item(model, "pad"), _item(model, "corner")
@@ -784,13 +802,17 @@ def spec_misses(model, specs):
 
 # kit file
 
-def merge(models, path, kits_config, limits_path, pending_path, loads=None, play=None):
+def merge(models, path, kits_config, limits_path, pending_path, loads=None, play=None, sample=None):
     """Kit file from the model.json dicts of every pad and corner; returns it as read back.
 
     play, when given, plays a written file back: play(path, [(pad, corner), ...]) returns
     {(pad, corner): figures} for the pad-corners it correlates. The merge then first writes a
     trial file with every pad-corner, listed ones too, and judges each column by the same
     rows; after the listed ones are left out it plays the delivered file back again.
+
+    sample names a sample of config/kits.toml. A kit that defines it is judged on the sampled
+    pad-corners alone, through one trial file a sampled corner, and no kit file is written,
+    so None is returned. A kit without it is merged whole.
     """
     loads = config.loads() if loads is None else loads
     file_name = _file_name(path)
@@ -810,17 +832,21 @@ def merge(models, path, kits_config, limits_path, pending_path, loads=None, play
     roles = {corner["name"]: corner for corner in kit.get("corner", [])}
     if sorted(corner["column"] for corner in roles.values()) != sorted(COLUMNS):
         raise IbisError(f"kit {kit_name}: the corners must fill the columns typ, min and max once each")
+    chosen = None
+    if sample is not None:
+        try:
+            chosen = config.sample(kit_name, sample, kits)
+        except config.ConfigError as error:
+            raise IbisError(f"{file_name}: {error}") from None
+        if chosen is None:
+            print(f"note: kit {kit_name} has no sample {sample}, so {file_name} is merged whole")
 
     sources = limits_path if isinstance(limits_path, (list, tuple)) else [limits_path]
     specs = [row for source in sources
              for row in ([source] if isinstance(source, tuple) else read_specs(source))]
-    pending = read_pending(pending_path)
+    pending_keys = read_pending(pending_path)
 
-    grouped = {}
     seen = set()
-    unlisted = []
-    stale = []
-    listed = set()
     for model in models:
         pad, corner = _item(model, "pad"), _item(model, "corner")
         if corner not in roles:
@@ -829,49 +855,25 @@ def merge(models, path, kits_config, limits_path, pending_path, loads=None, play
             raise IbisError(f"{_where(model)}: given twice")
         seen.add((pad, corner))
 
-    # trial file: every pad-corner, its columns played back and judged like the candidates
-    trial_misses = {}
-    if play is not None:
-        trial_path = Path(path).parent / f"{Path(path).stem}_trial{Path(path).suffix}"
-        everything = {}
-        for model in models:
-            everything.setdefault(_item(model, "pad"), {})[roles[_item(model, "corner")]["column"]] = model
-        complete = {pad: columns for pad, columns in everything.items() if len(columns) == len(COLUMNS)}
-        if complete:
-            _kit_file(trial_path, kit_name, kit, roles, complete, specs, loads, trial=True)
-            trial_corners = [(_item(m, "pad"), _item(m, "corner")) for m in models if _item(m, "pad") in complete]
-            for (pad, corner), figures in play(trial_path, trial_corners).items():
-                model = next(m for m in models if _item(m, "pad") == pad and _item(m, "corner") == corner)
-                judged = dict(model, figures={**model.get("figures", {}), **figures})
-                trial_misses[(pad, corner)] = [f"{miss} (trial kit file)" for miss in spec_misses(judged, specs)
-                                               if miss.split(" ", 1)[0].split(".", 1)[1] in figures]
+    if chosen is not None:
+        _check_sample(file_name, chosen, seen)
+        # Print the listed rows outside the sample before anything can stop the merge.
+        for key in sorted(pending_keys):
+            match = pending.LEFT_OUT_KEY.match(key)
+            if match and match["name"] == kit["signoff"] and (match["pad"], match["corner"]) not in seen:
+                print(f"note: {key} not judged, outside the sample {chosen['name']}")
+        trial_misses = _sample_trials(path, kit_name, kit, roles, models, chosen, specs, loads, play)
+    else:
+        trial_misses = _whole_trial(path, kit_name, kit, roles, models, specs, loads, play)
 
-    for model in models:
-        pad, corner = _item(model, "pad"), _item(model, "corner")
-        corners = grouped.setdefault(pad, {})
-        key = left_out_key(kit["signoff"], pad, corner)
-        misses = list(dict.fromkeys(spec_misses(model, specs) + trial_misses.get((pad, corner), [])))
-        if key in pending:
-            if not misses:
-                stale.append(key)
-                continue
-            listed.add((pad, roles[corner]["column"]))
-            print(f"note: {pad}/{corner} left out of {file_name}, it misses its limits and is listed as "
-                  f"{key}: {'; '.join(misses)}")
-            continue
-        if misses:
-            unlisted.append((key, misses))
-            continue
-        corners[roles[corner]["column"]] = model
-    failures = []
-    if unlisted:
-        listed = "\n".join(f"  {key}: {'; '.join(misses)}" for key, misses in unlisted)
-        failures.append(f"pad-corners miss their limits and are not in {pending_path}:\n{listed}")
-    if stale:
-        listed = "\n".join(f"  {key}" for key in stale)
-        failures.append(f"pad-corners now meet every limit but stand in {pending_path}; remove their rows:\n{listed}")
-    if failures:
-        raise IbisError(f"{file_name}: " + "\n".join(failures))
+    grouped, listed = _judged(models, kit, roles, specs, pending_keys, trial_misses, file_name, pending_path)
+
+    if chosen is not None:
+        # A kit file from an earlier whole run must not stand in for this one.
+        Path(path).unlink(missing_ok=True)
+        print(f"note: {file_name} is not written under the sample {chosen['name']}; only a whole run writes "
+              f"and judges it")
+        return None
 
     delivered = []
     for pad in sorted(grouped):
@@ -909,32 +911,139 @@ def merge(models, path, kits_config, limits_path, pending_path, loads=None, play
     return parsed
 
 
-def _kit_file(path, kit_name, kit, roles, grouped, specs, loads, trial=False):
-    """Write and check one kit file of the pads in grouped ({pad: {column: model}})."""
+def _check_sample(file_name, chosen, given):
+    """The merge of a sample takes exactly the sampled pad-corners."""
+    wanted = {(pad, corner) for pad in chosen["pads"] for corner in chosen["corners"]}
+    outside = ", ".join(f"{pad}/{corner}" for pad, corner in sorted(given - wanted))
+    if outside:
+        raise IbisError(f"{file_name}: {outside} outside the sample {chosen['name']}")
+    missing = ", ".join(f"{pad}/{corner}" for pad, corner in sorted(wanted - given))
+    if missing:
+        raise IbisError(f"{file_name}: no model of {missing}, which the sample {chosen['name']} holds")
+
+
+def _played_misses(models, specs, played):
+    """Rows that the figures of a played trial file miss, by pad-corner."""
+    misses = {}
+    for (pad, corner), figures in played.items():
+        model = next(m for m in models if _item(m, "pad") == pad and _item(m, "corner") == corner)
+        judged = dict(model, figures={**model.get("figures", {}), **figures})
+        misses[(pad, corner)] = [f"{miss} (trial kit file)" for miss in spec_misses(judged, specs)
+                                 if miss.split(" ", 1)[0].split(".", 1)[1] in figures]
+    return misses
+
+
+def _whole_trial(path, kit_name, kit, roles, models, specs, loads, play):
+    """Trial file of every pad with three corners, listed ones too, played and judged."""
+    if play is None:
+        return {}
+    trial_path = Path(path).parent / f"{Path(path).stem}_trial{Path(path).suffix}"
+    everything = {}
+    for model in models:
+        everything.setdefault(_item(model, "pad"), {})[roles[_item(model, "corner")]["column"]] = model
+    complete = {pad: columns for pad, columns in everything.items() if len(columns) == len(COLUMNS)}
+    if not complete:
+        return {}
+    _kit_file(trial_path, kit_name, kit, roles, complete, specs, loads, trial=True)
+    trial_corners = [(_item(m, "pad"), _item(m, "corner")) for m in models if _item(m, "pad") in complete]
+    return _played_misses(models, specs, play(trial_path, trial_corners))
+
+
+def _sample_trials(path, kit_name, kit, roles, models, chosen, specs, loads, play):
+    """One trial file a sampled corner, with that corner's model in every column.
+
+    Each is written and read back like the kit file, and played and judged where play is given.
+    """
+    misses = {}
+    for corner in chosen["corners"]:
+        trial_path = Path(path).parent / f"{Path(path).stem}_{corner}_trial{Path(path).suffix}"
+        at_corner = {_item(model, "pad"): dict.fromkeys(COLUMNS, model) for model in models
+                     if _item(model, "corner") == corner}
+        _kit_file(trial_path, kit_name, kit, roles, at_corner, specs, loads, corner=corner)
+        if play is not None:
+            misses.update(_played_misses(models, specs, play(trial_path, [(pad, corner) for pad in at_corner])))
+    return misses
+
+
+def _judged(models, kit, roles, specs, pending_keys, trial_misses, file_name, pending_path):
+    """Every model against its rows and the pending list.
+
+    Returns the models that pass, as {pad: {column: model}}, and the (pad, column) pairs left out
+    because they are listed. A miss that is not listed and a listed row that now passes stop the merge.
+    """
+    grouped = {}
+    unlisted = []
+    stale = []
+    listed = set()
+    for model in models:
+        pad, corner = _item(model, "pad"), _item(model, "corner")
+        corners = grouped.setdefault(pad, {})
+        key = left_out_key(kit["signoff"], pad, corner)
+        misses = list(dict.fromkeys(spec_misses(model, specs) + trial_misses.get((pad, corner), [])))
+        if key in pending_keys:
+            if not misses:
+                stale.append(key)
+                continue
+            listed.add((pad, roles[corner]["column"]))
+            print(f"note: {pad}/{corner} left out of {file_name}, it misses its limits and is listed as "
+                  f"{key}: {'; '.join(misses)}")
+            continue
+        if misses:
+            unlisted.append((key, misses))
+            continue
+        corners[roles[corner]["column"]] = model
+
+    failures = []
+    if unlisted:
+        rows = "\n".join(f"  {key}: {'; '.join(misses)}" for key, misses in unlisted)
+        failures.append(f"pad-corners miss their limits and are not in {pending_path}:\n{rows}")
+    if stale:
+        rows = "\n".join(f"  {key}" for key in stale)
+        failures.append(f"pad-corners now meet every limit but stand in {pending_path}; remove their rows:\n{rows}")
+    if failures:
+        raise IbisError(f"{file_name}: " + "\n".join(failures))
+    return grouped, listed
+
+
+def _kit_file(path, kit_name, kit, roles, grouped, specs, loads, trial=False, corner=None):
+    """Write and check one kit file of the pads in grouped ({pad: {column: model}}).
+
+    With corner given, every column holds that corner's model, as in a sample's trial file.
+    """
     file_name = _file_name(path)
-    blocks = [_timing(_merged_block(pad, grouped[pad]), loads) for pad in sorted(grouped)]
-    by_column = {corner["column"]: corner for corner in roles.values()}
-    described = "; ".join(
-        f"{column} is corner {by_column[column]['name']} ({by_column[column].get('process', '?')}, "
-        f"VDDIO {by_column[column]['vddio']:g} V, VDD {by_column[column]['vdd']:g} V, "
-        f"{by_column[column]['temp']:g} C)"
-        for column in COLUMNS
-    )
+    # The columns of a one-corner trial are equal, so the drive order between them, which must
+    # rise strictly from min to max, is not checked there. The joint reduction and every
+    # read-back check run on it as on the kit file.
+    blocks = [_timing(_merged_block(pad, grouped[pad], order=corner is None), loads) for pad in sorted(grouped)]
+    by_column = {entry["column"]: entry for entry in roles.values()}
+    if corner is not None:
+        by_column = dict.fromkeys(COLUMNS, roles[corner])
+    described = {column: f"corner {by_column[column]['name']} ({by_column[column].get('process', '?')}, "
+                         f"VDDIO {by_column[column]['vddio']:g} V, VDD {by_column[column]['vdd']:g} V, "
+                         f"{by_column[column]['temp']:g} C)"
+                 for column in COLUMNS}
+    named = list(dict.fromkeys(by_column[column]["name"] for column in COLUMNS))
     source = (
         f"curvewatch, from transistor-level ngspice runs of the {kit_name} netlist at the "
-        f"corners {', '.join(by_column[column]['name'] for column in COLUMNS)}."
+        f"corner{'s' if len(named) > 1 else ''} {', '.join(named)}."
     )
-    notes = (
-        f"Columns: {described}. C_comp min and max are the least and greatest of the three "
-        f"corners. " + _package_notes(loads, blocks)
-    )
+    if corner is None:
+        listed = "; ".join(f"{column} is {described[column]}" for column in COLUMNS)
+        columns = f"Columns: {listed}. C_comp min and max are the least and greatest of the three corners. "
+    else:
+        columns = f"Trial file of a sample, not a kit file. All three columns hold {described['typ']}. "
+    notes = columns + _package_notes(loads, blocks)
     manufacturer = f"{kit_name} open PDK"
     text = _render(file_name, kit["component"], manufacturer, source, notes, blocks, loads["package"])
     sources = {block["name"]: (grouped[block["name"]], block["reduction"]) for block in blocks}
     parsed = _write_checked(path, text, endpoint_limit(specs), sources)
     worst = max(((abs(current["written"]), name, column) for name, model in parsed["models"].items()
                  for column, current in model["leakage"].items()))
-    print(f"wrote {path}{' (trial, every pad-corner)' if trial else ''}: {', '.join(parsed['models'])} in three "
+    if corner is not None:
+        label = f" (trial, corner {corner} in every column)"
+    else:
+        label = " (trial, every pad-corner)" if trial else ""
+    print(f"wrote {path}{label}: {', '.join(parsed['models'])} in three "
           f"columns; the largest high-impedance pad current at VDDIO/2 as written is {worst[0]:.3g} A "
           f"({worst[1]}, {worst[2]})")
     return parsed
@@ -1240,6 +1349,8 @@ def main(argv=None):
     kit_file.add_argument("--out", required=True)
     kit_file.add_argument("--build", help="build folder with the references; the written files are played back")
     kit_file.add_argument("--pending", default=str(config.ROOT / "signoff" / "pending"))
+    kit_file.add_argument("--sample", help="a sample of config/kits.toml: its pad-corners are judged, and no kit "
+                          "file is written")
     kit_file.add_argument("models", nargs="+")
     args = parser.parse_args(argv)
 
@@ -1248,6 +1359,7 @@ def main(argv=None):
             write_candidate(_read_json(args.model), args.out)
             return 0
         kit = config.kit(args.kit)
+        chosen = None if args.sample is None else config.sample(args.kit, args.sample)
         models = [_read_json(path) for path in args.models]
         for path, model in zip(args.models, models):
             if model.get("kit") != args.kit:
@@ -1257,8 +1369,11 @@ def main(argv=None):
                 beside = Path(path).parent / name
                 if beside.is_file():
                     model["figures"].update(_read_json(beside)["figures"])
-        specs = [config.ROOT / kit["limits"], config.ROOT / kit["signoff_config"]]
-        specs = [row for source in specs for row in read_specs(source)]
+        # The rows of the whole configuration, also under a sample: a listed pad-corner of the
+        # sample may be judged by a row of another corner that names its left_out key.
+        sources = [config.ROOT / kit["limits"], *configuration_files(config.ROOT / kit["signoff_config"])]
+        sources = list({source.resolve(): source for source in sources}.values())
+        specs = [row for source in sources for row in read_specs(source)]
         play = None
         if args.build:
             from . import correlation
@@ -1269,11 +1384,13 @@ def main(argv=None):
                 # rows leave a corner out because it is listed.
                 specs += correlation.bound_rows(args.kit)
             else:
-                print(f"note: kit {args.kit} has no correlation cases yet, so its written file is not played back")
-        parsed = merge(models, args.out, config.kits(), specs, Path(args.pending), play=play)
-        # make's target: the kit file is not written when every pad has a listed corner
+                played = "the sample's trial file is" if chosen else "its written file is"
+                print(f"note: kit {args.kit} has no correlation cases yet, so {played} not played back")
+        parsed = merge(models, args.out, config.kits(), specs, Path(args.pending), play=play, sample=args.sample)
+        # make's target: the kit file is not written when every pad has a listed corner, nor under a sample
         record = Path(args.out).with_suffix(".merge.json")
         record.write_text(json.dumps({"file": args.out, "written": parsed is not None,
+                                      "sample": chosen["name"] if chosen else None,
                                       "models": sorted(parsed["models"]) if parsed else []}, indent=1) + "\n")
     except (IbisError, config.ConfigError) as error:
         print(f"error: {error}", file=sys.stderr)

@@ -69,11 +69,16 @@ def case_kind(case):
     return kind
 
 
-def case_step_ps(case):
-    """Maximum step of a case's reference run: its own where it gives one, else the common one."""
+def case_step_ps(case, kit_settings):
+    """Maximum step of a case's reference run: its own where it gives one, else the kit's."""
     if "max_step_ps" in case:
         return _positive(case, "max_step_ps")
-    return float(settings()["max_step_ps"])
+    return kit_settings["max_step_ps"]
+
+
+def run_settings(job):
+    """The kit's reference settings, or the job's own for the settings study, before the step scale."""
+    return dict(job.settings.get("reference") or config.transient(job.kit, "reference"))
 
 
 def probe(case):
@@ -190,14 +195,15 @@ def deck(job, case, receiver_netlist=None, step_scale=1.0):
         include = f".include {receiver_netlist}"
 
     package = config.loads()["package"]
-    max_step = case_step_ps(case) * step_scale
+    kit_settings = run_settings(job)
+    max_step = case_step_ps(case, kit_settings) * step_scale
     deck_values = extract.common_values(job, job.netlist)
     deck_values.update(
         title=f"{job.title}, case {case['name']}", receiver_include=include, sources="\n".join(sources),
         stimulus=stimulus, r_pkg=f"{package['r_pkg']:g}", l_pkg=f"{package['l_pkg']:g}",
         c_pkg=f"{package['c_pkg']:g}", z0=f"{values['z0']:g}", line_delay=f"{case['line_delay_ns']:g}n",
         receiver="\n".join(_receiver_lines(job, case, corner, source_values)), max_step=f"{max_step:g}p",
-        trtol=f"{values['trtol']:g}", line_breakpoints=f"rel={values['line_rel']:g} abs={values['line_abs']:g}",
+        options=extract.option_words(kit_settings), line_breakpoints=f"rel={values['line_rel']:g} abs={values['line_abs']:g}",
         stop=f"{len(pattern) * bit_time + extract.STOP_OFFSET * max_step * 1e-12:.7e}",
         raw=f"ref_{case['name']}.raw")
     return spice.render("reference.sp", deck_values), len(pattern) * bit_time
@@ -282,7 +288,7 @@ def build(kit, pad_name, corner_name, folder, receiver_source=None, step_scale=1
     results = []
     for case in cases(pad_name):
         entry = {"name": case["name"], "probe": probe(case), "bit_time": case["bit_time_ns"] * 1e-9,
-                 "max_step_ps": case_step_ps(case) * step_scale}
+                 "max_step_ps": case_step_ps(case, run_settings(job)) * step_scale}
         try:
             t, v = run_case(job, case, run_folder, rx_netlist, step_scale)
         except (spice.SpiceError, ReferenceError) as error:

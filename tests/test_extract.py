@@ -353,20 +353,32 @@ def test_run_costs_of_a_driver_and_an_input_pad(tmp_path):
 
 
 def test_run_costs_of_a_shared_folder_and_its_settings(tmp_path):
+    # the settings take their driving sweeps from the shared folder and run no I-V of their own
+    cost_folder(tmp_path, "gpio_fast", {"vt": [40.0]}, figures={"iv_points": 120, "iv_point_states": 260})
+    common = cost_folder(tmp_path, "gpiov2_common", {"iv": [50.0], "drive/iv": [26.0], "tdr": [150.0], "ac": [5.0]},
+                         model=False, figures={"iv_points": 100, "iv_point_states": 100})
     # two driving states on 100 shared points and three on 20 more: 260 point-states
-    cost_folder(tmp_path, "gpio_fast", {"iv": [26.0], "vt": [40.0]},
-                figures={"iv_points": 120, "iv_point_states": 260})
-    cost_folder(tmp_path, "gpiov2_common", {"iv": [50.0], "tdr": [150.0], "ac": [5.0]}, model=False,
-                figures={"iv_points": 100, "iv_point_states": 100})
+    (common / "drive.json").write_text(json.dumps({"figures": {"iv_points": 120, "iv_point_states": 260}}))
     # an unfinished pad folder is left out, not taken for a shared one
-    cost_folder(tmp_path, "gpio_slow", {"iv": [26.0], "vt": [40.0]}, model=False)
+    cost_folder(tmp_path, "gpio_slow", {"vt": [40.0]}, model=False)
     rows = {row["job"]: row for row in extract.run_costs(tmp_path)}
     assert "gpio_slow/typ" not in rows
-    assert rows["gpio_fast/typ"]["iv_point_s"] == pytest.approx(0.1)
+    assert rows["gpio_fast/typ"]["iv_s"] is None and rows["gpio_fast/typ"]["iv_point_s"] is None
     assert rows["gpio_fast/typ"]["tdr_s"] is None
-    assert rows["gpiov2_common/typ"]["iv_point_s"] == pytest.approx(0.5)
+    assert rows["gpio_fast/typ"]["ngspice_s"] == pytest.approx(40.0)
+    assert rows["gpiov2_common/typ"]["iv_s"] == pytest.approx(76.0)
+    assert rows["gpiov2_common/typ"]["iv_point_s"] == pytest.approx(76.0 / 360)
     assert rows["gpiov2_common/typ"]["tdr_s"] == pytest.approx(150.0)
-    assert rows["gpiov2_common/typ"]["ngspice_s"] == pytest.approx(205.0)
+    assert rows["gpiov2_common/typ"]["ngspice_s"] == pytest.approx(231.0)
+
+
+def test_a_setting_that_sweeps_its_own_driving_states_has_its_own_iv_cost(tmp_path, monkeypatch):
+    pads = dict(config.pads())
+    pads["gpio_slow"] = dict(pads["gpio_slow"], shared_drive=["slow"])
+    monkeypatch.setattr(config, "pads", lambda: pads)
+    cost_folder(tmp_path, "gpio_slow", {"iv": [30.0], "vt": [40.0]}, figures={"iv_points": 120, "iv_point_states": 300})
+    row = extract.run_costs(tmp_path)[0]
+    assert row["iv_s"] == pytest.approx(30.0) and row["iv_point_s"] == pytest.approx(0.1)
 
 
 def test_run_costs_with_a_missing_or_garbled_record_fail(tmp_path):

@@ -73,3 +73,26 @@ def test_report_only_for_kits_with_cases(tmp_path):
     assert result.returncode == 0, result.stderr
     assert f"correlate report --out {tmp_path / 'build'}/report/ihp-sg13g2 " in result.stdout
     assert "report/sky130" not in result.stdout
+
+
+def sign_off_runs(tmp_path, target):
+    result = make_dry_run(tmp_path, target)
+    assert result.returncode == 0, result.stderr
+    loops = [line for line in result.stdout.splitlines() if line.startswith("status=0; for name in ")]
+    return result.stdout, [line.split(" in ", 1)[1].split(";")[0].split() for line in loops]
+
+
+def test_ci_test_runs_the_sample_and_the_ihp_kit_whole(tmp_path):
+    output, runs = sign_off_runs(tmp_path, "test")
+    assert runs == [["sg13g2_io", "sky130_gpiov2_ci"]]
+    assert "merge --kit sky130 " in output and " --sample ci " in output
+    assert "sky130/gpio_fast/fast" not in output and "sky130/gpiov2_common/slow" not in output
+    for step in ("pytest -q -m \"not race\"", "pytest -q -m race", "curvewatch.pending"):
+        assert step in output
+
+
+def test_release_check_runs_both_whole_configurations(tmp_path):
+    output, runs = sign_off_runs(tmp_path, "release-check")
+    assert runs == [["sg13g2_io", "sky130_gpiov2"]]
+    assert "--sample" not in output
+    assert "sky130/gpio_fast/fast/candidate.ibs" in output and "report --out" in output

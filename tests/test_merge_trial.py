@@ -4,6 +4,7 @@ import pytest
 
 from curvewatch import config, ibis
 from test_ibis import LIMITS, SIGNOFF, corners, with_figure
+from test_sample import gpio_models, whole_rows
 
 CORRELATION_LIMITS = LIMITS + """
 [[spec]]
@@ -124,3 +125,25 @@ def test_pad_short_of_a_corner_is_left_out_with_playback(tmp_path):
     play = Player()
     assert list(merge(tmp_path, play, given=given)["models"]) == ["tri30"]
     assert sorted(play.calls[-1]["pad_corners"]) == [("tri30", "fast"), ("tri30", "slow"), ("tri30", "typ")]
+
+
+@pytest.mark.parametrize("gpio_slow_typ", [0.5, 1.3])
+def test_sample_trial_is_played_alone(tmp_path, gpio_slow_typ):
+    play = Player(trial={("gpio_slow", "typ"): gpio_slow_typ})
+    rows = [(f"{pad}.corr_timing_ratio", None, 1.0, None) for pad in ("gpio_fast", "gpio_slow")]
+    (tmp_path / "pending").write_text("")
+    # candidate correlation figures that pass, as correlation.json gives them
+    models = with_figure(gpio_models(["typ"]), "typ", corr_timing_ratio=0.5)
+    arguments = (models, tmp_path / "sky130_gpiov2.ibs", config.kits(), [*whole_rows(), *rows], tmp_path / "pending")
+    if gpio_slow_typ > 1:
+        with pytest.raises(ibis.IbisError, match=r"gpio_slow/typ: gpio_slow.corr_timing_ratio = 1.3 is above its "
+                                                 r"max 1 \(trial kit file\)"):
+            ibis.merge(*arguments, play=play, sample="ci")
+    else:
+        assert ibis.merge(*arguments, play=play, sample="ci") is None
+
+    [trial] = play.calls
+    assert trial["path"] == tmp_path / "sky130_gpiov2_typ_trial.ibs"
+    assert trial["pad_corners"] == [("gpio_fast", "typ"), ("gpio_slow", "typ")]
+    assert trial["models"] == ["gpio_fast", "gpio_slow"]
+    assert not (tmp_path / "sky130_gpiov2.ibs").exists()

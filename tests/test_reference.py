@@ -249,10 +249,12 @@ def section(text, title, end):
 
 def check_common(text, run_time, case, step_scale=1.0):
     values = config.loads()["correlation"]
+    kit_settings = config.transient("ihp-sg13g2", "reference")
     bit_time = case["bit_time_ns"] * 1e-9
-    max_step = reference.case_step_ps(case) * step_scale
+    max_step = reference.case_step_ps(case, kit_settings) * step_scale
     assert run_time == pytest.approx(10 * bit_time, rel=1e-12)
-    assert f".option gmin=1e-08 trtol={values['trtol']:g}" in text.splitlines()
+    assert (f".option gmin=1e-08 trtol={kit_settings['trtol']:g} reltol={kit_settings['reltol']:g}"
+            in text.splitlines())
     assert any(line.startswith("Tline ") and line.endswith(f"rel={values['line_rel']:g} abs={values['line_abs']:g}")
                for line in text.splitlines())
     assert (f"Tline pin 0 far 0 z0=50 td={case['line_delay_ns']:g}n rel={values['line_rel']:g} "
@@ -450,8 +452,9 @@ def test_raw_file_cut_short(tmp_path):
 
 def test_a_case_may_take_its_own_step():
     case = {"pad": "in", "name": "own", "line_delay_ns": 1.0, "source_ohm": 15.0, "bit_time_ns": 20}
-    assert reference.case_step_ps(case) == config.loads()["correlation"]["max_step_ps"]
-    assert reference.case_step_ps(dict(case, max_step_ps=4.7)) == 4.7
+    kit_settings = {"max_step_ps": 23.0, "trtol": 1.0, "reltol": 1e-3}
+    assert reference.case_step_ps(case, kit_settings) == 23.0
+    assert reference.case_step_ps(dict(case, max_step_ps=4.7), kit_settings) == 4.7
     for garbled in (0, -1.0, "fine", True):
         with pytest.raises(reference.ReferenceError, match="max_step_ps"):
             reference.case_kind(dict(case, max_step_ps=garbled))
@@ -460,7 +463,8 @@ def test_a_case_may_take_its_own_step():
 def test_source_cases_take_a_finer_step_than_the_rest():
     for pad in ("out4", "out16", "tri30", "in"):
         for case in reference.cases(pad):
-            finer = reference.case_step_ps(case) < config.loads()["correlation"]["max_step_ps"]
+            kit_settings = config.transient("ihp-sg13g2", "reference")
+            finer = reference.case_step_ps(case, kit_settings) < kit_settings["max_step_ps"]
             assert finer == (reference.case_kind(case) == "source_ohm"), (pad, case["name"])
 
 

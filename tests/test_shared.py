@@ -318,7 +318,8 @@ def test_shared_build_uses_the_netlist_it_staged(tmp_path, monkeypatch):
     for name in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_VDDIO", "SIGNOFF_TEMP"):
         monkeypatch.delenv(name, raising=False)
     monkeypatch.setattr(extract, "iv_sweeps",
-                        lambda job, states: ({"off": {"netlist": job.netlist.read_text()}}, {}))
+                        lambda job, states=None, shared_off=None: ({"off": {"netlist": job.netlist.read_text()}}, {}))
+    monkeypatch.setattr(extract, "drive_figures", lambda job, sweeps: {})
     monkeypatch.setattr(extract, "build_tables", lambda job, sweeps: {})
     monkeypatch.setattr(extract, "tdr_pad", lambda job: 1e-12)
     monkeypatch.setattr(extract, "ac_capacitance", lambda job: {"c_ff": 1.0})

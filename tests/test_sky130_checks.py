@@ -421,7 +421,7 @@ def test_gpio_test_pad_is_complete(gpio_netlist):
 
 def test_tdr_lines_are_t_elements_on_ihp_and_ltra_lines_on_sky130():
     assert extract.tdr_lines("ihp-sg13g2", "near", "pad", "far").splitlines() == [
-        "Tnear near 0 pad 0 Z0=50 TD=2.000000e-09", "Tfar pad 0 far 0 Z0=50 TD=2.000000e-09"]
+        "Tnear near 0 pad 0 Z0=50 TD=2.000000e-09 rel=10 abs=10", "Tfar pad 0 far 0 Z0=50 TD=2.000000e-09 rel=10 abs=10"]
     assert extract.tdr_line_model("ihp-sg13g2") == ""
     assert extract.tdr_lines("sky130", "near_1", "pad_1", "far_1", "_1").splitlines() == [
         "Onear_1 near_1 0 pad_1 0 tdrline", "Ofar_1 pad_1 0 far_1 0 tdrline"]

@@ -67,7 +67,7 @@ def test_check_nodes_skips_subcircuit_bodies():
 
 # templates
 
-CAL_VALUES = {"method": "trap", "line_model": "", "circuits": "R1 a 0 1", "time_step": "1p", "stop": "1n", "raw": "cal.raw", "vectors": "v(a)"}
+CAL_VALUES = {"method": "trap", "options": "trtol=1 reltol=0.0001", "line_model": "", "circuits": "R1 a 0 1", "time_step": "1p", "stop": "1n", "raw": "cal.raw", "vectors": "v(a)"}
 
 
 def test_render_fills_every_field():

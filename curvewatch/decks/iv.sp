@@ -3,8 +3,8 @@
 .include {{netlist}}
 .option gmin={{gmin}}
 * Tables are reduced to 0.05 % of full scale, below the default reltol of 1e-3, so the
-* sweep converges tighter.
-.option reltol=1e-6
+* sweep converges tighter. The kit's own DC options follow.
+.option reltol=1e-6 {{options}}
 
 * supplies and drive
 {{sources}}

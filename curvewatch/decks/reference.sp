@@ -2,7 +2,7 @@
 .include {{header}}
 .include {{netlist}}
 {{receiver_include}}
-.option gmin={{gmin}} trtol={{trtol}}
+.option gmin={{gmin}} {{options}}
 
 * supplies, core loads and controls
 {{sources}}

@@ -1,7 +1,7 @@
 * curvewatch TDR: {{title}}
 .include {{header}}
 .include {{netlist}}
-.option gmin={{gmin}} method={{method}}
+.option gmin={{gmin}} method={{method}} {{options}}
 
 * supplies, pad in high impedance
 {{sources}}

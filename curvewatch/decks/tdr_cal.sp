@@ -1,5 +1,5 @@
 * curvewatch TDR calibration on known capacitors
-.option method={{method}}
+.option method={{method}} {{options}}
 
 {{line_model}}
 {{circuits}}

@@ -1,7 +1,7 @@
 * curvewatch V-t fixture: {{title}}
 .include {{header}}
 .include {{netlist}}
-.option gmin={{gmin}}
+.option gmin={{gmin}} {{options}}
 
 * supplies and enable
 {{sources}}

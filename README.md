@@ -17,16 +17,23 @@ Every candidate model is played back from its written text by our own solver, wh
 
 ## Set-up
 
-The machine needs ngspice, GNU make, Python 3.11 or newer, the IHP SG13G2 and sky130A kits under `$PDK_ROOT`, and the sign-off command `signoff`, which is a tool the project needs and does not ship. Two commands cover everything:
+The machine needs ngspice, GNU make, Python 3.11 or newer, the IHP SG13G2 and sky130A kits under `$PDK_ROOT`, and the sign-off command `signoff`, which is a tool the project needs and does not ship. Two commands cover everything, and a release needs a third:
 
 ```
 make
 make test
+make release-check
 ```
 
 `make` creates the virtual environment in `.venv`, prepares the netlists, characterises every pad at every corner, runs the reference runs and the correlation of the IHP pads, writes `build/ibis/sg13g2_io.ibs` and `build/ibis/sky130_gpiov2.ibs`, less every pad-corner that `signoff/pending` lists as left out with its measured error, and writes the correlation report. At present each gpiov2 setting has such a corner (the fixture replay misses its bound), and a model needs all three columns, so the sky130 file is not written and `make` says so. No IHP pad-corner meets every correlation bound at present either (the main miss is the edge at the die where a source drives the pad, which is about 11 ps faster in playback than at transistor level), so every one stands in `signoff/pending` as left out, `build/ibis/sg13g2_io.ibs` is not written, and `make` says so too. It runs its jobs side by side on every core unless the command line gives its own `-j`, and prints one line per finished pad-corner with its drive, end point, C_comp and I-V point count (`V=1` shows the commands as well). The IHP pads took 249 s of ngspice to extract and another 787 s for their 51 reference runs in the development run of `make ibis report` at commit cf92ca9, which puts them above their budget of 10 minutes on one core. The gpiov2 cell takes far longer, and its measured costs are in doc/method.rst.
 
-`make test` runs the unit tests (`make unit`), the benches side by side in a clean tree (`make race`), the check of the pending list (`make pending-check`), every candidate (`make candidates`), both kit files with the correlation report (`make ibis report`) and the sign-off command on both configurations (`make signoff`, with `signoff/sg13g2_io.toml` and `signoff/sky130_gpiov2.toml`). It fails when either sign-off run fails. `signoff` is a tool the project needs, and only a sign-off run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which lists every part of the design not built or not met yet, with its reason. Because `SIGNOFF OPEN` exits 0, `make test` also fails when `signoff/pending` holds a row other than a plan (`plan:`), a pad-corner left out of the kit file (`left_out:KIT:PAD/CORNER`, with its measured error) or a fault of the sign-off command itself (reason starting with `tool:`).
+CI runs `make test`, which takes the IHP kit whole and only a fixed sample of the sky130 kit: the typ corner with both drive settings, gpio_fast and gpio_slow. The gpiov2 cell takes hours at the other corners (doc/method.rst), which CI cannot afford. The sample is the make variable `SAMPLE`, and `SAMPLE=ci` is defined in `config/kits.toml`. `make test` runs the unit tests (`make unit`), the benches side by side in a clean tree (`make race`), the check of the pending list (`make pending-check`), then `make candidates` and `make ibis report` with `SAMPLE=ci`, and the sign-off command on `signoff/sg13g2_io.toml` and on the sample configuration `signoff/sky130_gpiov2_ci.toml`. It fails when either sign-off run fails.
+
+Under the sample, the merge writes a trial file of the sampled sky130 pad-corners with the typ model in every column (`build/ibis/sky130_gpiov2_typ_trial.ibs`), reads it back with the kit file's checks, and judges those pad-corners and their rows in `signoff/pending`. It prints every listed row of the slow and fast corners as not judged, outside the sample, and writes no `build/ibis/sky130_gpiov2.ibs` (an older one is removed). The sky130 kit file, its column rules, its corner order and its stale rows at the other corners are therefore written and judged only by a whole run, which is `make release-check`. It runs `make candidates`, `make ibis` and `make report` on every pad and corner of both kits, then the sign-off command on both whole configurations, `signoff/sg13g2_io.toml` and `signoff/sky130_gpiov2.toml`, and fails when either fails. A release needs it to pass.
+
+Every target takes `SAMPLE` alike, the sign-off benches too, so nothing outside the sample is built. `make signoff` runs the configurations of the current sample, and a bench asked for a pad or corner outside it stops at once with the pad, the corner and the sample named. Our own sign-off rows of the sky130 kit stand in `signoff/sky130_gpiov2_rows.toml` (typ, included by both configurations) and `signoff/sky130_gpiov2_rows_whole.toml` (other corners, whole run only), because the sign-off command refuses a row that names a corner its configuration does not have.
+
+`signoff` is a tool the project needs, and only a sign-off run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which lists every part of the design not built or not met yet, with its reason. Because `SIGNOFF OPEN` exits 0, `make test` also fails when `signoff/pending` holds a row other than a plan (`plan:`), a pad-corner left out of the kit file (`left_out:KIT:PAD/CORNER`, with its measured error) or a fault of the sign-off command itself (reason starting with `tool:`).
 
 ## Build outputs
 
@@ -39,7 +46,9 @@ make test
 | build/sky130/gpiov2_common/CORNER/ | the high-impedance sweep, TDR run and AC run that gpio_fast and gpio_slow share, built under the lock file `CORNER.lock` beside it |
 | build/ibis/sg13g2_io.ibs, build/ibis/sky130_gpiov2.ibs | the delivered kit files, typ, min and max columns |
 | build/ibis/sg13g2_io_trial.ibs | the trial kit file with every IHP pad-corner, listed ones too, that the merge plays back first |
-| build/ibis/NAME.merge.json | the merge record, which make tracks in place of a kit file that may not be written |
+| build/ibis/sky130_gpiov2_typ_trial.ibs | under `SAMPLE=ci`, the trial file of the sampled pad-corners, the typ model in every column |
+| build/ibis/NAME.merge.json | the merge record, which make tracks in place of a kit file that may not be written, with the sample it was made under |
+| build/ibis/NAME.sample | the kit's sample at the last merge, so that a change of `SAMPLE` makes the merge again |
 | build/report/ihp-sg13g2/ | report.md (correlation figures of every pad-corner, rows past their bounds, error histograms as text), PAD_CASE.md (the method's table of one pad and case), histograms.png, and the played kit files' figures as JSON |
 | build/signoff/NAME/ | the sign-off command's report and logs |
 
