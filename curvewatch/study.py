@@ -336,7 +336,8 @@ def summary(paths):
         document = json.loads(Path(path).read_text())
         # the calibration takes the kit's TDR settings, so it is judged with the pads' TDR runs
         key = (document["kit"], "tdr" if document["run"] == "calibration" else document["run"])
-        groups.setdefault(key, {})[document["item"]] = document["records"]
+        # a second study file of one item (more candidates, run later) adds to its records
+        groups.setdefault(key, {}).setdefault(document["item"], []).extend(document["records"])
         for record in document["records"]:
             wave, wave_pct = worst_of(record["waveforms"], "worst_pct")
             figure, share = worst_of(record["figures"], "share")
