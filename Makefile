@@ -301,18 +301,17 @@ signoff: netlists
 # The kit files are built first, one job per core, so the sign-off benches find their
 # folders up to date: the headers and netlists they are handed equal ours in text.
 #   CI runs the ci sample, and a release needs the whole run as well. Every step that builds
-#   names its SAMPLE, so that one on the caller's command line cannot reach it.
+#   names its SAMPLE, so that one on the caller's command line cannot reach it. The build goals
+#   share one make run, so the reference runs start while the shared sweeps still run.
 test:
 	$(MAKE) unit
 	$(MAKE) race
 	$(MAKE) pending-check
-	$(MAKE) candidates SAMPLE=ci
-	$(MAKE) ibis report SAMPLE=ci
+	$(MAKE) candidates ibis report SAMPLE=ci
 	$(MAKE) signoff SAMPLE=ci
 
 release-check:
-	$(MAKE) candidates SAMPLE=
-	$(MAKE) ibis report SAMPLE=
+	$(MAKE) candidates ibis report SAMPLE=
 	$(MAKE) signoff SAMPLE=
 
 clean:

@@ -123,6 +123,8 @@ def loads():
 
 TRANSIENT_RUNS = ("vt", "tdr", "reference")
 TRANSIENT_KEYS = ("max_step_ps", "trtol", "reltol")
+# reference runs of cases driven from a source take a step of their own
+REFERENCE_KEYS = TRANSIENT_KEYS + ("source_max_step_ps",)
 DC_KEYS = ("gminfactor",)
 
 
@@ -140,13 +142,15 @@ def _positive_numbers(table, keys, label, required=True):
 
 
 def transient(kit_name, run):
-    """Maximum step, trtol and reltol of one kind of transient run of a kit."""
+    """Maximum step, trtol and reltol of one kind of transient run of a kit, and for reference
+    runs the step of the cases driven from a source."""
     if run not in TRANSIENT_RUNS:
         raise ConfigError(f"no transient run type {run!r} (known: {', '.join(TRANSIENT_RUNS)})")
     table = kit(kit_name).get("transient", {}).get(run)
     if table is None:
         raise ConfigError(f"kit {kit_name} has no transient settings for {run} runs (config/kits.toml)")
-    return _positive_numbers(table, TRANSIENT_KEYS, f"kit {kit_name}, transient.{run}")
+    keys = REFERENCE_KEYS if run == "reference" else TRANSIENT_KEYS
+    return _positive_numbers(table, keys, f"kit {kit_name}, transient.{run}")
 
 
 def dc_options(kit_name):

@@ -64,16 +64,13 @@ def case_kind(case):
         _positive(case, kind, allow_zero=kind == "receiver_pf")
     _positive(case, "line_delay_ns")
     _positive(case, "bit_time_ns")
-    if "max_step_ps" in case:
-        _positive(case, "max_step_ps")
     return kind
 
 
 def case_step_ps(case, kit_settings):
-    """Maximum step of a case's reference run: its own where it gives one, else the kit's."""
-    if "max_step_ps" in case:
-        return _positive(case, "max_step_ps")
-    return kit_settings["max_step_ps"]
+    """Maximum step of a case's reference run: the kit's step of the cases driven from a
+    source, or its common one."""
+    return kit_settings["source_max_step_ps" if case_kind(case) == "source_ohm" else "max_step_ps"]
 
 
 def run_settings(job):

@@ -22,12 +22,13 @@ ENDPOINT_BOUND_PCT = 1.0
 CCOMP_BOUND_PCT = 2.0
 
 # Candidates of each kit and run type, as (max step in ps, trtol, reltol), with the corners where
-# a candidate is run when not every one. The first is the setting the kit had before the study.
-# On sky130 its quarter-step runs take hours, so it is run at typ alone and cannot be chosen.
+# a candidate is run when not every one. A reference candidate gives the step of the cases driven
+# from a source after the common one. The first is the setting the kit had before the study. On
+# sky130 its quarter-step runs take hours, so it is run at typ alone and cannot be chosen.
 CANDIDATES = {
     ("ihp-sg13g2", "vt"): [(5, 7, 1e-3), (5, 1, 1e-4), (20, 1, 1e-4), (50, 1, 1e-4)],
     ("ihp-sg13g2", "tdr"): [(1, 7, 1e-3), (1, 1, 1e-4), (4, 1, 1e-4), (10, 1, 1e-4)],
-    ("ihp-sg13g2", "reference"): [(23, 1, 1e-3), (23, 1, 1e-4), (11.5, 1, 1e-4)],
+    ("ihp-sg13g2", "reference"): [(23, 4.7, 1, 1e-3), (11.5, 2.35, 1, 1e-4), (11.5, 1.175, 1, 1e-4)],
     ("sky130", "vt"): [(50, 7, 1e-3, ("typ",)), (200, 1, 1e-4), (500, 1, 1e-4), (1000, 1, 1e-4)],
     ("sky130", "tdr"): [(1, 7, 1e-3, ("typ",)), (2, 1, 1e-4), (4, 1, 1e-4), (10, 1, 1e-4)],
 }
@@ -37,20 +38,27 @@ class StudyError(RuntimeError):
     pass
 
 
-def settings_of(candidate):
-    step, trtol, reltol = candidate[:3]
+def settings_of(candidate, run="vt"):
+    numbers = [entry for entry in candidate if not isinstance(entry, tuple)]
+    if run == "reference":
+        step, source_step, trtol, reltol = numbers
+        return {"max_step_ps": float(step), "source_max_step_ps": float(source_step), "trtol": float(trtol),
+                "reltol": float(reltol)}
+    step, trtol, reltol = numbers
     return {"max_step_ps": float(step), "trtol": float(trtol), "reltol": float(reltol)}
 
 
 def fine_settings(settings):
-    """The run a candidate is judged against: a quarter of its step, trtol 1, and reltol no looser
-    than 1e-4."""
-    return {"max_step_ps": settings["max_step_ps"] / 4, "trtol": STUDY_TRTOL,
-            "reltol": min(settings["reltol"], STUDY_RELTOL)}
+    """The run a candidate is judged against: a quarter of its steps, trtol 1, and reltol no
+    looser than 1e-4."""
+    fine = {key: value / 4 for key, value in settings.items() if key.endswith("step_ps")}
+    fine.update(trtol=STUDY_TRTOL, reltol=min(settings["reltol"], STUDY_RELTOL))
+    return fine
 
 
 def label(settings):
-    return f"step{settings['max_step_ps']:g}ps_trtol{settings['trtol']:g}_reltol{settings['reltol']:g}"
+    source = f"_source{settings['source_max_step_ps']:g}ps" if "source_max_step_ps" in settings else ""
+    return f"step{settings['max_step_ps']:g}ps{source}_trtol{settings['trtol']:g}_reltol{settings['reltol']:g}"
 
 
 # comparisons
@@ -182,11 +190,8 @@ def calibration_runs(kit, folder, settings):
 
 
 def reference_runs(kit, pad, corner, stage, folder, settings, receiver_source=None):
-    """The cases of one pad-corner. A candidate's step is the common one, and a case with a step
-    of its own (the source-driven cases) is scaled with it."""
-    common = config.transient(kit, "reference")["max_step_ps"]
-    scale = settings["max_step_ps"] / common
-    job = job_in(kit, pad, corner, stage, folder, "reference", dict(settings, max_step_ps=common))
+    """The cases of one pad-corner."""
+    job = job_in(kit, pad, corner, stage, folder, "reference", settings)
     receiver = None
     if any(reference.case_kind(case) == "receiver_pad" for case in reference.cases(pad)):
         receiver = reference.receiver_netlist(job, job.folder, receiver_source)
@@ -194,7 +199,7 @@ def reference_runs(kit, pad, corner, stage, folder, settings, receiver_source=No
     seconds = 0.0
     for case in reference.cases(pad):
         try:
-            (t, v), spent = timed(reference.run_case, job, case, job.folder, receiver, scale)
+            (t, v), spent = timed(reference.run_case, job, case, job.folder, receiver)
         except (spice.SpiceError, reference.ReferenceError) as error:
             failures.append(f"case {case['name']} did not run: {str(error).splitlines()[0]}")
             continue
@@ -243,7 +248,7 @@ def study_item(run, kit, folder, candidates, pad=None, corner=None, stage=None, 
     records = []
     fine_cache = {}
     for candidate in candidates:
-        settings = settings_of(candidate)
+        settings = settings_of(candidate, run)
         fine = fine_settings(settings)
         runs = []
         for chosen in (settings, fine):
@@ -363,12 +368,13 @@ def main(argv=None):
     parser.add_argument("--stage", help="pad-corner folder holding netlist.spice and header.spice")
     parser.add_argument("--receiver-netlist")
     parser.add_argument("--candidate", action="append", default=[],
-                        help="STEP_PS:TRTOL:RELTOL; default: the study's list for the kit and run type")
+                        help="STEP_PS:TRTOL:RELTOL (reference: STEP_PS:SOURCE_STEP_PS:TRTOL:RELTOL); "
+                             "default: the study's list for the kit and run type")
     parser.add_argument("--state", help="pad state of a DC sweep")
     parser.add_argument("--dc-option", action="append", default=[], help="NAME=VALUE of a DC sweep; none for plain")
     parser.add_argument("--out", required=True)
     parser.add_argument("files", nargs="*")
-    args = parser.parse_args(argv)
+    args = parser.parse_intermixed_args(argv)
 
     if args.run == "dc":
         options = {}
@@ -429,18 +435,24 @@ def main(argv=None):
     run_key = "tdr" if args.run == "calibration" else args.run
     if args.candidate:
         candidates = []
+        count = 4 if args.run == "reference" else 3
         for text in args.candidate:
             try:
-                step, trtol, reltol = (float(part) for part in text.split(":"))
+                numbers = tuple(float(part) for part in text.split(":"))
             except ValueError:
-                raise StudyError(f"candidate {text!r} is not STEP_PS:TRTOL:RELTOL") from None
-            candidates.append((step, trtol, reltol))
+                numbers = ()
+            if len(numbers) != count:
+                raise StudyError(f"candidate {text!r} is not {count} numbers separated by colons") from None
+            candidates.append(numbers)
     else:
         listed = CANDIDATES.get((args.kit, run_key))
         if listed is None:
             raise StudyError(f"no candidates for {args.kit} {run_key} runs")
-        candidates = [entry for entry in listed if len(entry) < 4 or args.run == "calibration"
-                      or args.corner in entry[3]]
+        candidates = []
+        for entry in listed:
+            corners = [part for part in entry if isinstance(part, tuple)]
+            if not corners or args.run == "calibration" or args.corner in corners[0]:
+                candidates.append(entry)
     item = "calibration" if args.run == "calibration" else f"{args.pad}/{args.corner}"
     records = study_item(args.run, args.kit, args.out, candidates, args.pad, args.corner, args.stage,
                          args.receiver_netlist)

@@ -450,14 +450,12 @@ def test_raw_file_cut_short(tmp_path):
         spice.read_raw(path, ["time", "v(far)"])
 
 
-def test_a_case_may_take_its_own_step():
+def test_a_source_case_takes_the_source_step():
     case = {"pad": "in", "name": "own", "line_delay_ns": 1.0, "source_ohm": 15.0, "bit_time_ns": 20}
-    kit_settings = {"max_step_ps": 23.0, "trtol": 1.0, "reltol": 1e-3}
-    assert reference.case_step_ps(case, kit_settings) == 23.0
-    assert reference.case_step_ps(dict(case, max_step_ps=4.7), kit_settings) == 4.7
-    for garbled in (0, -1.0, "fine", True):
-        with pytest.raises(reference.ReferenceError, match="max_step_ps"):
-            reference.case_kind(dict(case, max_step_ps=garbled))
+    kit_settings = {"max_step_ps": 23.0, "source_max_step_ps": 4.7, "trtol": 1.0, "reltol": 1e-3}
+    assert reference.case_step_ps(case, kit_settings) == 4.7
+    driven = {"pad": "out4", "name": "own", "line_delay_ns": 1.0, "receiver_pf": 1.0, "bit_time_ns": 20}
+    assert reference.case_step_ps(driven, kit_settings) == 23.0
 
 
 def test_source_cases_take_a_finer_step_than_the_rest():

@@ -8,7 +8,7 @@ from curvewatch import config, extract, reference, spice
 # distinct settings for each run type, so a deck shows whose it took
 SETTINGS = {"vt": {"max_step_ps": 21.0, "trtol": 2.0, "reltol": 2e-4},
             "tdr": {"max_step_ps": 3.0, "trtol": 3.0, "reltol": 3e-4},
-            "reference": {"max_step_ps": 44.0, "trtol": 4.0, "reltol": 4e-4}}
+            "reference": {"max_step_ps": 44.0, "source_max_step_ps": 4.4, "trtol": 4.0, "reltol": 4e-4}}
 DC = {"gminfactor": 55.0}
 PADS = {"ihp-sg13g2": "tri30", "sky130": "gpio_fast"}
 
