@@ -126,7 +126,7 @@ def receiver_candidate(kit, receiver, corner, build, header):
     source = Path(build) / "netlists" / f"{config.pad(receiver)['cell']}.spice"
     if not source.is_file():
         raise CorrelationRunError(f"{source}: the receiver pad's netlist is missing")
-    key = extract.receiver_key(extract.read_netlist_text(source), Path(header).read_text())
+    key = extract.receiver_key(extract.read_netlist_text(source), Path(header).read_text(), kit)
     with shared.locked(folder):
         record = shared.read(folder / "candidate.key", key)
         candidate = folder / "candidate.ibs"

@@ -958,7 +958,7 @@ def shared_folder(job):
 
 def own_key(job):
     """Key of the shared results this job may read: its netlist, header, code and step scale."""
-    key = shared.inputs_key(job.netlist.read_text(), job.header.read_text())
+    key = shared.inputs_key(job.netlist.read_text(), job.header.read_text(), kit=job.kit)
     return key if job.step_scale == 1.0 else f"{key}-step{job.step_scale:g}"
 
 
@@ -1016,9 +1016,9 @@ def build_shared(kit, group, corner_name, netlist_path, header_path, folder, ste
     return shared.build(folder, lambda: own_key(job), products, serialise, before)
 
 
-def receiver_key(netlist_text, header_text):
+def receiver_key(netlist_text, header_text, kit):
     """Key of a receiver pad's results: its netlist, the corner header, and the code up to the writer."""
-    key = shared.inputs_key(netlist_text, header_text)
+    key = shared.inputs_key(netlist_text, header_text, kit=kit)
     writer = (config.ROOT / "curvewatch" / "ibis.py").read_text()
     return hashlib.sha256(f"{key}\0{writer}".encode()).hexdigest()
 
@@ -1040,7 +1040,7 @@ def build_receiver(kit, pad_name, corner_name, netlist_path, header_path, folder
         job = make_job(kit, pad_name, corner_name, folder / "netlist.spice", folder / "header.spice", folder)
 
     def key():
-        return receiver_key(job.netlist.read_text(), job.header.read_text())
+        return receiver_key(job.netlist.read_text(), job.header.read_text(), kit)
 
     def iv():
         (folder / "iv" / "runtime.tsv").unlink(missing_ok=True)

@@ -4,6 +4,7 @@ import fcntl
 import hashlib
 import json
 import os
+import tomllib
 from contextlib import contextmanager
 from pathlib import Path
 
@@ -18,15 +19,29 @@ class SharedError(RuntimeError):
     pass
 
 
-def inputs_key(netlist_text, header_text, root=ROOT):
-    """Digest of what a shared result depends on: the circuit, the corner header and the code."""
+KITS = "config/kits.toml"
+
+
+def inputs_key(netlist_text, header_text, root=ROOT, kit=None):
+    """Digest of what a shared result depends on: the circuit, the corner header and the code.
+
+    With kit given, only that kit's table of config/kits.toml enters, so a setting of the
+    other kit leaves the results standing.
+    """
     digest = hashlib.sha256()
     parts = [("netlist", netlist_text), ("header", header_text)]
     for name in CODE:
         path = Path(root) / name
         if not path.is_file():
             raise SharedError(f"{path}: missing")
-        parts.append((name, path.read_text()))
+        text = path.read_text()
+        if name == KITS and kit is not None:
+            try:
+                table = tomllib.loads(text)[kit]
+            except (tomllib.TOMLDecodeError, KeyError) as error:
+                raise SharedError(f"{path}: no table of kit {kit} ({error})") from None
+            text = json.dumps(table, sort_keys=True)
+        parts.append((name, text))
     for name, text in parts:
         digest.update(f"{name}\0{len(text)}\0".encode())
         digest.update(text.encode())

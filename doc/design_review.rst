@@ -2,7 +2,7 @@
 Design review
 =============
 
-The design review of curvewatch worked concrete failing cases on the real kits with ngspice, and found the nine below (R1 to R9). A later review of the correlation changes added five more (R10 to R14). For each case the table gives its severity, the fix as it is built in this repository and the test or run that covers it. Where a fix, or part of one, is not built yet, the table names the row of ``signoff/pending`` that carries it until it is.
+The design review of curvewatch worked concrete failing cases on the real kits with ngspice, and found the nine below (R1 to R9). A later review of the correlation changes added five more (R10 to R14), and a review of the die network and of CI's sample of the second kit four more (R15 to R18), of which R16 and R17 are built so far. R15 (the die network and its C_comp) and R18 (one lock and one key per shared result) belong to the issues that build those parts and are listed here when they are built. For each case the table gives its severity, the fix as it is built in this repository and the test or run that covers it. Where a fix, or part of one, is not built yet, the table names the row of ``signoff/pending`` that carries it until it is.
 
 .. list-table::
    :header-rows: 1
@@ -83,6 +83,16 @@ The design review of curvewatch worked concrete failing cases on the real kits w
      - wrong result
      - The merge writes a trial file with every pad-corner, listed ones too, plays each column back on its corner's cases and judges it by the class bounds and the sign-off rows. It stops on an unlisted miss and on a listed pad-corner that now meets every bound, until the row is removed. It then writes the delivered file without the listed pad-corners, plays it back again and removes it on a miss.
      - ``tests/test_merge_trial.py`` (a stale row, an unlisted miss in the trial and one just past its row, a listed miss left out, a delivered file that misses and is removed, all with a stand-in for the playback that returns chosen figures). ``tests/test_ibis.py`` (a listed pad-corner that passes stops the merge). The development run of ``make ibis report`` at commit de7fa47, in which the trial file of all twelve IHP pad-corners was played back and every listed pad-corner still misses.
+   * - R16
+     - CI's sky130 sample builds typ only, while ``signoff/pending`` lists gpiov2 pad-corners at fast. The merge's trial of every listed pad-corner cannot run and no kit file is written, so the column rules, the corner order and the stale-row check go unrun in CI with nothing said.
+     - wrong result
+     - The sample is one make variable, ``SAMPLE``, defined in ``config/kits.toml`` (``ci``: sky130 at typ, both settings), which ``make ibis`` and every bench command pass alike, and a bench outside it stops with the pad, corner and sample named. Under the sample the merge takes exactly the sampled pad-corners, writes a trial file of them with the typ model in every column through the kit writer and its checks, judges them and their listed rows (a stale row still stops it), prints every listed row of an unsampled pad-corner as not judged, outside the sample, and writes no sky130 kit file (an older one is removed). ``make test`` runs the sample and ``signoff/sky130_gpiov2_ci.toml``. Only ``make release-check`` writes and judges the sky130 kit file, and the README says so.
+     - ``tests/test_sample.py`` (the sample reaches every bench and the merge, a bench outside it and an unknown sample fail by name, the CI and the whole configuration hold the same benches and rows of our own, a listed fast-corner row is not judged in sample mode and no kit file is written, the same row is judged in a whole run, a sampled listed row that passes is stale). ``tests/test_make.py`` (``make test`` runs the sample and the IHP kit whole, ``make release-check`` both whole configurations). RELEASE_CHECK_RUN
+   * - R17
+     - The CI sum does not close: IHP 17.3 core-minutes, the gpiov2 typ shared folder 11.1, gpio_fast 18.4, gpio_slow 22.1 and eight typ references about 26.8, about 96 core-minutes in all.
+     - blocks acceptance
+     - The two settings share their driving sweeps as well as the high-impedance folder, at every corner where ``make setting-check`` finds gpio_slow's driving states within the reduction tolerance of gpio_fast's. The sky130 sweeps take ``gminfactor=1000``, and every V-t, TDR and reference run takes its step, trtol and reltol from the transient settings study. CI's figure is a sum of measured costs per item in ``doc/method.rst``, section "Costs". gpiov2 has no correlation cases yet, so CI's sample holds no gpiov2 reference.
+     - ``tests/test_shared_drive.py`` (a setting reads the shared driving sweeps and runs none, a setting off its ``shared_drive`` corners sweeps its own, a missing or stale result fails by name, the setting check holds every state just inside and just past the tolerance). The setting check at every corner and the CI run on two cores, both in ``doc/method.rst``. CI_TWO_CORE_RUN
 
 A second review of the plan raised four more cases. Their resolutions are listed below.
 

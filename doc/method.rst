@@ -694,14 +694,24 @@ VCCD, VCCHIB                       VCCD        core rails, no pad current
 
 The clamp split and its sum check are as on IHP, with the currents of the four rails of each group added.
 
-Shared high-impedance folder
-----------------------------
+Shared folder
+-------------
 
-SLOW acts only on the enabled driver, so the high-impedance sweep, the TDR run and the AC run of a corner are the same for both settings. They are built once, in ``build/sky130/gpiov2_common/CORNER/``, with gpio_fast's pins, and both settings read them from there. The shared step stages the netlist and header, computes a key from their text and from the code and configuration that the results depend on, and builds every result whose stored key differs, all under one lock file (``CORNER.lock`` beside the folder). Each result is written to a name of the process's own and renamed into place, so two benches started side by side by the sign-off command wait for one build and never read a half-written file. A setting reads a shared result only when its key equals the key of the setting's own netlist and header, and fails naming the file otherwise. Make runs the shared step on every call, and it touches its files only when it builds them.
+SLOW acts only on the pre-driver's slew, so the high-impedance sweep, the TDR run and the AC run of a corner are the same for both settings, and so are the driving sweeps once the pad has settled. All four are built once, in ``build/sky130/gpiov2_common/CORNER/``, with gpio_fast's pins, and both settings read them from there. The shared step stages the netlist and header, computes a key from their text and from the code and configuration that the results depend on, and builds every result whose stored key differs, all under one lock file (``CORNER.lock`` beside the folder). Each result is written to a name of the process's own and renamed into place, so two benches started side by side by the sign-off command wait for one build and never read a half-written file. A setting reads a shared result only when its key equals the key of the setting's own netlist and header, and fails naming the file otherwise. Make runs the shared step on every call, and it touches its files only when it builds them.
 
-A setting starts its driving sweeps on the shared sweep's points and refines the pullup and pulldown tables only. The points it adds are swept in all three states in the setting's own run, so every pullup and pulldown point is an exact difference. The clamp tables come from the shared sweep alone, so both models carry the same clamps.
+=============  ==============================================================  ===========
+File           Holds                                                           Run folder
+=============  ==============================================================  ===========
+``iv.json``    the high-impedance sweep, refined on the clamp tables           ``iv/``
+``drive.json`` the driving sweeps, started on the high-impedance sweep's       ``drive/iv/``
+               points and refined on the pullup and pulldown tables
+``tdr.json``   C_comp by TDR                                                   ``tdr/``
+``ac.json``    the AC admittance                                               ``ac/``
+=============  ==============================================================  ===========
 
-``make setting-check`` sweeps gpio_slow's high-impedance state on the shared grid and holds it to gpio_fast's, point by point, within the reduction tolerance (1 % of full scale, and between the rails 1 µA or 1 % of the value). At typ, over the 142 points of the shared grid, the two sweeps differ by at most 4.1e-15 A (at 2.2 V, where the limit is 1 µA), so the worst point uses a 4e-9 share of the tolerance. This was run with ``make setting-check CORNER=typ`` in a clone of commit 997b5ee, whose sweep code the later commits do not change.
+The driving sweeps add their refinement points in all three states, so every pullup and pulldown point is an exact difference of two sweeps at the same voltage. The clamp tables come from the high-impedance sweep alone, so both models carry the same clamps. A setting's own I-V step then runs no ngspice at all. It reads both files and writes its ``iv.json`` from them. gpio_fast, whose pins build the folder, always does this, and gpio_slow does it at the corners that its ``shared_drive`` list in ``config/pads.toml`` names. At a corner left off that list, gpio_slow sweeps its own driving states on the shared high-impedance grid, as both settings did before.
+
+``make setting-check CORNER=...`` sweeps gpio_slow in all three states on the shared grids and holds each to gpio_fast's shared sweep, point by point, within the reduction tolerance (1 % of full scale, and between the rails 1 µA or 1 % of the value). The high-impedance state is swept on the grid of ``iv.json`` and the driving states on the grid of ``drive.json``, and the check fails naming every state past the tolerance. A corner goes on gpio_slow's ``shared_drive`` list only where the check passes. SETTING_CHECK_RESULTS
 
 Runs in one process
 -------------------
@@ -720,6 +730,27 @@ whole job, CPU             1111 s           1168 s           0.95
 =========================  ===============  ===============  =====
 
 The ratio is 0.94, far from the goal of 0.5. Parsing and the operating point cost only 5 s to 8 s a run, while a DC point-state costs about 1 s and an 80 ns fixture about 60 s, so batching saves little. The four fixtures in one process took 256 s against 250 s for the four alone.
+
+DC options
+----------
+
+At the fast corner ngspice falls back to gmin stepping at nearly every point of a gpiov2 sweep, and ``gminfactor=1000`` (ngspice's default is 10) lets each stepping reach its point in fewer, larger gmin steps. The kit's DC options are set in ``config/kits.toml`` (``[sky130.dc]``) and reach the I-V decks alone. ``make dc-study`` sweeps every state of gpio_fast on the start grid (142 to 145 points) at every corner with and without the option, one ngspice process per state, and holds the pad, ground-rail and power-rail currents of the two runs within a thousandth of the reduction tolerance of each other (``curvewatch.study``, ``dc_agreement``). The table gives the worst point of each state, as a share of that thousandth, from the run of commit 989fc7e's tree, with twelve other runs on the 8 cores.
+
+======  =====  ================  ================  ==================  =============  ==========
+Corner  State  CPU without (s)   CPU with (s)      Share of 1/1000     Current        At
+======  =====  ================  ================  ==================  =============  ==========
+typ     off    73.7              75.2              0.00027             power rails    0.1 V
+typ     low    74.7              71.1              0.00071             ground rails   0.2 V
+typ     high   100.7             94.4              1.5e-7              power rails    0.2 V
+slow    off    53.5              55.1              0                   equal          every point
+slow    low    56.3              56.2              0                   equal          every point
+slow    high   54.9              55.0              0                   equal          every point
+fast    off    361.2             201.4             0.0012              power rails    1.9 V
+fast    low    471.6             210.1             0.0017              ground rails   1.9 V
+fast    high   353.1             212.2             0.000054            power rails    3.6 V
+======  =====  ================  ================  ==================  =============  ==========
+
+The option moves no current by more than 1.7e-6 of the reduction tolerance (1.7 nA at 1.9 V, fast, driving low, where a thousandth of the tolerance is 0.96 µA) and halves the fast corner, while typ and slow need no stepping and do not change. Every sky130 sweep takes it.
 
 Transient settings
 ------------------

@@ -221,7 +221,7 @@ def receiver_build(receiver_sources):
     build, netlist, header = receiver_sources
     folder = build / "ihp-sg13g2" / "in" / "typ"
     ibis.write_candidate(make_input("typ"), folder / "candidate.ibs")
-    key = extract.receiver_key(netlist.read_text(), header.read_text())
+    key = extract.receiver_key(netlist.read_text(), header.read_text(), "ihp-sg13g2")
     digest = hashlib.sha256((folder / "candidate.ibs").read_text().encode()).hexdigest()
     (folder / "candidate.key").write_text(json.dumps({shared.KEY_FIELD: key, "sha256": digest}))
     return build, header
@@ -265,18 +265,18 @@ def test_receiver_candidate_without_its_netlist(receiver_build):
 # receiver build
 
 def test_receiver_key_follows_netlist_header_and_writer(tmp_path, monkeypatch):
-    key = extract.receiver_key("netlist", "header")
-    assert extract.receiver_key("netlist", "header") == key
-    assert extract.receiver_key("netlist ", "header") != key
-    assert extract.receiver_key("netlist", "header ") != key
+    key = extract.receiver_key("netlist", "header", "ihp-sg13g2")
+    assert extract.receiver_key("netlist", "header", "ihp-sg13g2") == key
+    assert extract.receiver_key("netlist ", "header", "ihp-sg13g2") != key
+    assert extract.receiver_key("netlist", "header ", "ihp-sg13g2") != key
 
     writer = tmp_path / "root" / "curvewatch" / "ibis.py"
     writer.parent.mkdir(parents=True)
     writer.write_text((config.ROOT / "curvewatch" / "ibis.py").read_text())
     monkeypatch.setattr(config, "ROOT", tmp_path / "root")
-    assert extract.receiver_key("netlist", "header") == key
+    assert extract.receiver_key("netlist", "header", "ihp-sg13g2") == key
     writer.write_text(writer.read_text() + "\n")
-    assert extract.receiver_key("netlist", "header") != key
+    assert extract.receiver_key("netlist", "header", "ihp-sg13g2") != key
 
 
 class CheapRuns:

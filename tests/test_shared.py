@@ -260,6 +260,16 @@ def test_key_follows_every_code_file(code_copy, name):
     assert shared.inputs_key("netlist", "header", code_copy) != before
 
 
+def test_key_of_a_kit_follows_its_own_table_alone(code_copy):
+    path = code_copy / "config" / "kits.toml"
+    before = {kit: shared.inputs_key("netlist", "header", code_copy, kit) for kit in ("ihp-sg13g2", "sky130")}
+    path.write_text(path.read_text() + "\n[sky130.extra]\nvalue = 1\n")
+    assert shared.inputs_key("netlist", "header", code_copy, "ihp-sg13g2") == before["ihp-sg13g2"]
+    assert shared.inputs_key("netlist", "header", code_copy, "sky130") != before["sky130"]
+    with pytest.raises(shared.SharedError, match="no table of kit nokit"):
+        shared.inputs_key("netlist", "header", code_copy, "nokit")
+
+
 @pytest.mark.parametrize("name", ["curvewatch/tables.py", "config/pads.toml", "curvewatch/decks/tdr.sp"])
 def test_key_with_a_missing_code_file_fails_naming_it(code_copy, name):
     (code_copy / name).unlink()

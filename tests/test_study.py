@@ -195,3 +195,26 @@ def test_dc_sweeps_that_do_not_pair_fail():
         study.dc_agreement(plain, dict(plain, v=[-1.0, 3.0]))
     with pytest.raises(study.StudyError, match="one state"):
         study.dc_agreement(plain, dc_sweep([0.0, 1e-3], state="low"))
+
+
+@pytest.mark.parametrize("first, second", [(2e-3, 1e-3), (1e-3, 2e-3)])
+def test_the_worst_of_two_departures_is_taken_in_either_order(first, second):
+    t = np.linspace(0, 10e-9, 1001)
+    bumps = first * np.exp(-((t - 3e-9) / 0.2e-9) ** 2) + second * np.exp(-((t - 7e-9) / 0.2e-9) ** 2)
+    worst, at = study.waveform_difference(t, np.zeros_like(t), t, bumps)
+    assert worst == pytest.approx(max(first, second), rel=1e-6)
+    assert at == pytest.approx(3e-9 if first > second else 7e-9, abs=1e-11)
+    entries = {"one": {"worst_pct": first}, "two": {"worst_pct": second}}
+    assert study.worst_of(entries, "worst_pct") == ("one" if first > second else "two", max(first, second))
+
+
+@pytest.mark.parametrize("ground, power", [(2.0, 1.0), (1.0, 2.0)])
+def test_dc_agreement_takes_the_current_that_moves_most(ground, power):
+    currents = np.array([-0.05, 0.0, 0.0, 0.0, 0.05])
+    plain = dc_sweep(currents)
+    plain["i_power"] = list(currents)
+    moved = dict(plain, options={"gminfactor": 1000})
+    moved["i_ground"] = list(currents - np.array([ground * 1e-9, 0, 0, 0, 0]))
+    moved["i_power"] = list(currents - np.array([power * 1e-9, 0, 0, 0, 0]))
+    worst = study.dc_agreement(plain, moved)
+    assert worst["current"] == ("i_ground" if ground > power else "i_power")
