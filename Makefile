@@ -44,6 +44,8 @@ RUN_CODE := $(addprefix curvewatch/,config.py netlist.py shared.py spice.py tabl
 IBIS_CODE := $(addprefix curvewatch/,config.py tables.py ibis.py) config/loads.toml
 PLAYBACK_CODE := $(IBIS_CODE) $(addprefix curvewatch/,spice.py playback.py twin.py) $(wildcard curvewatch/decks/twin*.sp)
 REFERENCE_CODE := $(RUN_CODE) $(addprefix curvewatch/,reference.py indexes.py decks/reference.sp)
+# A pad's steps take its own kit's table of config/kits.toml in place of the whole file.
+kit_code = $(filter-out config/kits.toml,$(1)) $(BUILD)/settings/$(2).json
 CORRELATION_CODE := $(PLAYBACK_CODE) $(addprefix curvewatch/,reference.py indexes.py correlate.py correlation.py)
 
 .PHONY: all venv netlists ibis candidates models playback references correlation report test unit pending-check signoff \
@@ -57,6 +59,10 @@ all: ibis report
 $(BUILD)/config.mk: config/kits.toml config/pads.toml config/loads.toml curvewatch/config.py
 	@mkdir -p $(BUILD)
 	$(PYTHON_SYSTEM) -m curvewatch.config make > $@.$$$$.tmp && mv $@.$$$$.tmp $@
+
+# a kit's own settings, rewritten only when they change
+$(BUILD)/settings/%.json: FORCE
+	$(Q)$(PYTHON_SYSTEM) -m curvewatch.config settings $* $@
 
 venv: $(VENV)/stamp
 
@@ -99,19 +105,19 @@ $(PAD_DIR)/netlist.spice $(PAD_DIR)/header.spice &: $(if $(NETLIST),,netlists) F
 	$(Q)$(EXTRACT) stage --kit $(PAD_KIT) --pad $(1) --corner $(2) --out $(PAD_DIR) \
 		--netlist $(call pad_netlist,$(1)) $(if $(HEADER),--header $(HEADER))
 
-$(PAD_DIR)/iv.json: $(PAD_DIR)/netlist.spice $(PAD_DIR)/header.spice $(RUN_CODE) curvewatch/decks/iv.sp $(if $(PAD_SHARED_DIR),$(PAD_SHARED_DIR)/iv.json $(PAD_SHARED_DIR)/drive.json)
+$(PAD_DIR)/iv.json: $(PAD_DIR)/netlist.spice $(PAD_DIR)/header.spice $(call kit_code,$(RUN_CODE),$(PAD_KIT)) curvewatch/decks/iv.sp $(if $(PAD_SHARED_DIR),$(PAD_SHARED_DIR)/iv.json $(PAD_SHARED_DIR)/drive.json)
 	$(Q)$(EXTRACT) iv --kit $(PAD_KIT) --pad $(1) --corner $(2) --out $(PAD_DIR) $(STEP_SCALE_OPTION) $(ONE_PER_RUN_OPTION)
 
-$(PAD_DIR)/vt.json: $(PAD_DIR)/netlist.spice $(PAD_DIR)/header.spice $(RUN_CODE) curvewatch/decks/vt.sp
+$(PAD_DIR)/vt.json: $(PAD_DIR)/netlist.spice $(PAD_DIR)/header.spice $(call kit_code,$(RUN_CODE),$(PAD_KIT)) curvewatch/decks/vt.sp
 	$(Q)$(EXTRACT) vt --kit $(PAD_KIT) --pad $(1) --corner $(2) --out $(PAD_DIR) $(STEP_SCALE_OPTION) $(ONE_PER_RUN_OPTION)
 
-$(PAD_DIR)/tdr.json: $(PAD_DIR)/netlist.spice $(PAD_DIR)/header.spice $(RUN_CODE) curvewatch/decks/tdr.sp
+$(PAD_DIR)/tdr.json: $(PAD_DIR)/netlist.spice $(PAD_DIR)/header.spice $(call kit_code,$(RUN_CODE),$(PAD_KIT)) curvewatch/decks/tdr.sp
 	$(Q)$(EXTRACT) tdr --kit $(PAD_KIT) --pad $(1) --corner $(2) --out $(PAD_DIR) $(STEP_SCALE_OPTION)
 
-$(PAD_DIR)/ac.json: $(PAD_DIR)/netlist.spice $(PAD_DIR)/header.spice $(RUN_CODE) curvewatch/decks/ac.sp
+$(PAD_DIR)/ac.json: $(PAD_DIR)/netlist.spice $(PAD_DIR)/header.spice $(call kit_code,$(RUN_CODE),$(PAD_KIT)) curvewatch/decks/ac.sp
 	$(Q)$(EXTRACT) ac --kit $(PAD_KIT) --pad $(1) --corner $(2) --out $(PAD_DIR)
 
-$(PAD_DIR)/model.json: $(PAD_DIR)/iv.json $(addprefix $(or $(PAD_SHARED_DIR),$(PAD_DIR))/,tdr.json ac.json) $(if $(filter Input,$(TYPE_$(1))),,$(PAD_DIR)/vt.json) $(RUN_CODE)
+$(PAD_DIR)/model.json: $(PAD_DIR)/iv.json $(addprefix $(or $(PAD_SHARED_DIR),$(PAD_DIR))/,tdr.json ac.json) $(if $(filter Input,$(TYPE_$(1))),,$(PAD_DIR)/vt.json) $(call kit_code,$(RUN_CODE),$(PAD_KIT))
 	$(Q)$(EXTRACT) model --kit $(PAD_KIT) --pad $(1) --corner $(2) --out $(PAD_DIR) $(STEP_SCALE_OPTION)
 
 $(PAD_DIR)/candidate.ibs: $(PAD_DIR)/model.json $(IBIS_CODE)
@@ -138,11 +144,11 @@ define pad_tail
 $(PAD_DIR)/playback.json: $(PAD_DIR)/candidate.ibs $(PLAYBACK_CODE)
 	$(Q)$(PYTHON) -m curvewatch.twin --kit $(PAD_KIT) --pad $(1) --out $(PAD_DIR)
 
-$(PAD_DIR)/reference.json: $(PAD_DIR)/netlist.spice $(PAD_DIR)/header.spice $(REFERENCE_CODE) $(foreach receiver,$(RECEIVER_$(1)),$(BUILD)/$(PAD_KIT)/$(receiver)/$(2)/candidate.ibs)
+$(PAD_DIR)/reference.json: $(PAD_DIR)/netlist.spice $(PAD_DIR)/header.spice $(call kit_code,$(REFERENCE_CODE),$(PAD_KIT)) $(foreach receiver,$(RECEIVER_$(1)),$(BUILD)/$(PAD_KIT)/$(receiver)/$(2)/candidate.ibs)
 	$(Q)$(PYTHON) -m curvewatch.reference --kit $(PAD_KIT) --pad $(1) --corner $(2) --out $(PAD_DIR) \
 		$(foreach receiver,$(RECEIVER_$(1)),--receiver-netlist $(BUILD)/$(PAD_KIT)/$(receiver)/$(2)/netlist.spice) $(STEP_SCALE_OPTION)
 
-$(PAD_DIR)/reference_step0.5.json: $(PAD_DIR)/netlist.spice $(PAD_DIR)/header.spice $(REFERENCE_CODE) $(foreach receiver,$(RECEIVER_$(1)),$(BUILD)/$(PAD_KIT)/$(receiver)/$(2)/candidate.ibs)
+$(PAD_DIR)/reference_step0.5.json: $(PAD_DIR)/netlist.spice $(PAD_DIR)/header.spice $(call kit_code,$(REFERENCE_CODE),$(PAD_KIT)) $(foreach receiver,$(RECEIVER_$(1)),$(BUILD)/$(PAD_KIT)/$(receiver)/$(2)/candidate.ibs)
 	$(Q)$(PYTHON) -m curvewatch.reference --kit $(PAD_KIT) --pad $(1) --corner $(2) --out $(PAD_DIR) \
 		$(foreach receiver,$(RECEIVER_$(1)),--receiver-netlist $(BUILD)/$(PAD_KIT)/$(receiver)/$(2)/netlist.spice) --step-scale 0.5
 

@@ -215,6 +215,22 @@ def sample(kit_name, name, table=None):
             "pads": chosen, "signoff": entry["signoff"]}
 
 
+def write_settings(kit_name, path):
+    """A kit's own table of config/kits.toml as JSON, rewritten only when it changes, so make
+    reruns the steps of that kit alone when one of its settings changes."""
+    import json
+
+    text = json.dumps(kit(kit_name), indent=1, sort_keys=True) + "\n"
+    path = Path(path)
+    if path.is_file() and path.read_text() == text:
+        return False
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.parent / f".{path.name}.{os.getpid()}.tmp"
+    temporary.write_text(text)
+    os.replace(temporary, path)
+    return True
+
+
 def main(argv=None):
     import sys
 
@@ -247,8 +263,10 @@ def main(argv=None):
                     print(f"SAMPLE_CORNERS_{kit_name}_{name} := {' '.join(chosen['corners'])}")
                     print(f"SAMPLE_PADS_{kit_name}_{name} := {' '.join(chosen['pads'])}")
                     print(f"SAMPLE_SIGNOFF_{kit_name}_{name} := {chosen['signoff']}")
+    elif len(args) == 3 and args[0] == "settings":
+        write_settings(args[1], args[2])
     else:
-        raise ConfigError("usage: python -m curvewatch.config pads KIT | make")
+        raise ConfigError("usage: python -m curvewatch.config pads KIT | make | settings KIT PATH")
 
 
 if __name__ == "__main__":

@@ -988,7 +988,7 @@ def build_shared(kit, group, corner_name, netlist_path, header_path, folder, ste
                              folder / "drive")
         drive_job.step_scale = step_scale
         (drive_job.folder / "iv" / "runtime.tsv").unlink(missing_ok=True)
-        off = shared.read(folder / "iv.json", own_key(job))["sweep"]
+        off = shared.read(folder / "iv.json", current["key"])["sweep"]
         sweeps, counts = iv_sweeps(drive_job, shared_off=off)
         figures = drive_figures(drive_job, sweeps)
         figures.update(counts)
@@ -1012,8 +1012,16 @@ def build_shared(kit, group, corner_name, netlist_path, header_path, folder, ste
         job.step_scale = step_scale
 
     job = None
+    # The driving sweeps read the high-impedance sweep under the key of this build, which a
+    # code change during the build must not move.
+    current = {}
+
+    def key():
+        current["key"] = own_key(job)
+        return current["key"]
+
     products = {"iv.json": off_sweep, "drive.json": drive, "tdr.json": tdr, "ac.json": ac}
-    return shared.build(folder, lambda: own_key(job), products, serialise, before)
+    return shared.build(folder, key, products, serialise, before)
 
 
 def receiver_key(netlist_text, header_text, kit):

@@ -144,8 +144,8 @@ The key values are listed below. They live in ``config/loads.toml`` and ``curvew
      - input edge
      - 100 ps ramp between 0 V and VDD, 50 % point at 1 ns
    * - V-t
-     - maximum step
-     - 5 ps (``tran 5p STOP 0 5p``); sky130 50 ps
+     - maximum step, trtol, reltol
+     - the kit's, section "Transient settings"
    * - V-t
      - stop time
      - 10 ns after time zero (sky130 80 ns), doubled up to three times until settled
@@ -159,8 +159,11 @@ The key values are listed below. They live in ``config/loads.toml`` and ``curvew
      - edge
      - 10 ps
    * - TDR
-     - time step
-     - 1 ps (``tran 1p STOP 0 1p``)
+     - maximum step, trtol, reltol
+     - the kit's, section "Transient settings"
+   * - TDR
+     - T lines
+     - breakpoints only at ten times ngspice's default slope change (``rel=10 abs=10``)
    * - TDR
      - lines and integration
      - T lines and the trapezoidal rule; sky130 lossless LTRA lines and Gear, for the calibration too
@@ -171,7 +174,31 @@ The key values are listed below. They live in ``config/loads.toml`` and ``curvew
      - capacitors and limit
      - 0.1 pF, 1 pF and 10 pF, each within 2 %
 
-Every stop time is placed a quarter of a step past the nominal value (8.40025 ns for the TDR deck at 1 ps), which avoids the abort described under "Step halving". The ``STEP_SCALE`` variable of the Makefile scales the V-t maximum step and the TDR time step together, for example ``STEP_SCALE=0.5`` for the half-step run.
+Every stop time is placed a quarter of a step past the nominal value (8.40025 ns for the TDR deck at 1 ps), which avoids the abort described under "Step halving". The ``STEP_SCALE`` variable of the Makefile scales the V-t and TDR maximum steps together, for example ``STEP_SCALE=0.5`` for the half-step run.
+
+
+Transient settings
+==================
+
+Every V-t, TDR and reference run takes its maximum step, trtol and reltol from its kit's table in ``config/kits.toml`` (``[KIT.transient]``), one set for each kind of run, and the reference runs take a finer step of their own for the cases driven from a source. The TDR calibration takes its kit's TDR settings. ngspice's truncation-error control, more than the maximum step, sets the accuracy of these runs, so the three were chosen together by a study.
+
+``make transient-study`` runs a list of candidate settings for each kit and kind of run (``CANDIDATES`` in ``curvewatch/study.py``) on every pad-corner the kind applies to, and on the kit's calibration for the TDR runs. Each candidate is run again at a quarter of its steps with trtol = 1 and reltol no looser than 1e-4, and it is judged against that run. It passes at a pad-corner when every waveform stays within 0.1 % of VDDIO of the quarter-step run and every figure derived from the waveforms moves by less than a fifth of its bound. The waveforms are compared at the time points of both runs, each taken as straight between its own points, as every consumer of a waveform reads it.
+
+===============  =====================================  ============================================================
+Kind of run      Waveforms                              Figures and their bounds
+===============  =====================================  ============================================================
+V-t              the four fixtures                      [Ramp] dt_r and dt_f (5 % or 2 ps, the larger), dv_r and
+                                                        dv_f (2 % of VDDIO), each waveform's final value (1 % of
+                                                        VDDIO, the end-point bound)
+TDR              ``v(near)``                            C_comp (2 %, the bound of the calibration and of the AC check)
+TDR calibration  ``v(near)`` of each known capacitor    each measured capacitance (2 %)
+reference        the probe of every case                every correlation index (its class bound), as in the step
+                                                        study
+===============  =====================================  ============================================================
+
+A kind of run keeps the candidate that passes at every pad-corner (and, for TDR, in the calibration) at the least CPU time in all. ``python -m curvewatch.study summary`` prints every candidate's figures and the choice. The old setting of sky130 was run at typ alone, because its quarter-step runs take hours, so it cannot be chosen. ``tests/test_study.py`` checks the comparison on an RC step and on a driver into 50 Ω, whose answers are known, with the decision turning between 0.999 and 1.001 times the limit, and runs an RC step in ngspice whose quarter-step run stands within the limit of the exact response while a coarse run does not.
+
+STUDY_RESULTS
 
 
 Definitions
@@ -437,9 +464,9 @@ One case could not be made well conditioned. On tri30 long_open at typ the first
 Reference runs
 --------------
 
-``python -m curvewatch.reference`` renders ``decks/reference.sp`` for every case of one pad-corner, runs it in the folder ``reference/`` of that pad-corner, measures the probe, applies the case rules and writes ``reference.json``. The deck holds the unmodified pad cell with its supplies and controls, the stimulus, the package, the T line and the receiver. It runs ``tran`` to the end of the pattern plus a quarter step with a maximum step of 23 ps, gmin 1e-8 and ``trtol=1``, and its T line carries ``rel=10 abs=10``. A run that aborts, or whose raw file is missing or ends early, is a failure of its case with its log named, and the other cases still run.
+``python -m curvewatch.reference`` renders ``decks/reference.sp`` for every case of one pad-corner, runs it in the folder ``reference/`` of that pad-corner, measures the probe, applies the case rules and writes ``reference.json``. The deck holds the unmodified pad cell with its supplies and controls, the stimulus, the package, the T line and the receiver. It runs ``tran`` to the end of the pattern plus a quarter step with the kit's reference settings (section "Transient settings"), which are a maximum step of 11.5 ps, 1.175 ps for the cases driven from a source, ``trtol=1`` and ``reltol=1e-4``, and gmin 1e-8, and its T line carries ``rel=10 abs=10``. A run that aborts, or whose raw file is missing or ends early, is a failure of its case with its log named, and the other cases still run.
 
-The step of 23 ps divides no line delay and no bit time. Two settings come with it, one for completion and one for accuracy.
+Neither step divides a line delay or a bit time. The runs below, at the steps of the time (23 ps and 4.7 ps), led to the line's breakpoint control and to ``trtol=1``, which the transient settings study then kept, and to the finer step of the source-driven cases, which the study made finer again.
 
 With the T line's default breakpoint control (rel = abs = 1) and ngspice's default trtol of 7, a 4.3 ps step stopped 5 of the 51 runs, and the 23 ps step stopped the long runs (bits of 20 ns and more) with "Timestep too small" on the core supply's branch (``vvdd#branch``), at times such as 42.1 ns, 64.2 ns, 159.6 ns and 198.3 ns, with a time step at the floating-point resolution of the time (2.9e-23 s at 200 ns). On one such deck, ``method=gear``, ``trtol=1``, ``abstol=1e-10`` and a print step of 100 ps each let the run finish, while ``minbreak=1e-12`` and a stop time a quarter step off did not. With ``trtol=1`` alone, half the step still stopped three runs (out4 term at typ, out4 clamp at slow, out16 clamp at typ). Raising the line's own breakpoint control to ``rel=10 abs=10`` let all three finish, with or without ``trtol=1``, and in a third of the time (out4 term at typ, half step: 6.2 s against 17.3 s), so the stops came from breakpoints that the line set in quiet stretches.
 
@@ -453,7 +480,7 @@ Max step   rel 1, trtol 1      rel 10, trtol 1     rel 1, trtol 7      rel 10, t
 2.1 ps     37.36 ps            37.36 ps            37.35 ps            37.35 ps
 =========  ==================  ==================  ==================  ==================
 
-At the default trtol the 23 ps step is 5.2 ps long against an allowance of 2 ps, and the step study would have failed it. The reference decks therefore take ``trtol=1`` and give the line ``rel=10 abs=10`` (``trtol``, ``line_rel`` and ``line_abs`` in ``config/loads.toml``). These runs were made on decks of the development tree after commit 74955cc, one folder each under ``/tmp``.
+At the default trtol the 23 ps step is 5.2 ps long against an allowance of 2 ps, and the step study would have failed it. The reference decks therefore take ``trtol=1`` and give the line ``rel=10 abs=10`` (``line_rel`` and ``line_abs`` in ``config/loads.toml``). These runs were made on decks of the development tree after commit 74955cc, one folder each under ``/tmp``.
 
 The edge times were first checked for convergence on two source-driven cases at five steps, on decks with ``trtol=1`` and the line's default breakpoint control (development tree before commit 74955cc). The table gives the 20 % to 80 % rise time of the first rising edge.
 
@@ -467,7 +494,7 @@ Maximum step  in, short_c, typ  out4, clamp, typ
 0.51 ps       42.92 ps          stopped
 ============  ================  ================
 
-The input pad's edge moves by at most 0.09 ps, but out4's moves by 0.41 ps from 23 ps to 2.1 ps, about a fifth of its 2 ps allowance. The step study at 23 ps confirmed it: with ``trtol=1`` and ``rel=10 abs=10`` every index of every case stayed within a fifth of its bound except the die edges of the clamp cases of out16 (0.51 to 0.56 of the bound) and out4 (0.21 to 0.23). These die edges take 40 ps to 55 ps from 20 % to 80 %, so their allowance is the 2 ps floor or a little more. The source-driven cases (every clamp case and both cases of the input pad) therefore take their own maximum step of 4.7 ps (``max_step_ps`` of the case), which divides neither their 1 ns or 0.25 ns line nor their bit time. At 9.4, 4.7 and 2.35 ps the clamp case's die edges gave (decks of the development tree after commit 74955cc):
+The input pad's edge moves by at most 0.09 ps, but out4's moves by 0.41 ps from 23 ps to 2.1 ps, about a fifth of its 2 ps allowance. The step study at 23 ps confirmed it: with ``trtol=1`` and ``rel=10 abs=10`` every index of every case stayed within a fifth of its bound except the die edges of the clamp cases of out16 (0.51 to 0.56 of the bound) and out4 (0.21 to 0.23). These die edges take 40 ps to 55 ps from 20 % to 80 %, so their allowance is the 2 ps floor or a little more. The source-driven cases (every clamp case and both cases of the input pad) therefore took their own maximum step of 4.7 ps, which divides neither their 1 ns or 0.25 ns line nor their bit time. At 9.4, 4.7 and 2.35 ps the clamp case's die edges gave (decks of the development tree after commit 74955cc):
 
 =============  ==========================  ==========================  ==========================
 Case           9.4 ps, rise / fall         4.7 ps, rise / fall         2.35 ps, rise / fall
@@ -478,14 +505,14 @@ out16, fast    39.03 / 52.35 ps            38.65 / 52.38 ps            38.59 / 5
 out4, fast     38.71 / 48.95 ps            39.02 / 49.15 ps            39.09 / 49.22 ps
 =============  ==========================  ==========================  ==========================
 
-From 4.7 ps to 2.35 ps no edge moves by more than 0.13 ps, against a fifth of the bound of 0.4 ps to 0.5 ps.
+From 4.7 ps to 2.35 ps no edge moves by more than 0.13 ps, against a fifth of the bound of 0.4 ps to 0.5 ps. The indexes held, but the waveforms did not: the transient settings study found the die waveform of out4's clamp case at typ 0.61 % of VDDIO off its quarter-step run at 4.7 ps and 0.19 % at 2.35 ps, on the first edge that reaches the die, against the limit of 0.1 %. Only 1.175 ps brought it within the limit.
 
 Reference step study
 ~~~~~~~~~~~~~~~~~~~~
 
-``make step-study`` runs every case of every IHP pad-corner again at half its step (11.5 ps, and 2.35 ps for the source-driven cases), into ``reference_step0.5.json`` and the run folder ``reference_step0.5/``, and ``python -m curvewatch.reference study`` compares each index at the two steps. The study passes when no index moves by more than a fifth of its class bound and every case is measured at both steps.
+``make step-study`` runs every case of every IHP pad-corner again at half its step, into ``reference_step0.5.json`` and the run folder ``reference_step0.5/``, and ``python -m curvewatch.reference study`` compares each index at the two steps. The study passes when no index moves by more than a fifth of its class bound and every case is measured at both steps.
 
-The study of the development tree at commit cf92ca9 with out4's term case at 2000 Ω behind 0.05 ns (the tree of the commit that follows it) measured all 51 cases at both steps, and no index moved by more than 0.069 of its bound, against the limit of 0.2. The table gives the worst move of each pad-corner.
+The step study was last run at the steps of the time (23 ps and 4.7 ps, halved to 11.5 ps and 2.35 ps), not at the present ones, whose candidates the transient settings study held to quarter-step runs instead. That run, of the development tree at commit cf92ca9 with out4's term case at 2000 Ω behind 0.05 ns (the tree of the commit that follows it), measured all 51 cases at both steps, and no index moved by more than 0.069 of its bound, against the limit of 0.2. The table gives the worst move of each pad-corner.
 
 ==========  =========  ==========================  ================
 Pad-corner  Case       Index and arc               Move over bound
@@ -752,10 +779,12 @@ fast    high   353.1             212.2             0.000054            power rai
 
 The option moves no current by more than 1.7e-6 of the reduction tolerance (1.7 nA at 1.9 V, fast, driving low, where a thousandth of the tolerance is 0.96 µA) and halves the fast corner, while typ and slow need no stepping and do not change. Every sky130 sweep takes it.
 
-Transient settings
-------------------
+Settling and TDR lines
+----------------------
 
-A gpiov2 waveform creeps toward its final value long after its edge. On gpio_fast at typ, falling into 50 Ω to VDDIO, the pad is at 1.11 V at 12 ns, 0.76 V at 80 ns and 0.73 V at 160 ns, which is where the load line of the I-V tables lies (run of commit 997b5ee). So the V-t runs start at 80 ns, doubling until the last 10 % settles, with a 50 ps maximum step. A copy of that run's V-t deck of gpio_fast at typ with a 200 ps maximum step took 83 s against its 313 s, but moved the edges by up to 48 mV, so the longer step was not taken. The TDR runs stopped with "Timestep too small" on nodes of the amux at the breakpoints of the T lines. The table lists the runs of the fast-corner and slow-corner decks that led to the choice. Gear integration on lossless LTRA lines (an ``O`` element with r = g = 0, L = Z0·TD and C = TD/Z0 over a length of 1) is the only one that completed, so this kit's TDR runs and its calibration take both (``tdr_method`` and ``tdr_line`` in ``config/kits.toml``). The sky130 sign-off runs its own calibration bench, and the calibration through LTRA lines and Gear gives 0.197 % at 0.1 pF, 0.024 % at 1 pF and 0.003 % at 10 pF (``extract calibrate --kit sky130``).
+A gpiov2 waveform creeps toward its final value long after its edge. On gpio_fast at typ, falling into 50 Ω to VDDIO, the pad is at 1.11 V at 12 ns, 0.76 V at 80 ns and 0.73 V at 160 ns, which is where the load line of the I-V tables lies (run of commit 997b5ee). The gates of the strong pull-down (``pd_h<3>`` and ``pd_h<4>``) keep charging through long-channel pull-ups once the pre-driver's bias returns, which is the cell's own behaviour and stays in the waveforms. So the V-t runs start at 80 ns and double until the last 10 % settles. Their step, trtol and reltol come from the study in section "Transient settings", whose 1 ns maximum step lets ngspice stride through the creep while its truncation-error control keeps the edges fine.
+
+The TDR runs stopped with "Timestep too small" on nodes of the amux at the breakpoints of the T lines. The table lists the runs of the fast-corner and slow-corner decks that led to the choice, all at the 1 ps step and default trtol of the time. Gear integration on lossless LTRA lines (an ``O`` element with r = g = 0, L = Z0·TD and C = TD/Z0 over a length of 1) is the only one that completed, so this kit's TDR runs and its calibration take both (``tdr_method`` and ``tdr_line`` in ``config/kits.toml``). The sky130 sign-off runs its own calibration bench with this kit's lines, integration and TDR settings.
 
 ======  ======================================  ==========================================
 Corner  Lines, integration, options             Result
@@ -770,19 +799,6 @@ fast    T, trapezoidal, gmin 1e-10              stops at 5.93 ns on ``nga_pad_vp
 fast    T, Gear, ``rshunt=1e9``                 stops at 4.00 ns on ``xmux_b_q0.net79``
 fast    LTRA, Gear                              completes, C_comp 588.6 fF
 ======  ======================================  ==========================================
-
-The half-step run of gpio_fast at typ (``make STEP_SCALE=0.5``, V-t at 25 ps and TDR at 0.5 ps, with the shared folder built at that step too) against the full-step model of the CI run of commit d1f3726 gives the differences below.
-
-==========================================  ==============  ==============
-Figure                                      full step       half step
-==========================================  ==============  ==============
-C_comp                                      579.94 fF       580.10 fF
-[Ramp] dt_r                                 1766.5 ps       1784.5 ps
-[Ramp] dt_f                                 5565.1 ps       5573.4 ps
-worst end point                             0.231 %         0.232 %
-==========================================  ==============  ==============
-
-The waveforms of the two runs differ by at most 0.27 % of VDDIO rising into 0 V (at 1.64 ns), 1.36 % rising into VDDIO (at 1.14 ns), 1.33 % falling into 0 V (at 0.96 ns) and 0.24 % falling into VDDIO (at 1.51 ns). C_comp and the end points hold, but the 50 ps step is not converged on the fastest edges. The largest differences sit on the first nanosecond of the two edges that start at a rail, and the rising [Ramp] moves by 1 %. This is a miss of the method on this kit, and the correlation's step study will have to settle the V-t step together with the reference step.
 
 Costs
 -----
@@ -843,7 +859,7 @@ PAD.ccomp_ac_error_pct                 all               at most 2 %          ow
 
 ``ccomp_ff`` and the AC values at 100 MHz and 1 GHz are printed with no row, because the kit documents no capacitance for the output pads and its Liberty value of the input pad holds more than the schematic netlist does (section "Input pad against the kit's Liberty").
 
-``signoff/sky130_gpiov2.toml`` configures the second sign-off run in the same way. Its locked limits file holds the kit and the three corners and no rows yet, so every row is the project's own. It reads the cell ``sky130_fd_io__top_gpiov2`` from ``build/netlists/``. The two setting benches pass the sign-off corner, header and netlist, and build only in their own folder and in their corner's shared folder (section "Shared high-impedance folder"). Whichever bench reaches a corner's shared folder first builds it under the lock, and the other waits and then reads it. The calibration bench runs the TDR method with this kit's lines and integration.
+``signoff/sky130_gpiov2.toml`` configures the second sign-off run in the same way, for every corner. CI runs ``signoff/sky130_gpiov2_ci.toml`` instead, which includes the locked ``signoff/sky130_gpiov2_ci.limits.toml`` (the typ corner and the rows of the whole specification) and has the same benches with ``SAMPLE=ci`` on every command, so a bench never builds a pad-corner outside CI's sample. Both read the cell ``sky130_fd_io__top_gpiov2`` from ``build/netlists/``. The two setting benches pass the sign-off corner, header and netlist, and build only in their own folder and in their corner's shared folder (section "Shared folder"). Whichever bench reaches a corner's shared folder first builds it under the lock, and the other waits and then reads it. The calibration bench runs the TDR method with this kit's lines, integration and TDR settings.
 
 =========  ===============================================================  ================  =======
 Bench      Command                                                          Corners           Minutes
@@ -985,7 +1001,7 @@ The worst error is 0.008 % against the limit of 2 %.
 Step halving
 ------------
 
-Design review R1 asks for runs at the reference step and at half of it. For the extraction decks the half-step run is ``make BUILD=build/half STEP_SCALE=0.5 models`` (V-t 2.5 ps, TDR 0.5 ps), and the full-step run is the one under "Pads and corners". Every deck kind of every pad completed at typ, slow and fast at both steps. The I-V and AC decks have no time step, so they ran unchanged and gave the same currents.
+Design review R1 asks for runs at the reference step and at half of it. For the extraction decks the half-step run is ``make BUILD=build/half STEP_SCALE=0.5 models``. The run below was made at the steps of the time (V-t 5 ps and TDR 1 ps at ngspice's default trtol, halved to 2.5 ps and 0.5 ps), and the full-step run is the one under "Pads and corners" of that time. The present steps come from the transient settings study, which holds every candidate to a quarter-step run. Every deck kind of every pad completed at typ, slow and fast at both steps. The I-V and AC decks have no time step, so they ran unchanged and gave the same currents.
 
 +-------+--------+--------+--------+--------+--------+--------+--------+--------+--------+
 | Pad   | Corner | End point (%)   | C_comp (fF)     | dt_r (ps)       | dt_f (ps)       |

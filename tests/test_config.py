@@ -1,3 +1,4 @@
+import json
 import subprocess
 import sys
 import tomllib
@@ -162,3 +163,20 @@ def test_make_variables_list_pads_and_cells():
 def test_config_without_a_command_raises():
     with pytest.raises(config.ConfigError, match="usage"):
         config.main([])
+
+
+def test_kit_settings_are_rewritten_only_when_the_kit_changes(tmp_path, monkeypatch):
+    path = tmp_path / "settings" / "sky130.json"
+    assert config.write_settings("sky130", path) is True
+    first = path.read_text()
+    assert json.loads(first) == config.kit("sky130")
+    assert config.write_settings("sky130", path) is False
+    kits = config.kits()
+    kits["ihp-sg13g2"]["gmin"] = 2e-8
+    monkeypatch.setattr(config, "kits", lambda: kits)
+    assert config.write_settings("sky130", path) is False
+    kits["sky130"]["gmin"] = 2e-12
+    assert config.write_settings("sky130", path) is True
+    assert json.loads(path.read_text())["gmin"] == 2e-12
+    with pytest.raises(config.ConfigError, match="unknown kit 'nokit'"):
+        config.write_settings("nokit", tmp_path / "nokit.json")

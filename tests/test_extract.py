@@ -290,8 +290,8 @@ def test_two_corners_build_side_by_side(tmp_path):
     after = tree(tmp_path)
     assert {path: after.get(path) for path in before} == before
     new = set(after) - set(before)
-    assert "build/config.mk" in new
-    strays = [path for path in new - {"build/config.mk"}
+    assert "build/config.mk" in new and f"build/settings/{KIT}.json" in new
+    strays = [path for path in new - {"build/config.mk", f"build/settings/{KIT}.json"}
               if not path.startswith(tuple(f"build/{KIT}/out4/{corner}/" for corner in CORNERS))]
     assert strays == []
 
