@@ -198,7 +198,212 @@ reference        the probe of every case                every correlation index 
 
 A kind of run keeps the candidate that passes at every pad-corner (and, for TDR, in the calibration) at the least CPU time in all. ``python -m curvewatch.study summary`` prints every candidate's figures and the choice. The old setting of sky130 was run at typ alone, because its quarter-step runs take hours, so it cannot be chosen. ``tests/test_study.py`` checks the comparison on an RC step and on a driver into 50 Ω, whose answers are known, with the decision turning between 0.999 and 1.001 times the limit, and runs an RC step in ngspice whose quarter-step run stands within the limit of the exact response while a coarse run does not.
 
-STUDY_RESULTS
+The study was run on the development tree between commits 989fc7e and 1fd6ba5, whose deck and run code it used unchanged, with up to twelve runs side by side on the 8 cores, so its CPU times are somewhat high. The V-t and TDR studies ran the candidates of ``curvewatch/study.py`` at 989fc7e. The reference candidates were run in three rounds as the results came in: 23 ps, 11.5 ps with 2.35 ps and 11.5 ps with 1.175 ps first, then 7.7 ps and 5.75 ps with 1.175 ps on out4 at fast, where 11.5 ps missed, then 7.7 ps with 1.175 ps on every pad-corner. A first run of the sky130 studies was stopped part way, and the V-t candidates were run again without the old setting, so the old sky130 settings stand in the table by the calibration alone. The table gives, for each candidate, at how many items it passed, its worst waveform and its worst figure with where each was, and its CPU time in all.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 8 24 8 20 20 6 6
+
+   * - Kit
+     - Run
+     - Candidate: step (source step), trtol, reltol
+     - Passes
+     - Worst waveform, % of VDDIO
+     - Worst figure, share of its bound
+     - CPU (s)
+     - Kept
+   * - IHP
+     - V-t
+     - 5 ps, 7, 1e-3 (old)
+     - 9 of 9
+     - 0.013 (tri30/fast, rising into VDDIO)
+     - 0.010 (out4/typ, [Ramp] dt_r)
+     - 43
+     - yes
+   * - IHP
+     - V-t
+     - 5 ps, 1, 1e-4
+     - 9 of 9
+     - 0.014 (out16/fast, rising into VDDIO)
+     - 0.009 (out4/typ, [Ramp] dt_r)
+     - 44
+     -
+   * - IHP
+     - V-t
+     - 20 ps, 1, 1e-4
+     - 8 of 9
+     - 0.105 (out16/fast, rising into VDDIO)
+     - 0.082 (out4/typ, [Ramp] dt_r)
+     - 15
+     -
+   * - IHP
+     - V-t
+     - 50 ps, 1, 1e-4
+     - 6 of 9
+     - 0.164 (tri30/typ, rising into VDDIO)
+     - 0.133 (out4/typ, [Ramp] dt_r)
+     - 9
+     -
+   * - IHP
+     - TDR
+     - 1 ps, 7, 1e-3 (old)
+     - 13 of 13
+     - 0.057 (calibration, 1 pF)
+     - 0.097 (calibration, 0.1 pF)
+     - 37
+     - yes
+   * - IHP
+     - TDR
+     - 1 ps, 1, 1e-4
+     - 13 of 13
+     - 0.057 (calibration, 1 pF)
+     - 0.097 (calibration, 0.1 pF)
+     - 39
+     -
+   * - IHP
+     - TDR
+     - 4 ps, 1, 1e-4
+     - 8 of 13
+     - 0.179 (calibration, 10 pF)
+     - 0.145 (out4/slow, C_comp)
+     - 11
+     -
+   * - IHP
+     - TDR
+     - 10 ps, 1, 1e-4
+     - 0 of 13
+     - 0.588 (calibration, 10 pF)
+     - 9.877 (out4/fast, C_comp)
+     - 6
+     -
+   * - IHP
+     - reference
+     - 23 ps (4.7 ps), 1, 1e-3 (old)
+     - 0 of 12
+     - 0.664 (out4/fast, clamp)
+     - 0.085 (out4/fast, short_c rise time, bit 5)
+     - 367
+     -
+   * - IHP
+     - reference
+     - 11.5 ps (2.35 ps), 1, 1e-4
+     - 5 of 12
+     - 0.186 (out4/typ, clamp)
+     - 0.023 (out4/fast, short_c rise time, bit 1)
+     - 770
+     -
+   * - IHP
+     - reference
+     - 11.5 ps (1.175 ps), 1, 1e-4
+     - 11 of 12
+     - 0.112 (out4/fast, term)
+     - 0.023 (out4/fast, short_c rise time, bit 1)
+     - 1167
+     -
+   * - IHP
+     - reference
+     - 7.7 ps (1.175 ps), 1, 1e-4
+     - 12 of 12
+     - 0.085 (out4/slow, clamp)
+     - 0.008 (out4/typ, long_open rise time, bit 5)
+     - 1109
+     - yes
+   * - IHP
+     - reference
+     - 5.75 ps (1.175 ps), 1, 1e-4
+     - 1 of 1 (out4/fast)
+     - 0.071 (out4/fast, clamp)
+     - 0.006 (out4/fast, short_c fall time, bit 8)
+     - 83
+     -
+   * - sky130
+     - V-t
+     - 200 ps, 1, 1e-4
+     - 6 of 6
+     - 0.056 (gpio_fast/typ, falling into VDDIO)
+     - 0.042 (gpio_fast/slow, [Ramp] dt_r)
+     - 948
+     -
+   * - sky130
+     - V-t
+     - 500 ps, 1, 1e-4
+     - 6 of 6
+     - 0.093 (gpio_slow/typ, rising into VDDIO)
+     - 0.022 (gpio_fast/slow, [Ramp] dt_f)
+     - 513
+     -
+   * - sky130
+     - V-t
+     - 1000 ps, 1, 1e-4
+     - 6 of 6
+     - 0.053 (gpio_fast/fast, rising into VDDIO)
+     - 0.014 (gpio_fast/fast, [Ramp] dt_r)
+     - 472
+     - yes
+   * - sky130
+     - TDR
+     - 1 ps, 7, 1e-3 (old)
+     - 1 of 1 (calibration)
+     - 0.058 (calibration, 1 pF)
+     - 0.091 (calibration, 0.1 pF)
+     - 0
+     -
+   * - sky130
+     - TDR
+     - 1 ps, 1, 1e-4
+     - 4 of 4
+     - 0.058 (calibration, 1 pF)
+     - 0.047 (calibration, 0.1 pF)
+     - 619
+     -
+   * - sky130
+     - TDR
+     - 1.5 ps, 1, 1e-4
+     - 4 of 4
+     - 0.079 (calibration, 10 pF)
+     - 0.018 (calibration, 0.1 pF)
+     - 355
+     - yes
+   * - sky130
+     - TDR
+     - 2 ps, 1, 1e-4
+     - 1 of 2 (gpio_fast/slow and calibration)
+     - 0.113 (calibration, 10 pF)
+     - 0.021 (calibration, 1 pF)
+     - 79
+     -
+   * - sky130
+     - TDR
+     - 4 ps, 1, 1e-4
+     - 0 of 2
+     - 0.222 (calibration, 10 pF)
+     - 0.298 (calibration, 0.1 pF)
+     - 41
+     -
+   * - sky130
+     - TDR
+     - 10 ps, 1, 1e-4
+     - 0 of 2
+     - 0.323 (gpio_fast/slow)
+     - 8.428 (calibration, 0.1 pF)
+     - 15
+     -
+
+Three more candidates were run on the sky130 calibration alone and missed there (2 ps with trtol 7 and reltol 1e-3, 2 ps with trtol 1 and reltol 1e-5, and 4 ps above), which ruled 2 ps out for the pads.
+
+The kept settings, in ``config/kits.toml``:
+
+======  ======  ===================================  =====  ======
+Kit     Run     Maximum step                         trtol  reltol
+======  ======  ===================================  =====  ======
+IHP     V-t     5 ps                                 7      1e-3
+IHP     TDR     1 ps                                 7      1e-3
+IHP     ref.    7.7 ps, 1.175 ps from a source       1      1e-4
+sky130  V-t     1000 ps                              1      1e-4
+sky130  TDR     1.5 ps                               1      1e-4
+======  ======  ===================================  =====  ======
+
+Three things came out of the study. The IHP V-t and TDR runs were converged at their old settings, and no cheaper candidate passed everywhere. The sky130 V-t runs were not, and at trtol 1 and reltol 1e-4 a 1 ns maximum step is both converged and about a fifth of the old cost, because the steps on the edges are set by the truncation-error control and the long creep is strided. The IHP reference waveforms needed far finer steps than their indexes did. At the old 23 ps and 4.7 ps no pad-corner passed, with the die edges of the source-driven cases up to 0.66 % of VDDIO off, while the indexes moved by less than a tenth of their bounds. At 11.5 ps the sampling missed the 0.2 ns ringing of out4's short lines at fast (0.11 % of VDDIO on the term case), and 7.7 ps passed everywhere. The TDR T lines on IHP now carry ``rel=10 abs=10``, because the quarter-step run at 0.25 ps with trtol 1 stopped with "Timestep too small" where the reflection came back to the near end.
 
 
 Definitions
@@ -738,7 +943,23 @@ File           Holds                                                           R
 
 The driving sweeps add their refinement points in all three states, so every pullup and pulldown point is an exact difference of two sweeps at the same voltage. The clamp tables come from the high-impedance sweep alone, so both models carry the same clamps. A setting's own I-V step then runs no ngspice at all. It reads both files and writes its ``iv.json`` from them. gpio_fast, whose pins build the folder, always does this, and gpio_slow does it at the corners that its ``shared_drive`` list in ``config/pads.toml`` names. At a corner left off that list, gpio_slow sweeps its own driving states on the shared high-impedance grid, as both settings did before.
 
-``make setting-check CORNER=...`` sweeps gpio_slow in all three states on the shared grids and holds each to gpio_fast's shared sweep, point by point, within the reduction tolerance (1 % of full scale, and between the rails 1 µA or 1 % of the value). The high-impedance state is swept on the grid of ``iv.json`` and the driving states on the grid of ``drive.json``, and the check fails naming every state past the tolerance. A corner goes on gpio_slow's ``shared_drive`` list only where the check passes. SETTING_CHECK_RESULTS
+``make setting-check CORNER=...`` sweeps gpio_slow in all three states on the shared grids and holds each to gpio_fast's shared sweep, point by point, within the reduction tolerance (1 % of full scale, and between the rails 1 µA or 1 % of the value). The high-impedance state is swept on the grid of ``iv.json`` and the driving states on the grid of ``drive.json``, and the check fails naming every state past the tolerance. A corner goes on gpio_slow's ``shared_drive`` list only where the check passes. The check at every corner, run with ``make setting-check CORNER=typ`` (and slow and fast) on the development tree of commit 1fd6ba5 after the shared folders of that commit's whole run were built, gave the worst points below, each as a share of the reduction tolerance there.
+
+======  =====  ======  ==================  ============  ================  =============
+Corner  State  Points  Share of tolerance  At            Difference        Tolerance
+======  =====  ======  ==================  ============  ================  =============
+typ     off    142     4.1e-9              2.2 V         4.1e-15 A         1 µA
+typ     low    231     2.2e-6              2.95 V        1.65e-9 A         0.754 mA
+typ     high   231     9.1e-11             3.2 V         2.7e-15 A         29.4 µA
+slow    off    144     4.0e-9              1.9 V         4.0e-15 A         1 µA
+slow    low    258     2.5e-6              1.9 V         1.22e-9 A         0.494 mA
+slow    high   258     8.6e-11             1.95 V        1.4e-14 A         0.166 mA
+fast    off    140     4.9e-8              2.4 V         4.9e-14 A         1 µA
+fast    low    234     1.9e-6              1.4 V         1.78e-9 A         0.925 mA
+fast    high   234     5.0e-11             3.0 V         1.1e-14 A         0.212 mA
+======  =====  ======  ==================  ============  ================  =============
+
+gpio_slow's driving states sit within 2.5e-6 of the tolerance of gpio_fast's at every corner, so ``shared_drive`` lists all three corners and gpio_slow sweeps nothing of its own. Both settings therefore carry the same I-V tables, and they differ only in their V-t waveforms and [Ramp].
 
 Runs in one process
 -------------------

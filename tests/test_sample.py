@@ -172,10 +172,10 @@ def test_ci_configuration_has_the_benches_and_own_rows_of_the_whole_one():
 
     assert [without_sample(bench) for bench in ci["bench"]] == [dict(bench, minutes=None) for bench in whole["bench"]]
     assert whole_rows and ci_rows
-    assert all(row.get("corners") for row in whole_rows)
-    in_sample = [row for row in whole_rows if set(row["corners"]) & set(sample_corners)]
+    # a row that names corners holds only in the configurations that have them
+    in_sample = [row for row in whole_rows if set(row.get("corners", sample_corners)) & set(sample_corners)]
     assert ci_rows == in_sample
-    assert all(set(row["corners"]) <= set(sample_corners) for row in ci_rows)
+    assert all(set(row.get("corners", sample_corners)) <= set(sample_corners) for row in ci_rows)
     assert {row["figure"] for row in whole_rows} == {f"{pad}.replay_pct" for pad in GPIO_PADS}
 
 

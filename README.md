@@ -31,7 +31,7 @@ CI runs `make test`, which takes the IHP kit whole and only a fixed sample of th
 
 Under the sample, the merge writes a trial file of the sampled sky130 pad-corners with the typ model in every column (`build/ibis/sky130_gpiov2_typ_trial.ibs`), reads it back with the kit file's checks, and judges those pad-corners and their rows in `signoff/pending`. It prints every listed row of the slow and fast corners as not judged, outside the sample, and writes no `build/ibis/sky130_gpiov2.ibs` (an older one is removed). The sky130 kit file, its column rules, its corner order and its stale rows at the other corners are therefore written and judged only by a whole run, which is `make release-check`. It runs `make candidates`, `make ibis` and `make report` on every pad and corner of both kits, then the sign-off command on both whole configurations, `signoff/sg13g2_io.toml` and `signoff/sky130_gpiov2.toml`, and fails when either fails. A release needs it to pass.
 
-Every target takes `SAMPLE` alike, the sign-off benches too, so nothing outside the sample is built. `make signoff` runs the configurations of the current sample, and a bench asked for a pad or corner outside it stops at once with the pad, the corner and the sample named. Our own sign-off rows of the sky130 kit stand in `signoff/sky130_gpiov2_rows.toml` (typ, included by both configurations) and `signoff/sky130_gpiov2_rows_whole.toml` (other corners, whole run only), because the sign-off command refuses a row that names a corner its configuration does not have.
+Every target takes `SAMPLE` alike, the sign-off benches too, so nothing outside the sample is built. `make signoff` runs the configurations of the current sample, and a bench asked for a pad or corner outside it stops at once with the pad, the corner and the sample named. Our own sign-off rows of the sky130 kit stand in `signoff/sky130_gpiov2_rows.toml`, which both configurations include, so the two cannot drift apart.
 
 `signoff` is a tool the project needs, and only a sign-off run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which lists every part of the design not built or not met yet, with its reason. Because `SIGNOFF OPEN` exits 0, `make test` also fails when `signoff/pending` holds a row other than a plan (`plan:`), a pad-corner left out of the kit file (`left_out:KIT:PAD/CORNER`, with its measured error) or a fault of the sign-off command itself (reason starting with `tool:`).
 
@@ -43,13 +43,15 @@ Every target takes `SAMPLE` alike, the sign-off benches too, so nothing outside 
 | build/netlists/CELL_gateoff.spice | gate-off fixture of an output-only pad, for reading (each job writes its own from the netlist it is given) |
 | build/KIT/PAD/CORNER/ | decks, logs and raw files of one pad at one corner, model.json, candidate.ibs, playback.json (fixture replay and the solver against its ngspice twin), and for an IHP pad reference.json with the run folder reference/ and correlation.json |
 | build/ihp-sg13g2/in/CORNER/ | the input pad, which the other IHP pads take as their receiver, built whole under the lock file `CORNER.lock` beside it, with candidate.key |
-| build/sky130/gpiov2_common/CORNER/ | the high-impedance sweep, TDR run and AC run that gpio_fast and gpio_slow share, built under the lock file `CORNER.lock` beside it |
+| build/sky130/gpiov2_common/CORNER/ | the high-impedance sweep, driving sweeps, TDR run and AC run that gpio_fast and gpio_slow share, built under the lock file `CORNER.lock` beside it |
 | build/ibis/sg13g2_io.ibs, build/ibis/sky130_gpiov2.ibs | the delivered kit files, typ, min and max columns |
 | build/ibis/sg13g2_io_trial.ibs | the trial kit file with every IHP pad-corner, listed ones too, that the merge plays back first |
 | build/ibis/sky130_gpiov2_typ_trial.ibs | under `SAMPLE=ci`, the trial file of the sampled pad-corners, the typ model in every column |
 | build/ibis/NAME.merge.json | the merge record, which make tracks in place of a kit file that may not be written, with the sample it was made under |
 | build/ibis/NAME.sample | the kit's sample at the last merge, so that a change of `SAMPLE` makes the merge again |
 | build/report/ihp-sg13g2/ | report.md (correlation figures of every pad-corner, rows past their bounds, error histograms as text), PAD_CASE.md (the method's table of one pad and case), histograms.png, and the played kit files' figures as JSON |
+| build/settings/KIT.json | the kit's own table of `config/kits.toml`, rewritten only when it changes, so that a setting of one kit reruns that kit's steps alone |
+| build/study/ | the transient settings study and the DC option study, one folder a kit, kind of run and pad-corner |
 | build/signoff/NAME/ | the sign-off command's report and logs |
 
 The correlation has make targets of its own.
@@ -62,5 +64,8 @@ The correlation has make targets of its own.
 | `make step-study` | every reference run again at half the step, each index move held to a fifth of its class bound |
 | `make race` | benches of several pads started side by side in a clean copy of the tree |
 | `make corr-check PAD=out16 CORNER=typ FIGURE=corr_level_pct` | one correlation figure of one pad-corner against its class bound, as the planted faults use it |
+| `make transient-study` | every candidate transient setting of each kit and kind of run against a run at a quarter of its step, and the choice (doc/method.rst, "Transient settings") |
+| `make dc-study` | every gpiov2 state on the start grid with and without the kit's DC option |
+| `make setting-check CORNER=slow` | gpio_slow swept on the shared grids at one corner and held to gpio_fast's shared sweeps |
 
 Single steps can be made on their own, for example `make build/ihp-sg13g2/tri30/slow/model.json`, `make build/sky130/gpio_slow/fast/model.json` or `make ibis`. Make tracks netlists and corner headers by content, so a run with nothing changed rebuilds nothing.
