@@ -17,7 +17,7 @@ The design review of curvewatch worked concrete failing cases on the real kits w
      - The antenna diodes of the IHP kit (``dantenna``, ``dpantenna``) are built for reverse bias, and ``dantenna`` has a long transit time. A transient in which one of them goes slightly forward stops with "Timestep too small".
      - blocks acceptance
      - Prepared netlists instantiate renamed copies ``dantenna_tt0`` and ``dpantenna_tt0`` whose diode models have tt = 0. The fix is listed in the header of each prepared netlist with the number of kit lines it changes. Every pad deck keeps gmin = 1e-8.
-     - ``tests/test_netlist.py`` (a prepared cell differs from the kit only in the listed lines). The step-halving run of every deck kind of every pad at typ, slow and fast (``doc/method.rst``, "Step halving"). The reference runs of every IHP pad, load case and corner finish at their step of 23 ps with ``trtol=1`` and the T line's breakpoint control at ``rel=10 abs=10`` (``doc/method.rst``, "Reference runs"). Their half-step confirmation is the step study (``make step-study``), in which no index of any case moved by more than 0.069 of its bound ("Reference step study").
+     - ``tests/test_netlist.py`` (a prepared cell differs from the kit only in the listed lines). The step-halving run of every deck kind of every pad at typ, slow and fast (``doc/method.rst``, "Step halving"). The reference runs of every IHP pad, load case and corner finish at their steps of 7.7 ps and 1.175 ps with ``trtol=1``, ``reltol=1e-4`` and the T line's breakpoint control at ``rel=10 abs=10`` (``doc/method.rst``, "Reference runs"), and so do their quarter-step runs in the transient settings study, in which every waveform stays within 0.1 % of VDDIO and every index within a fifth of its bound ("Transient settings"). The step study at the earlier 23 ps found no index moving by more than 0.069 of its bound ("Reference step study").
    * - R2
      - On a long line, out4 slews so slowly that the pad does not reach Vmeas within a bit, so no index of that arc can be measured.
      - blocks acceptance
@@ -36,8 +36,8 @@ The design review of curvewatch worked concrete failing cases on the real kits w
    * - R5
      - A fixed fine-grid I-V sweep of the sky130 gpiov2 pad over the whole span costs more than the CI limit on its own.
      - blocks acceptance
-     - A 100 mV grid, bisected down to 12.5 mV where the midpoint estimate passes a quarter of the tolerance that the table is reduced to, with at most 400 points a sweep and one ngspice process per state and pass. The earlier rule (1 % of the pad current's full scale) never split an interval. The IHP run costs are measured and recorded. gpio_fast and gpio_slow share one high-impedance sweep, TDR run and AC run per corner, after a recorded run at typ in which the two settings' high-impedance sweeps agreed to 4.1e-15 A. Analyses that share a netlist run in one ngspice process. The gpiov2 extraction still takes 311 core-minutes (CI run of commit 16db9d0), over the budget of 60, because the fast corner's DC points need dynamic gmin stepping at nearly every point and the V-t runs must reach 160 ns to 640 ns to settle.
-     - ``doc/method.rst``, "Run costs" (``make -j1 BUILD=build/cost ...`` and ``curvewatch.extract costs``) and "Fine-grid check" (``curvewatch.extract finegrid`` against a 12.5 mV sweep). ``tests/test_sweep.py`` (a split just past the tolerance and none just inside it, the worst midpoints run first at the point limit). ``tests/test_sky130_checks.py`` (the setting check just past and just inside its limit, in both orders). The gpiov2 costs and the CI time against the budget: ``doc/method.rst``, section "Costs". Both are over the budget, and the figures are given there.
+     - A 100 mV grid, bisected down to 12.5 mV where the midpoint estimate passes a quarter of the tolerance that the table is reduced to, with at most 400 points a sweep and one ngspice process per state and pass. The earlier rule (1 % of the pad current's full scale) never split an interval. The IHP run costs are measured and recorded. gpio_fast and gpio_slow share one high-impedance sweep, TDR run and AC run per corner, after a recorded run at typ in which the two settings' high-impedance sweeps agreed to 4.1e-15 A. Analyses that share a netlist run in one ngspice process. The two settings share their driving sweeps too, the sweeps take ``gminfactor=1000`` and the V-t and TDR runs the settings of the transient settings study. The gpiov2 extraction took 303 core-minutes in the CI run of commit 16db9d0 and takes 43 at commit 34dfa49, within the budget of 60.
+     - ``doc/method.rst``, "Run costs" (``make -j1 BUILD=build/cost ...`` and ``curvewatch.extract costs``) and "Fine-grid check" (``curvewatch.extract finegrid`` against a 12.5 mV sweep). ``tests/test_sweep.py`` (a split just past the tolerance and none just inside it, the worst midpoints run first at the point limit). ``tests/test_sky130_checks.py`` (the setting check just past and just inside its limit, in both orders). The gpiov2 costs and the CI time against the budget: ``doc/method.rst``, section "Costs" (43 core-minutes against 60, and CI in 26 minutes on two cores against 45, at commit 34dfa49).
    * - R6
      - Sign-off benches that each needed the merged kit file built every pad in one tree at once, ran past the time limit and formed a dependency cycle.
      - blocks acceptance
@@ -87,12 +87,12 @@ The design review of curvewatch worked concrete failing cases on the real kits w
      - CI's sky130 sample builds typ only, while ``signoff/pending`` lists gpiov2 pad-corners at fast. The merge's trial of every listed pad-corner cannot run and no kit file is written, so the column rules, the corner order and the stale-row check go unrun in CI with nothing said.
      - wrong result
      - The sample is one make variable, ``SAMPLE``, defined in ``config/kits.toml`` (``ci``: sky130 at typ, both settings), which ``make ibis`` and every bench command pass alike, and a bench outside it stops with the pad, corner and sample named. Under the sample the merge takes exactly the sampled pad-corners, writes a trial file of them with the typ model in every column through the kit writer and its checks, judges them and their listed rows (a stale row still stops it), prints every listed row of an unsampled pad-corner as not judged, outside the sample, and writes no sky130 kit file (an older one is removed). ``make test`` runs the sample and ``signoff/sky130_gpiov2_ci.toml``. Only ``make release-check`` writes and judges the sky130 kit file, and the README says so.
-     - ``tests/test_sample.py`` (the sample reaches every bench and the merge, a bench outside it and an unknown sample fail by name, the CI and the whole configuration hold the same benches and rows of our own, a listed fast-corner row is not judged in sample mode and no kit file is written, the same row is judged in a whole run, a sampled listed row that passes is stale). ``tests/test_make.py`` (``make test`` runs the sample and the IHP kit whole, ``make release-check`` both whole configurations). RELEASE_CHECK_RUN
+     - ``tests/test_sample.py`` (the sample reaches every bench and the merge, a bench outside it and an unknown sample fail by name, the CI and the whole configuration hold the same benches and rows of our own, a listed fast-corner row is not judged in sample mode and no kit file is written, the same row is judged in a whole run, a sampled listed row that passes is stale). ``tests/test_make.py`` (``make test`` runs the sample and the IHP kit whole, ``make release-check`` both whole configurations). ``make release-check`` on a clean clone of commit 34dfa49 wrote and judged the sky130 kit file at every corner, and the two-core CI run of the same commit judged the sample (``doc/method.rst``, "Costs").
    * - R17
      - The CI sum does not close: IHP 17.3 core-minutes, the gpiov2 typ shared folder 11.1, gpio_fast 18.4, gpio_slow 22.1 and eight typ references about 26.8, about 96 core-minutes in all.
      - blocks acceptance
      - The two settings share their driving sweeps as well as the high-impedance folder, at every corner where ``make setting-check`` finds gpio_slow's driving states within the reduction tolerance of gpio_fast's. The sky130 sweeps take ``gminfactor=1000``, and every V-t, TDR and reference run takes its step, trtol and reltol from the transient settings study. CI's figure is a sum of measured costs per item in ``doc/method.rst``, section "Costs". gpiov2 has no correlation cases yet, so CI's sample holds no gpiov2 reference.
-     - ``tests/test_shared_drive.py`` (a setting reads the shared driving sweeps and runs none, a setting off its ``shared_drive`` corners sweeps its own, a missing or stale result fails by name, the setting check holds every state just inside and just past the tolerance). The setting check at every corner and the CI run on two cores, both in ``doc/method.rst``. CI_TWO_CORE_RUN
+     - ``tests/test_shared_drive.py`` (a setting reads the shared driving sweeps and runs none, a setting off its ``shared_drive`` corners sweeps its own, a missing or stale result fails by name, the setting check holds every state just inside and just past the tolerance). The setting check at every corner and the CI run on two cores, both in ``doc/method.rst``. That run took 26 minutes on two cores against the 45 of the budget.
 
 A second review of the plan raised four more cases. Their resolutions are listed below.
 
@@ -138,8 +138,8 @@ Every kind of figure that the sign-off command does not simulate again is compar
      - It is itself the second calculation of a waveform's final value, the load line of the I-V tables. ``tests/test_extract.py`` and ``tests/test_ibis.py`` (waveforms exactly on the load line, and just past the limit).
    * - ``ccomp_ff`` of every pad, the input pad's included
      - The TDR calibration on 0.1 pF, 1 pF and 10 pF (sign-off bench ``tdr_cal`` of each kit, the sky130 one with its LTRA lines and Gear integration), and the AC analysis of the same pad (``ccomp_ac_error_pct``, at most 2 % at every pad and corner).
-   * - the high-impedance sweep that gpio_fast and gpio_slow share
-     - ``make setting-check`` sweeps gpio_slow on the shared grid at typ and holds it to the shared sweep within the reduction tolerance (``doc/method.rst``, "Shared high-impedance folder"). ``tests/test_sky130_checks.py`` (differences just past and just inside the limit at three kinds of point, in both orders).
+   * - the high-impedance and driving sweeps that gpio_fast and gpio_slow share
+     - ``make setting-check`` sweeps gpio_slow in all three states on the shared grids at every corner and holds it to the shared sweeps within the reduction tolerance (``doc/method.rst``, "Shared folder"), within 2.5e-6 of the tolerance at commit 1fd6ba5. ``tests/test_sky130_checks.py`` (differences just past and just inside the limit at three kinds of point, in both orders).
    * - ``ccomp_ac_100mhz_ff``, ``ccomp_ac_1ghz_ff``, ``ccomp_ac_error_pct``
      - ``tests/test_ac.py`` (a test cell of known admittance, with a capacitor, an R-C branch and a reverse-biased junction, within 1e-4 at every frequency; tri30, the input pad and out4 at typ against their own TDR run within 2 %).
    * - charge over the swing (``extract swing``, no row)
@@ -154,5 +154,9 @@ Every kind of figure that the sign-off command does not simulate again is compar
      - ``tests/test_sweep.py`` (rows every 100 mV of a parabola miss a 12.5 mV sweep by I''h²/8 at their midpoints, and the worst point is picked in both orders).
    * - ``corr_timing_ratio``, ``corr_level_pct``, ``corr_shoot_pct``, ``corr_shape_mismatch``, ``corr_failed_arcs``
      - ``tests/test_indexes.py`` (RC edges give RC·ln 4 within 0.5 %, a damped ring gives its closed-form peak, trapezoids give their pulse widths at Vinh and Vinl). ``tests/test_correlate.py`` (each class bound just inside and just past). ``tests/test_correlation.py`` (a candidate's playback used as its own reference gives every figure 0, and the same reference delayed by 100 ps misses on the Vmeas delay alone, by 100 ps over its allowance).
+   * - the transient settings study (worst waveform difference in % of VDDIO, figure moves over their bounds), no row
+     - ``tests/test_study.py`` (a delayed RC step, worst off by VDDIO·(1 - exp(-delay/tau)) at the delay, and a delayed ramp into 50 Ω, off by half the swing times delay over rise time, both just inside and just past the limit; an RC step run in ngspice, whose quarter-step run stands within the limit of the exact ramp response and whose coarse run does not).
+   * - the DC option study (share of a thousandth of the reduction tolerance), no row
+     - ``tests/test_study.py`` (a current moved by 0.999 and 1.001 of a thousandth of the tolerance beyond the rails, in both orders, and the larger of two moved currents taken in either order).
    * - high-impedance current at VDDIO/2 as written
      - ``tests/test_ibis.py`` (a written column 1.05 times the rail limit off at 1 V fails, 0.95 times passes, and the interpolated current is read back).

@@ -741,7 +741,7 @@ Two earlier studies failed and led to the settings above. With ngspice's default
 Reference costs
 ~~~~~~~~~~~~~~~
 
-In the development run of ``make ibis report`` at commit cf92ca9, eight jobs side by side on the 8-core development machine, the 51 reference runs took 787 s of ngspice: 146 s for out4, 216 s for out16, 396 s for tri30 and 30 s for the input pad (the source-driven cases at their 4.7 ps step). The extraction of the same run took 249 s of ngspice (I-V 51 s, V-t 110 s, TDR 82 s, AC 7 s), so the IHP pads need about 17 minutes of ngspice on one core before playback and correlation, which were not timed. That is above the budget of 10 minutes for all IHP pads on one core, and it is a miss of this issue's design.
+At 23 ps and 4.7 ps, in the development run of ``make ibis report`` at commit cf92ca9, the 51 reference runs took 787 s of ngspice: 146 s for out4, 216 s for out16, 396 s for tri30 and 30 s for the input pad. At the converged steps they took 1197 s in the whole run of commit 34dfa49: 215 s for out4, 341 s for out16, 587 s for tri30 and 55 s for the input pad. The IHP pads then need 22 minutes of ngspice on one core before playback and correlation, against the budget of 10 (section "Costs"), which is a miss of the design.
 
 Indexes
 -------
@@ -815,24 +815,27 @@ The input pad's candidate is the receiver of three other pads' rx_pad cases, so 
 Results
 -------
 
-The figures below come from the development run of ``make ibis report`` at commit cf92ca9, read from ``correlation.json``, from ``build/report/ihp-sg13g2/`` and from the merge's output. Every IHP pad-corner misses at least one bound, so every one stands in ``signoff/pending`` as ``left_out:sg13g2_io:PAD/CORNER`` with its measured error, and ``build/ibis/sg13g2_io.ibs`` is not written. Only the trial file was played back, because no pad has all three corners left to deliver. The table gives each pad-corner's timing figure as a candidate and as a column of the trial file, and the worst arc of the candidate.
+The figures below come from ``make release-check`` on a clean clone of commit 34dfa49 (section "Costs"), with the references at the settings of section "Transient settings", read from ``correlation.json``, from ``build/report/ihp-sg13g2/`` and from the merge's output. Every IHP pad-corner misses at least one bound, so every one stands in ``signoff/pending`` as ``left_out:sg13g2_io:PAD/CORNER`` with its measured error, and ``build/ibis/sg13g2_io.ibs`` is not written. Only the trial file was played back, because no pad has all three corners left to deliver. The table gives each pad-corner's timing figure as a candidate and as a column of the trial file, and the worst arc of the candidate.
 
 ==========  =========  =====  ===================================  ==========  =========  ===============================
 Pad-corner  Candidate  Trial  Worst timing arc                     Reference   Playback   Also past its bound
 ==========  =========  =====  ===================================  ==========  =========  ===============================
-out4/typ    5.36       5.36   clamp, fall time, bit 8              48.3 ps     35.4 ps    corr_shape_mismatch 3 (trial 3)
-out4/slow   5.37       5.12   clamp, fall time, bit 6              47.4 ps     34.7 ps
-out4/fast   5.25       5.56   clamp, fall time, bit 6              49.2 ps     36.3 ps    corr_shape_mismatch 9 (trial 9)
-out16/typ   4.82       4.82   clamp, fall time, bit 3              49.8 ps     37.8 ps
-out16/slow  4.64       4.51   clamp, fall time, bit 3              46.9 ps     36.1 ps
-out16/fast  4.43       4.86   clamp, fall time, bit 3              52.4 ps     40.8 ps
-tri30/typ   17.88      17.88  clamp, low-level valid pulse, bit 6  19969.6 ps  2120.3 ps  corr_failed_arcs 3 (trial 3)
-tri30/slow  1.50       1.61   short_c, fall time, bit 8            1431.6 ps   1323.9 ps
-tri30/fast  17.88      17.88  clamp, low-level valid pulse, bit 6  19966.7 ps  2111.9 ps
+out4/typ    5.39       5.39   clamp, fall time, bit 8              48.4 ps     35.4 ps    corr_shape_mismatch 3 (trial 3),
+                                                                                          corr_failed_arcs 2 (trial 2)
+out4/slow   5.40       5.16   clamp, fall time, bit 6              47.5 ps     34.7 ps
+out4/fast   5.27       5.58   clamp, fall time, bit 6              49.3 ps     36.3 ps    corr_shape_mismatch 9 (trial 9)
+out16/typ   4.85       4.85   clamp, fall time, bit 3              49.9 ps     37.8 ps
+out16/slow  4.69       4.55   clamp, fall time, bit 3              47.1 ps     36.1 ps
+out16/fast  4.44       4.87   clamp, fall time, bit 3              52.4 ps     40.8 ps
+tri30/typ   17.88      17.88  clamp, low-level valid pulse, bit 6  19969.6 ps  2120.1 ps  corr_failed_arcs 3 (trial 3)
+tri30/slow  1.50       1.61   short_c, fall time, bit 6            1431.5 ps   1323.9 ps
+tri30/fast  17.88      17.88  clamp, low-level valid pulse, bit 6  19966.8 ps  2111.8 ps
 in/typ      5.44       5.44   short_c, rise time, bit 1            42.9 ps     31.2 ps
-in/slow     5.46       5.39   short_c, rise time, bit 1            42.9 ps     31.2 ps
+in/slow     5.45       5.38   short_c, rise time, bit 1            42.9 ps     31.2 ps
 in/fast     5.40       5.47   short_c, rise time, bit 1            42.9 ps     31.3 ps
 ==========  =========  =====  ===================================  ==========  =========  ===============================
+
+The converged references moved no timing figure by more than 0.06 from the run at 23 ps and 4.7 ps (commit cf92ca9), and the figures past their bounds are the same, with one exception. out4's rx_pad case at typ now fails two rising arcs by rule: their 80 % crossing moves 87.3 ps under the 0.5 % offset, which is its limit to the tenth of a picosecond, so it is not below it.
 
 The main miss is the edge at the die where a source drives it. On both cases of the input pad and on the falling edges of out4's and out16's clamp cases, the die takes 42 ps to 53 ps from 20 % to 80 % at transistor level, and playback is 10 ps to 13 ps faster, which is 4.4 to 5.5 times the allowance. The rising edges of those clamp cases miss by 1.03 to 4.01 times the allowance, and tri30's clamp-case rising edges by 1.39 to 1.65 times. The model's C_comp is a lossless capacitor at the die, and with the 2 nH of L_pkg it rings with little damping. The pad's own capacitance falls by about 30 % from 100 MHz to 1 GHz in the AC check (the input pad at typ gives 105.3 fF and 73.7 fF), a sign of capacitance behind resistance that damps the transistor-level edge. A larger C_comp does not close the gap: played back with its C_comp scaled by 1.5 to 3, the input pad's candidate at typ moved its short_c rise time only from 31.2 ps to 34.8 ps, against 43.0 ps in the reference (development tree before commit 74955cc).
 
@@ -842,7 +845,8 @@ The other misses are listed below.
 - tri30 clamp, low-level valid pulse at typ and fast: the reference stays below Vinl for the whole 20 ns bit, while playback rings back above Vinl 2.1 ns after the falling edge.
 - tri30 short_c at slow: the fall time, 1.43 ns in the reference and 108 ps shorter in playback, 1.50 times the allowance.
 - tri30 long_open at typ: the three rising arcs whose 80 % crossing is ill-conditioned (section "Case search") count as failed arcs.
-- out4's edge monotony: playback moves against the edge where the reference does not, on rx_pad at typ (3 edges) and fast (6 edges) and on long_open at fast (3 edges). On rx_pad at fast the rising edges' Vmeas delay is also 1.13 to 1.15 times the allowance.
+- out4's edge monotony: playback moves against the edge where the reference does not, on rx_pad at typ (3 edges) and fast (6 edges) and on long_open at fast (3 edges). On rx_pad at fast the rising edges' Vmeas delay is also 1.14 to 1.16 times the allowance.
+- out4 rx_pad at typ: the two rising arcs whose 80 % crossing is ill-conditioned at the limit count as failed arcs.
 
 Levels and shoots lie within their bounds everywhere. The worst level error is 0.04 % of VDDIO (tri30 at typ, against 2 %), and the worst shoot error is 3.86 % of the reference swing (out16's max column in the trial file, against 10 %).
 
@@ -931,15 +935,15 @@ Shared folder
 
 SLOW acts only on the pre-driver's slew, so the high-impedance sweep, the TDR run and the AC run of a corner are the same for both settings, and so are the driving sweeps once the pad has settled. All four are built once, in ``build/sky130/gpiov2_common/CORNER/``, with gpio_fast's pins, and both settings read them from there. The shared step stages the netlist and header, computes a key from their text and from the code and configuration that the results depend on, and builds every result whose stored key differs, all under one lock file (``CORNER.lock`` beside the folder). Each result is written to a name of the process's own and renamed into place, so two benches started side by side by the sign-off command wait for one build and never read a half-written file. A setting reads a shared result only when its key equals the key of the setting's own netlist and header, and fails naming the file otherwise. Make runs the shared step on every call, and it touches its files only when it builds them.
 
-=============  ==============================================================  ===========
-File           Holds                                                           Run folder
-=============  ==============================================================  ===========
-``iv.json``    the high-impedance sweep, refined on the clamp tables           ``iv/``
-``drive.json`` the driving sweeps, started on the high-impedance sweep's       ``drive/iv/``
-               points and refined on the pullup and pulldown tables
-``tdr.json``   C_comp by TDR                                                   ``tdr/``
-``ac.json``    the AC admittance                                               ``ac/``
-=============  ==============================================================  ===========
+==============  ==============================================================  ===========
+File            Holds                                                           Run folder
+==============  ==============================================================  ===========
+``iv.json``     the high-impedance sweep, refined on the clamp tables           ``iv/``
+``drive.json``  the driving sweeps, started on the high-impedance sweep's       ``drive/iv/``
+                points and refined on the pullup and pulldown tables
+``tdr.json``    C_comp by TDR                                                   ``tdr/``
+``ac.json``     the AC admittance                                               ``ac/``
+==============  ==============================================================  ===========
 
 The driving sweeps add their refinement points in all three states, so every pullup and pulldown point is an exact difference of two sweeps at the same voltage. The clamp tables come from the high-impedance sweep alone, so both models carry the same clamps. A setting's own I-V step then runs no ngspice at all. It reads both files and writes its ``iv.json`` from them. gpio_fast, whose pins build the folder, always does this, and gpio_slow does it at the corners that its ``shared_drive`` list in ``config/pads.toml`` names. At a corner left off that list, gpio_slow sweeps its own driving states on the shared high-impedance grid, as both settings did before.
 
@@ -1022,29 +1026,81 @@ fast    LTRA, Gear                              completes, C_comp 588.6 fF
 ======  ======================================  ==========================================
 
 Costs
------
+=====
 
-The costs below come from the runtime records of the CI run of commit 16db9d0 on the 8-core machine, read by ``extract costs --out build/sky130``. Eight jobs ran side by side, and for its first 40 minutes other runs shared the machine too, so the figures are somewhat high. I-V is the cost of every sweep of the job, a point-state is one pad voltage in one state, and a V-t run is one ngspice process of up to four fixtures.
+The costs below are ngspice's wall time per run, read from the ``runtime.tsv`` files of ``make release-check`` on a clean clone of commit 34dfa49, restricted to six cores (``taskset -c 2-7``) while a two-core CI run used the other two. Up to six runs went side by side, so a run's wall time is close to its CPU time. The earlier figures come from the CI run of commit 16db9d0 (gpiov2, eight jobs side by side with other runs on the machine for its first 40 minutes) and from the development run of ``make ibis report`` at commit cf92ca9 (IHP). The IHP extraction decks did not change, so their moves are those of the machine's load.
 
-==================  =======  ============  ===============  =======  ========  =======  ======  ===========
-Job                 I-V (s)  point-states  s / point-state  V-t (s)  V-t runs  TDR (s)  AC (s)  ngspice (s)
-==================  =======  ============  ===============  =======  ========  =======  ======  ===========
-gpiov2_common/typ   237.2    142           1.67             none     none      419.8    8.1     665.0
-gpiov2_common/slow  166.6    144           1.16             none     none      364.8    10.7    542.1
-gpiov2_common/fast  1340.3   140           9.57             none     none      337.2    9.0     1686.5
-gpio_fast/typ       882.0    551           1.60             547.8    2         none     none    1429.8
-gpio_fast/slow      765.4    630           1.22             557.0    2         none     none    1322.4
-gpio_fast/fast      3648.4   562           6.49             423.3    1         none     none    4071.7
-gpio_slow/typ       865.2    551           1.57             1156.2   3         none     none    2021.3
-gpio_slow/slow      727.6    630           1.16             1876.2   4         none     none    2603.8
-gpio_slow/fast      3158.7   562           5.62             696.0    2         none     none    3854.7
-==================  =======  ============  ===============  =======  ========  =======  ======  ===========
+=======  =========================================  ======  ===============  ===============
+Kit      Kind of run                                Runs    Before (s)       After (s)
+=======  =========================================  ======  ===============  ===============
+IHP      I-V sweeps                                 70      51               25.0
+IHP      V-t fixtures                               9       110              51.8
+IHP      TDR                                        12      82               37.3
+IHP      AC                                         12      7                2.8
+IHP      reference runs                             51      787              1197.2
+sky130   high-impedance sweeps, shared              11      1744             391.8
+sky130   driving sweeps                             12      10,047 (6 jobs)  1474.5 (3 jobs)
+sky130   V-t fixtures                               14      5256             445.5
+sky130   TDR                                        3       1122             276.1
+sky130   AC                                         3       28               9.0
+=======  =========================================  ======  ===============  ===============
 
-Per run type, a DC point-state costs 1.2 s to 1.7 s at typ and slow and 5.6 s to 9.6 s at fast. At fast the amux of the cell makes ngspice fall back to dynamic gmin stepping at 109 of the 112 points of the first pass, where typ needs it at 5. A run of the cell without its amux needs it once in twenty points. Raising gmin to 1e-10 or 1e-9, ``rshunt`` of 1e9 or 1e12, ``itl2=200``, ``gminfactor=100`` and other ties of the amux buses and ENABLE_VSWITCH_H did not change this. A batch of four V-t fixtures to 80 ns costs 366 s to 486 s. A fixture that has not settled is run again alone or with the others that have not, at twice the stop time: one fixture cost 176 s to 210 s at 160 ns, 359 s at 320 ns and 454 s at 640 ns, and a batch of them 399 s to 419 s at 160 ns and 640 s at 320 ns. gpio_slow at slow needed all four runs, up to 640 ns, before its fixture falling into VDDIO settled. A TDR run costs 340 s to 420 s and an AC run 8 s to 11 s.
+The gpiov2 extraction took 2597 s of ngspice, or 43 core-minutes, against its budget of 60 for both settings at every corner, where the jobs of the earlier run took 18,197 s (303 core-minutes). The driving sweeps run once for both settings, ``gminfactor`` halves the fast corner's sweeps, and the V-t and TDR runs take a twelfth and a quarter of their earlier time at the studied settings. The playback twins of the gpiov2 candidates took another 224 s. The IHP pads took 1314 s, or 22 core-minutes, against their budget of 10, where they took 1036 s before. The references at their converged steps take half as long again, which puts the IHP budget further out of reach. This is a miss of the design.
 
-In all, the gpiov2 extraction took 18,638 s of ngspice in that run, 311 core-minutes, against the budget of 60 for both settings at all corners (the IHP pads took 506 s). The fast corner alone took 163 core-minutes. The longest chain that make must run one step after another, the fast shared folder (28 minutes) and then gpio_fast's fast I-V sweeps (61 minutes), took 90 of the run's 91 minutes, so no number of cores brings a whole CI run under 45 minutes. On 2 cores (``taskset -c 0,1``, commit d1f3726) CI was still in the gpiov2 extraction when it was stopped at 45 minutes, with the three shared folders and two of the twelve V-t and I-V steps done.
+A DC point-state of gpiov2 costs 0.66 s at typ, 0.38 s at slow and 1.59 s at fast (the shared folders' sweeps over their point-states), against a budget of 0.3 s. A V-t job costs 56 s to 111 s, a TDR run 74 s to 108 s and an AC run 3 s. The longest chain of jobs that must run one after another is the fast corner's shared folder, whose one locked step took about 20 minutes (the high-impedance sweep 4, the driving sweeps 15, TDR and AC 2) before the fast models and their playback could start, against the budget of 20 minutes. The search for the cause of the DC cost and the split of that step into jobs of their own follow in an issue of their own.
 
-A correlation reference of gpiov2 was measured as well, to size the references that the correlation will add: gpio_fast at typ driving the assumed package, a 0.25 ns line and 3 pF with the pattern 0110010100 at 10 ns bits, 100 ns at a 50 ps maximum step, took 503 s (466 s of CPU) with other runs on the machine. The correlation's 24 gpiov2 references would add about 24 × 500 s, or 3.3 core-hours, at that cost.
+CI's cost
+---------
+
+CI runs ``make test`` with the IHP kit whole and the sky130 sample (typ, both settings). The table gives each item of a run of ``bash .ci/run`` on a clean clone of commit 34dfa49 with an empty HOME, restricted to two cores (``taskset -c 0,1``). The CPU figures are ngspice's, from the runtime records, and the wall figures are from the log and the files' times.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Item
+     - ngspice (s)
+     - Wall (s)
+   * - environment (virtual environment, packages)
+     -
+     - 24
+   * - unit tests (972)
+     -
+     - 47
+   * - benches side by side in a clean tree (``make race``)
+     -
+     - 314
+   * - IHP extraction, 12 pad-corners
+     - 89
+     -
+   * - IHP reference runs, 51
+     - 1079
+     -
+   * - playback twins, IHP and the sample
+     - 145
+     -
+   * - sample: shared folder at typ (sweeps, TDR, AC)
+     - 532
+     -
+   * - sample: V-t fixtures of both settings
+     - 130
+     -
+   * - build, in all (``candidates ibis report``)
+     - 1975
+     - 1049
+   * - sign-off, both configurations, with three faults
+     -
+     - 121
+   * - whole run
+     -
+     - 1560
+
+The build's ngspice time, 1975 s, fills most of the 2098 core-seconds that its 1049 s of wall time give on two cores, so the whole run (26 minutes) is close to the sum of its items. It is within the CI budget of 45 minutes on two cores. The same CI on 8 cores is given in section "Sign-off run". CI's sample holds no gpiov2 reference, because gpiov2 has no correlation cases yet.
+
+Last whole run of the sky130 kit
+--------------------------------
+
+``make release-check`` on the clean clone of commit 34dfa49 above passed in 23 min 54 s on six cores. It wrote ``build/ibis/sky130_gpiov2.ibs`` with both settings in three columns, the first sky130 kit file delivered, and no IHP kit file, because every IHP pad-corner stands in ``signoff/pending`` as left out. ``signoff run signoff/sg13g2_io.toml`` gave ``SIGNOFF PASS`` (25 of 25 rows, 3 of 3 faults in 114 s), and ``signoff run signoff/sky130_gpiov2.toml`` gave ``SIGNOFF PASS`` (11 of 11 rows, every corner).
 
 
 Sign-off benches
@@ -1062,7 +1118,7 @@ tri30    ``make -s -j1 bench PAD=tri30 CORNER=$SIGNOFF_CORNER ...``     typ, slo
 in       ``make -s -j1 bench PAD=in CORNER=$SIGNOFF_CORNER ...``        typ, slow, fast   20
 =======  =============================================================  ================  =======
 
-A pad bench passes the corner, header and netlist that the sign-off command hands it (``HEADER=$SIGNOFF_HEADER NETLIST=$SIGNOFF_NETLIST``), builds ``model.json``, ``candidate.ibs`` and ``playback.json`` in ``build/ihp-sg13g2/PAD/CORNER/`` and nowhere else, and prints its figures as ``name = value``. A driver bench prints ``sink_ma``, ``source_ma``, ``endpoint_pct``, ``ccomp_ff``, the three AC figures, ``replay_pct``, ``twin_vdiff_pct`` and ``twin_cross_ratio``. The input bench prints ``ccomp_ff``, the three AC figures, ``twin_vdiff_pct`` and ``twin_cross_ratio``. Every IHP bench also builds its reference runs and ``correlation.json`` and prints the five correlation figures (section "Correlation"). No row judges them, because every IHP pad-corner is left out, and the merge judges them by the class bounds instead. The calibration bench prints ``worst_error_pct`` in the folder the sign-off command gives it, because the command may start it once per corner side by side. The locked limits hold thirteen rows, and ``signoff/sg13g2_io.toml`` adds twelve of the project's own with the bounds of the design, until the specification takes them over.
+A pad bench passes the corner, header and netlist that the sign-off command hands it (``HEADER=$SIGNOFF_HEADER NETLIST=$SIGNOFF_NETLIST``), builds ``model.json``, ``candidate.ibs`` and ``playback.json`` in ``build/ihp-sg13g2/PAD/CORNER/`` and nowhere else, and prints its figures as ``name = value``. A driver bench prints ``sink_ma``, ``source_ma``, ``endpoint_pct``, ``ccomp_ff``, the three AC figures, ``replay_pct``, ``twin_vdiff_pct`` and ``twin_cross_ratio``. The input bench prints ``ccomp_ff``, the three AC figures, ``twin_vdiff_pct`` and ``twin_cross_ratio``. Every IHP bench also builds its reference runs and ``correlation.json`` and prints the five correlation figures (section "Correlation"). No row judges them, because every IHP pad-corner is left out, and the merge judges them by the class bounds instead. The calibration bench prints ``worst_error_pct`` in the folder the sign-off command gives it, because the command may start it once per corner side by side. The locked limits hold all 25 rows, and ``signoff/sg13g2_io.toml`` adds none of its own.
 
 =====================================  ================  ===================  ==========
 Figure                                 Corners           Bound                Rows
@@ -1070,12 +1126,12 @@ Figure                                 Corners           Bound                Ro
 tdr_cal.worst_error_pct                none              at most 2 %          locked
 out4.sink_ma, out4.source_ma           typ               3.8 mA to 4.2 mA     locked
 tri30.sink_ma, tri30.source_ma         typ               28.5 mA to 31.5 mA   locked
-out16.sink_ma, out16.source_ma         typ               15.2 mA to 16.8 mA   own
-PAD.endpoint_pct                       all               at most 1 %          out4, tri30 locked; out16 own
-PAD.replay_pct                         all               at most 1 %          out4, tri30 locked; out16 own
-PAD.twin_vdiff_pct                     all               at most 1 %          out4, tri30 locked; out16, in own
-PAD.twin_cross_ratio                   all               at most 1            out4, tri30 locked; out16, in own
-PAD.ccomp_ac_error_pct                 all               at most 2 %          own, every pad
+out16.sink_ma, out16.source_ma         typ               15.2 mA to 16.8 mA   locked
+PAD.endpoint_pct                       all               at most 1 %          locked, every driver
+PAD.replay_pct                         all               at most 1 %          locked, every driver
+PAD.twin_vdiff_pct                     all               at most 1 %          locked, every pad
+PAD.twin_cross_ratio                   all               at most 1            locked, every pad
+PAD.ccomp_ac_error_pct                 all               at most 2 %          locked, every pad
 =====================================  ================  ===================  ==========
 
 ``ccomp_ff`` and the AC values at 100 MHz and 1 GHz are printed with no row, because the kit documents no capacitance for the output pads and its Liberty value of the input pad holds more than the schematic netlist does (section "Input pad against the kit's Liberty").
@@ -1086,11 +1142,11 @@ PAD.ccomp_ac_error_pct                 all               at most 2 %          ow
 Bench      Command                                                          Corners           Minutes
 =========  ===============================================================  ================  =======
 tdr_cal    ``make -s -j1 tdr-cal KIT=sky130``                               none              5
-gpio_fast  ``make -s -j1 bench PAD=gpio_fast CORNER=$SIGNOFF_CORNER ...``   typ, slow, fast   180
-gpio_slow  ``make -s -j1 bench PAD=gpio_slow CORNER=$SIGNOFF_CORNER ...``   typ, slow, fast   180
+gpio_fast  ``make -s -j1 bench PAD=gpio_fast CORNER=$SIGNOFF_CORNER ...``   typ, slow, fast   60
+gpio_slow  ``make -s -j1 bench PAD=gpio_slow CORNER=$SIGNOFF_CORNER ...``   typ, slow, fast   60
 =========  ===============================================================  ================  =======
 
-Each setting bench prints the driver figures of an IHP driver bench. The rows bound, for both settings at every corner but the left-out ones (section "gpiov2 pads and corners"), whose rows name them, ``endpoint_pct``, ``replay_pct`` and ``twin_vdiff_pct`` to at most 1 % of VDDIO, ``twin_cross_ratio`` to at most 1 and ``ccomp_ac_error_pct`` to at most 2 %, and ``tdr_cal.worst_error_pct`` to at most 2 %. ``sink_ma`` and ``source_ma`` are printed with no row. The kit on this machine gives Liberty timing for gpiov2 (``libs.ref/sky130_fd_io/lib``) but no drive current in any document we found, so there is no documented strength to hold them to and no row is proposed.
+Each setting bench prints the driver figures of an IHP driver bench. The rows bound, for both settings at every corner, ``endpoint_pct``, ``replay_pct`` and ``twin_vdiff_pct`` to at most 1 % of VDDIO, ``twin_cross_ratio`` to at most 1 and ``ccomp_ac_error_pct`` to at most 2 %, and ``tdr_cal.worst_error_pct`` to at most 2 %. The replay rows are our own, in ``signoff/sky130_gpiov2_rows.toml``, which both configurations include, and the others are locked. ``sink_ma`` and ``source_ma`` are printed with no row. The kit on this machine gives Liberty timing for gpiov2 (``libs.ref/sky130_fd_io/lib``) but no drive current in any document we found, so there is no documented strength to hold them to and no row is proposed.
 
 
 Results
@@ -1105,41 +1161,41 @@ Pads and corners
 Pad    Corner  sink (mA)  source (mA)  end point     C_comp  dt_r    dt_f    I-V     passes  rows
                                        (% VDDIO)     (fF)    (ps)    (ps)    points          PD/PU/GC/PC
 =====  ======  =========  ===========  ============  ======  ======  ======  ======  ======  ===========
-out4   typ     4.002      3.996        0.0063        105.9   152.5   151.4   226     4       77/60/24/24
-out4   slow    2.366      2.360        0.0032        110.4   233.0   229.8   225     4       74/64/25/22
-out4   fast    6.066      6.270        0.0105        100.9   113.9   110.9   221     4       76/60/22/28
-out16  typ     16.008     15.984       0.0249        154.6   446.1   529.3   230     4       78/61/24/24
-out16  slow    9.465      9.441        0.0055        162.0   650.2   722.2   228     4       74/65/27/22
-out16  fast    24.262     25.080       0.0223        147.4   348.6   408.3   225     4       76/61/23/28
-tri30  typ     30.015     29.969       0.0131        211.5   804.5   951.3   230     4       78/61/24/24
-tri30  slow    17.747     17.703       0.0139        222.1   1170.9  1376.5  228     4       74/65/27/22
-tri30  fast    45.490     47.025       0.0120        201.9   608.9   705.1   225     4       76/61/23/28
+out4   typ     4.002      3.996        0.0063        105.8   152.5   151.4   226     4       77/60/24/24
+out4   slow    2.366      2.360        0.0032        110.3   233.0   229.8   225     4       74/64/25/22
+out4   fast    6.066      6.270        0.0105        100.8   113.9   110.9   221     4       76/60/22/28
+out16  typ     16.008     15.984       0.0249        154.5   446.1   529.3   230     4       78/61/24/24
+out16  slow    9.465      9.441        0.0055        161.8   650.2   722.2   228     4       74/65/27/22
+out16  fast    24.262     25.080       0.0223        147.3   348.6   408.3   225     4       76/61/23/28
+tri30  typ     30.015     29.969       0.0131        211.3   804.5   951.3   230     4       78/61/24/24
+tri30  slow    17.747     17.703       0.0139        221.9   1170.9  1376.5  228     4       74/65/27/22
+tri30  fast    45.490     47.025       0.0120        201.5   608.9   705.1   225     4       76/61/23/28
 in     typ     none       none         none          105.9   none    none    141     3       GC 20, PC 20
 in     slow    none       none         none          109.3   none    none    145     3       GC 23, PC 22
 in     fast    none       none         none          101.9   none    none    142     4       GC 21, PC 19
 =====  ======  =========  ===========  ============  ======  ======  ======  ======  ======  ===========
 
-The end point is the worst of the four waveforms. dt_r and dt_f are the 20 % to 80 % times of [Ramp]. The rows are those of the reduced pulldown, pullup, GND_clamp and POWER_clamp tables, and every table meets 0.05 % of its full scale. At typ every driver lies within 5 % of its documented drive strength (4.0 mA, 16.0 mA and 30.0 mA), and every end point lies within 0.03 % of VDDIO against the bound of 1 %. Every waveform settled in its first 10 ns run (``stop`` in ``vt.json``). out16 and tri30 have the same point and row counts at every corner, because their final stages are scaled copies of each other (8 and 15 fingers) and their tables differ by a factor and not in shape.
+The end point is the worst of the four waveforms. dt_r and dt_f are the 20 % to 80 % times of [Ramp]. C_comp is from ``make release-check`` on a clean clone of commit 34dfa49, where the TDR lines' breakpoint control (section "Transient settings") moved it by at most 0.4 fF (tri30 at fast, 0.2 %), and every other column gave the same figures. The rows are those of the reduced pulldown, pullup, GND_clamp and POWER_clamp tables, and every table meets 0.05 % of its full scale. At typ every driver lies within 5 % of its documented drive strength (4.0 mA, 16.0 mA and 30.0 mA), and every end point lies within 0.03 % of VDDIO against the bound of 1 %. Every waveform settled in its first 10 ns run (``stop`` in ``vt.json``). out16 and tri30 have the same point and row counts at every corner, because their final stages are scaled copies of each other (8 and 15 fingers) and their tables differ by a factor and not in shape.
 
 gpiov2 pads and corners
 -----------------------
 
-The gpiov2 figures come from the CI run of commit 16db9d0 on the 8-core machine, read from ``build/sky130/PAD/CORNER/model.json`` and ``playback.json``. C_comp and the AC value are those of the shared folder, so both settings carry the same ones.
+The gpiov2 figures come from ``make release-check`` on a clean clone of commit 34dfa49 (section "Costs"), read from ``build/sky130/PAD/CORNER/model.json`` and ``playback.json``. The development tree's whole run of the same code gave the same figures. C_comp and the AC value are those of the shared folder, so both settings carry the same ones.
 
 =========  ======  =========  ===========  =============  ===========  ===============  =========  =========  ==========  ==========  ========  ==========
 Pad        Corner  sink (mA)  source (mA)  end point (%)  C_comp (fF)  AC 100 MHz (fF)  dt_r (ps)  dt_f (ps)  I-V points  replay (%)  twin (%)  twin cross
 =========  ======  =========  ===========  =============  ===========  ===============  =========  =========  ==========  ==========  ========  ==========
-gpio_fast  typ     76.28      36.59        0.231          579.9        578.7            1766       5565       231         1.754       0.0016    0.00004
-gpio_fast  slow    52.75      25.46        0.657          572.6        570.7            1984       10719      258         0.397       0.0006    0.00006
-gpio_fast  fast    102.82     51.57        0.176          588.6        587.8            5134       3410       234         1.283       0.0018    0.00024
-gpio_slow  typ     76.28      36.59        0.049          579.9        578.7            39939      45829      231         0.835       0.0031    0.00023
-gpio_slow  slow    52.75      25.46        0.015          572.6        570.7            69542      78245      258         0.397       0.0016    0.00009
-gpio_slow  fast    102.82     51.57        0.189          588.6        587.8            22579      26669      234         2.494       0.0051    0.00026
+gpio_fast  typ     76.28      36.59        0.229          580.3        578.7            1786       5571       231         0.155       0.0020    0.00003
+gpio_fast  slow    52.75      25.46        0.653          572.9        570.7            1989       10627      258         0.079       0.0008    0.00011
+gpio_fast  fast    102.82     51.57        0.172          588.7        587.8            5189       3401       234         0.239       0.0024    0.00028
+gpio_slow  typ     76.28      36.59        0.048          580.3        578.7            39957      45834      231         0.268       0.0035    0.00025
+gpio_slow  slow    52.75      25.46        0.015          572.9        570.7            69551      78250      258         0.219       0.0016    0.00012
+gpio_slow  fast    102.82     51.57        0.185          588.7        587.8            22591      26687      234         0.263       0.0054    0.00027
 =========  ======  =========  ===========  =============  ===========  ===============  =========  =========  ==========  ==========  ========  ==========
 
-The end point is the worst of the four waveforms, and replay, twin and twin cross are ``replay_pct``, ``twin_vdiff_pct`` and ``twin_cross_ratio``. SLOW changes only the edges, so both settings have the same drive, and C_comp is the shared folder's, so it is the same too. The AC value at 100 MHz lies within 0.33 % of C_comp by TDR at every corner. [Ramp] is taken from the 20 % and 80 % points of the final swing, and the slow creep after the edge puts the 80 % point late, most of all at fast and with the slew control on.
+The end point is the worst of the four waveforms, and replay, twin and twin cross are ``replay_pct``, ``twin_vdiff_pct`` and ``twin_cross_ratio``. SLOW changes only the edges, so both settings have the same drive and the same I-V tables (section "Shared folder"), and C_comp is the shared folder's, so it is the same too. The AC value at 100 MHz lies within 0.39 % of C_comp by TDR at every corner. [Ramp] is taken from the 20 % and 80 % points of the final swing, and the slow creep after the edge puts the 80 % point late, most of all at fast and with the slew control on.
 
-Three pad-corners miss the replay bound of 1 % of VDDIO: gpio_fast at typ (1.754 %) and at fast (1.283 %), and gpio_slow at fast (2.494 %). In each the worst fixture is the one rising into 50 Ω to VDDIO, replayed through the solver with the switching coefficients of the two rising fixtures. They stand in ``signoff/pending`` as left_out rows with their measured errors, and the replay rows of ``signoff/sky130_gpiov2.toml`` judge the other corners and name those rows. A model needs all three columns, so neither setting can be delivered. The merge then writes no ``sky130_gpiov2.ibs`` and removes an older one, and says so, because every pad misses at a listed corner.
+Every pad-corner meets every row, so both models are delivered in ``build/ibis/sky130_gpiov2.ibs``. With the V-t runs at the old 50 ps step and default trtol, three pad-corners missed the replay bound of 1 % of VDDIO in the CI run of commit 16db9d0: gpio_fast at typ (1.754 %) and at fast (1.283 %), and gpio_slow at fast (2.494 %), each on the fixture rising into 50 Ω to VDDIO. At the studied settings they replay within 0.155 %, 0.239 % and 0.263 %. The switching coefficients are solved from the same waveforms, and the edges of the 50 ps runs moved by up to 1.36 % of VDDIO in their first nanosecond when the step was halved (gpio_fast at typ, against the CI run of commit d1f3726), which the replay carried. No change was made to the solver.
 
 Refinement
 ----------

@@ -11,7 +11,7 @@ curvewatch extracts IBIS models from the transistor-level netlists of I/O pads a
 | gpio_fast | sky130_gpiov2.ibs | sky130_fd_io__top_gpiov2, DM = 110, SLOW = 0 | 3-state | OE_N high |
 | gpio_slow | sky130_gpiov2.ibs | sky130_fd_io__top_gpiov2, DM = 110, SLOW = 1 | 3-state | OE_N high |
 
-The two gpiov2 models are the strong push-pull drive mode with the slew control off and on, as two models of one component. They share one high-impedance sweep, TDR run and AC run per corner, because SLOW acts only on the enabled driver.
+The two gpiov2 models are the strong push-pull drive mode with the slew control off and on, as two models of one component. They share one high-impedance sweep, one set of driving sweeps, one TDR run and one AC run per corner, because SLOW acts only on the pre-driver's slew, and the setting check at every corner finds gpio_slow's sweeps within 2.5e-6 of the reduction tolerance of gpio_fast's.
 
 Every candidate model is played back from its written text by our own solver, which is checked against the same circuit in ngspice. The IHP models are then correlated the way the product-board method does it ("IBIS Correlation Method Based on Product Board Measurement"). Each one is played back on load cases that no extraction deck uses, and its indexes (DC levels, over- and downshoot, valid pulses, edge times, edge monotony and Vmeas delay) are compared with those of the transistor-level ngspice waveform of the same pad on the same load, which stands where the method puts the scope trace. The gpiov2 models have no load cases yet. The input thresholds of `in` are the LVTTL levels (Vinl = 0.8 V, Vinh = 2.0 V), assumed and not extracted, and the file's [Notes] say so. The method, its decks and the measured figures are in doc/method.rst, and the correlation tables in doc/results.rst. The design review findings and where each is covered are in doc/design_review.rst.
 
@@ -25,9 +25,9 @@ make test
 make release-check
 ```
 
-`make` creates the virtual environment in `.venv`, prepares the netlists, characterises every pad at every corner, runs the reference runs and the correlation of the IHP pads, writes `build/ibis/sg13g2_io.ibs` and `build/ibis/sky130_gpiov2.ibs`, less every pad-corner that `signoff/pending` lists as left out with its measured error, and writes the correlation report. At present each gpiov2 setting has such a corner (the fixture replay misses its bound), and a model needs all three columns, so the sky130 file is not written and `make` says so. No IHP pad-corner meets every correlation bound at present either (the main miss is the edge at the die where a source drives the pad, which is about 11 ps faster in playback than at transistor level), so every one stands in `signoff/pending` as left out, `build/ibis/sg13g2_io.ibs` is not written, and `make` says so too. It runs its jobs side by side on every core unless the command line gives its own `-j`, and prints one line per finished pad-corner with its drive, end point, C_comp and I-V point count (`V=1` shows the commands as well). The IHP pads took 249 s of ngspice to extract and another 787 s for their 51 reference runs in the development run of `make ibis report` at commit cf92ca9, which puts them above their budget of 10 minutes on one core. The gpiov2 cell takes far longer, and its measured costs are in doc/method.rst.
+`make` creates the virtual environment in `.venv`, prepares the netlists, characterises every pad at every corner, runs the reference runs and the correlation of the IHP pads, writes `build/ibis/sg13g2_io.ibs` and `build/ibis/sky130_gpiov2.ibs`, less every pad-corner that `signoff/pending` lists as left out with its measured error, and writes the correlation report. Both gpiov2 settings meet every row at every corner, so the sky130 file holds both models. No IHP pad-corner meets every correlation bound at present (the main miss is the edge at the die where a source drives the pad, which is about 11 ps faster in playback than at transistor level), so every one stands in `signoff/pending` as left out, `build/ibis/sg13g2_io.ibs` is not written, and `make` says so too. It runs its jobs side by side on every core unless the command line gives its own `-j`, and prints one line per finished pad-corner with its drive, end point, C_comp and I-V point count (`V=1` shows the commands as well). In the whole run of `make release-check` on a clean clone of commit 34dfa49, the IHP pads took 117 s of ngspice to extract and 1197 s for their 51 reference runs at the converged reference steps, which puts them above their budget of 10 minutes on one core, and the gpiov2 cell took 2597 s (43 core-minutes, within its 60). The run took 24 minutes on six cores. Every transient takes its step, trtol and reltol from a study against runs at a quarter of the step, and the costs of every kind of run are in doc/method.rst.
 
-CI runs `make test`, which takes the IHP kit whole and only a fixed sample of the sky130 kit: the typ corner with both drive settings, gpio_fast and gpio_slow. The gpiov2 cell takes hours at the other corners (doc/method.rst), which CI cannot afford. The sample is the make variable `SAMPLE`, and `SAMPLE=ci` is defined in `config/kits.toml`. `make test` runs the unit tests (`make unit`), the benches side by side in a clean tree (`make race`), the check of the pending list (`make pending-check`), then `make candidates` and `make ibis report` with `SAMPLE=ci`, and the sign-off command on `signoff/sg13g2_io.toml` and on the sample configuration `signoff/sky130_gpiov2_ci.toml`. It fails when either sign-off run fails.
+CI runs `make test`, which takes the IHP kit whole and only a fixed sample of the sky130 kit: the typ corner with both drive settings, gpio_fast and gpio_slow. On two cores (`taskset -c 0,1`) a clean CI run of commit 34dfa49 took 26 minutes against its budget of 45, and doc/method.rst gives its cost item by item. The sample is the make variable `SAMPLE`, and `SAMPLE=ci` is defined in `config/kits.toml`. `make test` runs the unit tests (`make unit`), the benches side by side in a clean tree (`make race`), the check of the pending list (`make pending-check`), then `make candidates` and `make ibis report` with `SAMPLE=ci`, and the sign-off command on `signoff/sg13g2_io.toml` and on the sample configuration `signoff/sky130_gpiov2_ci.toml`. It fails when either sign-off run fails.
 
 Under the sample, the merge writes a trial file of the sampled sky130 pad-corners with the typ model in every column (`build/ibis/sky130_gpiov2_typ_trial.ibs`), reads it back with the kit file's checks, and judges those pad-corners and their rows in `signoff/pending`. It prints every listed row of the slow and fast corners as not judged, outside the sample, and writes no `build/ibis/sky130_gpiov2.ibs` (an older one is removed). The sky130 kit file, its column rules, its corner order and its stale rows at the other corners are therefore written and judged only by a whole run, which is `make release-check`. It runs `make candidates`, `make ibis` and `make report` on every pad and corner of both kits, then the sign-off command on both whole configurations, `signoff/sg13g2_io.toml` and `signoff/sky130_gpiov2.toml`, and fails when either fails. A release needs it to pass.
 
