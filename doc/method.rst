@@ -1095,12 +1095,12 @@ CI runs ``make test`` with the IHP kit whole and the sky130 sample (typ, both se
      -
      - 1560
 
-The build's ngspice time, 1975 s, fills most of the 2098 core-seconds that its 1049 s of wall time give on two cores, so the whole run (26 minutes) is close to the sum of its items. It is within the CI budget of 45 minutes on two cores. The same CI on 8 cores is given in section "Sign-off run". CI's sample holds no gpiov2 reference, because gpiov2 has no correlation cases yet.
+The build's ngspice time, 1975 s, fills most of the 2098 core-seconds that its 1049 s of wall time give on two cores, so the whole run (26 minutes) is close to the sum of its items. It is within the CI budget of 45 minutes on two cores. The same CI of commit 30ea476, which changed documents and the sky130 benches' time-outs alone, took 24 min 32 s on a fresh clean clone and two cores. CI's sample holds no gpiov2 reference, because gpiov2 has no correlation cases yet.
 
 Last whole run of the sky130 kit
 --------------------------------
 
-``make release-check`` on the clean clone of commit 34dfa49 above passed in 23 min 54 s on six cores. It wrote ``build/ibis/sky130_gpiov2.ibs`` with both settings in three columns, the first sky130 kit file delivered, and no IHP kit file, because every IHP pad-corner stands in ``signoff/pending`` as left out. ``signoff run signoff/sg13g2_io.toml`` gave ``SIGNOFF PASS`` (25 of 25 rows, 3 of 3 faults in 114 s), and ``signoff run signoff/sky130_gpiov2.toml`` gave ``SIGNOFF PASS`` (11 of 11 rows, every corner).
+``make release-check`` on the clean clone of commit 34dfa49 above passed in 23 min 54 s on six cores. It wrote ``build/ibis/sky130_gpiov2.ibs`` with both settings in three columns, the first sky130 kit file delivered, and no IHP kit file, because every IHP pad-corner stands in ``signoff/pending`` as left out. ``signoff run signoff/sg13g2_io.toml`` gave ``SIGNOFF PASS`` (25 of 25 rows, 3 of 3 faults in 114 s), and ``signoff run signoff/sky130_gpiov2.toml`` gave ``SIGNOFF PASS`` (11 of 11 rows, every corner). Commit 30ea476 changed documents and the sky130 benches' time-outs alone, and ``make release-check`` of it in the same clone, built already, passed again with both verdicts the same in 118 s.
 
 
 Sign-off benches

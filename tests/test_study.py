@@ -218,3 +218,13 @@ def test_dc_agreement_takes_the_current_that_moves_most(ground, power):
     moved["i_power"] = list(currents - np.array([power * 1e-9, 0, 0, 0, 0]))
     worst = study.dc_agreement(plain, moved)
     assert worst["current"] == ("i_ground" if ground > power else "i_power")
+
+
+def test_a_departure_inside_the_last_interval_is_found_between_points():
+    # the candidate is straight between its points: 2.0 at t = 1.5, inside its last interval
+    t = np.array([0.0, 1.0, 2.0])
+    v = np.array([0.0, 1.0, 3.0])
+    reference_t = np.array([0.0, 0.5, 1.0, 1.5, 2.0])
+    reference_v = np.array([0.0, 0.5, 1.0, 2.004, 3.0])
+    worst, at = study.waveform_difference(reference_t, reference_v, t, v)
+    assert worst == pytest.approx(0.004) and at == 1.5
