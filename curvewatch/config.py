@@ -220,14 +220,13 @@ def write_settings(kit_name, path):
     reruns the steps of that kit alone when one of its settings changes."""
     import json
 
+    from . import shared
+
     text = json.dumps(kit(kit_name), indent=1, sort_keys=True) + "\n"
     path = Path(path)
     if path.is_file() and path.read_text() == text:
         return False
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.parent / f".{path.name}.{os.getpid()}.tmp"
-    temporary.write_text(text)
-    os.replace(temporary, path)
+    shared.write_atomic(path, text)
     return True
 
 

@@ -70,9 +70,11 @@ class Job:
 
 
 def run_settings(job, run):
-    """Maximum step (scaled by the job's step scale), trtol and reltol of one kind of transient run."""
+    """Maximum steps (scaled by the job's step scale), trtol and reltol of one kind of transient run."""
     settings = dict(job.settings.get(run) or config.transient(job.kit, run))
-    settings["max_step_ps"] *= job.step_scale
+    for key in settings:
+        if key.endswith("step_ps"):
+            settings[key] *= job.step_scale
     return settings
 
 
@@ -914,10 +916,8 @@ def run_costs(kit_folder):
         seconds = {kind: [value for path in paths for value in _runtimes(job_folder / path / "runtime.tsv")]
                    for kind, paths in records.items()}
         point_states = 0
-        for name in ("iv.json", "drive.json") if "iv" in records else ():
-            if name == "drive.json" and "drive/iv" not in records["iv"]:
-                continue
-            figures = read_json(job_folder / name)["figures"]
+        for path in records.get("iv", []):
+            figures = read_json(job_folder / ("drive.json" if path == "drive/iv" else "iv.json"))["figures"]
             states = figures.get("iv_point_states")
             if states is None:
                 states = len(pad_states(pad) if pad else ["off"]) * figures["iv_points"]

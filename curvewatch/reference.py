@@ -73,11 +73,6 @@ def case_step_ps(case, kit_settings):
     return kit_settings["source_max_step_ps" if case_kind(case) == "source_ohm" else "max_step_ps"]
 
 
-def run_settings(job):
-    """The kit's reference settings, or the job's own for the settings study, before the step scale."""
-    return dict(job.settings.get("reference") or config.transient(job.kit, "reference"))
-
-
 def probe(case):
     """The receiver node, or the die where a source drives the pad."""
     return PROBES[case_kind(case)]
@@ -192,7 +187,7 @@ def deck(job, case, receiver_netlist=None, step_scale=1.0):
         include = f".include {receiver_netlist}"
 
     package = config.loads()["package"]
-    kit_settings = run_settings(job)
+    kit_settings = extract.run_settings(job, "reference")
     max_step = case_step_ps(case, kit_settings) * step_scale
     deck_values = extract.common_values(job, job.netlist)
     deck_values.update(
@@ -285,7 +280,7 @@ def build(kit, pad_name, corner_name, folder, receiver_source=None, step_scale=1
     results = []
     for case in cases(pad_name):
         entry = {"name": case["name"], "probe": probe(case), "bit_time": case["bit_time_ns"] * 1e-9,
-                 "max_step_ps": case_step_ps(case, run_settings(job)) * step_scale}
+                 "max_step_ps": case_step_ps(case, extract.run_settings(job, "reference")) * step_scale}
         try:
             t, v = run_case(job, case, run_folder, rx_netlist, step_scale)
         except (spice.SpiceError, ReferenceError) as error:

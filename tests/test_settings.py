@@ -88,6 +88,8 @@ def test_a_step_scale_scales_the_step_and_nothing_else(decks, tmp_path):
                            tmp_path)
     job.step_scale = 0.5
     assert extract.run_settings(job, "vt") == dict(SETTINGS["vt"], max_step_ps=10.5)
+    assert extract.run_settings(job, "reference") == dict(SETTINGS["reference"], max_step_ps=22.0,
+                                                          source_max_step_ps=2.2)
 
 
 def test_the_kits_without_reference_settings_say_so():
