@@ -32,6 +32,8 @@ endif
 corners_of = $(or $(SAMPLE_CORNERS_$(1)_$(SAMPLE)),$(CORNERS))
 pads_of = $(or $(SAMPLE_PADS_$(1)_$(SAMPLE)),$(PADS_$(1)))
 sample_of = $(if $(SAMPLE_CORNERS_$(1)_$(SAMPLE)),$(SAMPLE))
+# the correlation cases a run takes of a pad: the sample's list (config/loads.toml), or every case
+cases_of = $(or $(SAMPLE_CASES_$(1)_$(SAMPLE)),$(CASE_NAMES_$(1)))
 SAMPLE_OPTION := $(if $(strip $(SAMPLE)),--sample $(strip $(SAMPLE)))
 
 EXTRACT := $(PYTHON) -m curvewatch.extract
@@ -153,9 +155,14 @@ define pad_tail
 $(PAD_DIR)/playback.json: $(PAD_DIR)/candidate.ibs $(PLAYBACK_CODE)
 	$(Q)$(PYTHON) -m curvewatch.twin --kit $(PAD_KIT) --pad $(1) --out $(PAD_DIR)
 
-$(PAD_DIR)/reference.json: $(PAD_DIR)/netlist.spice $(PAD_DIR)/header.spice $(call kit_code,$(REFERENCE_CODE),$(PAD_KIT)) $(foreach receiver,$(RECEIVER_$(1)),$(BUILD)/$(PAD_KIT)/$(receiver)/$(2)/candidate.ibs)
-	$(Q)$(PYTHON) -m curvewatch.reference --kit $(PAD_KIT) --pad $(1) --corner $(2) --out $(PAD_DIR) \
-		$(foreach receiver,$(RECEIVER_$(1)),--receiver-netlist $(BUILD)/$(PAD_KIT)/$(receiver)/$(2)/netlist.spice) $(STEP_SCALE_OPTION)
+$(PAD_DIR)/reference.json: $(foreach case,$(call cases_of,$(1)),$(PAD_DIR)/ref_$(case).json) $(PAD_DIR)/cases $(call kit_code,$(REFERENCE_CODE),$(PAD_KIT))
+	$(Q)$(PYTHON) -m curvewatch.reference collect --kit $(PAD_KIT) --pad $(1) --corner $(2) --out $(PAD_DIR) $(SAMPLE_OPTION)
+
+# The cases the run takes, rewritten only when they change, so that reference.json is collected
+# again under another sample.
+$(PAD_DIR)/cases: FORCE
+	@mkdir -p $$(@D)
+	@echo '$(call cases_of,$(1))' | cmp -s - $$@ || echo '$(call cases_of,$(1))' > $$@
 
 $(PAD_DIR)/reference_step0.5.json: $(PAD_DIR)/netlist.spice $(PAD_DIR)/header.spice $(call kit_code,$(REFERENCE_CODE),$(PAD_KIT)) $(foreach receiver,$(RECEIVER_$(1)),$(BUILD)/$(PAD_KIT)/$(receiver)/$(2)/candidate.ibs)
 	$(Q)$(PYTHON) -m curvewatch.reference --kit $(PAD_KIT) --pad $(1) --corner $(2) --out $(PAD_DIR) \
@@ -167,6 +174,21 @@ endef
 
 $(foreach kit,$(KITS),$(foreach pad,$(call pads_of,$(kit)),$(foreach corner,$(call corners_of,$(kit)),\
 	$(eval $(call $(if $(filter Input,$(TYPE_$(pad))),receiver_corner,pad_corner),$(pad),$(corner))))))
+
+# one reference case of a pad-corner: a job of its own, so the cases of a pad run side by side.
+#   A case that holds a 3-state pad of a shared folder in its high-impedance state runs once a
+#   corner in that folder, under its own lock, for whichever pad asks first (curvewatch.reference).
+
+define reference_case
+$(BUILD)/$(KIT_$(1))/$(1)/$(2)/ref_$(3).json: $(BUILD)/$(KIT_$(1))/$(1)/$(2)/netlist.spice $(BUILD)/$(KIT_$(1))/$(1)/$(2)/header.spice \
+		$(call kit_code,$(REFERENCE_CODE),$(KIT_$(1))) $(foreach receiver,$(CASE_RECEIVER_$(1)_$(3)),$(BUILD)/$(KIT_$(1))/$(receiver)/$(2)/candidate.ibs)
+	$(Q)$(PYTHON) -m curvewatch.reference case --kit $(KIT_$(1)) --pad $(1) --corner $(2) --case $(3) \
+		--out $(BUILD)/$(KIT_$(1))/$(1)/$(2) $(SAMPLE_OPTION) $(STEP_SCALE_OPTION) \
+		$(foreach receiver,$(CASE_RECEIVER_$(1)_$(3)),--receiver-netlist $(BUILD)/$(KIT_$(1))/$(receiver)/$(2)/netlist.spice)
+endef
+
+$(foreach kit,$(KITS),$(foreach pad,$(call pads_of,$(kit)),$(foreach corner,$(call corners_of,$(kit)),\
+	$(foreach case,$(call cases_of,$(pad)),$(eval $(call reference_case,$(pad),$(corner),$(case)))))))
 
 models_of = $(foreach pad,$(call pads_of,$(1)),$(foreach corner,$(call corners_of,$(1)),$(BUILD)/$(1)/$(pad)/$(corner)/model.json))
 MODELS := $(foreach kit,$(KITS),$(call models_of,$(kit)))
@@ -187,8 +209,10 @@ playback: $(PLAYBACKS)
 references: $(CORRELATIONS:correlation.json=reference.json)
 
 # The reference step holds when halving it moves no index by more than a fifth of its bound.
-step-study: $(CORRELATIONS:correlation.json=reference.json) $(CORRELATIONS:correlation.json=reference_step0.5.json)
-	$(PYTHON) -m curvewatch.reference study $(patsubst %/correlation.json,%,$(CORRELATIONS))
+# KIT= studies one kit's pad-corners.
+STUDIED := $(if $(KIT),$(call correlations_of,$(KIT)),$(CORRELATIONS))
+step-study: $(STUDIED:correlation.json=reference.json) $(STUDIED:correlation.json=reference_step0.5.json)
+	$(PYTHON) -m curvewatch.reference study $(patsubst %/correlation.json,%,$(STUDIED))
 correlation: $(CORRELATIONS)
 
 # Transient settings study: every candidate of curvewatch/study.py against a run at a quarter of
@@ -253,7 +277,8 @@ $(BUILD)/ibis/$(SIGNOFF_$(1)).sample: FORCE
 
 # correlation report: the method's tables of every pad and case, and the histograms
 $(BUILD)/report/$(1)/report.md: $(call correlations_of,$(1)) $(BUILD)/ibis/$(SIGNOFF_$(1)).merge.json $(REPORT_CODE)
-	$(Q)$(PYTHON) -m curvewatch.report --kit $(1) --build $(BUILD) --out $(BUILD)/report/$(1) $(call correlations_of,$(1))
+	$(Q)$(PYTHON) -m curvewatch.report --kit $(1) --build $(BUILD) --out $(BUILD)/report/$(1) \
+		$(if $(call sample_of,$(1)),--sample $(SAMPLE)) $(call correlations_of,$(1))
 endef
 
 $(foreach kit,$(KITS),$(eval $(call kit_file,$(kit))))

@@ -34,7 +34,10 @@ def _load(name):
     if not path.is_file():
         raise ConfigError(f"{path}: missing")
     with open(path, "rb") as handle:
-        return tomllib.load(handle)
+        try:
+            return tomllib.load(handle)
+        except tomllib.TOMLDecodeError as error:
+            raise ConfigError(f"{path}: not readable TOML ({error})") from None
 
 
 def expand(text):
@@ -144,16 +147,39 @@ def _positive_numbers(table, keys, label, required=True):
     return {key: float(value) for key, value in table.items()}
 
 
+# integration methods a kit's reference runs may name; the other runs take ngspice's default
+METHODS = ("trap", "gear")
+
+
 def transient(kit_name, run):
     """Maximum step, trtol and reltol of one kind of transient run of a kit, and for reference
-    runs the step of the cases driven from a source."""
+    runs the step of the cases driven from a source and, where the kit names one, the
+    integration method."""
     if run not in TRANSIENT_RUNS:
         raise ConfigError(f"no transient run type {run!r} (known: {', '.join(TRANSIENT_RUNS)})")
     table = kit(kit_name).get("transient", {}).get(run)
     if table is None:
         raise ConfigError(f"kit {kit_name} has no transient settings for {run} runs (config/kits.toml)")
-    keys = REFERENCE_KEYS if run == "reference" else TRANSIENT_KEYS
-    return _positive_numbers(table, keys, f"kit {kit_name}, transient.{run}")
+    label = f"kit {kit_name}, transient.{run}"
+    if not isinstance(table, dict):
+        raise ConfigError(f"{label}: not a table")
+    method = table.get("method") if run == "reference" else None
+    if method is not None and method not in METHODS:
+        raise ConfigError(f"{label}: method = {method!r} is not one of {', '.join(METHODS)}")
+    numbers = {key: value for key, value in table.items() if not (key == "method" and run == "reference")}
+    settings = _positive_numbers(numbers, REFERENCE_KEYS if run == "reference" else TRANSIENT_KEYS, label)
+    if method is not None:
+        settings["method"] = method
+    return settings
+
+
+def input_levels(kit_name):
+    """Vinl and Vinh of a kit without an Input pad, from its input_levels table, or None where
+    the kit leaves them out."""
+    table = kit(kit_name).get("input_levels")
+    if table is None:
+        return None
+    return _positive_numbers(table, ("vinl", "vinh"), f"kit {kit_name}, input_levels")
 
 
 # ngspice's compatibility modes that a kit's sweeps may switch to
@@ -231,7 +257,67 @@ def sample(kit_name, name, table=None):
     if receivers - set(chosen):
         raise ConfigError(f"{label}: pads must hold the receiver pads {sorted(receivers - set(chosen))} too")
     return {"name": name, "kit": kit_name, "corners": _names(entry, "corners", own_corners, label),
-            "pads": chosen, "signoff": entry["signoff"]}
+            "pads": chosen, "signoff": entry["signoff"], "cases": sample_cases(name, chosen)}
+
+
+def case_names(pad_name):
+    """Names of a pad's correlation cases in config/loads.toml, in their order."""
+    return [case.get("name") for case in loads().get("correlation", {}).get("case", [])
+            if case.get("pad") == pad_name]
+
+
+def sample_cases(name, pad_names):
+    """{pad: case names} that a sample runs of each of its pads with correlation cases.
+
+    config/loads.toml lists them under [correlation.sample.NAME], one list a pad, and every
+    sampled pad with cases must have its list: a sample never takes a pad's cases whole by
+    default, so the list CI runs is always written down.
+    """
+    label = f"config/loads.toml, correlation.sample.{name}"
+    table = loads().get("correlation", {}).get("sample", {})
+    if not isinstance(table, dict):
+        raise ConfigError("config/loads.toml: correlation.sample is not a table of named samples")
+    lists = table.get(name, {})
+    if not isinstance(lists, dict):
+        raise ConfigError(f"{label}: not a table of case lists")
+    unknown = sorted(set(lists) - set(pad_names))
+    if unknown:
+        raise ConfigError(f"{label}: {', '.join(unknown)} not among the sample's pads ({', '.join(pad_names)})")
+    chosen = {}
+    for pad_name in pad_names:
+        own = case_names(pad_name)
+        if not own:
+            continue
+        if pad_name not in lists:
+            raise ConfigError(f"{label}: no case list of pad {pad_name} (its cases: {', '.join(own)})")
+        chosen[pad_name] = _names(lists, pad_name, own, f"{label}, pad {pad_name}")
+    return chosen
+
+
+def shared_case(pad_name, case):
+    """The shared folder in which a case's reference is run once for every pad of the folder,
+    or None.
+
+    A case driven from a source holds a 3-state pad in its high-impedance state, which is one
+    circuit for every drive setting of a shared folder, as the folder's high-impedance sweep,
+    TDR and AC runs are. Each pad of the folder must then give the case the same table.
+    """
+    entry = pads().get(pad_name, {})
+    group = entry.get("shared")
+    if group is None or entry.get("model_type") != "3-state" or "source_ohm" not in case:
+        return None
+    mine = {key: value for key, value in case.items() if key != "pad"}
+    for other, other_entry in pads().items():
+        if other_entry.get("shared") != group:
+            continue
+        theirs = [{key: value for key, value in entry_case.items() if key != "pad"}
+                  for entry_case in loads().get("correlation", {}).get("case", [])
+                  if entry_case.get("pad") == other and entry_case.get("name") == case.get("name")]
+        if theirs != [mine]:
+            raise ConfigError(f"config/loads.toml: case {case.get('name')} holds pad {other} of the shared folder "
+                              f"{group} in its high-impedance state, so it must have the same table for "
+                              f"{other} as for {pad_name}")
+    return group
 
 
 def write_settings(kit_name, path):
@@ -269,6 +355,10 @@ def main(argv=None):
             cases = [case for case in loads().get("correlation", {}).get("case", []) if case.get("pad") == name]
             print(f"CASES_{name} := {len(cases) or ''}")
             print(f"RECEIVER_{name} := {' '.join(sorted({case['receiver_pad'] for case in cases if 'receiver_pad' in case}))}")
+            print(f"CASE_NAMES_{name} := {' '.join(case_names(name))}")
+            for case in cases:
+                if "receiver_pad" in case:
+                    print(f"CASE_RECEIVER_{name}_{case['name']} := {case['receiver_pad']}")
         print(f"SAMPLES := {' '.join(samples())}")
         for name in samples():
             for kit_name in kits():
@@ -277,6 +367,8 @@ def main(argv=None):
                     print(f"SAMPLE_CORNERS_{kit_name}_{name} := {' '.join(chosen['corners'])}")
                     print(f"SAMPLE_PADS_{kit_name}_{name} := {' '.join(chosen['pads'])}")
                     print(f"SAMPLE_SIGNOFF_{kit_name}_{name} := {chosen['signoff']}")
+                    for pad_name, names in chosen["cases"].items():
+                        print(f"SAMPLE_CASES_{pad_name}_{name} := {' '.join(names)}")
     elif len(args) == 3 and args[0] == "settings":
         write_settings(args[1], args[2])
     else:

@@ -816,18 +816,150 @@ def _wrapped_command(command, width=100):
     return " \\\n    ".join(lines)
 
 
+# heading marks under the title
+KIT_MARK = "-"
+PART_MARK = "~"
+PAD_MARK = "^"
+CASE_MARK = '"'
+
+
+def _kit_of_pad(pads):
+    return {pad: next(iter(corners.values()))["kit"] for pad, corners in pads.items()}
+
+
+def _played_by_kit(played, kit_of):
+    """The played records of each kit, refused when a column's pad is in no correlation file."""
+    by_kit = {}
+    for result in played:
+        kits = set()
+        for pad, corner in sorted(result["columns"]):
+            if pad not in kit_of:
+                raise CorrelationError(f"{result['path']}: pad {pad} belongs to no kit among the correlation files")
+            column_kit = result["columns"][(pad, corner)]["kit"]
+            if column_kit != kit_of[pad]:
+                raise CorrelationError(f"{result['path']}: pad {pad} of kit {column_kit}, "
+                                       f"and of {kit_of[pad]} in the correlation files")
+            kits.add(kit_of[pad])
+        for kit in kits:
+            by_kit.setdefault(kit, []).append(result)
+    return by_kit
+
+
+def _overlays_by_kit(overlay_files, kit_of):
+    """Overlay entries of each kit, refused when an entry's pad is in no correlation file."""
+    by_kit = {}
+    for path in overlay_files:
+        entries = _read_json(path, "overlay record missing")
+        if not isinstance(entries, list):
+            raise CorrelationError(f"{path}: holds no list of overlays")
+        for entry in entries:
+            if not isinstance(entry, dict) or not isinstance(entry.get("pad"), str):
+                raise CorrelationError(f"{path}: overlay {entry!r} names no pad")
+            if entry["pad"] not in kit_of:
+                raise CorrelationError(f"{path}: pad {entry['pad']} belongs to no kit among the correlation files")
+            by_kit.setdefault(kit_of[entry["pad"]], []).append(entry)
+    return by_kit
+
+
+def _rst_kit(kit, pads, played, overlays):
+    """The section of one kit: its figures, played files, gaps, failures, overlays, histograms and tables."""
+    inputs, missing = _method_inputs(pads)
+    lines = _rst_heading(f"Kit {kit}", KIT_MARK)
+
+    # figures per pad and corner
+    lines += _rst_heading(f"Figures of {kit}", PART_MARK)
+    rows = []
+    for pad in sorted(pads):
+        for corner in CORNERS:
+            if corner in pads[pad]:
+                rows.append([pad, corner, pads[pad][corner]["column"]] + _figure_cells(pads[pad][corner]))
+            else:
+                rows.append([pad, corner, COLUMN_OF[corner], "missing"] + [""] * 7)
+    lines += _rst_table(("Pad", "Corner", "Column") + FIGURE_HEADER, rows)
+
+    # played kit files
+    lines += _rst_heading(f"Played kit files of {kit}", PART_MARK)
+    if played:
+        lines += ["The merge plays each kit file it writes back on the cases of every corner, column by column, "
+                  "and judges it by the same rows. The trial file holds every pad-corner, and the delivered file "
+                  "leaves out the pad-corners listed in ``signoff/pending``. A pad-corner that a file does not "
+                  "hold is marked as not played.", ""]
+        rows = []
+        for result in played:
+            for pad in sorted(pads):
+                for corner in CORNERS:
+                    document = result["columns"].get((pad, corner))
+                    cells = ["not played"] + [""] * 7 if document is None else _figure_cells(document)
+                    rows.append([Path(result["file"]).name, pad, COLUMN_OF[corner], corner] + cells)
+        lines += _rst_table(("Kit file", "Pad", "Column", "Cases of") + FIGURE_HEADER, rows)
+    else:
+        lines += ["No played kit file was given for this kit.", ""]
+
+    lines += _rst_heading(f"Missing corners and cases of {kit}", PART_MARK)
+    if missing:
+        lines += _rst_table(MISSING_HEADER, missing)
+    else:
+        lines += [ALL_PRESENT, ""]
+
+    lines += _rst_heading(f"Failed rows of {kit}", PART_MARK)
+    failures = _failures(pads)
+    if failures:
+        lines += _rst_table(FAILURE_HEADER, failures)
+    else:
+        lines += [ALL_WITHIN, ""]
+
+    # overlays
+    lines += _rst_heading(f"Waveform overlays of {kit}", PART_MARK)
+    if overlays:
+        lines += [f"``make report`` draws two pages for every pad, case and corner under ``build/report/{kit}/"
+                  "overlays/`` (generated, not committed): the corner's reference, shifted once onto the typ "
+                  "column's playback at Vt, over the typ, min and max columns of the played kit file, and a window "
+                  "around the worst arc. The table gives, for each pad, the page of its worst departure over every "
+                  "case and corner.", ""]
+        rows = []
+        for pad in sorted({entry["pad"] for entry in overlays}):
+            entry = max((item for item in overlays if item["pad"] == pad), key=lambda item: item["figure"])
+            rows.append([pad, entry["case"], entry["corner"], f"{entry['index']} {entry['arc']}",
+                         f"{entry['figure']:.3g}", entry["window_page"]])
+        lines += _rst_table(("Pad", "Case", "Corner", "Worst arc", "Its figure", "Page"), rows)
+    else:
+        lines += ["No overlay record was given for this kit.", ""]
+
+    # histograms
+    errors = errors_by_index([document for corners in pads.values() for document in corners.values()])
+    lines += _rst_heading(f"Error histograms of {kit}", PART_MARK)
+    lines += [f"Errors are playback minus reference over every pad, corner, case and edge of {kit}. Each bin is "
+              "half a class bound wide. The same errors are drawn, with the bounds as dashed lines, by "
+              f"``python -m curvewatch.correlate report`` in ``build/report/{kit}/histograms.png``.", ""]
+    lines += _rst_literal(histogram_text(errors))
+
+    # method tables
+    lines += _rst_heading(f"Method tables of {kit}", PART_MARK)
+    lines += [METHOD_NOTE + " A corner or case without a correlation file is marked as missing.", ""]
+    current = None
+    for pad, name, reference, playbacks, vddio in inputs:
+        if pad != current:
+            lines += _rst_heading(f"Pad {pad}", PAD_MARK)
+            current = pad
+        method_rows, between = _method_rows(pad, name, reference, playbacks, vddio)
+        lines += _rst_heading(f"{pad}, {name}", CASE_MARK)
+        lines += _rst_table(METHOD_HEADER, method_rows)
+        lines += [_between_text(between, len(method_rows)), ""]
+    return lines
+
+
 def results_rst(correlation_files, played_files, command, run=None, overlay_files=()):
-    """doc/results.rst from pad-corner correlation files and the playback of written kit files.
-    run, when given, names the run whose build folder the files come from, and overlay_files
-    are the overlay records of the report."""
+    """doc/results.rst from pad-corner correlation files and the playback of written kit files,
+    with a section for each kit. run, when given, names the run whose build folder the files
+    come from, and overlay_files are the overlay records of the kits' reports."""
     documents = [_load(path) for path in correlation_files]
-    overlays = [entry for path in overlay_files for entry in _read_json(path, "overlay record missing")]
     if not documents:
         raise CorrelationError("no correlation files given")
     played = [_load_played(path) for path in played_files]
     pads = _by_pad(documents)
-    inputs, missing = _method_inputs(pads)
-    kits = sorted({document["kit"] for document in documents})
+    kit_of = _kit_of_pad(pads)
+    played_by_kit = _played_by_kit(played, kit_of)
+    overlays_by_kit = _overlays_by_kit(overlay_files, kit_of)
 
     # provenance
     lines = [".. This file is generated. To update it, run the command under the title again.", "",
@@ -850,89 +982,10 @@ def results_rst(correlation_files, played_files, command, run=None, overlay_file
         "its class bound, and a row that could not be measured counts as a failed arc.", ""]
     lines += _rst_table(("Class", "Figure", "Bound"), BOUND_ROWS)
 
-    # figures per pad and corner
-    lines += _rst_heading("Figures", "=")
-    rows = []
-    for pad in sorted(pads):
-        for corner in CORNERS:
-            if corner in pads[pad]:
-                rows.append([pad, corner, pads[pad][corner]["column"]] + _figure_cells(pads[pad][corner]))
-            else:
-                rows.append([pad, corner, COLUMN_OF[corner], "missing"] + [""] * 7)
-    lines += _rst_table(("Pad", "Corner", "Column") + FIGURE_HEADER, rows)
-
-    # played kit files
-    lines += _rst_heading("Played kit files", "=")
-    if played:
-        lines += ["The merge plays each kit file it writes back on the cases of every corner, column by column, "
-                  "and judges it by the same rows. The trial file holds every pad-corner, and the delivered file "
-                  "leaves out the pad-corners listed in ``signoff/pending``. A pad-corner that a file does not "
-                  "hold is marked as not played.", ""]
-        rows = []
-        for result in played:
-            names = sorted(set(pads) | {pad for pad, _ in result["columns"]})
-            for pad in names:
-                for corner in CORNERS:
-                    document = result["columns"].get((pad, corner))
-                    if document is None:
-                        cells = ["not played"] + [""] * 7
-                    else:
-                        cells = _figure_cells(document)
-                    rows.append([Path(result["file"]).name, pad, COLUMN_OF[corner], corner] + cells)
-        lines += _rst_table(("Kit file", "Pad", "Column", "Cases of") + FIGURE_HEADER, rows)
-    else:
-        lines += ["No played kit file was given.", ""]
-
-    lines += _rst_heading("Missing corners and cases", "=")
-    if missing:
-        lines += _rst_table(MISSING_HEADER, missing)
-    else:
-        lines += [ALL_PRESENT, ""]
-
-    lines += _rst_heading("Failed rows", "=")
-    failures = _failures(pads)
-    if failures:
-        lines += _rst_table(FAILURE_HEADER, failures)
-    else:
-        lines += [ALL_WITHIN, ""]
-
-    # overlays
-    lines += _rst_heading("Waveform overlays", "=")
-    if overlays:
-        lines += ["``make report`` draws two pages for every pad, case and corner under "
-                  "``build/report/KIT/overlays/`` (generated, not committed): the corner's reference, shifted once "
-                  "onto the typ column's playback at Vt, over the typ, min and max columns of the played kit file, "
-                  "and a window around the worst arc. The table gives, for each pad, the page of its worst "
-                  "departure over every case and corner.", ""]
-        rows = []
-        for pad in sorted({entry["pad"] for entry in overlays}):
-            entry = max((item for item in overlays if item["pad"] == pad), key=lambda item: item["figure"])
-            rows.append([pad, entry["case"], entry["corner"], f"{entry['index']} {entry['arc']}",
-                         f"{entry['figure']:.3g}", entry["window_page"]])
-        lines += _rst_table(("Pad", "Case", "Corner", "Worst arc", "Its figure", "Page"), rows)
-    else:
-        lines += ["No overlay record was given.", ""]
-
-    # histograms
-    errors = errors_by_index(documents)
-    pictures = " and ".join(f"``build/report/{kit}/histograms.png``" for kit in kits)
-    lines += _rst_heading("Error histograms", "=")
-    lines += [f"{HISTOGRAM_NOTE} Each bin is half a class bound wide. The same errors are drawn, with the bounds "
-              f"as dashed lines, by ``python -m curvewatch.correlate report`` in {pictures}.", ""]
-    lines += _rst_literal(histogram_text(errors))
-
-    # method tables
-    lines += _rst_heading("Method tables", "=")
-    lines += [METHOD_NOTE + " A corner or case without a correlation file is marked as missing.", ""]
-    current = None
-    for pad, name, reference, playbacks, vddio in inputs:
-        if pad != current:
-            lines += _rst_heading(f"Pad {pad}", "-")
-            current = pad
-        method_rows, between = _method_rows(pad, name, reference, playbacks, vddio)
-        lines += _rst_heading(f"{pad}, {name}", "~")
-        lines += _rst_table(METHOD_HEADER, method_rows)
-        lines += [_between_text(between, len(method_rows)), ""]
+    # a section for each kit
+    for kit in sorted(set(kit_of.values())):
+        kit_pads = {pad: corners for pad, corners in pads.items() if kit_of[pad] == kit}
+        lines += _rst_kit(kit, kit_pads, played_by_kit.get(kit, []), overlays_by_kit.get(kit, []))
     return "\n".join(lines).rstrip() + "\n"
 
 

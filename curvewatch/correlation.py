@@ -46,7 +46,7 @@ def play_case(pad, model, case, receiver_model=None):
     if kind == "receiver_pf":
         receiver = playback.Capacitor(case["receiver_pf"] * 1e-12)
     elif kind == "termination_ohm":
-        receiver = playback.Resistor(case["termination_ohm"], model.vddio / 2)
+        receiver = playback.Resistor(case["termination_ohm"], reference.termination_v(case, model.vddio))
     else:
         if receiver_model is None:
             raise CorrelationRunError(f"case {case['name']}: no receiver model to play back")
@@ -89,7 +89,8 @@ def correlate_pad(pad_name, corner, model, references, receiver_model=None):
                                   f"reference's {vddio:g} V")
     by_name = {entry["name"]: entry for entry in references["cases"]}
     cases = []
-    for case in reference.cases(pad_name):
+    # the cases of the run that made the references: every case, or its sample's list
+    for case in reference.sample_cases(pad_name, references.get("sample"), corner):
         if case["name"] not in by_name:
             raise CorrelationRunError(f"{pad_name}/{corner}: no reference for case {case['name']}")
         cases.append(correlate_case(pad, model, case, by_name[case["name"]], references["thresholds"], vddio,

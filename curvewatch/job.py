@@ -50,8 +50,9 @@ def run_settings(job, run):
 
 
 def option_words(settings):
-    """The .option words of a run's trtol and reltol."""
-    return f"trtol={settings['trtol']:g} reltol={settings['reltol']:g}"
+    """The .option words of a run's trtol, reltol and, where its settings name one, integration method."""
+    words = f"trtol={settings['trtol']:g} reltol={settings['reltol']:g}"
+    return f"{words} method={settings['method']}" if "method" in settings else words
 
 
 def dc_option_words(job):

@@ -1,9 +1,12 @@
 """Transistor-level reference runs of the correlation cases, one pad at one corner."""
 
 import argparse
+import hashlib
+import json
 import math
 import re
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -38,6 +41,39 @@ def cases(pad_name):
     return found
 
 
+def sample_cases(pad_name, sample=None, corner_name=None):
+    """The cases that a run takes of a pad: every case, or the list of the sample where the
+    pad's kit defines it. A corner outside the sample is refused by name."""
+    found = cases(pad_name)
+    if sample is None:
+        return found
+    kit = config.pad(pad_name)["kit"]
+    chosen = config.sample(kit, sample)
+    if chosen is None:
+        return found
+    if pad_name not in chosen["pads"]:
+        raise ReferenceError(f"pad {pad_name} is outside the sample {sample} (its pads: {', '.join(chosen['pads'])})")
+    if corner_name is not None and corner_name not in chosen["corners"]:
+        raise ReferenceError(f"corner {corner_name} of pad {pad_name} is outside the sample {sample} "
+                             f"(its corners: {', '.join(chosen['corners'])})")
+    names = chosen["cases"][pad_name]
+    return [case for case in found if case["name"] in names]
+
+
+def case_of(pad_name, name, sample=None, corner_name=None):
+    """One case of a pad by name, refused by name when the pad has no such case or the sample
+    leaves it out."""
+    chosen = sample_cases(pad_name, sample, corner_name)
+    for case in chosen:
+        if case["name"] == name:
+            return case
+    every = [case["name"] for case in cases(pad_name)]
+    if name in every:
+        raise ReferenceError(f"case {name} of pad {pad_name} at {corner_name or 'any corner'} is outside the sample "
+                             f"{sample} (its cases: {', '.join(case['name'] for case in chosen)})")
+    raise ReferenceError(f"pad {pad_name} has no correlation case {name} (its cases: {', '.join(every)})")
+
+
 def _positive(case, key, allow_zero=False):
     label = f"correlation case {case.get('pad')} {case.get('name')}"
     if key not in case:
@@ -50,8 +86,19 @@ def _positive(case, key, allow_zero=False):
     return float(value)
 
 
+CASE_KEYS = ("pad", "name", "line_delay_ns", "bit_time_ns", "termination_share") + RECEIVER_KINDS
+# the termination voltage as a share of VDDIO, where a case leaves it out
+TERMINATION_SHARE = 0.5
+
+
 def case_kind(case):
-    """The receiver key of a case; each case has exactly one."""
+    """The receiver key of a case; each case has exactly one, and no key beyond CASE_KEYS."""
+    unknown = sorted(set(case) - set(CASE_KEYS))
+    if unknown:
+        raise ReferenceError(f"correlation case {case.get('pad')} {case.get('name')}: unknown key "
+                             f"{', '.join(unknown)} (the keys are {', '.join(CASE_KEYS)})")
+    if not isinstance(case.get("name"), str) or not case["name"]:
+        raise ReferenceError(f"correlation case of pad {case.get('pad')}: name is missing")
     kinds = [key for key in RECEIVER_KINDS if key in case]
     if len(kinds) != 1:
         raise ReferenceError(f"correlation case {case.get('pad')} {case.get('name')}: needs exactly one of "
@@ -66,7 +113,25 @@ def case_kind(case):
         _positive(case, kind, allow_zero=kind == "receiver_pf")
     _positive(case, "line_delay_ns")
     _positive(case, "bit_time_ns")
+    if "termination_share" in case:
+        label = f"correlation case {case['pad']} {case['name']}"
+        if kind != "termination_ohm":
+            raise ReferenceError(f"{label}: termination_share needs termination_ohm")
+        share = _positive(case, "termination_share", allow_zero=True)
+        if share > 1:
+            raise ReferenceError(f"{label}: termination_share = {share:g} must be at most 1")
     return kind
+
+
+def termination_v(case, vddio):
+    """Voltage behind a case's termination: its share of VDDIO, VDDIO/2 where it gives none."""
+    return case.get("termination_share", TERMINATION_SHARE) * vddio
+
+
+def termination_text(case):
+    """Where a case's termination goes, in words."""
+    share = case.get("termination_share", TERMINATION_SHARE)
+    return {0.0: "ground", 0.5: "VDDIO/2", 1.0: "VDDIO"}.get(float(share), f"{share:g} x VDDIO")
 
 
 def case_step_ps(case, kit_settings):
@@ -150,7 +215,7 @@ def _receiver_lines(job, case, corner, stimulus_values):
     if kind == "receiver_pf":
         return [f"Crx far 0 {case['receiver_pf']:g}p"]
     if kind == "termination_ohm":
-        return [f"Rterm far term {case['termination_ohm']:g}", f"Vterm term 0 {corner.vddio / 2:g}"]
+        return [f"Rterm far term {case['termination_ohm']:g}", f"Vterm term 0 {termination_v(case, corner.vddio):g}"]
     if kind == "source_ohm":
         return [f"Rsource far source {case['source_ohm']:g}", f"Vsource source 0 PWL({stimulus_values})"]
     receiver = config.pad(case["receiver_pad"])
@@ -220,12 +285,20 @@ def run_case(job, case, folder, receiver_netlist=None, step_scale=1.0):
 # indexes on the reference alone
 
 def thresholds(job):
-    """Vmeas, Vinl and Vinh of a kit: Vmeas is VDDIO/2, the input levels are the kit's receiver pad's."""
+    """Vmeas, Vinl and Vinh of a kit. Vmeas is VDDIO/2. The input levels are those of the kit's
+    Input pad, or, in a kit without one, those of its input_levels table."""
     receivers = [pad for pad in config.pads_of_kit(job.kit) if config.pad(pad)["model_type"] == "Input"]
-    if len(receivers) != 1:
-        raise ReferenceError(f"kit {job.kit}: the input levels need exactly one Input pad, has {len(receivers)}")
-    receiver = config.pad(receivers[0])
-    return {"vmeas": job.vddio / 2, "vinl": float(receiver["vinl"]), "vinh": float(receiver["vinh"])}
+    levels = config.input_levels(job.kit)
+    if receivers and levels is not None:
+        raise ReferenceError(f"kit {job.kit}: input levels are given twice, by the Input pad {receivers[0]} and by "
+                             f"the kit's input_levels")
+    if levels is None:
+        if len(receivers) != 1:
+            raise ReferenceError(f"kit {job.kit}: the input levels need exactly one Input pad or the kit's "
+                                 f"input_levels, has {len(receivers)} Input pads and no input_levels")
+        receiver = config.pad(receivers[0])
+        levels = {"vinl": float(receiver["vinl"]), "vinh": float(receiver["vinh"])}
+    return {"vmeas": job.vddio / 2, "vinl": levels["vinl"], "vinh": levels["vinh"]}
 
 
 def measure_case(job, case, t, v):
@@ -265,11 +338,134 @@ def receiver_netlist(job, folder, source):
     return target.resolve()
 
 
-def build(kit, pad_name, corner_name, folder, receiver_source=None, step_scale=1.0):
-    """reference.json of one pad-corner: every case run, measured and checked.
+def run_entry(job, case, run_folder, rx_netlist=None, step_scale=1.0):
+    """One case run and measured, as the record that reference.json holds for it.
 
-    A case whose run aborts, or whose raw file is missing or garbled, is a failure of that
-    case with the log named, and the other cases still run.
+    A run that aborts, or whose raw file is missing or garbled, is a failure of the case with
+    its log named, never a value. run_s is the wall time of the run and its reading.
+    """
+    entry = {"name": case["name"], "probe": probe(case), "bit_time": case["bit_time_ns"] * 1e-9,
+             "max_step_ps": case_step_ps(case, run_settings(job, "reference")) * step_scale,
+             "raw": str(Path(run_folder).resolve() / f"ref_{case['name']}.raw")}
+    started = time.perf_counter()
+    try:
+        t, v = run_case(job, case, run_folder, rx_netlist, step_scale)
+    except (spice.SpiceError, ReferenceError) as error:
+        log = Path(run_folder) / f"ref_{case['name']}.log"
+        entry.update(measurement=None, failures=[f"reference run failed (log {log}): {str(error).splitlines()[0]}"])
+    else:
+        entry.update(measure_case(job, case, t, v))
+    entry["run_s"] = round(time.perf_counter() - started, 3)
+    return entry
+
+
+def case_job(job, case):
+    """The job whose pins a case runs with: the shared folder's owner for a shared case, whose
+    high-impedance state is one circuit for every pad of the folder, else the pad's own."""
+    group = config.shared_case(job.pad["name"], case)
+    if group is None:
+        return job
+    owner = make_job(job.kit, config.shared_owner(group), job.corner.name, job.netlist, job.header, job.folder)
+    owner.step_scale = job.step_scale
+    return owner
+
+
+# Modules of the reference runs beyond the extraction code of the shared key.
+CASE_CODE = ("correlate.py", "indexes.py", "reference.py", "decks/reference.sp")
+
+
+def case_key(job, case, group):
+    """Key of a shared case's reference: the netlist, header and code of the shared key, the
+    reference code, and the case's own table."""
+    inputs = shared.inputs_key(job.netlist.read_text(), job.header.read_text(), kit=job.kit)
+    code = "".join((shared.ROOT / "curvewatch" / name).read_text() for name in CASE_CODE)
+    table = json.dumps({name: value for name, value in case.items() if name != "pad"}, sort_keys=True)
+    digest = hashlib.sha256(f"{inputs}\0{code}\0{group}\0{table}".encode()).hexdigest()
+    return digest if job.step_scale == 1.0 else f"{digest}-step{job.step_scale:g}"
+
+
+def shared_entry(job, case, group):
+    """A shared case's record, run once a corner in the shared folder under its own lock.
+
+    The first pad of the folder to ask runs it with the owner's pins; every other pad waits
+    for that run and reads the written file, which is refused when it was made from another
+    netlist, header, code or case table.
+    """
+    folder = job.folder.parent.parent / group / job.corner.name
+    folder.mkdir(parents=True, exist_ok=True)
+    # a run at another step scale keeps its own record and run folder
+    stem = case["name"] if job.step_scale == 1.0 else f"{case['name']}_step{job.step_scale:g}"
+    name = f"ref_{stem}.json"
+    key = case_key(job, case, group)
+
+    def builder():
+        run_folder = folder / "reference" / stem
+        (run_folder / "runtime.tsv").unlink(missing_ok=True)
+        owner = case_job(job, case)
+        return dict(run_entry(owner, case, run_folder), pins_of=owner.pad["name"])
+
+    def serialise(data):
+        return json.dumps(data, indent=1, default=shared.plain_json)
+
+    # The shared folder's staged inputs are not read, so the folder is staged as it stands.
+    built = shared.build_results(folder, key, {name: builder}, serialise, lambda: True, lambda: None)
+    entry = shared.read(folder / name, key)
+    entry.pop(shared.KEY_FIELD)
+    entry.update(shared=f"{group}/{job.corner.name}", built_for_this_pad=bool(built))
+    return entry
+
+
+def build_case(kit, pad_name, corner_name, case_name, folder, receiver_source=None, sample=None, step_scale=1.0):
+    """The record of one case of one pad-corner, ref_CASE.json in the pad-corner's folder.
+
+    A shared case is taken from the shared folder (shared_entry), every other case runs in
+    reference/CASE/ of the pad-corner's own folder.
+    """
+    folder = Path(folder)
+    case = case_of(pad_name, case_name, sample, corner_name)
+    job = make_job(kit, pad_name, corner_name, folder / "netlist.spice", folder / "header.spice", folder)
+    job.step_scale = step_scale
+    group = config.shared_case(pad_name, case)
+    if group is not None:
+        return shared_entry(job, case, group)
+    run_folder = folder / "reference" / case_name
+    rx_netlist = None
+    if case_kind(case) == "receiver_pad":
+        if receiver_source is None:
+            raise ReferenceError(f"{job.title}: case {case_name} needs the receiver pad's netlist (--receiver-netlist)")
+        rx_netlist = receiver_netlist(job, run_folder, receiver_source)
+    (run_folder / "runtime.tsv").unlink(missing_ok=True)
+    return run_entry(job, case, run_folder, rx_netlist)
+
+
+def collect(kit, pad_name, corner_name, folder, sample=None):
+    """reference.json of one pad-corner from the ref_CASE.json of every case the run takes."""
+    folder = Path(folder)
+    job = make_job(kit, pad_name, corner_name, folder / "netlist.spice", folder / "header.spice", folder)
+    entries = []
+    for case in sample_cases(pad_name, sample, corner_name):
+        path = folder / f"ref_{case['name']}.json"
+        if not path.is_file():
+            raise ReferenceError(f"{path}: missing")
+        try:
+            entry = json.loads(path.read_text())
+        except ValueError as error:
+            raise ReferenceError(f"{path}: not readable JSON ({error})") from None
+        if not isinstance(entry, dict) or entry.get("name") != case["name"] or "failures" not in entry:
+            raise ReferenceError(f"{path}: not the record of case {case['name']}")
+        entries.append(entry)
+    chosen = None if sample is None else config.sample(kit, sample)
+    return {"kit": kit, "pad": pad_name, "corner": corner_name, "vddio": job.vddio, "step_scale": 1.0,
+            "step_scale_of_cases": 1.0, "thresholds": thresholds(job),
+            "sample": None if chosen is None else sample, "cases": entries}
+
+
+def build(kit, pad_name, corner_name, folder, receiver_source=None, step_scale=1.0):
+    """reference.json of one pad-corner with every case run in one job, for the step study.
+
+    A shared case runs here too, with the owner's pins, so the study compares one circuit. A
+    case whose run aborts, or whose raw file is missing or garbled, is a failure of that case
+    with the log named, and the other cases still run.
     """
     folder = Path(folder)
     job = make_job(kit, pad_name, corner_name, folder / "netlist.spice", folder / "header.spice", folder)
@@ -279,20 +475,10 @@ def build(kit, pad_name, corner_name, folder, receiver_source=None, step_scale=1
         raise ReferenceError(f"{job.title}: a case needs the receiver pad's netlist (--receiver-netlist)")
     rx_netlist = receiver_netlist(job, run_folder, receiver_source) if needs_receiver else None
     (run_folder / "runtime.tsv").unlink(missing_ok=True)
-    results = []
-    for case in cases(pad_name):
-        entry = {"name": case["name"], "probe": probe(case), "bit_time": case["bit_time_ns"] * 1e-9,
-                 "max_step_ps": case_step_ps(case, run_settings(job, "reference")) * step_scale}
-        try:
-            t, v = run_case(job, case, run_folder, rx_netlist, step_scale)
-        except (spice.SpiceError, ReferenceError) as error:
-            log = run_folder / f"ref_{case['name']}.log"
-            entry.update(measurement=None, failures=[f"reference run failed (log {log}): {str(error).splitlines()[0]}"])
-        else:
-            entry.update(measure_case(job, case, t, v))
-        results.append(entry)
+    results = [run_entry(case_job(job, case), case, run_folder, rx_netlist, step_scale)
+               for case in cases(pad_name)]
     return {"kit": kit, "pad": pad_name, "corner": corner_name, "vddio": job.vddio, "step_scale": step_scale,
-            "step_scale_of_cases": step_scale, "thresholds": thresholds(job),
+            "step_scale_of_cases": step_scale, "thresholds": thresholds(job), "sample": None,
             "cases": results}
 
 
@@ -331,10 +517,48 @@ def step_study(full, half):
     return records, failures
 
 
+def _pad_corner_parser(command, description):
+    parser = argparse.ArgumentParser(prog=f"python -m curvewatch.reference {command}", description=description)
+    for name in ("--kit", "--pad", "--corner", "--out"):
+        parser.add_argument(name, required=True)
+    parser.add_argument("--sample", help="a sample of config/kits.toml; a case outside its list is refused")
+    return parser
+
+
+def case_main(argv):
+    """python -m curvewatch.reference case: ref_CASE.json of one case of one pad-corner."""
+    parser = _pad_corner_parser("case", "the reference run of one case of one pad at one corner")
+    parser.add_argument("--case", required=True)
+    parser.add_argument("--receiver-netlist")
+    parser.add_argument("--step-scale", type=float, default=1.0)
+    args = parser.parse_args(argv)
+    entry = build_case(args.kit, args.pad, args.corner, args.case, args.out, args.receiver_netlist, args.sample,
+                       args.step_scale)
+    shared.write_json(Path(args.out) / f"ref_{args.case}.json", entry)
+    where = f" (shared, {entry['shared']})" if entry.get("shared") else ""
+    print(f"{args.pad}/{args.corner} reference {args.case}{where}: {len(entry['failures'])} case failures")
+    for line in entry["failures"]:
+        print(f"  {line}")
+    return 0
+
+
+def collect_main(argv):
+    """python -m curvewatch.reference collect: reference.json of one pad-corner from its cases."""
+    args = _pad_corner_parser("collect", "reference.json of one pad at one corner from its case records").parse_args(argv)
+    result = collect(args.kit, args.pad, args.corner, args.out, args.sample)
+    shared.write_json(Path(args.out) / "reference.json", result)
+    failed = sum(len(case["failures"]) for case in result["cases"])
+    print(f"{args.pad}/{args.corner}: {len(result['cases'])} reference cases, {failed} case failures")
+    return 0
+
+
 def main(argv=None):
-    if argv is None and len(sys.argv) > 1 and sys.argv[1] == "study":
-        return study_main(sys.argv[2:])
-    parser = argparse.ArgumentParser(description="reference runs of one pad at one corner")
+    argv = sys.argv[1:] if argv is None else list(argv)
+    commands = {"study": study_main, "case": case_main, "collect": collect_main}
+    if argv and argv[0] in commands:
+        return commands[argv[0]](argv[1:])
+    parser = argparse.ArgumentParser(description="every reference run of one pad at one corner in one job, "
+                                                 "for the step study")
     parser.add_argument("--kit", required=True)
     parser.add_argument("--pad", required=True)
     parser.add_argument("--corner", required=True)
@@ -355,8 +579,6 @@ def main(argv=None):
 def study_main(argv):
     """python -m curvewatch.reference study FOLDER...: each pad-corner folder's reference.json
     against its reference_step0.5.json."""
-    import json
-
     if not argv:
         raise ReferenceError("usage: python -m curvewatch.reference study PAD_CORNER_FOLDER...")
     failures = []

@@ -14,6 +14,7 @@ from .job import JobError, is_driver
 
 COLUMN_OF = correlation.COLUMN_OF
 CORNERS = ("typ", "slow", "fast")
+COLUMNS = ("typ", "min", "max")
 PLAYED_STYLE = {"typ": ("tab:blue", "-"), "min": ("tab:green", "-"), "max": ("tab:red", "-")}
 THRESHOLD_STYLE = {"Vmeas": ("tab:purple", "--"), "Vinh": ("tab:orange", ":"), "Vinl": ("tab:orange", ":"),
                    "20%": ("tab:gray", ":"), "80%": ("tab:gray", ":")}
@@ -28,45 +29,59 @@ class ReportError(RuntimeError):
 
 # inputs
 
-def reference_waveform(folder, case):
-    """The transistor-level probe waveform of one case at one corner, from its raw file."""
+def reference_waveform(case, entry):
+    """The transistor-level probe waveform of one case at one corner, from the raw file that its
+    record in reference.json names."""
     node = f"v({reference.probe(case)})"
-    path = Path(folder) / "reference" / f"ref_{case['name']}.raw"
+    if not entry.get("raw"):
+        raise ReportError(f"case {case['name']}: its reference record names no raw file")
     try:
-        data = spice.read_raw(path, ["time", node])
+        data = spice.read_raw(Path(entry["raw"]), ["time", node])
     except spice.SpiceError as error:
         raise ReportError(f"case {case['name']}: {error}") from None
     return data["time"], data[node]
 
 
-def played_file(build, kit_name, pad):
-    """The kit file that a pad's overlays play: the delivered file where it holds the pad,
-    else the trial file of every pad-corner."""
+def played_file(build, kit_name, pad, sample=None):
+    """The kit file that a pad's overlays play, and its columns: the delivered file where it
+    holds the pad, else the trial file of every pad-corner. Under a sample of the kit, no kit
+    file is written, and the trial file of the sampled corner is played, whose columns all hold
+    that corner's model, so its typ column alone is drawn."""
     kit = config.kit(kit_name)
     folder = Path(build) / "ibis"
-    for path in (folder / f"{kit['signoff']}.ibs", folder / f"{kit['signoff']}_trial.ibs"):
+    chosen = None if sample is None else config.sample(kit_name, sample)
+    if chosen is not None:
+        if len(chosen["corners"]) != 1:
+            raise ReportError(f"sample {sample} of kit {kit_name}: the report draws a sample of one corner, "
+                              f"not {', '.join(chosen['corners'])}")
+        paths = [(folder / f"{kit['signoff']}_{chosen['corners'][0]}_trial.ibs", ("typ",))]
+    else:
+        paths = [(folder / f"{kit['signoff']}.ibs", COLUMNS), (folder / f"{kit['signoff']}_trial.ibs", COLUMNS)]
+    for path, columns in paths:
         if path.is_file() and pad in ibis.read_ibis(path)["models"]:
-            return path
-    raise ReportError(f"pad {pad}: neither {folder / kit['signoff']}.ibs nor its trial file holds the pad, "
-                      f"so its columns cannot be played")
+            return path, columns
+    raise ReportError(f"pad {pad}: none of {', '.join(str(path) for path, _ in paths)} holds the pad, so its "
+                      f"columns cannot be played")
 
 
-def played_columns(path, kit_name, pad_name, build):
-    """{column: {case: (t, v)}}, every column of the file played on every case of the pad, each
-    at its own corner, with the receiver pad's candidate of that corner."""
+def played_columns(path, kit_name, pad_name, build, case_names, columns=None, corner_of=None):
+    """{column: {case: (t, v)}}, the columns of the file played on the named cases of the pad,
+    each at its own corner (corner_of, default COLUMN_OF reversed), with the receiver pad's
+    candidate of that corner."""
     pad = config.pad(pad_name)
     reader = playback.read_driver if is_driver(pad) else playback.read_input
     receiver = correlation.receiver_pad_name(pad_name)
+    corner_of = corner_of or {COLUMN_OF[corner]: corner for corner in CORNERS}
     played = {}
-    for corner in CORNERS:
-        column = COLUMN_OF[corner]
+    for column in columns or COLUMNS:
+        corner = corner_of[column]
         model = reader(path, pad_name, column)
         receiver_model = None
         if receiver is not None:
             folder = Path(build) / kit_name / pad_name / corner
             receiver_model = correlation.receiver_candidate(kit_name, receiver, corner, build, folder / "header.spice")
         played[column] = {case["name"]: correlation.play_case(pad, model, case, receiver_model)
-                          for case in reference.cases(pad_name)}
+                          for case in reference.cases(pad_name) if case["name"] in case_names}
     return played
 
 
@@ -124,7 +139,8 @@ def window(mark, bit_time):
 
 # drawing
 
-def draw(png_path, title, reference_wave, shift, played, thresholds, found, span=None, highlight=None):
+def draw(png_path, title, reference_wave, shift, played, thresholds, found, span=None, highlight=None,
+         columns=COLUMNS):
     """One overlay page; returns what it drew: the curves by label and the marks, which are
     every arc past its bound and the highlighted one."""
     import matplotlib
@@ -134,13 +150,13 @@ def draw(png_path, title, reference_wave, shift, played, thresholds, found, span
     t_reference, v_reference = (np.asarray(values, dtype=float) for values in reference_wave)
     if t_reference.size < 2:
         raise ReportError(f"{title}: the reference waveform is empty")
-    for column in ("typ", "min", "max"):
+    for column in columns:
         if column not in played or len(played[column][0]) < 2:
             raise ReportError(f"{title}: no playback of the {column} column")
 
     figure, axis = plt.subplots(figsize=(11, 5))
     curves = {}
-    for column in ("typ", "min", "max"):
+    for column in columns:
         color, style = PLAYED_STYLE[column]
         t, v = (np.asarray(values, dtype=float) for values in played[column])
         axis.plot(t * 1e9, v, color=color, linestyle=style, linewidth=1, label=f"playback, {column} column")
@@ -179,7 +195,8 @@ def draw(png_path, title, reference_wave, shift, played, thresholds, found, span
     return {"curves": sorted(curves), "marks": drawn, "span": span}
 
 
-def overlay(out_folder, pad_name, case, corner, reference_measurement, reference_wave, played, thresholds, rows):
+def overlay(out_folder, pad_name, case, corner, reference_measurement, reference_wave, played, thresholds, rows,
+            columns=COLUMNS):
     """The two pages of one pad, case and corner: the whole pattern, and a window around the
     worst arc. Returns the worst arc's mark."""
     bit_time = case["bit_time_ns"] * 1e-9
@@ -202,12 +219,13 @@ def overlay(out_folder, pad_name, case, corner, reference_measurement, reference
         for crossing in entry.get("crossings", []):
             if crossing["threshold"] in ("20%", "80%"):
                 levels[crossing["threshold"]] = crossing["level"]
-    title = f"{pad_name}, case {name}: reference at {corner} and the typ, min and max columns"
+    drawn = " and ".join([", ".join(columns[:-1]), columns[-1]] if len(columns) > 1 else columns)
+    title = f"{pad_name}, case {name}: reference at {corner} and the {drawn} column{'s' if len(columns) > 1 else ''}"
     stem = Path(out_folder) / f"{pad_name}_{name}_{corner}"
     worst_mark = worst(found)
-    draw(f"{stem}.png", title, reference_wave, shift, played, levels, found)
+    draw(f"{stem}.png", title, reference_wave, shift, played, levels, found, columns=columns)
     draw(f"{stem}_worst.png", f"{title}, around {worst_mark['index']} {worst_mark['arc']}", reference_wave, shift,
-         played, levels, found, span=window(worst_mark, bit_time), highlight=worst_mark)
+         played, levels, found, span=window(worst_mark, bit_time), highlight=worst_mark, columns=columns)
     return dict(worst_mark, shift=shift)
 
 
@@ -218,7 +236,7 @@ def _buffer_lines(kit_name, pads, played_paths):
     lines = ["## 1 Buffer", "", "| Model | Cell | Model_type | Kit | Kit file played |", "|---|---|---|---|---|"]
     for pad in sorted(pads):
         entry = config.pad(pad)
-        lines.append(f"| {pad} | {entry['cell']} | {entry['model_type']} | {kit_name} | {played_paths[pad]} |")
+        lines.append(f"| {pad} | {entry['cell']} | {entry['model_type']} | {kit_name} | {played_paths[pad][0]} |")
     lines += ["", "| Corner | Column | Process | VDD (V) | VDDIO (V) | T (°C) |", "|---|---|---|---|---|---|"]
     for corner in config.corners(kit_name):
         lines.append(f"| {corner.name} | {corner.column} | {corner.process} | {corner.vdd:g} | {corner.vddio:g} "
@@ -238,7 +256,7 @@ def _topology_lines(pads):
         for case in reference.cases(pad):
             kind = reference.case_kind(case)
             far = {"receiver_pf": lambda: f"{case['receiver_pf']:g} pF",
-                   "termination_ohm": lambda: f"{case['termination_ohm']:g} ohm to VDDIO/2",
+                   "termination_ohm": lambda: f"{case['termination_ohm']:g} ohm to {reference.termination_text(case)}",
                    "source_ohm": lambda: f"source behind {case['source_ohm']:g} ohm",
                    "receiver_pad": lambda: f"the {case['receiver_pad']} pad"}.get(kind, lambda: kind)()
             lines.append(f"| {pad} | {case['name']} | {case['line_delay_ns']:g} | {far} | {case['bit_time_ns']:g} "
@@ -250,13 +268,17 @@ def _file_lines(kit_name, build, pads, played_paths):
     lines = ["## 3 Files", "", "| Pad | Netlist | Reference decks | Kit file and columns |", "|---|---|---|---|"]
     for pad in sorted(pads):
         cell = config.pad(pad)["cell"]
-        decks = f"{Path(build) / kit_name / pad}/CORNER/reference/ref_CASE.sp"
-        lines.append(f"| {pad} | {Path(build) / 'netlists' / cell}.spice | {decks} | {played_paths[pad]}, "
-                     f"typ, min and max |")
+        decks = f"{Path(build) / kit_name / pad}/CORNER/reference/CASE/ref_CASE.sp"
+        group = config.pad(pad).get("shared")
+        if group is not None:
+            decks += f", and those of its shared cases in {Path(build) / kit_name / group}/CORNER/reference/"
+        path, columns = played_paths[pad]
+        lines.append(f"| {pad} | {Path(build) / 'netlists' / cell}.spice | {decks} | {path}, "
+                     f"{', '.join(columns)} |")
     return lines + [""]
 
 
-def write(kit_name, correlation_files, build, out_folder):
+def write(kit_name, correlation_files, build, out_folder, sample=None):
     """report.md, the method tables, the histograms and every overlay of a kit."""
     out_folder = Path(out_folder)
     documents = []
@@ -269,8 +291,11 @@ def write(kit_name, correlation_files, build, out_folder):
 
     played_paths, overlay_rows = {}, []
     for pad in pads:
-        played_paths[pad] = played_file(build, kit_name, pad)
-        played = played_columns(played_paths[pad], kit_name, pad, build)
+        path, columns = played_paths[pad] = played_file(build, kit_name, pad, sample)
+        names = {entry["name"] for document in documents if document["pad"] == pad for entry in document["cases"]}
+        chosen = None if sample is None else config.sample(kit_name, sample)
+        corner_of = None if chosen is None else {"typ": chosen["corners"][0]}
+        played = played_columns(path, kit_name, pad, build, names, columns, corner_of)
         for document in (d for d in documents if d["pad"] == pad):
             corner = document["corner"]
             folder = Path(build) / kit_name / pad / corner
@@ -283,7 +308,8 @@ def write(kit_name, correlation_files, build, out_folder):
                     raise ReportError(f"{folder}/reference.json: no case {entry['name']}")
                 waves = {column: played[column][entry["name"]] for column in played}
                 mark = overlay(out_folder / "overlays", pad, case, corner, by_name[entry["name"]].get("measurement"),
-                               reference_waveform(folder, case), waves, thresholds, entry["rows"])
+                               reference_waveform(case, by_name[entry["name"]]), waves, thresholds, entry["rows"],
+                               columns)
                 overlay_rows.append((pad, entry["name"], corner, document.get("figures", {}), mark))
     record = [{"pad": pad, "case": name, "corner": corner, "index": mark["index"], "arc": mark["arc"],
                "figure": mark["figure"], "pass": mark["pass"], "axis": mark["axis"], "time": mark["time"],
@@ -327,10 +353,11 @@ def main(argv=None):
     parser.add_argument("--kit", required=True)
     parser.add_argument("--build", required=True)
     parser.add_argument("--out", required=True)
+    parser.add_argument("--sample", help="a sample of config/kits.toml, whose trial file is played")
     parser.add_argument("files", nargs="+")
     args = parser.parse_args(argv)
     try:
-        path = write(args.kit, args.files, args.build, args.out)
+        path = write(args.kit, args.files, args.build, args.out, args.sample)
     except (ReportError, correlate.CorrelationError, correlation.CorrelationRunError, playback.PlaybackError,
             reference.ReferenceError, indexes.IndexMeasureError, ibis.IbisError, shared.SharedError,
             config.ConfigError, JobError) as error:

@@ -4,7 +4,7 @@ Extraction method
 
 curvewatch builds IBIS models of I/O pads from our own ngspice runs of the transistor-level netlists in the PDK. The unit of work is one pad at one corner. Each such job runs in its own folder, ``build/KIT/PAD/CORNER/``, and leaves there a ``model.json`` with the tables, waveforms, C_comp and figures of that pad and corner, and a candidate IBIS file that holds that corner alone. Make then merges the ``model.json`` files of every pad and corner of a kit into its delivered kit file, ``build/ibis/sg13g2_io.ibs`` for IHP SG13G2 and ``build/ibis/sky130_gpiov2.ibs`` for sky130. The second kit's cell, its traps and its costs are described in section "The sky130 gpiov2 cell". The rest of this document describes the method on the IHP pads, and the gpiov2 pads follow it except where that section says otherwise.
 
-The models are meant to be checked the way a board team checks a vendor model, by playing them back on loads that no extraction deck uses and comparing them with the transistor-level pad ("IBIS Correlation Method Based on Product Board Measurement", sections "Curve comparison" and "Index comparison"). The playback solver and its ngspice twin are described in section "Playback", and the correlation of the IHP pads on their load cases in section "Correlation". The gpiov2 pads have no load cases yet, and their correlation stands in ``signoff/pending``.
+The models are meant to be checked the way a board team checks a vendor model, by playing them back on loads that no extraction deck uses and comparing them with the transistor-level pad ("IBIS Correlation Method Based on Product Board Measurement", sections "Curve comparison" and "Index comparison"). The playback solver and its ngspice twin are described in section "Playback", and the correlation on the load cases in section "Correlation", whose cases for the gpiov2 pads are in section "Cases of the gpiov2 pads".
 
 The pads of the first kit, IHP SG13G2, are listed below.
 
@@ -43,10 +43,10 @@ AC check      ``extract ac``         ``ac.json`` and the run folder ``ac/``
 Model         ``extract model``      ``model.json``
 Candidate     ``ibis``               ``candidate.ibs``
 Receiver pad  ``receiver``           staging to candidate of the input pad, under one lock
-References    ``reference``          ``reference.json`` and the run folder ``reference/``
+References    ``reference``          ``ref_CASE.json`` and the run folder ``reference/CASE/`` of each case, ``reference.json``
 Correlation   ``correlation``        ``correlation.json``
-Kit file      ``merge``              ``build/ibis/sg13g2_io.ibs`` and its merge record
-Report        ``correlate report``   ``build/report/ihp-sg13g2/``
+Kit file      ``merge``              ``build/ibis/sg13g2_io.ibs``, ``build/ibis/sky130_gpiov2.ibs`` and their merge records
+Report        ``report``             ``build/report/KIT/``
 ============  =====================  ==============================================
 
 ``make`` runs these steps side by side, one job per core, unless its command line gives a ``-j`` of its own. The sign-off benches run with ``-j1``, because the sign-off command already runs one bench per core. The model step prints one line per pad-corner with its headline figures, and the merge ends with a line that names, per pad, what the kit file holds: every column, the NA columns with their rows, or the reason the pad is left out.
@@ -648,12 +648,12 @@ An Input-model receiver at the pin, where die and pin are solved together, is th
 Correlation
 ===========
 
-Each IHP model is checked the way a board team checks a vendor model. It is played back on loads that no extraction deck uses, and the indexes of its waveform are compared with those of a reference ("IBIS Correlation Method Based on Product Board Measurement", sections "Curve comparison", "Index comparison" and "Index criteria"). Where the method takes a scope trace from the product board, we take the transistor-level ngspice waveform of the same pad at the same corner on the same load. The gpiov2 pads have no load cases yet (``plan:correlation:cases``).
+Each model is checked the way a board team checks a vendor model. It is played back on loads that no extraction deck uses, and the indexes of its waveform are compared with those of a reference ("IBIS Correlation Method Based on Product Board Measurement", sections "Curve comparison", "Index comparison" and "Index criteria"). Where the method takes a scope trace from the product board, we take the transistor-level ngspice waveform of the same pad at the same corner on the same load. This section describes the method on the IHP pads, and the gpiov2 pads follow it on cases of their own (section "Cases of the gpiov2 pads").
 
 Cases
 -----
 
-The cases are the ``[[correlation.case]]`` entries of ``config/loads.toml``, listed below. Every line is a lossless 50 Ω T line, and the assumed package (R_pkg 0.2 Ω, L_pkg 2 nH, C_pkg 0.5 pF) sits between the die and the line, in the reference and in playback alike. The stimulus is the pattern 0110010100 at the case's bit time, with every edge a 100 ps ramp centred on its bit boundary. In a driven case it moves the data input ``c2p`` between the core rails. In a source case it moves an ideal source between 0 V and VDDIO, placed behind its resistance at the far end of the line.
+The cases are the ``[[correlation.case]]`` entries of ``config/loads.toml``. The IHP cases are listed below. Every line is a lossless 50 Ω T line, and the assumed package (R_pkg 0.2 Ω, L_pkg 2 nH, C_pkg 0.5 pF) sits between the die and the line, in the reference and in playback alike. The stimulus is the pattern 0110010100 at the case's bit time, with every edge a 100 ps ramp centred on its bit boundary. In a driven case it moves the data input ``c2p`` between the core rails. In a source case it moves an ideal source between 0 V and VDDIO, placed behind its resistance at the far end of the line.
 
 =====  =========  ==========  ==================  ========
 Pad    Case       Line delay  Receiver or source  Bit time
@@ -708,7 +708,7 @@ One case could not be made well conditioned. On tri30 long_open at typ the first
 Reference runs
 --------------
 
-``python -m curvewatch.reference`` renders ``decks/reference.sp`` for every case of one pad-corner, runs it in the folder ``reference/`` of that pad-corner, measures the probe, applies the case rules and writes ``reference.json``. The deck holds the unmodified pad cell with its supplies and controls, the stimulus, the package, the T line and the receiver. It runs ``tran`` to the end of the pattern plus a quarter step with the kit's reference settings (section "Transient settings"), which are a maximum step of 11.5 ps, 1.175 ps for the cases driven from a source, ``trtol=1`` and ``reltol=1e-4``, and gmin 1e-8, and its T line carries ``rel=10 abs=10``. A run that aborts, or whose raw file is missing or ends early, is a failure of its case with its log named, and the other cases still run.
+Each case of a pad-corner is a make job of its own. ``python -m curvewatch.reference case`` renders ``decks/reference.sp`` for one case, runs it in ``reference/CASE/`` of the pad-corner, measures the probe, applies the case rules and writes ``ref_CASE.json``, and ``python -m curvewatch.reference collect`` gathers the records of the cases the run takes into ``reference.json``, so the cases of one pad-corner run side by side. A case that holds a 3-state pad of a shared folder in its high-impedance state is one circuit for every pad of that folder, and runs once a corner there (section "Cases of the gpiov2 pads"). The deck holds the unmodified pad cell with its supplies and controls, the stimulus, the package, the T line and the receiver. It runs ``tran`` to the end of the pattern plus a quarter step with the kit's reference settings (section "Transient settings"), which on IHP are a maximum step of 7.7 ps, 1.175 ps for the cases driven from a source, ``trtol=1`` and ``reltol=1e-4``, and gmin 1e-8, and its T line carries ``rel=10 abs=10``. A run that aborts, or whose raw file is missing or ends early, is a failure of its case with its log named, and the other cases still run.
 
 Neither step divides a line delay or a bit time. The runs below, at the steps of the time (23 ps and 4.7 ps), led to the line's breakpoint control and to ``trtol=1``, which the transient settings study then kept, and to the finer step of the source-driven cases, which the study made finer again.
 
@@ -1093,6 +1093,64 @@ fast    T, trapezoidal, gmin 1e-10              stops at 5.93 ns on ``nga_pad_vp
 fast    T, Gear, ``rshunt=1e9``                 stops at 4.00 ns on ``xmux_b_q0.net79``
 fast    LTRA, Gear                              completes, C_comp 588.6 fF
 ======  ======================================  ==========================================
+
+Cases of the gpiov2 pads
+------------------------
+
+Both drive settings are correlated as the IHP drivers are, on the cases below at every corner (``config/loads.toml``). There is no rx_pad case, because the kit has no input pad of its own and we do not model the gpiov2 cell's own input path as a receiver. The valid-pulse indexes therefore take the LVTTL levels Vinl = 0.8 V and Vinh = 2.0 V, assumed as for the IHP input pad and not extracted (``input_levels`` in the sky130 table of ``config/kits.toml``). The stimulus moves ``OUT`` between the core rails with ``OE_N`` low, and every other pin is held as in extraction.
+
+=========  =========  ==========  ========================  ========
+Pad        Case       Line delay  Receiver or source        Bit time
+=========  =========  ==========  ========================  ========
+gpio_fast  short_c    0.25 ns     3 pF                      10 ns
+gpio_fast  long_open  2.0 ns      2 pF                      30 ns
+gpio_fast  term       1.0 ns      150 Ω to VDDIO            20 ns
+gpio_fast  clamp      1.0 ns      15 Ω source               20 ns
+gpio_slow  short_c    0.25 ns     3 pF                      40 ns
+gpio_slow  long_open  0.25 ns     open                      40 ns
+gpio_slow  term       1.0 ns      150 Ω to VDDIO            100 ns
+gpio_slow  clamp      1.0 ns      15 Ω source, shared       20 ns
+=========  =========  ==========  ========================  ========
+
+In the clamp case the pad is in its high-impedance state (``OE_N`` high), which is one circuit for both settings, just as for the shared high-impedance sweep, TDR and AC runs. Its reference therefore runs once a corner, in ``build/sky130/gpiov2_common/CORNER/reference/clamp/``, with gpio_fast's pins, under a lock of its own in that folder. Whichever setting asks first runs it, and the other waits and reads the written ``ref_clamp.json``, whose key covers the netlist, the corner header, the code and the case's table, so a setting whose netlist or header differs runs it again rather than read a stale record. Both settings must give the case the same table, or the configuration is refused.
+
+The cases started from the strong driver's cases of the design (short_c 0.25 ns into 3 pF, long_open 2 ns into 2 pF, term 1 ns into 50 Ω to VDDIO/2, clamp 1 ns behind 15 Ω as for IHP), and were changed where a trial run at typ broke a case rule. The trial runs were made on the development tree of this change with the reference settings below, on the staged netlists of a whole build of commit 5544ddd.
+
+=========  =================================  ==========================================================  ==========================
+Pad        Case tried                         Rule broken at typ                                          Chosen
+=========  =================================  ==========================================================  ==========================
+both       term, 50 Ω to VDDIO/2              Vmeas crossings move 117 ps to 347 ps, limit 62 ps          150 Ω to VDDIO
+both       term, 50 Ω to ground               high level 1.36 V (gpio_fast), below Vmeas                  150 Ω to VDDIO
+both       term, 50 Ω to VDDIO                low level 1.01 V (gpio_fast), above Vinl, not settled       150 Ω to VDDIO
+gpio_slow  term, 150 Ω to VDDIO, 40 ns bits   low run 1289 mV from its level, limit 66 mV                 100 ns bits
+gpio_fast  long_open, 15 ns bits              low run 456 mV from its level, limit 66 mV                  30 ns bits
+gpio_slow  long_open, 2 ns line, 40 ns bits   not settled (190 mV), Vinh and Vmeas crossings move 2 ns    0.25 ns open line
+gpio_slow  long_open, 0.5 ns line             80 % crossing moves 645 ps, limit 253 ps                    0.25 ns open line
+gpio_slow  short_c, 20 ns bits                high run 72 mV from its level, limit 66 mV                  40 ns bits
+=========  =================================  ==========================================================  ==========================
+
+The gpiov2 driver goes through a state in which neither output device conducts. A termination to VDDIO/2 then holds the far end on Vmeas until the other device turns on, so every Vmeas crossing sits on a plateau whatever the resistance (on gpio_fast the far end rests near 1.6 V to 1.8 V for about 1 ns, and on gpio_slow near 1.79 V for 15 ns). A termination to a rail has no such plateau at Vmeas. 50 Ω is too heavy for this driver (its pull-up is about 71 Ω and its pull-down about 22 Ω at typ), and 150 Ω to VDDIO keeps the low level at 0.30 V (gpio_fast) and 0.36 V (gpio_slow). With the slew control on, each output device acts in two stages. A small device switches within a nanosecond, and the main device follows over tens of nanoseconds. On capacitive loads the small device alone finishes the edge in about 7 ns, but under a DC load the pull-down reaches full strength only about 80 ns after the edge, and on an open line the small device's step leaves a staircase whose steps can sit on a threshold. gpio_fast's strong pull-down rings on the 2 ns open line with a period of about 8.5 ns, and decays to within 66 mV only about 25 ns after the edge.
+
+Reference settings of the gpiov2 pads
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The V-t settings of this kit (1 ns maximum step, ``trtol=1``, ``reltol=1e-4``) are slow on the reference decks. With the package and the T line in the deck, ngspice's truncation-error control holds the step near 6 ps even in quiet stretches, where the far end carries a ripple of about 30 µV, so the maximum step hardly matters. The trials below ran gpio_fast short_c at typ, each against the same case at a 50 ps maximum step, ``trtol=1`` and ``reltol=1e-4``, with the worst index move as a share of its class bound. They ran side by side with other runs on the eight cores, so their wall times compare with each other only.
+
+======================================  ========  ==========  ==========================
+Settings (``reltol=1e-4`` in each)      Points    Wall time   Worst move over its bound
+======================================  ========  ==========  ==========================
+50 ps, trapezoidal, trtol 1             9793      861 s       (the comparison run)
+1000 ps, trapezoidal, trtol 1           8960      612 s       0.014
+1000 ps, trapezoidal, trtol 1, vntol    9404      644 s       not compared
+1000 ps, Gear, trtol 1                  6107      409 s       0.034
+1000 ps, trapezoidal, trtol 3           4377      272 s       0.052
+1000 ps, Gear, trtol 3                  3007      197 s       0.101
+1000 ps, Gear, trtol 7                  2082      148 s       0.120
+1000 ps, trapezoidal, trtol 7           2774      215 s       0.148
+======================================  ========  ==========  ==========================
+
+The vntol row is ``vntol=1e-4``, and ``vntol=1e-5`` gave 9440 points, so the ripple is not what holds the step. The worst move is on a fall time in every row. We take a 1 ns maximum step (for the cases driven from a source too), the trapezoidal rule, ``trtol=3`` and ``reltol=1e-4`` (``reference`` in the sky130 table of ``config/kits.toml``), which costs less than half of ``trtol=1`` and moves no index by more than a twentieth of its bound. The clamp case was tried once at these settings (8813 points, 624 s, every case rule held at typ). Its run at a 20 ps step and ``trtol=1`` was stopped after 20 minutes, so the source-driven case was not compared with a finer run.
+
 
 Costs
 =====

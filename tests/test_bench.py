@@ -37,8 +37,10 @@ def test_bench_without_correlation_fails(tmp_path):
 
 
 def test_pad_without_cases_has_no_correlation_figures(tmp_path):
+    # every configured pad has cases, so a driver of another name stands for one without
     write(tmp_path, MODEL_FIGURES, PLAYBACK_FIGURES, correlation=None)
-    assert extract.bench_figures(tmp_path, config.pad("gpio_fast")) == {**MODEL_FIGURES, **PLAYBACK_FIGURES}
+    without_cases = dict(config.pad("gpio_fast"), name="gpio_without_cases")
+    assert extract.bench_figures(tmp_path, without_cases) == {**MODEL_FIGURES, **PLAYBACK_FIGURES}
 
 
 def test_input_bench_prints_its_own_figures(tmp_path):

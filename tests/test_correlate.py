@@ -447,7 +447,7 @@ def test_signed_errors_in_their_class_units():
 # report
 
 def correlation(pad, corner, cases=("short_c", "long_open"), playback_failures=None, case_failures=None,
-                with_figures=True, playback_changes=None):
+                with_figures=True, playback_changes=None, kit="ihp-sg13g2"):
     vddio = CORNER_VDDIO[corner]
     scale = {"fast": 0.8, "typ": 1.0, "slow": 1.25}[corner]
     listed = []
@@ -460,7 +460,7 @@ def correlation(pad, corner, cases=("short_c", "long_open"), playback_failures=N
         listed.append({"name": name, "reference": reference, "playback": playback,
                        "rows": correlate.compare(reference, playback, vddio=vddio),
                        "case_failures": (case_failures or {}).get(name, [])})
-    document = {"kit": "ihp-sg13g2", "pad": pad, "corner": corner, "column": COLUMNS[corner], "vddio": vddio,
+    document = {"kit": kit, "pad": pad, "corner": corner, "column": COLUMNS[corner], "vddio": vddio,
                 "cases": listed}
     if with_figures:
         document["figures"] = correlate.figures(listed)
@@ -603,7 +603,16 @@ tree = docutils.core.publish_doctree(sys.stdin.read(), source_path="results.rst"
                                      settings_overrides={"report_level": 1, "halt_level": 5,
                                                          "warning_stream": stream})
 cells = [entry.astext() for entry in tree.findall(docutils.nodes.entry)]
-print(json.dumps({"messages": stream.getvalue(), "cells": cells}))
+sections = []
+for node in tree.findall(docutils.nodes.section):
+    depth = 0
+    parent = node.parent
+    while parent is not None:
+        depth += isinstance(parent, docutils.nodes.section)
+        parent = parent.parent
+    sections.append([depth, node[0].astext()])
+print(json.dumps({"messages": stream.getvalue(), "cells": cells, "title": tree.get("title"),
+                  "sections": sections}))
 """
 
 
@@ -631,6 +640,22 @@ def grid_rows(text):
 
 def section(text, title):
     return text.split(f"\n{title}\n", 1)[1]
+
+
+def kit_section(text, kit):
+    """The lines of one kit's section, up to the next kit's title."""
+    part = section(text, f"Kit {kit}")
+    return re.split(r"\nKit \S+\n-+\n", part, maxsplit=1)[0]
+
+
+def kit_part(text, kit, title):
+    """One subsection of a kit's section, up to the next subsection or kit."""
+    body = section(text, f"{title} of {kit}").split("\n", 1)[1]
+    return re.split(r"\n[^\n]+\n(?:~+|-+)\n", body, maxsplit=1)[0]
+
+
+def case_table(text, title):
+    return section(text, title).split('\n"""', 1)[0]
 
 
 def played(tmp_path, documents, name="sg13g2_io_trial"):
@@ -669,7 +694,7 @@ def test_results_header_names_the_command_and_files(tmp_path):
                + " ".join(map(str, played_files + files)))
     text = correlate.results_rst(files, played_files, command)
     assert text.startswith(".. This file is generated.")
-    head = text.split("\nFigures\n")[0]
+    head = text.split("\nKit ihp-sg13g2\n")[0]
     assert f"::\n\n    {command}\n" in head.replace(" \\\n        ", " ")
     listed = [row[0] for row in grid_rows(head)]
     assert [str(path) for path in files + played_files] == listed[1:len(files) + 2]
@@ -681,14 +706,14 @@ def test_results_state_a_missing_corner_case_and_played_column(tmp_path):
     files[1] = write(tmp_path, correlation("tri30", "slow", cases=("short_c",)))
     text = correlate.results_rst(files, played_files, "command")
 
-    figures = grid_rows(section(text, "Figures"))
+    figures = grid_rows(section(text, "Figures of ihp-sg13g2"))
     assert ["out16", "slow", "min", "missing"] + [""] * 7 in figures
-    missing = grid_rows(section(text, "Missing corners and cases"))
+    missing = grid_rows(section(text, "Missing corners and cases of ihp-sg13g2"))
     assert ["out16", "slow", "no correlation file given"] in missing
     assert any(row[:2] == ["tri30", "slow"] and row[2].startswith("case long_open is not in") for row in missing)
-    trial = grid_rows(section(text, "Played kit files"))
+    trial = grid_rows(section(text, "Played kit files of ihp-sg13g2"))
     assert ["sg13g2_io_trial.ibs", "out16", "min", "slow", "not played"] + [""] * 7 in trial
-    table = grid_rows(section(text, "tri30, long_open").split("\n~~~", 1)[0])
+    table = grid_rows(case_table(text, "tri30, long_open"))
     rise = [row for row in table if row[:2] == ["Rise time (ns)", "bit 1 rising"]][0]
     assert rise[4] == "missing" and rise[6:] == ["No verdict (slow missing)", "missing"]
 
@@ -698,7 +723,8 @@ def test_results_state_when_nothing_is_missing_or_failed(tmp_path):
     text = correlate.results_rst(files, [], "command")
     assert "Every pad has all three corners and every case at each of them." in text
     assert "Every row is within its bound." in text
-    assert "No played kit file was given." in text
+    assert "No played kit file was given for this kit." in text
+    assert "No overlay record was given for this kit." in text
 
 
 @pytest.mark.parametrize("order", ["worst last", "worst first"])
@@ -713,8 +739,8 @@ def test_results_figures_pick_the_worst_in_both_orders(tmp_path, order):
     worst = [f"{0.03 / 0.07:.3f}", "long_open vmeas_delay bit 1 rising",
              f"{0.03 / VDDIO * 100:.2f}", "long_open high_level bits 1-2",
              f"{0.2 / swing * 100:.2f}", "long_open overshoot bit 1 rising", "0", "0"]
-    assert ["tri30", "typ", "typ"] + worst in grid_rows(section(text, "Figures"))
-    trial = grid_rows(section(text, "Played kit files"))
+    assert ["tri30", "typ", "typ"] + worst in grid_rows(section(text, "Figures of ihp-sg13g2"))
+    trial = grid_rows(section(text, "Played kit files of ihp-sg13g2"))
     assert ["sg13g2_io_trial.ibs", "tri30", "typ", "typ"] + worst in trial
 
 
@@ -727,7 +753,7 @@ def test_results_method_tables_agree_with_the_markdown(tmp_path):
                                       {corner: case["playback"] for corner, case in cases.items()}, VDDIO)
     expected = [[cell.strip() for cell in line.strip("|").split("|")] for line in markdown.splitlines()
                 if line.startswith("| ") and not line.startswith("| Index")]
-    table = section(text, "tri30, short_c").split("\n~~~", 1)[0].split("\n\n")[1]
+    table = case_table(text, "tri30, short_c").split("\n\n")[1]
     rows = grid_rows(table)
     assert rows[0] == list(correlate.METHOD_HEADER)
     assert rows[1:] == expected
@@ -737,7 +763,7 @@ def test_results_method_tables_agree_with_the_markdown(tmp_path):
 def test_results_list_every_failed_row_and_case_failure(tmp_path):
     files, played_files = results_inputs(tmp_path)
     text = correlate.results_rst(files, played_files, "command")
-    failed = grid_rows(section(text, "Failed rows").split("\nError histograms\n")[0])
+    failed = grid_rows(section(text, "Failed rows of ihp-sg13g2").split("\nWaveform overlays of")[0])
     assert failed[0] == ["Pad", "Case", "Corner", "Index", "Arc", "Reason"]
     assert ["out16", "long_open", "typ", "fall_time", "bit 3 falling", "playback: no crossing"] in failed
     assert ["tri30", "short_c", "typ", "case", "", correlate._rst_text(ODD_REASON)] in failed
@@ -746,7 +772,7 @@ def test_results_list_every_failed_row_and_case_failure(tmp_path):
 def test_results_histograms_in_a_literal_block(tmp_path):
     files, played_files = results_inputs(tmp_path)
     text = correlate.results_rst(files, played_files, "command")
-    histograms = section(text, "Error histograms").split("\nMethod tables\n")[0]
+    histograms = section(text, "Error histograms of ihp-sg13g2").split("\nMethod tables of")[0]
     assert "``build/report/ihp-sg13g2/histograms.png``" in histograms
     block = histograms.split("::\n\n", 1)[1]
     assert block.startswith("    high_level, signed % of VDDIO (")
@@ -818,15 +844,175 @@ def test_main_results_writes_the_page(tmp_path, capsys):
 @pytest.mark.parametrize("order", [1, -1])
 def test_results_name_the_worst_overlay_of_each_pad(tmp_path, order):
     files, played_files = results_inputs(tmp_path)
-    entries = [{"pad": "out4", "case": case, "corner": corner, "index": "fall_time", "arc": f"bit {bit} falling",
+    entries = [{"pad": "out16", "case": case, "corner": corner, "index": "fall_time", "arc": f"bit {bit} falling",
                 "figure": figure, "pass": figure <= 1, "axis": "aligned", "time": 1e-9,
-                "page": f"{case}_{corner}.png", "window_page": f"out4_{case}_{corner}_worst.png"}
+                "page": f"{case}_{corner}.png", "window_page": f"out16_{case}_{corner}_worst.png"}
                for case, corner, bit, figure in (("clamp", "typ", 8, 5.39), ("term", "fast", 3, 0.4))]
     record = tmp_path / "overlays.json"
     record.write_text(json.dumps(entries[::order]))
     text = correlate.results_rst(files, played_files, "command", overlay_files=[record])
-    section = text.split("Waveform overlays")[1].split("Error histograms")[0]
-    assert "out4_clamp_typ_worst.png" in section and "fall_time bit 8 falling" in section
-    assert "out4_term_fast_worst.png" not in section
+    overlays = section(text, "Waveform overlays of ihp-sg13g2").split("\nError histograms of")[0]
+    assert "out16_clamp_typ_worst.png" in overlays and "fall_time bit 8 falling" in overlays
+    assert "out16_term_fast_worst.png" not in overlays
     with pytest.raises(correlate.CorrelationError, match="overlay record missing"):
         correlate.results_rst(files, played_files, "command", overlay_files=[tmp_path / "none.json"])
+
+
+# a section for each kit
+
+def two_kit_inputs(tmp_path, ihp_corners=("typ", "slow", "fast"), sky130_corners=("typ", "slow", "fast")):
+    """tri30 and out16 of ihp-sg13g2 with two cases each, and gpio_fast and gpio_slow of sky130 with one."""
+    documents = [correlation(pad, corner) for pad in ("tri30", "out16") for corner in ihp_corners]
+    documents += [correlation(pad, corner, cases=("short_c",), kit="sky130")
+                  for pad in ("gpio_fast", "gpio_slow") for corner in sky130_corners]
+    return documents, [write(tmp_path, document) for document in documents]
+
+
+KIT_PADS = {"ihp-sg13g2": ("out16", "tri30"), "sky130": ("gpio_fast", "gpio_slow")}
+
+
+def test_results_put_each_pad_under_its_own_kit(tmp_path):
+    documents, files = two_kit_inputs(tmp_path)
+    ihp_played = played(tmp_path, [document for document in documents if document["kit"] == "ihp-sg13g2"])
+    overlay = {"case": "short_c", "corner": "typ", "index": "rise_time", "arc": "bit 1 rising", "figure": 0.4,
+               "pass": True, "axis": "aligned", "time": 1e-9, "page": "page.png"}
+    records = []
+    for kit, pads in KIT_PADS.items():
+        record = tmp_path / "report" / kit / "overlays.json"
+        record.parent.mkdir(parents=True, exist_ok=True)
+        record.write_text(json.dumps([dict(overlay, pad=pad, window_page=f"{pad}_short_c_typ_worst.png")
+                                      for pad in pads]))
+        records.append(record)
+    text = correlate.results_rst(files[::-1], [ihp_played], "command", overlay_files=records[::-1])
+
+    result = parsed_rst(text)
+    assert result["messages"] == ""
+    assert result["title"] == "Correlation results"
+    kits = [title for depth, title in result["sections"] if depth == 0]
+    assert kits == ["Kit ihp-sg13g2", "Kit sky130"]
+
+    # nothing of a kit comes before the first kit's title
+    head = text.split("\nKit ihp-sg13g2\n")[0]
+    assert text.count("\nKit ihp-sg13g2\n") == 1 and text.count("\nKit sky130\n") == 1
+    assert not any(row[0] in KIT_PADS["ihp-sg13g2"] + KIT_PADS["sky130"] for row in grid_rows(head))
+
+    for kit, pads in KIT_PADS.items():
+        (other,) = set(KIT_PADS) - {kit}
+        part = kit_section(text, kit)
+        assert not any(pad in part for pad in KIT_PADS[other])
+        assert f"build/report/{other}/" not in part
+        figures = grid_rows(kit_part(text, kit, "Figures"))
+        assert sorted({row[0] for row in figures[1:]}) == list(pads)
+        assert [row[:3] for row in figures[1:]] == [[pad, corner, COLUMNS[corner]] for pad in pads
+                                                   for corner in ("fast", "typ", "slow")]
+        overlays = grid_rows(kit_part(text, kit, "Waveform overlays"))
+        assert [row[0] for row in overlays[1:]] == list(pads)
+        methods = [title for depth, title in result["sections"]
+                   if depth == 3 and title.split(",")[0] in pads]
+        assert methods == [f"{pad}, {name}" for pad in pads
+                           for name in (("short_c", "long_open") if kit == "ihp-sg13g2" else ("short_c",))]
+
+    # the subsections of each kit, the pads below them and the cases below those
+    depths = {title: depth for depth, title in result["sections"]}
+    for kit in KIT_PADS:
+        for part in ("Figures", "Played kit files", "Missing corners and cases", "Failed rows", "Waveform overlays",
+                     "Error histograms", "Method tables"):
+            assert depths[f"{part} of {kit}"] == 1
+        assert all(depths[f"Pad {pad}"] == 2 for pad in KIT_PADS[kit])
+    assert depths["gpio_slow, short_c"] == 3 and depths["tri30, long_open"] == 3
+
+    played_rows = grid_rows(kit_part(text, "ihp-sg13g2", "Played kit files"))
+    assert sorted({row[1] for row in played_rows[1:]}) == ["out16", "tri30"]
+    assert "No played kit file was given for this kit." in kit_section(text, "sky130")
+    assert "No played kit file was given" not in kit_section(text, "ihp-sg13g2")
+
+
+def test_results_histogram_of_a_kit_counts_its_own_errors(tmp_path):
+    # twelve rise_time errors in ihp-sg13g2 (two pads, two cases, three corners) and one in sky130
+    _, files = two_kit_inputs(tmp_path, sky130_corners=("typ",))
+    files = [path for path in files if "gpio_slow" not in str(path)]
+    text = correlate.results_rst(files, [], "command")
+
+    counts = {}
+    for kit in KIT_PADS:
+        histograms = kit_part(text, kit, "Error histograms")
+        assert f"``build/report/{kit}/histograms.png``" in histograms
+        assert "histograms.png" not in histograms.replace(f"``build/report/{kit}/histograms.png``", "")
+        counts[kit] = re.findall(r"rise_time, signed % of the reference value \(([0-9]+) errors\)", histograms)
+    assert counts == {"ihp-sg13g2": ["12"], "sky130": ["1"]}
+
+
+@pytest.mark.parametrize("with_ihp", [False, True])
+def test_results_kit_with_its_typ_corner_alone(tmp_path, with_ihp):
+    _, files = two_kit_inputs(tmp_path, sky130_corners=("typ",))
+    if not with_ihp:
+        files = [path for path in files if "sky130" in str(path)]
+    text = correlate.results_rst(files, [], "command")
+    result = parsed_rst(text)
+    assert result["messages"] == ""
+    assert [title for depth, title in result["sections"] if depth == 0] == (
+        ["Kit ihp-sg13g2"] if with_ihp else []) + ["Kit sky130"]
+
+    part = kit_section(text, "sky130")
+    figures = grid_rows(kit_part(text, "sky130", "Figures"))
+    for pad in KIT_PADS["sky130"]:
+        assert [pad, "fast", "max", "missing"] + [""] * 7 in figures
+        assert [pad, "slow", "min", "missing"] + [""] * 7 in figures
+        assert [row for row in figures if row[:2] == [pad, "typ"]][0][3] != "missing"
+    missing = grid_rows(kit_part(text, "sky130", "Missing corners and cases"))
+    assert missing[1:] == [[pad, corner, "no correlation file given"] for pad in KIT_PADS["sky130"]
+                           for corner in ("fast", "slow")]
+    rise = [row for row in grid_rows(case_table(part, "gpio_fast, short_c"))
+            if row[:2] == ["Rise time (ns)", "bit 1 rising"]][0]
+    assert rise[2] == rise[4] == "missing"
+    assert rise[6:] == ["No verdict (fast, slow missing)", "missing"]
+    if with_ihp:
+        assert "Every pad has all three corners" in kit_section(text, "ihp-sg13g2")
+
+
+def test_results_played_record_of_a_pad_in_no_kit_fails(tmp_path):
+    _, files = two_kit_inputs(tmp_path)
+    ihp_files = [path for path in files if "ihp-sg13g2" in str(path)]
+    record = played(tmp_path, [correlation("tri30", "typ"), correlation("gpio_fast", "typ", kit="sky130")])
+    with pytest.raises(CorrelationError) as raised:
+        correlate.results_rst(ihp_files, [record], "command")
+    assert str(raised.value) == f"{record}: pad gpio_fast belongs to no kit among the correlation files"
+
+    # the same record passes once sky130 is correlated, and is listed under both kits
+    text = correlate.results_rst(files, [record], "command")
+    for kit in KIT_PADS:
+        rows = grid_rows(kit_part(text, kit, "Played kit files"))
+        assert {row[1] for row in rows[1:]} == set(KIT_PADS[kit])
+
+
+def test_results_played_column_of_another_kit_fails(tmp_path):
+    _, files = two_kit_inputs(tmp_path)
+    record = played(tmp_path, [correlation("tri30", "typ", kit="sky130")])
+    with pytest.raises(CorrelationError, match=f"{re.escape(str(record))}: pad tri30 of kit sky130, "
+                                               "and of ihp-sg13g2 in the correlation files"):
+        correlate.results_rst(files, [record], "command")
+
+
+@pytest.mark.parametrize("content, message", [
+    ([{"pad": "out4", "figure": 0.4}], "pad out4 belongs to no kit among the correlation files"),
+    ([{"figure": 0.4}], "names no pad"),
+    ({"pad": "tri30"}, "holds no list of overlays"),
+])
+def test_results_overlay_of_a_pad_in_no_kit_fails(tmp_path, content, message):
+    _, files = two_kit_inputs(tmp_path)
+    record = tmp_path / "overlays.json"
+    record.write_text(json.dumps(content))
+    with pytest.raises(CorrelationError, match=message) as raised:
+        correlate.results_rst(files, [], "command", overlay_files=[record])
+    assert str(raised.value).startswith(f"{record}: ")
+
+
+def test_results_page_of_two_kits_parses_in_docutils(tmp_path):
+    documents, files = two_kit_inputs(tmp_path, sky130_corners=("typ",))
+    page = tmp_path / "results.rst"
+    page.write_text(correlate.results_rst(files, [played(tmp_path, documents[:6])], "command"))
+    python = docutils_python()
+    check = ("import docutils.core, sys; docutils.core.publish_doctree(open(sys.argv[1]).read(), "
+             "settings_overrides={'report_level': 2, 'halt_level': 2})")
+    done = subprocess.run([python, "-c", check, str(page)], capture_output=True, text=True)
+    assert done.returncode == 0 and done.stderr == "", done.stderr

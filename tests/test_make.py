@@ -4,8 +4,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def make_dry_run(tmp_path, target):
-    return subprocess.run(["make", "-n", f"BUILD={tmp_path / 'build'}", target], cwd=ROOT,
+def make_dry_run(tmp_path, target, *variables):
+    return subprocess.run(["make", "-n", f"BUILD={tmp_path / 'build'}", target, *variables], cwd=ROOT,
                           capture_output=True, text=True)
 
 
@@ -70,12 +70,18 @@ def test_calibration_takes_the_kit_it_is_given(tmp_path):
         assert f"calibrate --kit {kit} --out {tmp_path / 'build'}/tdr_cal/{kit}" in result.stdout
 
 
-def test_report_only_for_kits_with_cases(tmp_path):
+def test_report_of_every_kit_with_cases(tmp_path):
     result = make_dry_run(tmp_path, "report")
     assert result.returncode == 0, result.stderr
-    assert f"curvewatch.report --kit ihp-sg13g2 --build {tmp_path / 'build'} --out {tmp_path / 'build'}/report/ihp-sg13g2 " \
-        in result.stdout
-    assert "report/sky130" not in result.stdout
+    for kit in ("ihp-sg13g2", "sky130"):
+        assert f"curvewatch.report --kit {kit} --build {tmp_path / 'build'} --out {tmp_path / 'build'}/report/{kit} " \
+            in result.stdout
+    assert "--sample" not in result.stdout
+    # the sample's report plays its trial file, and the IHP kit, which has no sample, runs whole
+    result = make_dry_run(tmp_path, "report", "SAMPLE=ci")
+    assert result.returncode == 0, result.stderr
+    lines = [line for line in result.stdout.splitlines() if "curvewatch.report " in line]
+    assert [("--sample ci" in line) for line in lines] == [False, True] and "--kit sky130" in lines[1]
 
 
 def sign_off_runs(tmp_path, target):

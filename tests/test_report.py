@@ -125,3 +125,38 @@ def test_report_with_a_missing_correlation_file_names_it(tmp_path):
     missing = tmp_path / "ihp-sg13g2" / "out4" / "slow" / "correlation.json"
     with pytest.raises(report.ReportError, match=f"{missing}: correlation file missing"):
         report.write("ihp-sg13g2", [present, missing], tmp_path, tmp_path / "report")
+
+
+# the files a page reads
+
+def test_reference_waveform_needs_the_raw_file_its_record_names(tmp_path):
+    case = {"pad": "gpio_fast", "name": "short_c", "line_delay_ns": 0.25, "receiver_pf": 3.0, "bit_time_ns": 10}
+    with pytest.raises(report.ReportError, match="case short_c: its reference record names no raw file"):
+        report.reference_waveform(case, {"name": "short_c"})
+    with pytest.raises(report.ReportError, match=f"case short_c: {tmp_path}/ref_short_c.raw: raw file missing"):
+        report.reference_waveform(case, {"name": "short_c", "raw": str(tmp_path / "ref_short_c.raw")})
+
+
+@pytest.mark.parametrize("sample, name, columns", [
+    (None, "sky130_gpiov2_trial.ibs", ("typ", "min", "max")),
+    ("ci", "sky130_gpiov2_typ_trial.ibs", ("typ",)),
+])
+def test_played_file_of_a_whole_run_and_of_a_sample(tmp_path, monkeypatch, sample, name, columns):
+    (tmp_path / "ibis").mkdir()
+    for file_name in ("sky130_gpiov2_trial.ibs", "sky130_gpiov2_typ_trial.ibs"):
+        (tmp_path / "ibis" / file_name).write_text(file_name)
+    monkeypatch.setattr(report.ibis, "read_ibis", lambda path: {"models": {"gpio_fast": {}}})
+    assert report.played_file(tmp_path, "sky130", "gpio_fast", sample) == (tmp_path / "ibis" / name, columns)
+    (tmp_path / "ibis" / name).unlink()
+    with pytest.raises(report.ReportError, match=f"pad gpio_fast: none of .*{name} holds the pad"):
+        report.played_file(tmp_path, "sky130", "gpio_fast", sample)
+
+
+def test_page_of_a_sample_draws_its_typ_column_alone(tmp_path):
+    wave = pattern_wave()
+    found = report.marks(measured(wave), [], BIT, 0.0)
+    drawn = report.draw(tmp_path / "page.png", "sample page", wave, 0.0, {"typ": wave}, {"Vmeas": VDDIO / 2}, found,
+                        columns=("typ",))
+    assert drawn["curves"] == ["playback typ", "reference aligned", "reference unaligned"]
+    with pytest.raises(report.ReportError, match="no playback of the min column"):
+        report.draw(tmp_path / "page.png", "whole page", wave, 0.0, {"typ": wave}, {"Vmeas": VDDIO / 2}, found)

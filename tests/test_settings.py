@@ -93,10 +93,14 @@ def test_a_step_scale_scales_the_step_and_nothing_else(decks, tmp_path):
                                                           source_max_step_ps=2.2)
 
 
-def test_the_kits_without_reference_settings_say_so():
-    with pytest.raises(config.ConfigError, match="no transient settings for reference runs"):
+def test_a_kit_without_reference_settings_says_so(monkeypatch):
+    for kit in ("sky130", "ihp-sg13g2"):
+        assert config.transient(kit, "reference")["trtol"] > 0
+    table = config.kit("sky130")
+    del table["transient"]["reference"]
+    monkeypatch.setattr(config, "kit", lambda name: table)
+    with pytest.raises(config.ConfigError, match="kit sky130 has no transient settings for reference runs"):
         config.transient("sky130", "reference")
-    assert config.transient("ihp-sg13g2", "reference")["trtol"] > 0
 
 
 @pytest.mark.parametrize("table, match", [
@@ -120,3 +124,27 @@ def test_an_unknown_run_type_or_dc_option_fails(monkeypatch):
     monkeypatch.setattr(config, "kit", lambda name: {"dc": {"itl2": 200}})
     with pytest.raises(config.ConfigError, match="unknown keys"):
         config.dc_options("sky130")
+
+
+def test_reference_method_reaches_the_option_line(monkeypatch):
+    table = {"transient": {"reference": {"max_step_ps": 500, "source_max_step_ps": 500, "trtol": 1, "reltol": 1e-4,
+                                         "method": "gear"}}}
+    monkeypatch.setattr(config, "kit", lambda name: table)
+    settings = config.transient("sky130", "reference")
+    assert settings["method"] == "gear"
+    assert jobs.option_words(settings) == "trtol=1 reltol=0.0001 method=gear"
+    del table["transient"]["reference"]["method"]
+    assert jobs.option_words(config.transient("sky130", "reference")) == "trtol=1 reltol=0.0001"
+
+
+@pytest.mark.parametrize("run, method, match", [
+    ("reference", "be", "method = 'be' is not one of trap, gear"),
+    ("vt", "gear", "unknown keys \\['method'\\]"),
+])
+def test_a_method_that_is_not_read_fails(monkeypatch, run, method, match):
+    table = {"max_step_ps": 5, "trtol": 1, "reltol": 1e-4, "method": method}
+    if run == "reference":
+        table["source_max_step_ps"] = 5
+    monkeypatch.setattr(config, "kit", lambda name: {"transient": {run: table}})
+    with pytest.raises(config.ConfigError, match=match):
+        config.transient("sky130", run)

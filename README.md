@@ -13,7 +13,7 @@ curvewatch extracts IBIS models from the transistor-level netlists of I/O pads a
 
 The two gpiov2 models are the strong push-pull drive mode with the slew control off and on, as two models of one component. They share one high-impedance sweep, one set of driving sweeps, one TDR run and one AC run per corner, because SLOW acts only on the pre-driver's slew, and the setting check at every corner finds gpio_slow's sweeps within 2.5e-6 of the reduction tolerance of gpio_fast's.
 
-Every candidate model is played back from its written text by our own solver, which is checked against the same circuit in ngspice. The IHP models are then correlated the way the product-board method does it ("IBIS Correlation Method Based on Product Board Measurement"). Each one is played back on load cases that no extraction deck uses, and its indexes (DC levels, over- and downshoot, valid pulses, edge times, edge monotony and Vmeas delay) are compared with those of the transistor-level ngspice waveform of the same pad on the same load, which stands where the method puts the scope trace. The gpiov2 models have no load cases yet. The input thresholds of `in` are the LVTTL levels (Vinl = 0.8 V, Vinh = 2.0 V), assumed and not extracted, and the file's [Notes] say so. The method, its decks and the measured figures are in doc/method.rst, and the correlation tables in doc/results.rst. The design review findings and where each is covered are in doc/design_review.rst.
+Every candidate model is played back from its written text by our own solver, which is checked against the same circuit in ngspice. The models are then correlated the way the product-board method does it ("IBIS Correlation Method Based on Product Board Measurement"). Each one is played back on load cases that no extraction deck uses, and its indexes (DC levels, over- and downshoot, valid pulses, edge times, edge monotony and Vmeas delay) are compared with those of the transistor-level ngspice waveform of the same pad on the same load, which stands where the method puts the scope trace. The gpiov2 settings have cases of their own, scaled to their edges, and share the clamp case's reference, in which the driver is off. The input thresholds of `in` are the LVTTL levels (Vinl = 0.8 V, Vinh = 2.0 V), assumed and not extracted, and the file's [Notes] say so. The sky130 kit has no input pad, and we do not model the gpiov2 cell's input path as a receiver, so its valid-pulse indexes take the same assumed levels. The method, its decks and the measured figures are in doc/method.rst, and the correlation tables in doc/results.rst. The design review findings and where each is covered are in doc/design_review.rst.
 
 ## Set-up
 
@@ -29,12 +29,12 @@ make release-check
 
 | Kit file | Holds at present |
 |---|---|
-| sky130_gpiov2.ibs | gpio_fast and gpio_slow in every column: both settings meet every row at every corner |
+| sky130_gpiov2.ibs | not written: both gpiov2 settings miss a correlation timing bound at every corner, so both pads are left out whole |
 | sg13g2_io.ibs | not written: every IHP pad misses a correlation bound at typ, so every pad is left out whole |
 
 The main IHP miss is the edge at the die where a source drives the pad, which is about 11 ps faster in playback than at transistor level. The cause is the series resistance in front of most of the pad's capacitance. A die network of a direct capacitance and series R-C branches is fitted to every pad-corner's AC admittance and kept in `model.json`, but we could not read a form for it in the IBIS specification, so the kit file still holds C_comp alone (doc/method.rst, section "Die capacitance network"). It runs its jobs side by side on every core unless the command line gives its own `-j`, and prints one line per finished pad-corner with its drive, end point, C_comp, die network and I-V point count (`V=1` shows the commands as well). In the whole run of `make release-check` on a clean clone of commit 9727d45, the IHP pads took 99 s of ngspice to extract and 1136 s for their 51 reference runs at the converged reference steps, which puts them above their budget of 10 minutes on one core, and the gpiov2 cell took 925 s (15 core-minutes, within its 60). The run took 9 minutes on eight cores, and its longest chain of jobs 6.3 minutes. Every transient takes its step, trtol and reltol from a study against runs at a quarter of the step, and the costs of every kind of run are in doc/method.rst.
 
-CI runs `make test`, which takes the IHP kit whole and only a fixed sample of the sky130 kit: the typ corner with both drive settings, gpio_fast and gpio_slow. On two cores (`taskset -c 0,1`) a clean CI run of commit 34dfa49 took 26 minutes against its budget of 45, and one of commit c8d92f4 took 27 minutes, while `make release-check` of the same commit ran on the other six cores in 24 minutes. doc/method.rst gives CI's cost item by item. The sample is the make variable `SAMPLE`, and `SAMPLE=ci` is defined in `config/kits.toml`. `make test` runs the unit tests (`make unit`), the benches side by side in a clean tree (`make race`), the check of the pending list (`make pending-check`), then `make candidates` and `make ibis report` with `SAMPLE=ci`, and the sign-off command on `signoff/sg13g2_io.toml` and on the sample configuration `signoff/sky130_gpiov2_ci.toml`. It fails when either sign-off run fails.
+CI runs `make test`, which takes the IHP kit whole and only a fixed sample of the sky130 kit: the typ corner with both drive settings, gpio_fast and gpio_slow, and of their correlation cases short_c, term and clamp of gpio_fast and short_c and clamp of gpio_slow (the clamp case's reference is one run for both). The sample's cases are listed under `[correlation.sample.ci]` in `config/loads.toml`, and a reference step asked for a case outside them stops with the case and the sample named. On two cores (`taskset -c 0,1`) a clean CI run of commit 34dfa49 took 26 minutes against its budget of 45, and one of commit c8d92f4 took 27 minutes, while `make release-check` of the same commit ran on the other six cores in 24 minutes. doc/method.rst gives CI's cost item by item. The sample is the make variable `SAMPLE`, and `SAMPLE=ci` is defined in `config/kits.toml`. `make test` runs the unit tests (`make unit`), the benches side by side in a clean tree (`make race`), the check of the pending list (`make pending-check`), then `make candidates` and `make ibis report` with `SAMPLE=ci`, and the sign-off command on `signoff/sg13g2_io.toml` and on the sample configuration `signoff/sky130_gpiov2_ci.toml`. It fails when either sign-off run fails.
 
 Under the sample, the merge writes a trial file of the sampled sky130 pad-corners with the typ model in every column (`build/ibis/sky130_gpiov2_typ_trial.ibs`), reads it back with the kit file's checks, and judges those pad-corners and their rows in `signoff/pending`. It prints every listed row of the slow and fast corners as not judged, outside the sample, and writes no `build/ibis/sky130_gpiov2.ibs` (an older one is removed). The sky130 kit file, its column rules, its corner order and its stale rows at the other corners are therefore written and judged only by a whole run, which is `make release-check`. It runs `make candidates`, `make ibis` and `make report` on every pad and corner of both kits, then the sign-off command on both whole configurations, `signoff/sg13g2_io.toml` and `signoff/sky130_gpiov2.toml`, and fails when either fails. A release needs it to pass.
 
@@ -48,16 +48,16 @@ Every target takes `SAMPLE` alike, the sign-off benches too, so nothing outside 
 |---|---|
 | build/netlists/CELL.spice | prepared netlist with the kit fixes listed in its header |
 | build/netlists/CELL_gateoff.spice | gate-off fixture of an output-only pad, for reading (each job writes its own from the netlist it is given) |
-| build/KIT/PAD/CORNER/ | decks, logs and raw files of one pad at one corner, model.json, candidate.ibs, playback.json (fixture replay and the solver against its ngspice twin), and for an IHP pad reference.json with the run folder reference/ and correlation.json |
+| build/KIT/PAD/CORNER/ | decks, logs and raw files of one pad at one corner, model.json, candidate.ibs, playback.json (fixture replay and the solver against its ngspice twin), ref_CASE.json of each correlation case with its run folder reference/CASE/, cases (the cases of the last run), reference.json and correlation.json |
 | build/ihp-sg13g2/in/CORNER/ | the input pad, which the other IHP pads take as their receiver, built whole under the lock file `CORNER.lock` beside it, with candidate.key |
-| build/sky130/gpiov2_common/CORNER/ | the high-impedance sweep, driving sweeps, TDR run and AC run that gpio_fast and gpio_slow share, built under the lock file `CORNER.lock` beside it |
+| build/sky130/gpiov2_common/CORNER/ | the high-impedance sweep, driving sweeps, TDR run and AC run that gpio_fast and gpio_slow share, and the reference of their clamp case (ref_clamp.json with its run folder reference/clamp/), each built under a lock file of its own beside the folder |
 | build/ibis/sg13g2_io.ibs, build/ibis/sky130_gpiov2.ibs | the delivered kit files, typ, min and max columns, a listed min or max corner as NA where its keywords allow it |
 | build/ibis/sg13g2_io_trial.ibs | the trial kit file with every IHP pad-corner, listed ones too, that the merge plays back first |
 | build/ibis/KITFILE_without_PAD_CORNER.ibs | a delivered file written without the row of a listed pad-corner that passes the trial, played to tell whether the row is stale |
 | build/ibis/sky130_gpiov2_typ_trial.ibs | under `SAMPLE=ci`, the trial file of the sampled pad-corners, the typ model in every column |
 | build/ibis/NAME.merge.json | the merge record, which make tracks in place of a kit file that may not be written, with the sample it was made under |
 | build/ibis/NAME.sample | the kit's sample at the last merge, so that a change of `SAMPLE` makes the merge again |
-| build/report/ihp-sg13g2/ | report.md in the sections of the method's report (buffer, topology, files, waveforms, parameter comparison and the verdict of each pad-corner), PAD_CASE.md (the method's table of one pad and case), histograms.png, overlays/PAD_CASE_CORNER.png and its window around the worst arc, overlays.json, and the played kit files' figures as JSON |
+| build/report/KIT/ | report.md in the sections of the method's report (buffer, topology, files, waveforms, parameter comparison and the verdict of each pad-corner), PAD_CASE.md (the method's table of one pad and case), histograms.png, overlays/PAD_CASE_CORNER.png and its window around the worst arc, overlays.json, and the played kit files' figures as JSON |
 | build/settings/KIT.json | the kit's own table of `config/kits.toml`, rewritten only when it changes, so that a setting of one kit reruns that kit's steps alone |
 | build/study/ | the transient settings study and the DC option study, one folder a kit, kind of run and pad-corner |
 | build/signoff/NAME/ | the sign-off command's report and logs |
@@ -66,10 +66,10 @@ The correlation has make targets of its own.
 
 | Target | Does |
 |---|---|
-| `make references` | the reference runs of every IHP pad-corner |
-| `make correlation` | every IHP candidate played back on its cases and compared with its references (correlation.json) |
+| `make references` | the reference runs of every pad-corner |
+| `make correlation` | every candidate played back on its cases and compared with its references (correlation.json) |
 | `make report` | report.md, the method tables, histograms.png and the waveform overlays of every pad, case and corner, after the merge |
-| `make step-study` | every reference run again at half the step, each index move held to a fifth of its class bound |
+| `make step-study` | every reference run again at half the step, each index move held to a fifth of its class bound (`KIT=sky130` for one kit) |
 | `make race` | benches of several pads started side by side in a clean copy of the tree |
 | `make corr-check PAD=out16 CORNER=typ FIGURE=corr_level_pct` | one correlation figure of one pad-corner against its class bound, as the planted faults use it |
 | `make transient-study` | every candidate transient setting of each kit and kind of run against a run at a quarter of its step, and the choice (doc/method.rst, "Transient settings") |
