@@ -96,7 +96,7 @@ The design review of curvewatch worked concrete failing cases on the real kits w
    * - R17
      - The CI sum does not close: IHP 17.3 core-minutes, the gpiov2 typ shared folder 11.1, gpio_fast 18.4, gpio_slow 22.1 and eight typ references about 26.8, about 96 core-minutes in all.
      - blocks acceptance
-     - The two settings share their driving sweeps as well as the high-impedance folder, at every corner where ``make setting-check`` finds gpio_slow's driving states within the reduction tolerance of gpio_fast's. The sky130 sweeps take ``gminfactor=1000``, and every V-t, TDR and reference run takes its step, trtol and reltol from the transient settings study. CI's figure is a sum of measured costs per item in ``doc/method.rst``, section "Costs". gpiov2 has no correlation cases yet, so CI's sample holds no gpiov2 reference.
+     - The two settings share their driving sweeps as well as the high-impedance folder, at every corner where ``make setting-check`` finds gpio_slow's driving states within the reduction tolerance of gpio_fast's. The sky130 sweeps take ``gminfactor=1000``, and every V-t, TDR and reference run takes its step, trtol and reltol from the transient settings study. CI's figure is a sum of measured costs per item in ``doc/method.rst``, section "Costs". CI's sample of gpiov2 correlation cases is listed under ``[correlation.sample.ci]`` in ``config/loads.toml`` (short_c and term of gpio_fast, short_c of gpio_slow, at typ), chosen by the reference costs in ``doc/method.rst``, section "Reference runs of the gpiov2 pads".
      - ``tests/test_shared_drive.py`` (a setting reads the shared driving sweeps and runs none, a setting off its ``shared_drive`` corners sweeps its own, a missing or stale result fails by name, the setting check holds every state just inside and just past the tolerance). The setting check at every corner and the CI run on two cores, both in ``doc/method.rst``. That run took 26 minutes on two cores against the 45 of the budget.
    * - R18
      - Split into make jobs under one corner lock, the shared folder's sweep, TDR and AC run one after another, and a setting waits about 17 minutes at fast for all of them before its first pass, so the 20-minute chain cannot hold.

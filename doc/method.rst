@@ -1152,6 +1152,53 @@ Settings (``reltol=1e-4`` in each)      Points    Wall time   Worst move over it
 The vntol row is ``vntol=1e-4``, and ``vntol=1e-5`` gave 9440 points, so the ripple is not what holds the step. The worst move is on a fall time in every row. We take a 1 ns maximum step (for the cases driven from a source too), the trapezoidal rule, ``trtol=3`` and ``reltol=1e-4`` (``reference`` in the sky130 table of ``config/kits.toml``), which costs less than half of ``trtol=1`` and moves no index by more than a twentieth of its bound. The clamp case was tried once at these settings (8813 points, 624 s, every case rule held at typ). Its run at a 20 ps step and ``trtol=1`` was stopped after 20 minutes, so the source-driven case was not compared with a finer run.
 
 
+Correlation results of the gpiov2 pads
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures below come from ``make release-check`` on a clean clone of commit 4ad01b3, read from ``correlation.json`` of each pad-corner (the candidate's columns). Every gpiov2 pad-corner misses the timing bound, so all six stand in ``signoff/pending`` as ``left_out:sky130_gpiov2:PAD/CORNER`` with their measured error, both pads are left out whole, and ``build/ibis/sky130_gpiov2.ibs`` is not written. The trial file's columns give the same figures within 0.07 of the timing ratio.
+
+=========  ======  ======  ==========  ===========  ==========  ======  ====================================
+Pad        Corner  Timing  Level       Shoot        Shape       Failed  Worst timing arc
+                   ratio   (% VDDIO)   (% swing)    mismatches  arcs
+=========  ======  ======  ==========  ===========  ==========  ======  ====================================
+gpio_fast  typ     2.31    0.214       1.61         4           1       short_c, fall time, bit 3 falling
+gpio_fast  slow    2.00    0.252       3.09         2           0       short_c, fall time, bit 6 falling
+gpio_fast  fast    1.80    0.094       2.36         0           4       term, rise time, bit 7 rising
+gpio_slow  typ     8.99    0.026       0.67         9           8       long_open, fall time, bit 8 falling
+gpio_slow  slow    9.61    0.140       3.56         1           9       term, low-level valid pulse, bit 6
+gpio_slow  fast    9.24    0.023       0.39         5           5       long_open, fall time, bit 8 falling
+=========  ======  ======  ==========  ===========  ==========  ======  ====================================
+
+Levels and shoots lie well within their bounds (2 % of VDDIO and 10 % of the swing). The timing misses are of two kinds.
+
+- gpio_fast: playback's edges are about 12 % faster than the transistor-level ones. On short_c at typ the fall time is 1321 ps in the reference and 1168 ps in playback, 2.31 times its allowance of 66 ps, and the same edge misses by 2.00 at slow. As on the IHP pads, playback is the faster, and its die is a lossless C_comp (about 580 fF) behind the 2 nH package, because the die network fitted to the AC admittance (section "Die capacitance network") is not written into the kit file.
+- gpio_slow: playback misses by 9 to 10 times the allowance. On its open line at typ the last fall takes 4.78 ns from 80 % to 20 % in the reference and 2.63 ns in playback. On the term case at slow the low-level valid pulse is 13.5 ns in the reference and 19.9 ns in playback. We have not traced the cause. These edges come from the two-stage output devices described in section "Cases of the gpiov2 pads", whose hand-over from the small device to the main one depends on the load, while playback scales one pair of V-t tables taken into 50 Ω.
+
+The edge monotony differs on 1 to 9 edges of gpio_slow and up to 4 of gpio_fast, where the reference's small-device step shows as a plateau or a reversal that playback does not have, or the other way round.
+
+
+Case rules at run time
+~~~~~~~~~~~~~~~~~~~~~~
+
+The trials held every case rule at typ on the cases as first set, but the whole run breaks rules on nine of the 18 cases that a setting runs on its own, each a named failure of its arcs in ``reference.json`` (``make release-check`` on a clean clone of commit 4ad01b3). The shared clamp case holds every rule at every corner.
+
+=========  ======  =========  =========================================================================
+Pad        Corner  Case       Rules broken
+=========  ======  =========  =========================================================================
+gpio_fast  typ     term       high pulse of bit 5 at Vinh, where the first incident step rests near 2.0 V
+gpio_fast  fast    term       Vmeas crossing of bit 5 rising (66 ps against 49 ps)
+gpio_fast  fast    long_open  low run not settled (149 mV against 72 mV), 80 % crossing of bit 1 rising
+gpio_slow  typ     long_open  80 % and Vmeas crossings of bits 5 and 7 rising
+gpio_slow  typ     term       80 % crossings of bit 1 rising and of every falling edge
+gpio_slow  slow    term       low run not settled (268 mV against 60 mV), low pulse at Vinl, every 80 % crossing
+gpio_slow  fast    short_c    80 % crossing of bit 1 rising (156 ps against 133 ps)
+gpio_slow  fast    long_open  20 % crossings of every rising edge
+gpio_slow  fast    term       80 % crossing of bit 7 rising
+=========  ======  =========  =========================================================================
+
+Every one of these lies on a plateau of the small output device or of the first incident step, which moves with the corner, so no single line or termination that we tried keeps every crossing of gpio_slow off them. The cases stay as they are, and their broken arcs count in ``corr_failed_arcs``. They do not decide the verdict, because every gpiov2 pad-corner misses its timing bound on arcs that hold every rule (gpio_slow at slow, whose worst arc is a broken one, misses by 8.49 times the allowance on short_c's fall time of bit 6).
+
+
 Costs
 =====
 
@@ -1185,6 +1232,25 @@ fast    0.231                  140                 0.214                  562
 ======  =====================  ==================  =====================  ==================
 
 Before the switch a point-state cost 0.66 s at typ, 0.38 s at slow and 1.59 s at fast. A V-t job costs 45 s to 91 s and a TDR run 67 s to 126 s. Each shared result is a job of its own, so the TDR and AC runs of a corner go beside its sweeps. The longest chain of jobs that must run one after another is the fast corner's: staging, the high-impedance sweep (32 s), the driving sweeps (282 s), then gpio_slow's model and playback, 378 s (6.3 minutes) from staging to its last playback file, against the budget of 20 minutes. Before the split, the fast corner's one locked step took about 20 minutes. The build (``candidates ibis report``) took 413 s from the corner headers to the sky130 kit file, and the whole release check 536 s (8.9 minutes), sign-off included.
+
+Reference runs of the gpiov2 pads
+---------------------------------
+
+The gpiov2 reference runs were first timed in ``make release-check`` on a clean clone of commit 4ad01b3, on six cores (``taskset -c 2-7``) with eight jobs at a time, while a two-core CI run used the other two cores, so a run's wall time is well above its CPU time there. The same run's IHP reference runs took 2910 s against 1136 s in the quiet run of commit 9727d45 above, which gives a measure of the load.
+
+=========  =========  ========  ========  ========
+Pad        Case       typ (s)   slow (s)  fast (s)
+=========  =========  ========  ========  ========
+gpio_fast  short_c    302       172       487
+gpio_fast  long_open  446       222       295
+gpio_fast  term       212       150       275
+gpio_slow  short_c    234       215       267
+gpio_slow  long_open  238       218       275
+gpio_slow  term       235       209       200
+shared     clamp      630       610       514
+=========  =========  ========  ========  ========
+
+The 21 runs took 6405 s, and the gpiov2 extraction in the same run 2464 s, so the gpiov2 pads took 148 core-minutes against their budget of 60 for both settings at every corner. Even at half these figures, which is about what the quieter run of commit 9727d45 suggests, the references alone would fill the budget. This is a miss of the design, like the IHP pads' reference cost. Each case is a job of its own and starts as soon as its pad-corner is staged, so the longest chain is still the fast corner's extraction (section "Costs"), followed by the correlation and the merge.
 
 CI's cost
 ---------
@@ -1232,12 +1298,14 @@ CI runs ``make test`` with the IHP kit whole and the sky130 sample (typ, both se
      -
      - 1560
 
-The build's ngspice time, 1975 s, fills most of the 2098 core-seconds that its 1049 s of wall time give on two cores, so the whole run (26 minutes) is close to the sum of its items. It is within the CI budget of 45 minutes on two cores. The same CI of commit 30ea476, which changed documents and the sky130 benches' time-outs alone, took 24 min 32 s on a fresh clean clone and two cores. CI's sample holds no gpiov2 reference, because gpiov2 has no correlation cases yet.
+The build's ngspice time, 1975 s, fills most of the 2098 core-seconds that its 1049 s of wall time give on two cores, so the whole run (26 minutes) is close to the sum of its items. It is within the CI budget of 45 minutes on two cores. The same CI of commit 30ea476, which changed documents and the sky130 benches' time-outs alone, took 24 min 32 s on a fresh clean clone and two cores.
+
+The gpiov2 correlation added its sample of cases to CI. With short_c, term and clamp of gpio_fast and short_c and clamp of gpio_slow at typ, the CI run of commit 4ad01b3 on two cores, beside the release check on the other six, had spent 17.5 minutes on the unit tests and the race benches and was still in the gpiov2 reference runs when it was stopped at 54.7 minutes. Those five cases cost about 1380 s in the release check beside it (section "Reference runs of the gpiov2 pads"), and the clamp case alone 630 s, so the sample now holds short_c and term of gpio_fast and short_c of gpio_slow, about 750 s, and the clamp case runs in the whole run only.
 
 Last whole run of the sky130 kit
 --------------------------------
 
-``make release-check`` on the clean clone of commit 9727d45 above passed in 8 min 56 s on eight cores. It wrote ``build/ibis/sky130_gpiov2.ibs`` with both settings in every column, and no IHP kit file, because every IHP pad is listed at typ in ``signoff/pending``. ``signoff run signoff/sg13g2_io.toml`` gave ``SIGNOFF PASS`` (26 of 26 rows, 3 of 3 faults in 113 s), and ``signoff run signoff/sky130_gpiov2.toml`` gave ``SIGNOFF PASS`` (12 of 12 rows, every corner).
+``make release-check`` on a clean clone of commit 4ad01b3 passed in 45 min 7 s on six cores (``taskset -c 2-7``), beside a two-core CI run. It wrote no kit file. Every gpiov2 pad-corner misses its timing bound (section "Correlation results of the gpiov2 pads") and stands in ``signoff/pending``, so both settings are left out whole, and so is every IHP pad. ``build/report/sky130/`` holds the report, the method tables of both settings and every case, the histograms and the overlays. ``signoff run signoff/sg13g2_io.toml`` gave ``SIGNOFF PASS`` (26 of 26 rows, 3 of 3 faults in 91 s), and ``signoff run signoff/sky130_gpiov2.toml`` gave ``SIGNOFF PASS`` (12 of 12 rows, every corner). The release check of commit 9727d45 before the gpiov2 cases had passed in 8 min 56 s on eight cores and written ``build/ibis/sky130_gpiov2.ibs`` with both settings in every column.
 
 
 Sign-off benches

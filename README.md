@@ -32,9 +32,11 @@ make release-check
 | sky130_gpiov2.ibs | not written: both gpiov2 settings miss a correlation timing bound at every corner, so both pads are left out whole |
 | sg13g2_io.ibs | not written: every IHP pad misses a correlation bound at typ, so every pad is left out whole |
 
-The main IHP miss is the edge at the die where a source drives the pad, which is about 11 ps faster in playback than at transistor level. The cause is the series resistance in front of most of the pad's capacitance. A die network of a direct capacitance and series R-C branches is fitted to every pad-corner's AC admittance and kept in `model.json`, but we could not read a form for it in the IBIS specification, so the kit file still holds C_comp alone (doc/method.rst, section "Die capacitance network"). It runs its jobs side by side on every core unless the command line gives its own `-j`, and prints one line per finished pad-corner with its drive, end point, C_comp, die network and I-V point count (`V=1` shows the commands as well). In the whole run of `make release-check` on a clean clone of commit 9727d45, the IHP pads took 99 s of ngspice to extract and 1136 s for their 51 reference runs at the converged reference steps, which puts them above their budget of 10 minutes on one core, and the gpiov2 cell took 925 s (15 core-minutes, within its 60). The run took 9 minutes on eight cores, and its longest chain of jobs 6.3 minutes. Every transient takes its step, trtol and reltol from a study against runs at a quarter of the step, and the costs of every kind of run are in doc/method.rst.
+Both gpiov2 settings miss the timing bound at every corner. gpio_fast's edges are about 12 % faster in playback than at transistor level (2.31 times the allowance at typ), and gpio_slow, whose output devices act in two stages, misses by 9 to 10 times (doc/method.rst, section "Correlation results of the gpiov2 pads"). The main IHP miss is the edge at the die where a source drives the pad, which is about 11 ps faster in playback than at transistor level. The cause is the series resistance in front of most of the pad's capacitance. A die network of a direct capacitance and series R-C branches is fitted to every pad-corner's AC admittance and kept in `model.json`, but we could not read a form for it in the IBIS specification, so the kit file still holds C_comp alone (doc/method.rst, section "Die capacitance network").
 
-CI runs `make test`, which takes the IHP kit whole and only a fixed sample of the sky130 kit: the typ corner with both drive settings, gpio_fast and gpio_slow, and of their correlation cases short_c, term and clamp of gpio_fast and short_c and clamp of gpio_slow (the clamp case's reference is one run for both). The sample's cases are listed under `[correlation.sample.ci]` in `config/loads.toml`, and a reference step asked for a case outside them stops with the case and the sample named. On two cores (`taskset -c 0,1`) a clean CI run of commit 34dfa49 took 26 minutes against its budget of 45, and one of commit c8d92f4 took 27 minutes, while `make release-check` of the same commit ran on the other six cores in 24 minutes. doc/method.rst gives CI's cost item by item. The sample is the make variable `SAMPLE`, and `SAMPLE=ci` is defined in `config/kits.toml`. `make test` runs the unit tests (`make unit`), the benches side by side in a clean tree (`make race`), the check of the pending list (`make pending-check`), then `make candidates` and `make ibis report` with `SAMPLE=ci`, and the sign-off command on `signoff/sg13g2_io.toml` and on the sample configuration `signoff/sky130_gpiov2_ci.toml`. It fails when either sign-off run fails.
+`make` runs its jobs side by side on every core unless the command line gives its own `-j`, and prints one line per finished pad-corner with its drive, end point, C_comp, die network and I-V point count (`V=1` shows the commands as well). In the whole run of `make release-check` on a clean clone of commit 9727d45, the IHP pads took 99 s of ngspice to extract and 1136 s for their 51 reference runs at the converged reference steps, which puts them above their budget of 10 minutes on one core, and the gpiov2 extraction took 925 s (15 core-minutes). The run took 9 minutes on eight cores, and its longest chain of jobs 6.3 minutes. The gpiov2 reference runs came later and cost more than its extraction: 6405 s for their 21 runs in the release check of commit 4ad01b3, on six cores shared with a CI run, which puts the gpiov2 pads at about 148 core-minutes against their budget of 60 (doc/method.rst, section "Reference runs of the gpiov2 pads"). Every transient takes its step, trtol and reltol from a study against finer runs, and the costs of every kind of run are in doc/method.rst.
+
+CI runs `make test`, which takes the IHP kit whole and only a fixed sample of the sky130 kit: the typ corner with both drive settings, gpio_fast and gpio_slow, and of their correlation cases short_c and term of gpio_fast and short_c of gpio_slow. The sample's cases are listed under `[correlation.sample.ci]` in `config/loads.toml`, and a reference step asked for a case outside them stops with the case and the sample named. On two cores (`taskset -c 0,1`) a clean CI run of commit 34dfa49 took 26 minutes against its budget of 45, and one of commit c8d92f4 took 27 minutes, while `make release-check` of the same commit ran on the other six cores in 24 minutes. doc/method.rst gives CI's cost item by item. The sample is the make variable `SAMPLE`, and `SAMPLE=ci` is defined in `config/kits.toml`. `make test` runs the unit tests (`make unit`), the benches side by side in a clean tree (`make race`), the check of the pending list (`make pending-check`), then `make candidates` and `make ibis report` with `SAMPLE=ci`, and the sign-off command on `signoff/sg13g2_io.toml` and on the sample configuration `signoff/sky130_gpiov2_ci.toml`. It fails when either sign-off run fails.
 
 Under the sample, the merge writes a trial file of the sampled sky130 pad-corners with the typ model in every column (`build/ibis/sky130_gpiov2_typ_trial.ibs`), reads it back with the kit file's checks, and judges those pad-corners and their rows in `signoff/pending`. It prints every listed row of the slow and fast corners as not judged, outside the sample, and writes no `build/ibis/sky130_gpiov2.ibs` (an older one is removed). The sky130 kit file, its column rules, its corner order and its stale rows at the other corners are therefore written and judged only by a whole run, which is `make release-check`. It runs `make candidates`, `make ibis` and `make report` on every pad and corner of both kits, then the sign-off command on both whole configurations, `signoff/sg13g2_io.toml` and `signoff/sky130_gpiov2.toml`, and fails when either fails. A release needs it to pass.
 
