@@ -1134,7 +1134,7 @@ The gpiov2 driver goes through a state in which neither output device conducts. 
 Reference settings of the gpiov2 pads
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The V-t settings of this kit (1 ns maximum step, ``trtol=1``, ``reltol=1e-4``) are slow on the reference decks. With the package and the T line in the deck, ngspice's truncation-error control holds the step near 6 ps even in quiet stretches, where the far end carries a ripple of about 30 µV, so the maximum step hardly matters. The trials below ran gpio_fast short_c at typ, each against the same case at a 50 ps maximum step, ``trtol=1`` and ``reltol=1e-4``, with the worst index move as a share of its class bound. They ran side by side with other runs on the eight cores, so their wall times compare with each other only.
+The V-t settings of this kit (1 ns maximum step, ``trtol=1``, ``reltol=1e-4``) are slow on the reference decks. With the package and the T line in the deck, ngspice's truncation-error control holds the step near 6 ps even in quiet stretches, where the far end carries a ripple of about 30 µV, so on this case the maximum step hardly matters. The trials below ran gpio_fast short_c at typ, each against the same case at a 50 ps maximum step, ``trtol=1`` and ``reltol=1e-4``, with the worst index move as a share of its class bound. They ran side by side with other runs on the eight cores, so their wall times compare with each other only.
 
 ======================================  ========  ==========  ==========================
 Settings (``reltol=1e-4`` in each)      Points    Wall time   Worst move over its bound
@@ -1149,7 +1149,26 @@ Settings (``reltol=1e-4`` in each)      Points    Wall time   Worst move over it
 1000 ps, trapezoidal, trtol 7           2774      215 s       0.148
 ======================================  ========  ==========  ==========================
 
-The vntol row is ``vntol=1e-4``, and ``vntol=1e-5`` gave 9440 points, so the ripple is not what holds the step. The worst move is on a fall time in every row. We take a 1 ns maximum step (for the cases driven from a source too), the trapezoidal rule, ``trtol=3`` and ``reltol=1e-4`` (``reference`` in the sky130 table of ``config/kits.toml``), which costs less than half of ``trtol=1`` and moves no index by more than a twentieth of its bound. The clamp case was tried once at these settings (8813 points, 624 s, every case rule held at typ). Its run at a 20 ps step and ``trtol=1`` was stopped after 20 minutes, so the source-driven case was not compared with a finer run.
+The vntol row is ``vntol=1e-4``, and ``vntol=1e-5`` gave 9440 points, so the ripple is not what holds the step. The worst move is on a fall time in every row. We take a 1 ns maximum step (for the cases driven from a source too), the trapezoidal rule, ``trtol=3`` and ``reltol=1e-4`` (``reference`` in the sky130 table of ``config/kits.toml``), which costs less than half of ``trtol=1`` and moves no index of that case by more than a twentieth of its bound. The clamp case was tried once at these settings (8813 points, 624 s, every case rule held at typ). Its run at a 20 ps step and ``trtol=1`` was stopped after 20 minutes, so the source-driven case was not compared with a finer run.
+
+These trials ran only gpio_fast's short_c at typ. ``make step-study KIT=sky130`` then ran every case of both settings at every corner again at half the maximum step (500 ps, ``trtol=3``), on the build of the release check of commit 4ad01b3, on six cores. It fails: ten index moves pass a fifth of their bound, on six pad-corners, so these settings are not converged by the design's rule, and the truncation-error control does not make the maximum step irrelevant after all on the long, the terminated and the source-driven cases.
+
+=========  ======  =========  ==============================  ===================
+Pad        Corner  Case       Index and arc                   Move over bound
+=========  ======  =========  ==============================  ===================
+gpio_fast  slow    long_open  monotony, bit 6 falling         changes
+gpio_fast  fast    long_open  rise time, bit 1 rising         0.617
+gpio_fast  fast    long_open  rise time, bit 5 rising         0.581
+gpio_fast  fast    clamp      fall time, bit 3 falling        0.444
+gpio_slow  typ     term       rise time, bit 1 rising         0.453
+gpio_slow  typ     term       Vmeas delay, bit 1 rising       0.298
+gpio_slow  fast    term       rise time, bit 1 rising         0.537
+gpio_slow  fast    term       rise time, bit 7 rising         0.228
+gpio_slow  fast    term       Vmeas delay, bit 7 rising       0.383
+gpio_slow  fast    clamp      fall time, bit 3 falling        0.444
+=========  ======  =========  ==============================  ===================
+
+Every other case moves no index by more than 0.182 of its bound (the clamp case at typ), and short_c by no more than 0.036 anywhere. The clamp rows of both settings are the one shared run. The misses do not change the verdict of any pad-corner, because each misses its timing bound by at least 1.80 times the allowance on arcs that move by less than 0.2 of it, but a finer maximum step for the long, terminated and source-driven cases, with its study, is still owed. The half-step runs also break more case rules on gpio_slow at fast (four crossings of short_c instead of one), which shows how close to their limits those crossings lie.
 
 
 Correlation results of the gpiov2 pads
@@ -1300,7 +1319,7 @@ CI runs ``make test`` with the IHP kit whole and the sky130 sample (typ, both se
 
 The build's ngspice time, 1975 s, fills most of the 2098 core-seconds that its 1049 s of wall time give on two cores, so the whole run (26 minutes) is close to the sum of its items. It is within the CI budget of 45 minutes on two cores. The same CI of commit 30ea476, which changed documents and the sky130 benches' time-outs alone, took 24 min 32 s on a fresh clean clone and two cores.
 
-The gpiov2 correlation added its sample of cases to CI. With short_c, term and clamp of gpio_fast and short_c and clamp of gpio_slow at typ, the CI run of commit 4ad01b3 on two cores, beside the release check on the other six, had spent 17.5 minutes on the unit tests and the race benches and was still in the gpiov2 reference runs when it was stopped at 54.7 minutes. Those five cases cost about 1380 s in the release check beside it (section "Reference runs of the gpiov2 pads"), and the clamp case alone 630 s, so the sample now holds short_c and term of gpio_fast and short_c of gpio_slow, about 750 s, and the clamp case runs in the whole run only.
+The gpiov2 correlation added its sample of cases to CI. With short_c, term and clamp of gpio_fast and short_c and clamp of gpio_slow at typ, the CI run of commit 4ad01b3 on two cores, beside the release check on the other six, had spent 17.5 minutes on the unit tests and the race benches and was still in the gpiov2 reference runs when it was stopped at 54.7 minutes. Those five cases cost about 1380 s in the release check beside it (section "Reference runs of the gpiov2 pads"), and the clamp case alone 630 s, so the sample now holds short_c and term of gpio_fast and short_c of gpio_slow, about 750 s, and the clamp case runs in the whole run only. The machine's cores slow each other down: ``make race`` alone took 656 s on two cores at commit a4ba40a (723 s at commit 5544ddd, before the gpiov2 cases), while in a CI run of a4ba40a whose first 21 minutes shared the machine with the step study on the other six cores it took 1197 s. CI is therefore timed with nothing else running.
 
 Last whole run of the sky130 kit
 --------------------------------

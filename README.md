@@ -34,7 +34,7 @@ make release-check
 
 Both gpiov2 settings miss the timing bound at every corner. gpio_fast's edges are about 12 % faster in playback than at transistor level (2.31 times the allowance at typ), and gpio_slow, whose output devices act in two stages, misses by 9 to 10 times (doc/method.rst, section "Correlation results of the gpiov2 pads"). The main IHP miss is the edge at the die where a source drives the pad, which is about 11 ps faster in playback than at transistor level. The cause is the series resistance in front of most of the pad's capacitance. A die network of a direct capacitance and series R-C branches is fitted to every pad-corner's AC admittance and kept in `model.json`, but we could not read a form for it in the IBIS specification, so the kit file still holds C_comp alone (doc/method.rst, section "Die capacitance network").
 
-`make` runs its jobs side by side on every core unless the command line gives its own `-j`, and prints one line per finished pad-corner with its drive, end point, C_comp, die network and I-V point count (`V=1` shows the commands as well). In the whole run of `make release-check` on a clean clone of commit 9727d45, the IHP pads took 99 s of ngspice to extract and 1136 s for their 51 reference runs at the converged reference steps, which puts them above their budget of 10 minutes on one core, and the gpiov2 extraction took 925 s (15 core-minutes). The run took 9 minutes on eight cores, and its longest chain of jobs 6.3 minutes. The gpiov2 reference runs came later and cost more than its extraction: 6405 s for their 21 runs in the release check of commit 4ad01b3, on six cores shared with a CI run, which puts the gpiov2 pads at about 148 core-minutes against their budget of 60 (doc/method.rst, section "Reference runs of the gpiov2 pads"). Every transient takes its step, trtol and reltol from a study against finer runs, and the costs of every kind of run are in doc/method.rst.
+`make` runs its jobs side by side on every core unless the command line gives its own `-j`, and prints one line per finished pad-corner with its drive, end point, C_comp, die network and I-V point count (`V=1` shows the commands as well). In the whole run of `make release-check` on a clean clone of commit 9727d45, the IHP pads took 99 s of ngspice to extract and 1136 s for their 51 reference runs at the converged reference steps, which puts them above their budget of 10 minutes on one core, and the gpiov2 extraction took 925 s (15 core-minutes). The run took 9 minutes on eight cores, and its longest chain of jobs 6.3 minutes. The gpiov2 reference runs came later and cost more than its extraction: 6405 s for their 21 runs in the release check of commit 4ad01b3, on six cores shared with a CI run, which puts the gpiov2 pads at about 148 core-minutes against their budget of 60 (doc/method.rst, section "Reference runs of the gpiov2 pads"). Every transient takes its step, trtol and reltol from a study against finer runs, and the costs of every kind of run are in doc/method.rst. The gpiov2 reference runs are the exception: their settings come from trials on one case, and their step study at half the maximum step fails on the long, terminated and source-driven cases, by up to 0.62 of a bound, which changes no verdict.
 
 CI runs `make test`, which takes the IHP kit whole and only a fixed sample of the sky130 kit: the typ corner with both drive settings, gpio_fast and gpio_slow, and of their correlation cases short_c and term of gpio_fast and short_c of gpio_slow. The sample's cases are listed under `[correlation.sample.ci]` in `config/loads.toml`, and a reference step asked for a case outside them stops with the case and the sample named. On two cores (`taskset -c 0,1`) a clean CI run of commit 34dfa49 took 26 minutes against its budget of 45, and one of commit c8d92f4 took 27 minutes, while `make release-check` of the same commit ran on the other six cores in 24 minutes. doc/method.rst gives CI's cost item by item. The sample is the make variable `SAMPLE`, and `SAMPLE=ci` is defined in `config/kits.toml`. `make test` runs the unit tests (`make unit`), the benches side by side in a clean tree (`make race`), the check of the pending list (`make pending-check`), then `make candidates` and `make ibis report` with `SAMPLE=ci`, and the sign-off command on `signoff/sg13g2_io.toml` and on the sample configuration `signoff/sky130_gpiov2_ci.toml`. It fails when either sign-off run fails.
 
