@@ -1319,7 +1319,7 @@ CI runs ``make test`` with the IHP kit whole and the sky130 sample (typ, both se
 
 The build's ngspice time, 1975 s, fills most of the 2098 core-seconds that its 1049 s of wall time give on two cores, so the whole run (26 minutes) is close to the sum of its items. It is within the CI budget of 45 minutes on two cores. The same CI of commit 30ea476, which changed documents and the sky130 benches' time-outs alone, took 24 min 32 s on a fresh clean clone and two cores.
 
-The gpiov2 correlation added its sample of cases to CI. With short_c, term and clamp of gpio_fast and short_c and clamp of gpio_slow at typ, the CI run of commit 4ad01b3 on two cores, beside the release check on the other six, had spent 17.5 minutes on the unit tests and the race benches and was still in the gpiov2 reference runs when it was stopped at 54.7 minutes. Those five cases cost about 1380 s in the release check beside it (section "Reference runs of the gpiov2 pads"), and the clamp case alone 630 s, so the sample now holds short_c and term of gpio_fast and short_c of gpio_slow, about 750 s, and the clamp case runs in the whole run only. The machine's cores slow each other down: ``make race`` alone took 656 s on two cores at commit a4ba40a (723 s at commit 5544ddd, before the gpiov2 cases), while in a CI run of a4ba40a whose first 21 minutes shared the machine with the step study on the other six cores it took 1197 s. CI is therefore timed with nothing else running.
+The gpiov2 correlation added its sample of cases to CI. With short_c, term and clamp of gpio_fast and short_c and clamp of gpio_slow at typ, the CI run of commit 4ad01b3 on two cores, beside the release check on the other six, had spent 17.5 minutes on the unit tests and the race benches and was still in the gpiov2 reference runs when it was stopped at 54.7 minutes. Those five cases cost about 1380 s in the release check beside it (section "Reference runs of the gpiov2 pads"), and the clamp case alone 630 s, so the sample now holds short_c and term of gpio_fast and short_c of gpio_slow, about 750 s, and the clamp case runs in the whole run only. The machine's cores slow each other down: ``make race`` took 656 s on two cores at commit a4ba40a and 723 s at commit 5544ddd, before the gpiov2 cases, the two run side by side on four cores while a CI run used the other two, but it took 1197 s inside a CI run of a4ba40a whose first 21 minutes shared the machine with the step study on the other six cores. CI is therefore timed with nothing else running.
 
 Last whole run of the sky130 kit
 --------------------------------
