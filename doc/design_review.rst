@@ -2,7 +2,7 @@
 Design review
 =============
 
-The design review of curvewatch worked concrete failing cases on the real kits with ngspice, and found the nine below (R1 to R9). A later review of the correlation changes added five more (R10 to R14), and a review of the die network, of CI's sample of the second kit and of the kit file's columns nine more (R15 to R23). For each case the table gives its severity, the fix as it is built in this repository and the test or run that covers it. Where a fix, or part of one, is not built yet, the row says so and names the row of ``signoff/pending`` that carries it, or says that none can, because the locked list of the specification holds none for it.
+The design review of curvewatch worked concrete failing cases on the real kits with ngspice, and found the nine below (R1 to R9). A later review of the correlation changes added five more (R10 to R14), and a review of the die network, of CI's sample of the second kit and of the kit file's columns nine more (R15 to R23). A DC sweep of the input pad added R24. For each case the table gives its severity, the fix as it is built in this repository and the test or run that covers it. Where a fix, or part of one, is not built yet, the row says so and names the row of ``signoff/pending`` that carries it, or says that none can, because the locked list of the specification holds none for it.
 
 .. list-table::
    :header-rows: 1
@@ -128,6 +128,11 @@ The design review of curvewatch worked concrete failing cases on the real kits w
      - moderate
      - The reference is shifted once onto the typ column's playback at Vt, the min and max columns stay on the stimulus time axis, and Vmeas delays are marked on the unaligned reference, which is drawn dashed beside the aligned one.
      - ``tests/test_report.py`` (a playback 100 ps behind its reference: every edge agrees once aligned and every Vmeas delay misses, marked at the unaligned reference's crossing; the worst of two arcs picked in both orders and marked at its time; a missing column or typ playback stops the page by name).
+   * - R24
+     - The assumed Vinl (0.8 V) of ``in`` lies above the pad's switching point.
+     - minor
+     - The README and ``doc/method.rst`` say so beside the assumed levels.
+     - No bench compares Vinl with the pad, because thresholds are not extracted yet (``plan:next:receiver_thresholds``).
 
 A second review of the plan raised four more cases. Their resolutions are listed below.
 

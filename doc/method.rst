@@ -17,7 +17,7 @@ tri30  sg13g2_IOPadTriOut30mA  3-state     c2p_en low
 in     sg13g2_IOPadIn          Input       always, no driver
 =====  ======================  ==========  =====================
 
-The input pad has no driver, so its job runs the high-impedance I-V sweep, the TDR run and the AC check only, and its model carries C_comp, [GND Clamp] and [POWER Clamp]. Its core output ``p2c`` drives a 10 fF load in every deck, because a node with a single connection sends ngspice into long gmin stepping. Its thresholds are the LVTTL levels Vinl = 0.8 V and Vinh = 2.0 V, assumed and not extracted, and every file that holds it says so in its [Notes]. Thresholds from the unity-gain points of the input stage are planned (``plan:next:receiver_thresholds``).
+The input pad has no driver, so its job runs the high-impedance I-V sweep, the TDR run and the AC check only, and its model carries C_comp, [GND Clamp] and [POWER Clamp]. Its core output ``p2c`` drives a 10 fF load in every deck, because a node with a single connection sends ngspice into long gmin stepping. Its thresholds are the LVTTL levels Vinl = 0.8 V and Vinh = 2.0 V, assumed and not extracted, and every file that holds it says so in its [Notes]. They are not the pad's levels. Its input stage runs from the core supply and switches below 0.8 V, so a low between its switching point and Vinl is read as high. Thresholds from the unity-gain points of the input stage are planned (``plan:next:receiver_thresholds``).
 
 The corners are set in the locked limits file, ``signoff/sg13g2_io.limits.toml``. ``config/kits.toml`` repeats them for standalone runs, and ``tests/test_config.py`` fails when the two differ.
 

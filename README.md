@@ -13,7 +13,7 @@ curvewatch extracts IBIS models from the transistor-level netlists of I/O pads a
 
 The two gpiov2 models are the strong push-pull drive mode with the slew control off and on, as two models of one component. They share one high-impedance sweep, one set of driving sweeps, one TDR run and one AC run per corner, because SLOW acts only on the pre-driver's slew, and the setting check at every corner finds gpio_slow's sweeps within 2.5e-6 of the reduction tolerance of gpio_fast's.
 
-Every candidate model is played back from its written text by our own solver, which is checked against the same circuit in ngspice. The models are then correlated the way the product-board method does it ("IBIS Correlation Method Based on Product Board Measurement"). Each one is played back on load cases that no extraction deck uses, and its indexes (DC levels, over- and downshoot, valid pulses, edge times, edge monotony and Vmeas delay) are compared with those of the transistor-level ngspice waveform of the same pad on the same load, which stands where the method puts the scope trace. The gpiov2 settings have cases of their own, scaled to their edges, and share the clamp case's reference, in which the driver is off. The input thresholds of `in` are the LVTTL levels (Vinl = 0.8 V, Vinh = 2.0 V), assumed and not extracted, and the file's [Notes] say so. The sky130 kit has no input pad, and we do not model the gpiov2 cell's input path as a receiver, so its valid-pulse indexes take the same assumed levels. The method, its decks and the measured figures are in doc/method.rst, and the correlation tables in doc/results.rst. The design review findings and where each is covered are in doc/design_review.rst.
+Every candidate model is played back from its written text by our own solver, which is checked against the same circuit in ngspice. The models are then correlated the way the product-board method does it ("IBIS Correlation Method Based on Product Board Measurement"). Each one is played back on load cases that no extraction deck uses, and its indexes (DC levels, over- and downshoot, valid pulses, edge times, edge monotony and Vmeas delay) are compared with those of the transistor-level ngspice waveform of the same pad on the same load, which stands where the method puts the scope trace. The gpiov2 settings have cases of their own, scaled to their edges, and share the clamp case's reference, in which the driver is off. The input thresholds of `in` are the LVTTL levels (Vinl = 0.8 V, Vinh = 2.0 V), assumed and not extracted, and the file's [Notes] say so. They are not the pad's levels. Its input stage runs from the core supply and switches below 0.8 V, so a low between its switching point and Vinl is read as high. The sky130 kit has no input pad, and we do not model the gpiov2 cell's input path as a receiver, so its valid-pulse indexes take the same assumed levels. The method, its decks and the measured figures are in doc/method.rst, and the correlation tables in doc/results.rst. The design review findings and where each is covered are in doc/design_review.rst.
 
 ## Set-up
 
